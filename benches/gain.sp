@@ -1,0 +1,35 @@
+* delmix conversion gain and power at 1 GHz
+.include ../cells/delmix.spice
+.include board.spice
+
+.param flo=1g vs=10m step=100n
+.csparam flo={flo}
+.csparam vs={vs}
+.csparam step={step}
+.csparam supply={vdd}
+
+* supply and LO
+vdd vdd 0 {vdd}
+xlo lo0 lo90 lo180 lo270 lo_phases period={1/flo}
+xcode a_sign a4 a3 a2 a1 a0 b_sign b4 b3 b2 b1 b0 code_pins a=16 b=16
+
+* zero-offset tone, phase stepped by 90 degrees every step
+brf rf_source 0 v = vs * cos(2*pi*flo*time + pi/2*floor(time/step))
+xrf rf_source rf board_port
+xrep 0 rep board_port
+
+xdut vdd 0 rf rep lo0 lo90 lo180 lo270 a_sign a4 a3 a2 a1 a0 b_sign b4 b3 b2 b1 b0
++ out_i_p out_i_n out_q_p out_q_n delmix
+xload_i out_i_p out_i_n next_stage
+xload_q out_q_p out_q_n next_stage
+
+.save v(out_i_p) v(out_i_n) i(vdd)
+.control
+set num_threads=1
+tran 5p 400n 0 25p
+let idd = -i(vdd)
+wrdata gain.dat v(out_i_p) v(out_i_n) idd
+echo "flo=$&flo vs=$&vs step=$&step supply=$&supply" > gain.params
+rusage time
+.endc
+.end

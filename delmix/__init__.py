@@ -1,0 +1,1 @@
+"""delmix measurement and model code."""

@@ -1,0 +1,194 @@
+"""Waveform and small-signal measurements."""
+
+import math
+import warnings
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A measurement could not be made from its input."""
+
+
+def _load(path, width, rows=2):
+    """Load a numeric table of the given number of columns."""
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", UserWarning)
+            data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if data.shape[0] < rows or data.shape[1] != width:
+        raise MeasureError(
+            f"{path}: expected {width} columns and {rows} rows at least, "
+            f"found {data.shape[1]} columns and {data.shape[0]} rows")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite values")
+    return data
+
+
+def read_columns(path, columns):
+    """Read an ngspice wrdata file into a dict of arrays.
+
+    wrdata writes a scale column before every vector, so a file of n
+    vectors has 2n columns.  The names are given by the caller in the
+    order of the wrdata command.
+    """
+    data = _load(path, 2 * len(columns))
+    table = {"scale": data[:, 0]}
+    for index, name in enumerate(columns):
+        table[name] = data[:, 2 * index + 1]
+    return table
+
+
+def read_complex_columns(path, columns):
+    """Read a wrdata file of complex AC vectors (scale, real, imag each)."""
+    data = _load(path, 3 * len(columns))
+    table = {"frequency": data[:, 0]}
+    for index, name in enumerate(columns):
+        table[name] = data[:, 3 * index + 1] + 1j * data[:, 3 * index + 2]
+    return table
+
+
+def _window(time, value, start, stop):
+    """Samples in [start, stop] with both ends interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be equal 1-D arrays")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not monotonic")
+    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15 or stop <= start:
+        raise MeasureError(
+            f"window {start:g} to {stop:g} s lies outside the record "
+            f"{time[0]:g} to {time[-1]:g} s")
+    inside = (time > start) & (time < stop)
+    window_time = np.concatenate(([start], time[inside], [stop]))
+    window_value = np.interp(window_time, time, value)
+    return window_time, window_value
+
+
+def average(time, value, start, stop):
+    """Time average of a waveform over [start, stop]."""
+    window_time, window_value = _window(time, value, start, stop)
+    return np.trapezoid(window_value, window_time) / (stop - start)
+
+
+def phasor(time, value, frequency, start, periods):
+    """Complex amplitude of the tone at frequency over whole periods.
+
+    Returns X with value(t) ~ Re(X exp(j 2 pi f t)), taken from start
+    over an integer number of periods, so a DC offset drops out.
+    """
+    if periods < 1 or int(periods) != periods:
+        raise MeasureError("phasor needs a whole number of periods")
+    stop = start + periods / frequency
+    window_time, window_value = _window(time, value, start, stop)
+    kernel = np.exp(-2j * math.pi * frequency * window_time)
+    return 2 * np.trapezoid(window_value * kernel, window_time) / (stop - start)
+
+
+def four_phase_gain_db(levels, amplitude):
+    """Gain from output levels at tone phases 0, 90, 180 and 270 degrees.
+
+    The level at phase p is G A cos(p - theta) + offset, so the
+    differences of opposite phases remove the offset, and their vector
+    sum removes the unknown delay theta.
+    """
+    try:
+        d0, d90, d180, d270 = (float(levels[key]) for key in (0, 90, 180, 270))
+    except (KeyError, TypeError, ValueError) as error:
+        raise MeasureError(f"four phase levels are incomplete: {error}") from error
+    if amplitude <= 0:
+        raise MeasureError("the available amplitude must be positive")
+    magnitude = abs(complex(d0 - d180, d90 - d270)) / (2 * amplitude)
+    if magnitude <= 0:
+        raise MeasureError("no response at any phase")
+    return 20 * math.log10(magnitude)
+
+
+def settle_time(time, value, final, tolerance, reference):
+    """Time from reference until value stays within tolerance of final.
+
+    tolerance is relative to |final|.  Returns math.inf when the value
+    is outside the band at the end of the record.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be equal 1-D arrays")
+    if final == 0 or not math.isfinite(final):
+        raise MeasureError("the final value must be finite and non-zero")
+    band = tolerance * abs(final)
+    outside = np.nonzero(np.abs(value - final) > band)[0]
+    if outside.size == 0:
+        return max(0.0, time[0] - reference)
+    last = outside[-1]
+    if last == time.size - 1:
+        return math.inf
+    # interpolate the last crossing into the band
+    t0, t1 = time[last], time[last + 1]
+    e0 = abs(value[last] - final) - band
+    e1 = abs(value[last + 1] - final) - band
+    crossing = t0 + (t1 - t0) * e0 / (e0 - e1) if e0 != e1 else t1
+    return max(0.0, crossing - reference)
+
+
+def loop_gain(voltage_run, current_run):
+    """Loop gain from the two probe runs of a double injection.
+
+    voltage_run: (v_out, v_fb) with the probe's voltage source driven.
+    current_run: i, the probe current from out to fb with the current
+    source (unit amplitude, into out) driven.
+    """
+    v_out, v_fb = (np.asarray(item, dtype=complex) for item in voltage_run)
+    current = np.asarray(current_run, dtype=complex)
+    if np.any(v_fb == 0) or np.any(current == 0):
+        raise MeasureError("a probe run gave a zero reading")
+    voltage_gain = -v_out / v_fb
+    current_gain = (1 - current) / current
+    return (voltage_gain * current_gain - 1) / (2 + voltage_gain + current_gain)
+
+
+def phase_margin(frequency, gain):
+    """Least phase margin over the unity-gain crossings of a loop gain.
+
+    The loop gain is positive and real at low frequency for negative
+    feedback.  A loop with no crossing returns 0, a failing value.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if frequency.size < 2 or frequency.shape != gain.shape:
+        raise MeasureError("frequency and gain must be equal 1-D arrays")
+    if not np.all(np.isfinite(gain)):
+        raise MeasureError("loop gain has non-finite points")
+    magnitude_db = 20 * np.log10(np.abs(gain))
+    phase = np.unwrap(np.angle(gain))
+    # phase wraps by whole turns, keep its low-frequency value near zero
+    phase -= 2 * math.pi * round(phase[0] / (2 * math.pi))
+    margins = []
+    for index in range(frequency.size - 1):
+        m0, m1 = magnitude_db[index], magnitude_db[index + 1]
+        if m0 >= 0 > m1:
+            share = m0 / (m0 - m1)
+            crossing_phase = phase[index] + share * (phase[index + 1] - phase[index])
+            margins.append(180 + math.degrees(crossing_phase))
+    if not margins:
+        return 0.0
+    return min(margins)
+
+
+def same_draw(values, relative=1e-4):
+    """Check that readings from runs of one mismatch sample agree."""
+    values = [float(item) for item in values]
+    if len(values) < 2:
+        raise MeasureError("the same-draw check needs at least two runs")
+    reference = values[0]
+    if reference == 0:
+        raise MeasureError("the same-draw reading is zero")
+    worst = max(abs(item - reference) / abs(reference) for item in values)
+    if worst > relative:
+        raise MeasureError(
+            f"runs disagree by {worst:.2e} (limit {relative:.0e}): "
+            "not one mismatch draw")
+    return worst

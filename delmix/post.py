@@ -1,0 +1,190 @@
+"""Figures from the testbenches' raw output.
+
+Each bench deck writes its waveforms with wrdata and its settings to a
+.params file in its run folder; the functions here read them and print
+figures as "name = value".  Run as python3 -m delmix.post BENCH [DIR].
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from delmix import measure
+from delmix.measure import MeasureError
+
+# periods of each phase step that the gain averages over
+GAIN_WINDOW_PERIODS = 20
+
+
+def read_params(path):
+    """Read the key=value settings that a deck echoed."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error}") from error
+    params = {}
+    for item in text.split():
+        key, sep, value = item.partition("=")
+        if not sep:
+            raise MeasureError(f"{path}: unreadable setting {item!r}")
+        try:
+            params[key] = float(value)
+        except ValueError as error:
+            raise MeasureError(f"{path}: {key} is not a number") from error
+    if not params:
+        raise MeasureError(f"{path}: no settings")
+    return params
+
+
+def need(params, *names):
+    missing = [name for name in names if name not in params]
+    if missing:
+        raise MeasureError(f"settings missing: {', '.join(missing)}")
+    return [params[name] for name in names]
+
+
+def gain(folder):
+    params = read_params(folder / "gain.params")
+    flo, vs, step, supply = need(params, "flo", "vs", "step", "supply")
+    table = measure.read_columns(folder / "gain.dat", ["out_p", "out_n", "idd"])
+    time = table["scale"]
+    differential = table["out_p"] - table["out_n"]
+    window = GAIN_WINDOW_PERIODS / flo
+    levels = {}
+    for index, phase in enumerate((0, 90, 180, 270)):
+        stop = (index + 1) * step
+        levels[phase] = measure.average(time, differential, stop - window, stop)
+    figures = {"gain_db": measure.four_phase_gain_db(levels, vs / 2)}
+    stop = 4 * step
+    figures["power_mw"] = 1e3 * supply * measure.average(time, table["idd"], stop - window, stop)
+    return figures
+
+
+# stability runs: LO state and mode, as the deck numbers them
+LO_STATES = {0: "every switch open", 1: "stopped in lo0"}
+MODES = {0: "differential", 1: "common mode"}
+
+
+def stability(folder):
+    figures = {}
+    for mode, figure in ((0, "pm_deg"), (1, "cm_pm_deg")):
+        margins = []
+        for state, label in LO_STATES.items():
+            stem = folder / f"stability_s{state}_m{mode}"
+            volts = measure.read_complex_columns(
+                f"{stem}_v.dat", ["out_p", "out_n", "fb_p", "fb_n"])
+            amps = measure.read_complex_columns(f"{stem}_i.dat", ["i_p", "i_n"])
+            sign = -1 if mode == 0 else 1
+            out = (volts["out_p"] + sign * volts["out_n"]) / 2
+            feedback = (volts["fb_p"] + sign * volts["fb_n"]) / 2
+            current = (amps["i_p"] + sign * amps["i_n"]) / 2
+            gain = measure.loop_gain((out, feedback), current)
+            margin = measure.phase_margin(volts["frequency"], gain)
+            print(f"stability: {MODES[mode]}, LO {label}: {margin:.1f} deg", file=sys.stderr)
+            margins.append(margin)
+        figures[figure] = min(margins)
+    return figures
+
+
+# start-up runs and the time each is judged from
+STARTUP_RUNS = {1: 0.0, 2: 50e-6, 3: 0.0, 4: 0.0}
+BIAS_SETTLE = 0.02
+BIAS_WRONG = 0.10
+OUTPUT_SETTLE = 0.02
+OUTPUT_FROM_VCM = 0.05
+# printed when a run never settles, or settles to a wrong bias or a latched TIA
+NOT_SETTLED_US = 1000.0
+
+
+def startup(folder):
+    params = read_params(folder / "startup.params")
+    reference, vcm = need(params, "rs_ref", "vcm_ref")
+    if reference <= 0 or vcm <= 0:
+        raise MeasureError("the reference operating point is in its zero state")
+    worst = 0.0
+    for run, start in STARTUP_RUNS.items():
+        table = measure.read_columns(
+            folder / f"startup_{run}.dat", ["rs", "out_i_p", "out_i_n", "out_q_p", "out_q_n"])
+        time = table["scale"]
+        final = table["rs"][-1]
+        if abs(final - reference) > BIAS_WRONG * reference:
+            print(f"startup: run {run} ends with the bias at {final / reference:.3f} "
+                  "of its design value", file=sys.stderr)
+            return {"settle_us": NOT_SETTLED_US}
+        settle = measure.settle_time(time, table["rs"], reference, BIAS_SETTLE, start)
+        for name in ("out_i_p", "out_i_n", "out_q_p", "out_q_n"):
+            level = table[name][-1]
+            if abs(level - vcm) > OUTPUT_FROM_VCM:
+                print(f"startup: run {run} ends with {name} at {level:.3f} V, "
+                      f"vcm {vcm:.3f} V", file=sys.stderr)
+                return {"settle_us": NOT_SETTLED_US}
+            settle = max(settle, measure.settle_time(
+                time, table[name], level, OUTPUT_SETTLE, start))
+        print(f"startup: run {run} settles in {settle * 1e6:.3f} us", file=sys.stderr)
+        worst = max(worst, settle)
+    if not math.isfinite(worst):
+        return {"settle_us": NOT_SETTLED_US}
+    return {"settle_us": worst * 1e6}
+
+
+def folding_factor(x, duty):
+    """Source noise in all harmonics over that at the LO fundamental.
+
+    For the exponential window of a 25% switch into a held capacitor,
+    x = Ton / (R C); x -> 0 is the current-mode mixer.
+    """
+    if x <= 0 or not 0 < duty < 0.5:
+        raise MeasureError(f"window out of range: x {x}, duty {duty}")
+    theta = 2 * math.pi * duty
+    fundamental = (np.exp(-1j * theta) - math.exp(-x)) / (x - 1j * theta)
+    return (1 - math.exp(-2 * x)) / (8 * x * duty * abs(fundamental) ** 2)
+
+
+# LO frequencies of the noise runs, as the deck numbers its settings files
+NF_RUNS = ("1", "2")
+
+
+def noise_figure(folder):
+    worst = None
+    for run in NF_RUNS:
+        params = read_params(folder / f"nf_{run}.params")
+        flo, x, duty, total, source_p, source_n = need(
+            params, "flo", "x", "duty", "total", "src_p", "src_n")
+        source = source_p ** 2 + source_n ** 2
+        if total <= 0 or source <= 0:
+            raise MeasureError(f"run {run}: no noise from the output or the source")
+        reference = source / folding_factor(x, duty)
+        figure = 10 * math.log10(total ** 2 / reference)
+        print(f"nf: {flo / 1e9:g} GHz LO, x {x:.3f}, folding {folding_factor(x, duty):.3f}, "
+              f"NF {figure:.2f} dB", file=sys.stderr)
+        worst = figure if worst is None else max(worst, figure)
+    return {"nf_db": worst}
+
+
+BENCHES = {"gain": gain, "nf": noise_figure, "stability": stability, "startup": startup}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: python3 -m delmix.post {{{','.join(BENCHES)}}} [DIR]", file=sys.stderr)
+        return 2
+    folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "."))
+    print(f"{argv[1]}: reading {folder}", file=sys.stderr)
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"{argv[1]}: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,141 @@
+Design review
+=============
+
+The plan of delmix was reviewed by reading and calculation before any
+circuit was drawn.  Each case below gives the failing case that the
+review showed, its severity, the fix or the reason for none, and the test
+or run that covers it.  R1 to R10 come from the review of the plan, S1 to
+S4 from a second review of the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the TIA holding a virtual ground the mixer input is about
+       12 ohm, not 50 ohm, so the RF current is 1.5 times the planned
+       value and the planned unit resistance leaves the replica short.
+     - high
+     - Budgets use I_RF = V_s/(R_s + R_sw + gamma R_B).  The unit
+       resistance is set from the simulated SI current at tt, R_F lies
+       between 1.5 and 2.5 kohm.
+     - ``make r1``: cancel at tt and ss 85 C with the SI at 0 and 45
+       degrees; the chosen code magnitudes must stay at 27 or less.
+       R1_RESULT
+   * - R2
+     - The VM weight droops with abs(a) + abs(b) and a VM node's charge
+       adds a code-dependent tail, so weights scaled from single-axis
+       runs mispredict (22, 22) by 6 to 11%.
+     - high
+     - The code choice carries the droop; first-pass replica runs use
+       codes of equal abs(a) + abs(b); the full-level second pass measures
+       what is left.  A dump node was rejected for its noise.
+     - A make target of the model (replica alone at (16, 16), (22, 22)
+       and (31, 0), each weight within 1% of the model).  It comes with
+       the model and is on the pending list.
+   * - R3
+     - Shared-LO phase noise taken as cancelled only as deep as the
+       carrier, which would put the floor at -79.9 dBm.
+     - medium
+     - Rejected.  With one LO and no SI delay the phase noise leaves the
+       SI in the downconversion itself, whatever the cancellation depth.
+     - Unit tests of the model (shared LO within 1 dB, separate LOs at
+       least 30 dB, 115 ns delay between).  They come with the model.
+   * - R4
+     - Cancel runs need about twice the CPU time budgeted.
+     - medium
+     - First-pass runs are 0.45 us, faults aim at short benches only, and
+       the CPU seconds of every bench are recorded.
+     - ``make cpu`` after the sign-off; the figures are in the CPU
+       record (doc/cpu.rst).
+   * - R5
+     - A stability bench that opens the loop without its feedback load
+       reads the second pole four times too high and passes a TIA that
+       fails 55 degrees.
+     - high
+     - Double-injection probes between out and fb with the loop closed
+       and every load in place.
+     - stability bench at every corner, both LO states; planted fault
+       ``miller_quarter`` (Miller capacitors cut to a quarter) must fail
+       tia_pm.
+   * - R6
+     - The CMFB sensed out inside the OTA, so a common-mode probe at fb
+       saw no CMFB loop and no crossover.
+     - high
+     - The CMFB senses fb_p and fb_n.  A loop with no crossover prints
+       0 degrees.
+     - stability bench (cm_pm_deg); unit test of the phase margin
+       without a crossing; planted fault ``cmfb_uncompensated`` must
+       fail cm_pm.
+   * - R7
+     - A start-up bench that reads only the settle time passes a dead
+       start-up at ss -40 C and a start-up that never lets go at ff 85 C.
+     - high
+     - Each run is judged against the design's own operating point at
+       that corner, within 10%, and the worst of three starts is taken.
+     - startup bench at every corner; planted fault ``startup_removed``
+       must fail startup.
+   * - R8
+     - A gain read at one tone phase loses cos(driver delay), 19.5 dB at
+       tt against 22 dB.
+     - high
+     - One run steps the tone through 0, 90, 180 and 270 degrees and
+       takes the vector difference.
+     - Unit test of the four-phase gain with a 60 degree delay and an
+       offset (within 0.1 dB).  The comparison with a 16-phase sweep at
+       ss -40 C is on the pending list.
+   * - R9
+     - Model agreement at the chosen code moves by -4 to +7.7 dB with the
+       SI phase, so the 2 dB row passes or fails by chance.
+     - high
+     - No switch is shared in series by several slices, the first-pass
+       SI run is at mid code, and model_error_db is an absolute
+       difference.  See also S3.
+     - A make target at eight SI phases at tt.  It comes with the model
+       and is on the pending list.
+   * - R10
+     - A same-draw check on a figure the code moves accepts a fresh
+       mismatch draw about 7% of the time.
+     - low
+     - The cancel bench compares ibias_i across its runs to 1e-4.
+     - cancel bench; unit tests of the check with unequal runs in both
+       orders.
+   * - S1
+     - A TIA whose outputs start near vdd pulls its sum nodes up
+       through R_F, its PMOS pair loses its current and the state can
+       hold, while the bias current reads correct.
+     - high
+     - S1_FIX
+     - startup bench: every run also requires all TIA outputs to settle
+       within 50 mV of vcm, and a fourth run starts with the sum and
+       output nodes at vdd.
+   * - S2
+     - Cancel runs at one SI phase choose nearly the same code, so a DAC
+       that ignores its sign passes every row.
+     - high
+     - The nine cancel runs take fixed SI phases that cover the four
+       code quadrants, both diagonals and the worst rounding, and
+       cancel_db is the worse of the I and Q outputs.
+     - cancel bench; unit tests of the code choice on codes in every
+       quadrant and of the worse-output depth in both orders.
+   * - S3
+     - When the second pass keeps its code, the prediction equals the
+       measurement and model_error_db is 0 whatever the model holds.
+     - high
+     - model_error_db compares the depth predicted from the block runs
+       alone with the full-level residual at that same code.
+     - cancel bench (agreement row at tt).
+   * - S4
+     - The NF requirement spans 0.15 to 1 GHz, but the current-mode
+       folding gives the same figure at every carrier.  At 0.15 GHz the
+       switch's on-time is longer than (R_s + R_sw) C_BB.
+     - medium
+     - The linear equivalent carries the switched-RC window of the on-time
+       and C_BB, and nf_db is the worse of 0.15 and 1 GHz.
+     - nf bench.  The check of the equivalent's conversion gain against
+       a short 0.15 GHz transient is on the pending list.

@@ -1,0 +1,216 @@
+"""Tests of the waveform and loop measurements."""
+
+import math
+
+import numpy as np
+import pytest
+
+from delmix import measure
+from delmix.measure import MeasureError
+
+
+def uneven_time(stop, points, seed=3):
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.2, 1.8, points)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time * stop / time[-1]
+
+
+# phasor over whole periods
+
+def test_phasor_recovers_amplitude_phase_and_drops_offset():
+    frequency = 2.5e6
+    time = uneven_time(1e-6, 20000)
+    wave = 0.3 * np.cos(2 * math.pi * frequency * time + 0.7) + 0.6
+    value = measure.phasor(time, wave, frequency, 0.05e-6, 2)
+    assert abs(value) == pytest.approx(0.3, rel=1e-3)
+    assert np.angle(value) == pytest.approx(0.7, abs=2e-3)
+
+
+def test_phasor_sign_of_phase():
+    frequency = 1e6
+    time = np.linspace(0, 2e-6, 4001)
+    lead = measure.phasor(time, np.cos(2 * math.pi * frequency * time + 0.5), frequency, 0, 1)
+    lag = measure.phasor(time, np.cos(2 * math.pi * frequency * time - 0.5), frequency, 0, 1)
+    assert np.angle(lead) == pytest.approx(0.5, abs=1e-3)
+    assert np.angle(lag) == pytest.approx(-0.5, abs=1e-3)
+
+
+def test_phasor_rejects_part_periods_and_short_records():
+    time = np.linspace(0, 1e-6, 1001)
+    wave = np.cos(2 * math.pi * 2.5e6 * time)
+    with pytest.raises(MeasureError):
+        measure.phasor(time, wave, 2.5e6, 0, 1.5)
+    with pytest.raises(MeasureError):
+        measure.phasor(time, wave, 2.5e6, 0.5e-6, 2)
+
+
+def test_average_over_window():
+    time = np.linspace(0, 4, 401)
+    assert measure.average(time, time, 1, 3) == pytest.approx(2.0)
+
+
+# four-phase gain
+
+def four_phase_levels(gain, amplitude, delay_degrees, offset):
+    return {
+        phase: gain * amplitude * math.cos(math.radians(phase - delay_degrees)) + offset
+        for phase in (0, 90, 180, 270)
+    }
+
+
+def test_four_phase_gain_with_delay_and_offset():
+    levels = four_phase_levels(25.0, 0.005, 60.0, 0.013)
+    assert measure.four_phase_gain_db(levels, 0.005) == pytest.approx(
+        20 * math.log10(25.0), abs=0.1)
+
+
+def test_four_phase_gain_catches_a_factor_of_two():
+    levels = four_phase_levels(25.0, 0.005, 10.0, 0.0)
+    assert measure.four_phase_gain_db(levels, 0.01) == pytest.approx(
+        20 * math.log10(12.5), abs=0.1)
+
+
+def test_four_phase_gain_needs_every_phase():
+    levels = four_phase_levels(25.0, 0.005, 10.0, 0.0)
+    del levels[270]
+    with pytest.raises(MeasureError):
+        measure.four_phase_gain_db(levels, 0.005)
+    with pytest.raises(MeasureError):
+        measure.four_phase_gain_db({0: "x", 90: 1, 180: 1, 270: 1}, 0.005)
+
+
+# settle time
+
+def test_settle_time_of_an_exponential():
+    time = np.linspace(0, 10e-6, 20001)
+    wave = 50e-6 * (1 - np.exp(-(time - 1e-6).clip(0) / 0.2e-6))
+    settle = measure.settle_time(time, wave, 50e-6, 0.02, 0.0)
+    assert settle == pytest.approx(1e-6 + 0.2e-6 * math.log(50), rel=1e-3)
+
+
+def test_settle_time_from_a_later_reference():
+    time = np.linspace(0, 10e-6, 20001)
+    wave = 50e-6 * (1 - np.exp(-(time - 1e-6).clip(0) / 0.2e-6))
+    settle = measure.settle_time(time, wave, 50e-6, 0.02, 1e-6)
+    assert settle == pytest.approx(0.2e-6 * math.log(50), rel=1e-3)
+
+
+def test_settle_time_counts_a_late_excursion():
+    time = np.linspace(0, 10e-6, 10001)
+    wave = np.full_like(time, 1.0)
+    wave[(time > 4e-6) & (time < 5e-6)] = 1.1
+    assert measure.settle_time(time, wave, 1.0, 0.02, 0.0) == pytest.approx(5e-6, abs=2e-9)
+
+
+def test_settle_time_never_settled_is_infinite():
+    time = np.linspace(0, 1e-6, 101)
+    assert measure.settle_time(time, np.zeros_like(time), 1.0, 0.02, 0.0) == math.inf
+
+
+def test_settle_time_rejects_zero_final():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(MeasureError):
+        measure.settle_time(time, time, 0.0, 0.02, 0.0)
+
+
+# double-injection loop gain
+
+def probe_runs(amplifier, transfer, feedback_impedance, output_impedance):
+    """Probe readings of a unilateral loop solved by hand."""
+    forward = amplifier * transfer
+    ratio = output_impedance / feedback_impedance
+    v_out = -(forward + ratio) / (forward + 1 + ratio)
+    v_fb = v_out + 1
+    current = 1 / (1 + (forward + 1) / ratio)
+    return (v_out, v_fb), current
+
+
+def two_pole(frequency, dc_gain, pole1, pole2):
+    s = 1j * frequency
+    return dc_gain / ((1 + s / pole1) * (1 + s / pole2))
+
+
+def test_loop_gain_matches_the_return_ratio():
+    frequency = np.logspace(3, 10, 300)
+    amplifier = two_pole(frequency, 1000, 1e5, 1e8)
+    readings, current = probe_runs(amplifier, 0.5, 2000.0, 300.0)
+    expected = amplifier * 0.5 * 2000 / 2300
+    assert np.allclose(measure.loop_gain(readings, current), expected, rtol=1e-9)
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    dc_gain, pole1, pole2 = 400.0, 1e5, 2e7
+    frequency = np.logspace(3, 10, 2000)
+    gain = two_pole(frequency, dc_gain, pole1, pole2)
+    # exact crossing from |T|^2 = 1
+    a, b, c = 1 / (pole1 * pole2) ** 2, 1 / pole1 ** 2 + 1 / pole2 ** 2, 1 - dc_gain ** 2
+    crossing = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    expected = 180 - math.degrees(math.atan(crossing / pole1) + math.atan(crossing / pole2))
+    assert measure.phase_margin(frequency, gain) == pytest.approx(expected, abs=0.2)
+
+
+def test_phase_margin_without_crossing_fails():
+    frequency = np.logspace(3, 9, 100)
+    gain = two_pole(frequency, 0.5, 1e5, 1e7)
+    assert measure.phase_margin(frequency, gain) == 0.0
+
+
+def two_crossings(first_margin, second_margin):
+    """A loop gain that falls through unity twice, flat in phase at each."""
+    frequency = np.logspace(3, 8, 6)
+    magnitude = np.array([10.0, 2.0, 0.5, 0.5, 2.0, 0.5])
+    first, second = first_margin - 180, second_margin - 180
+    phase = np.radians([0.0, first, first, (first + second) / 2, second, second])
+    return frequency, magnitude * np.exp(1j * phase)
+
+
+def test_phase_margin_takes_the_worst_crossing_in_either_order():
+    assert measure.phase_margin(*two_crossings(40.0, 70.0)) == pytest.approx(40.0)
+    assert measure.phase_margin(*two_crossings(70.0, 40.0)) == pytest.approx(40.0)
+
+
+def test_phase_margin_rejects_broken_input():
+    with pytest.raises(MeasureError):
+        measure.phase_margin([1.0, 2.0], [1.0 + 0j, float("nan")])
+    with pytest.raises(MeasureError):
+        measure.phase_margin([1.0], [1.0 + 0j])
+
+
+# same mismatch draw
+
+def test_same_draw_accepts_equal_runs():
+    assert measure.same_draw([1.02, 1.02, 1.02 * (1 + 2e-5)]) < 1e-4
+
+
+@pytest.mark.parametrize("values", [[1.0, 1.001], [1.001, 1.0]])
+def test_same_draw_rejects_a_fresh_draw_in_either_order(values):
+    with pytest.raises(MeasureError):
+        measure.same_draw(values)
+
+
+def test_same_draw_needs_two_runs():
+    with pytest.raises(MeasureError):
+        measure.same_draw([1.0])
+
+
+# wrdata files
+
+def test_read_columns(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text("0 1 0 3\n1e-9 2 1e-9 4\n")
+    table = measure.read_columns(path, ["a", "b"])
+    assert table["b"][1] == 4 and table["scale"][1] == 1e-9
+
+
+@pytest.mark.parametrize("text", ["", "0 1 0\n1 2 1\n", "0 1 0 x\n1 2 1 3\n", "0 nan 0 1\n1 1 1 1\n"])
+def test_read_columns_rejects_garbled_files(tmp_path, text):
+    path = tmp_path / "run.dat"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        measure.read_columns(path, ["a", "b"])
+
+
+def test_read_columns_rejects_a_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_columns(tmp_path / "none.dat", ["a"])

@@ -1,0 +1,182 @@
+"""Tests of the bench figures read from raw output."""
+
+import math
+
+import numpy as np
+import pytest
+
+from delmix import cpu, post
+from delmix.measure import MeasureError
+
+
+# noise folding of the switched-RC window
+
+def test_folding_of_the_current_mode_mixer():
+    # 25% duty: all harmonics over the fundamental, pi^2/8
+    assert post.folding_factor(1e-6, 0.25) == pytest.approx(math.pi ** 2 / 8, rel=1e-5)
+
+
+def test_folding_grows_towards_sampling():
+    assert post.folding_factor(2.0, 0.25) > post.folding_factor(0.3, 0.25) > 1.0
+    # a long on-time against RC samples: the folding then goes as x / (8 d)
+    assert post.folding_factor(200.0, 0.25) == pytest.approx(200 / 2, rel=0.05)
+
+
+@pytest.mark.parametrize("x, duty", [(0.0, 0.25), (-1.0, 0.25), (1.0, 0.0), (1.0, 0.6)])
+def test_folding_rejects_impossible_windows(x, duty):
+    with pytest.raises(MeasureError):
+        post.folding_factor(x, duty)
+
+
+# settings files
+
+def test_read_params(tmp_path):
+    path = tmp_path / "run.params"
+    path.write_text("flo=1E+09 vs=0.01\n")
+    assert post.read_params(path) == {"flo": 1e9, "vs": 0.01}
+
+
+@pytest.mark.parametrize("text", ["", "flo", "flo=abc", "flo=1e9 vs"])
+def test_read_params_rejects_garbled_settings(tmp_path, text):
+    path = tmp_path / "run.params"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        post.read_params(path)
+
+
+def test_need_names_what_is_missing():
+    with pytest.raises(MeasureError, match="vs"):
+        post.need({"flo": 1.0}, "flo", "vs")
+
+
+# gain bench on a synthetic record
+
+def write_gain_record(folder, gain, delay_degrees, offset):
+    flo, amplitude, step = 1e9, 0.01, 100e-9
+    time = np.linspace(0, 4 * step, 40001)
+    phase = 90 * np.floor(time / step)
+    level = gain * amplitude / 2 * np.cos(np.radians(phase - delay_degrees)) + offset
+    ripple = 0.02 * np.sin(2 * math.pi * 4 * flo * time)
+    out_p = 0.6 + (level + ripple) / 2
+    out_n = 0.6 - (level + ripple) / 2
+    idd = np.full_like(time, 0.013)
+    columns = [time, out_p, time, out_n, time, idd]
+    np.savetxt(folder / "gain.dat", np.column_stack(columns))
+    (folder / "gain.params").write_text(f"flo={flo} vs={amplitude} step={step} supply=1.8")
+
+
+def test_gain_bench_figures(tmp_path):
+    write_gain_record(tmp_path, 25.0, 60.0, 0.004)
+    figures = post.gain(tmp_path)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(25.0), abs=0.1)
+    assert figures["power_mw"] == pytest.approx(1.8 * 13.0, rel=1e-3)
+
+
+def test_gain_bench_needs_its_settings(tmp_path):
+    write_gain_record(tmp_path, 25.0, 60.0, 0.0)
+    (tmp_path / "gain.params").write_text("flo=1e9 vs=0.01")
+    with pytest.raises(MeasureError):
+        post.gain(tmp_path)
+
+
+# start-up bench on synthetic records
+
+def write_startup_runs(folder, settle_by_run, final_scale=1.0, output_level=0.6):
+    time = np.linspace(0, 56e-6, 28001)
+    for run, (start, tau) in settle_by_run.items():
+        bias = 0.1 * final_scale * (1 - np.exp(-np.clip(time - start, 0, None) / tau))
+        out = np.full_like(time, output_level)
+        columns = [time, bias] + [item for _ in range(4) for item in (time, out)]
+        np.savetxt(folder / f"startup_{run}.dat", np.column_stack(columns))
+    (folder / "startup.params").write_text("supply=1.8 rs_ref=0.1 vcm_ref=0.6")
+
+
+def startup_runs(slow_run):
+    runs = {1: (0.2e-6, 0.1e-6), 2: (49e-6, 0.1e-6), 3: (0.0, 0.1e-6), 4: (0.0, 0.1e-6)}
+    start, _ = runs[slow_run]
+    runs[slow_run] = (start, 0.3e-6)
+    return runs
+
+
+@pytest.mark.parametrize("slow_run", [1, 3])
+def test_startup_takes_the_worst_run_in_either_place(tmp_path, slow_run):
+    write_startup_runs(tmp_path, startup_runs(slow_run))
+    start = {1: 0.2e-6, 3: 0.0}[slow_run]
+    expected = (start + 0.3e-6 * math.log(50)) * 1e6
+    assert post.startup(tmp_path)["settle_us"] == pytest.approx(expected, rel=1e-2)
+
+
+def test_startup_judges_from_the_end_of_the_slow_ramp(tmp_path):
+    runs = {1: (0.0, 0.05e-6), 2: (49.5e-6, 0.4e-6), 3: (0.0, 0.05e-6), 4: (0.0, 0.05e-6)}
+    write_startup_runs(tmp_path, runs)
+    # the 50 us ramp is timed from its end, 0.5 us before it started moving
+    expected = (0.4e-6 * math.log(50) - 0.5e-6) * 1e6
+    assert post.startup(tmp_path)["settle_us"] == pytest.approx(expected, rel=1e-2)
+
+
+def test_startup_fails_a_wrong_bias(tmp_path):
+    write_startup_runs(tmp_path, startup_runs(1), final_scale=1.3)
+    assert post.startup(tmp_path)["settle_us"] == post.NOT_SETTLED_US
+
+
+def test_startup_fails_a_latched_output(tmp_path):
+    write_startup_runs(tmp_path, startup_runs(1), output_level=1.75)
+    assert post.startup(tmp_path)["settle_us"] == post.NOT_SETTLED_US
+
+
+def test_startup_fails_a_zero_reference(tmp_path):
+    write_startup_runs(tmp_path, startup_runs(1))
+    (tmp_path / "startup.params").write_text("supply=1.8 rs_ref=0 vcm_ref=0.6")
+    with pytest.raises(MeasureError):
+        post.startup(tmp_path)
+
+
+def test_startup_fails_a_missing_run(tmp_path):
+    write_startup_runs(tmp_path, startup_runs(1))
+    (tmp_path / "startup_3.dat").unlink()
+    with pytest.raises(MeasureError):
+        post.startup(tmp_path)
+
+
+# CPU record
+
+def test_cpu_reads_every_log(tmp_path):
+    run = tmp_path / "spec" / "gain" / "tt"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("x\nTotal analysis time (seconds) = 12.5\n")
+    (run / "post.log").write_text("gain_db = 20\n")
+    other = tmp_path / "spec" / "gain" / "ss"
+    other.mkdir()
+    (other / "run.log").write_text("Total analysis time (seconds) = 30\n")
+    times = cpu.bench_times(tmp_path)
+    assert sorted(seconds for _, seconds in times["gain"]) == [12.5, 30.0]
+
+
+def test_cpu_lists_an_unreadable_log(tmp_path):
+    run = tmp_path / "spec" / "nf" / "tt"
+    run.mkdir(parents=True)
+    (run / "run.log").write_text("no time here\n")
+    assert cpu.main(["cpu", str(tmp_path)]) == 1
+
+
+# noise figure from the two LO frequencies
+
+def write_noise_runs(folder, totals):
+    for run, total in zip(("1", "2"), totals):
+        (folder / f"nf_{run}.params").write_text(
+            f"flo=1e9 x=0.3 duty=0.25 total={total} src_p=1e-6 src_n=1e-6")
+
+
+@pytest.mark.parametrize("totals", [(4e-6, 8e-6), (8e-6, 4e-6)])
+def test_noise_figure_takes_the_worse_carrier_in_either_order(tmp_path, totals):
+    write_noise_runs(tmp_path, totals)
+    folding = post.folding_factor(0.3, 0.25)
+    expected = 10 * math.log10((8e-6) ** 2 * folding / 2e-12)
+    assert post.noise_figure(tmp_path)["nf_db"] == pytest.approx(expected, abs=1e-6)
+
+
+def test_noise_figure_needs_the_source_noise(tmp_path):
+    write_noise_runs(tmp_path, (4e-6, 8e-6))
+    (tmp_path / "nf_2.params").write_text("flo=1e9 x=0.3 duty=0.25 total=1e-5")
+    with pytest.raises(MeasureError):
+        post.noise_figure(tmp_path)

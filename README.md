@@ -1,0 +1,68 @@
+# delmix
+
+delmix is the receive baseband of a short-range in-band full-duplex radio on SKY130. It is a mixer-first I/Q receiver: a four-phase 25% passive mixer on nfet_01v8_lvt switches feeds two fully differential transimpedance amplifiers (TIAs), one for I and one for Q. A second four-phase passive mixer, the vector-modulator (VM) downmixer, downconverts a replica of the transmit signal on the receiver's own LO phases and weights it into the TIA virtual grounds through binary res_high_po DACs, so that the replica cancels the transmit self-interference (SI) before the TIAs amplify it. Because replica and SI pass the same LO edges, transmit phase noise cancels with the carrier.
+
+## Block diagram
+
+```
+ lo0 lo90 lo180 lo270  (25% four-phase LO, 0.15 to 1 GHz)
+   |    |    |     |
+rf o--+--[rx_path I: switches lo0/lo180, drivers]--sum_i_p/n--[TIA I]--out_i_p/n
+ 50R  |                                                 ^^
+      +--[rx_path Q: switches lo90/lo270, drivers]--sum_q_p/n--[TIA Q]--out_q_p/n
+                                                        ^^
+rep o----[vm: four switches, drivers]--I_vm,Q_vm--[DACs a->I, -b->I, b->Q, a->Q]
+                                                   codes a, b: sign + 5 bits
+bias: beta multiplier with start-up --> ibias_i, ibias_q, vcm
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up
+
+You need ngspice, the SKY130 PDK under `$PDK_ROOT`, Python 3 with NumPy and pytest, GNU make, and `signoff`, the sign-off command that judges every figure against the specification. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list in signoff/pending.
+
+| Command | What it does |
+|---|---|
+| `make` | Runs the whole channel at the typical corner through every bench and prints its figures. |
+| `make test` | What CI runs: the pytest tests, then `signoff run` on each configuration in signoff/, then the pending list. |
+| `make r1` | Cancellation at tt and at ss 85 C with the SI at 0 and 45 degrees (design review case R1). |
+| `make cpu` | CPU seconds of every bench run of the last sign-off. |
+
+## Cells
+
+| Cell | File | Contents |
+|---|---|---|
+| delmix | cells/delmix.spice | Top level: bias, two rx_path, vm and the wire-load estimates between them. |
+| rx_path | cells/rx_path.spice | Two mixer switches with their LO drivers, one TIA with R_F, C_F and C_BB. |
+| ota | cells/ota.spice | Two-stage Miller OTA with continuous-time CMFB. |
+| lo_driver | cells/lo_driver.spice | Tapered inverter chain from an LO pin to a switch gate. |
+| vm | cells/vm.spice | Four VM switches with drivers, the code-bit inverters and four vm_dac. |
+| vm_dac | cells/vm_dac.spice | Five binary res_high_po slices per side with per-slice sign steering. |
+| bias | cells/bias.spice | Beta multiplier with start-up, the TIA bias currents and vcm. |
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V |
+| rf | input | Antenna input from a 50 ohm source, AC-coupled on the board |
+| rep | input | Transmit replica from a 50 ohm source, AC-coupled on the board |
+| lo0, lo90, lo180, lo270 | input | Non-overlapping 25% LO phases, full swing |
+| a_sign, a4 to a0 | static input | Code a, sign and magnitude, -31 to +31 |
+| b_sign, b4 to b0 | static input | Code b, same format |
+| out_i_p, out_i_n, out_q_p, out_q_n | output | TIA outputs, common mode at vcm (0.6 V) |
+
+## Testbenches
+
+| Bench | Kind | Figures |
+|---|---|---|
+| gain | deck, whole channel at mid code | gain_db from one run that steps a zero-offset 1 GHz tone through 0, 90, 180 and 270 degrees; power_mw |
+| nf | deck, linear equivalent at mid code | nf_db, the worse of 0.15 and 1 GHz LO |
+| stability | deck, rx_path and bias with every load | pm_deg and cm_pm_deg from double-injection probes between out and fb, the least over the LO stopped with every switch open and stopped in one phase |
+| startup | deck, whole channel with the LO stopped | settle_us, the worst of four starts |
+| cancel | command, whole channel | cancel_db, model_error_db and the chosen codes |
+
+The measurement and code-choice code is in delmix/, with its tests in tests/.
