@@ -4,22 +4,22 @@
 * bias reference, 50 uA sunk at ibias
 xpref ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
-* tail, 2.2 mA
+* tail, 2.2 mA by ratio, about 1.7 mA at its working drain voltage
 xptail tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=440 l=0.5 nf=44 ad=127.6 as=127.6 pd=905.52 ps=905.52
 
 * input pair, body on the tail for headroom
-* Two 960 um halves a side for gm near 15 mS at 1.1 mA, so the pair's own thermal
-* noise stays under 1 nV/rtHz. Each half is its own instance because the kit's
-* model stops binning above about 1000 um in one call.
+* Two 960 um halves a side give about 17 mS at 1 mA, which keeps the pair's own
+* thermal noise under 1 nV/rtHz. Each half is its own instance because the kit's
+* model finds no bin for one call much above 1000 um.
 xpin_p1 x_p in_p tail tail sky130_fd_pr__pfet_01v8_lvt w=960 l=0.5 nf=96 ad=278.4 as=278.4 pd=1975.68 ps=1975.68
 xpin_p2 x_p in_p tail tail sky130_fd_pr__pfet_01v8_lvt w=960 l=0.5 nf=96 ad=278.4 as=278.4 pd=1975.68 ps=1975.68
 xpin_n1 x_n in_n tail tail sky130_fd_pr__pfet_01v8_lvt w=960 l=0.5 nf=96 ad=278.4 as=278.4 pd=1975.68 ps=1975.68
 xpin_n2 x_n in_n tail tail sky130_fd_pr__pfet_01v8_lvt w=960 l=0.5 nf=96 ad=278.4 as=278.4 pd=1975.68 ps=1975.68
 
-* load bias, 50 uA diode with the loads' degeneration scaled up
+* load bias, 50 uA diode degenerated like the loads
 xpbias nbias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xnbias nbias nbias nbias_deg vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* about 4.8 kohm, 0.24 V
+* about 4.8 kohm, 0.2 V
 xrnbias nbias_deg vss vss sky130_fd_pr__res_high_po w=1.41 l=20
 
 * latch release
@@ -37,16 +37,18 @@ xngate steal cref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 p
 xpup_p x_p ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpup_n x_n ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* first-stage loads, 0.75 mA fixed plus 0.35 mA from the CMFB
-* The loads and trim devices share a source resistor, so their flicker noise at x
-* is cut by about 1 + gm R. Long loads keep gm/Id low for the same reason.
-xnload_p x_p nbias deg_p vss sky130_fd_pr__nfet_01v8 w=150 l=2 nf=15 ad=43.5 as=43.5 pd=308.7 ps=308.7
-xnload_n x_n nbias deg_n vss sky130_fd_pr__nfet_01v8 w=150 l=2 nf=15 ad=43.5 as=43.5 pd=308.7 ps=308.7
-xntrim_p x_p cmfb deg_p vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
-xntrim_n x_n cmfb deg_n vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
-* about 220 ohm, 0.24 V at 1.1 mA
-xrdeg_p deg_p vss vss sky130_fd_pr__res_high_po w=5.73 l=2.7
-xrdeg_n deg_n vss vss sky130_fd_pr__res_high_po w=5.73 l=2.7
+* first-stage loads, 0.5 mA fixed plus about 0.3 mA from the CMFB
+* Source resistors cut the loads' flicker noise at x by about 1 + gm R. Keep the
+* trim devices short and undegenerated. When the outputs start low the tail gives
+* well over its working current, and a weaker trim leaves the TIA stuck low or
+* swinging rail to rail at ss.
+xnload_p x_p nbias load_p vss sky130_fd_pr__nfet_01v8 w=130 l=2 nf=13 ad=37.7 as=37.7 pd=267.54 ps=267.54
+xnload_n x_n nbias load_n vss sky130_fd_pr__nfet_01v8 w=130 l=2 nf=13 ad=37.7 as=37.7 pd=267.54 ps=267.54
+* about 300 ohm, 0.16 V
+xrload_p load_p vss vss sky130_fd_pr__res_high_po w=5.73 l=4.1
+xrload_n load_n vss vss sky130_fd_pr__res_high_po w=5.73 l=4.1
+xntrim_p x_p cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+xntrim_n x_n cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 
 * Miller compensation with nulling resistor
 xcc_p x_p cz_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -55,8 +57,9 @@ xcc_n x_n cz_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrz_n cz_n out_n vss sky130_fd_pr__res_high_po w=5.73 l=2.3
 
 * second stage, about 0.9 mA a side
-xnout_p out_p x_p vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.3 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28
-xnout_n out_n x_n vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.3 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28
+* L of 0.6 keeps its flicker noise small at ff, where the first stage has the least gain
+xnout_p out_p x_p vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.6 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
+xnout_n out_n x_n vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.6 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
 xpout_p out_p ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
 xpout_n out_n ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
 

@@ -27,6 +27,8 @@ LOW_DB = 20.0
 SETTLE_S = 60e-9
 STOP_S = SETTLE_S + 1 / OFFSET_HZ
 MID_CODE = (16, 16)
+# full-level runs after the second pass: one on the model's slope, one secant
+FULL_LEVEL_CORRECTIONS = 2
 FIRST_PASS_CODES = ((16, 8), (8, 16))
 
 # SI phase of each run against the replica, in degrees, spread so that the
@@ -160,23 +162,35 @@ def cancel(bench):
     print(f"cancel: model picks {first}, predicting {predicted:.1f} dB", file=sys.stderr)
 
     # second pass, SI and replica together at full level
-    measured = bench.run("full_first", first, si_dbm=SI_DBM, replica_dbm=REPLICA_DBM)
+    measured = bench.run("full_1", first, si_dbm=SI_DBM, replica_dbm=REPLICA_DBM)
     first_depth = canceller.depth_db(si_full, measured)
     figures = {"model_error_db": abs(predicted - first_depth)}
-    final, corrected = canceller.correct_code(first, measured, si_full, replica)
-    print(f"cancel: {first} measures {first_depth:.1f} dB; correction picks {final}, "
-          f"predicting {corrected:.1f} dB", file=sys.stderr)
+    full = {first: measured}
+    print(f"cancel: {first} measures {first_depth:.1f} dB", file=sys.stderr)
 
-    # final run, unless the code stayed, when the second pass is that run
-    if final != first:
-        residual = bench.run("full_final", final, si_dbm=SI_DBM, replica_dbm=REPLICA_DBM)
-        depth = canceller.depth_db(si_full, residual)
-    else:
-        depth = first_depth
+    # corrections at full level: the model's slope, then a secant step
+    for index in range(1, FULL_LEVEL_CORRECTIONS + 1):
+        last = list(full)[-1]
+        if index == 1:
+            code, expected = canceller.correct_code(last, full[last], si_full, replica)
+        else:
+            code, expected = canceller.secant_code(full, si_full, replica)
+        if code in full:
+            break
+        print(f"cancel: correction {index} picks {code}, predicting {expected:.1f} dB",
+              file=sys.stderr)
+        full[code] = bench.run(f"full_{index + 1}", code, si_dbm=SI_DBM, replica_dbm=REPLICA_DBM)
+        print(f"cancel: {code} measures {canceller.depth_db(si_full, full[code]):.1f} dB",
+              file=sys.stderr)
+
+    # the final code is the best that a full-level run measured
+    final = max(full, key=lambda code: canceller.depth_db(si_full, full[code]))
     measure.same_draw(bench.ibias)
-    figures.update({"cancel_db": depth, "code_a": final[0], "code_b": final[1],
+    figures.update({"cancel_db": canceller.depth_db(si_full, full[final]),
+                    "code_a": final[0], "code_b": final[1],
                     "first_code_a": first[0], "first_code_b": first[1],
-                    "si_phase_deg": bench.si_phase, "cpu_s": bench.cpu_seconds})
+                    "full_runs": len(full), "si_phase_deg": bench.si_phase,
+                    "cpu_s": bench.cpu_seconds})
     return figures
 
 

@@ -156,3 +156,27 @@ def correct_code(code, measured, reference, replica, reach=1):
     code = check_code(code)
     seen = _vector(measured, "measured residual") - replica.at(code)
     return choose_code(seen, replica, reference=reference, reach=reach)
+
+
+def secant_code(runs, reference, replica, reach=1):
+    """Code from two or more full-level runs, past the model's slope.
+
+    runs maps measured codes to their residuals.  The model's per-step
+    responses are corrected by a Broyden update along the step between the
+    last two codes, so a slope that the block runs mispredicted is taken
+    from the transistors themselves.
+    """
+    if len(runs) < 2:
+        raise CodeError("the secant step needs two full-level runs")
+    (first, first_residual), (last, last_residual) = list(runs.items())[-2:]
+    first, last = check_code(first), check_code(last)
+    step = np.array(last, dtype=float) - np.array(first, dtype=float)
+    if not step.any():
+        raise CodeError("the last two runs share one code")
+    change = _vector(last_residual, "residual") - _vector(first_residual, "residual")
+    slope = np.column_stack([replica.u, replica.v]) * droop(last, replica.per_unit)
+    slope = slope + np.outer(change - slope @ step, step) / (step @ step)
+    local = ReplicaResponse(u=slope[:, 0], v=slope[:, 1], per_unit=0.0)
+    # the SI as the last run saw it, under the corrected slope
+    seen = _vector(last_residual, "residual") - local.at(last)
+    return choose_code(seen, local, reference=reference, reach=reach)

@@ -91,3 +91,25 @@ def test_garbled_responses_are_rejected():
         canceller.choose_code([1.0, float("nan")], replica)
     with pytest.raises(CodeError):
         canceller.choose_code([1.0], replica)
+
+
+def test_secant_step_recovers_a_mispredicted_slope():
+    true = channel()
+    true.per_unit = 0.0
+    # the block runs saw the b axis 28% weak
+    model = canceller.ReplicaResponse(u=true.u, v=true.v / 1.28, per_unit=0.0)
+    si = si_for((0, -16), true)
+    first, _ = canceller.choose_code(si, model)
+    second, _ = canceller.correct_code(first, si + true.at(first), si, model)
+    runs = {first: si + true.at(first), second: si + true.at(second)}
+    third, _ = canceller.secant_code(runs, si, model)
+    assert third == (0, -16)
+
+
+def test_secant_step_needs_two_codes():
+    replica = channel()
+    with pytest.raises(CodeError):
+        canceller.secant_code({(1, 2): np.array([1.0, 1.0j])}, np.array([1.0, 1.0j]), replica)
+    with pytest.raises(CodeError):
+        canceller.secant_code({(1, 2): np.array([1.0, 1.0j]), (1, 2.0): np.array([1.0, 1.0j])},
+                              np.array([1.0, 1.0j]), replica)

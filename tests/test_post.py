@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from delmix import cpu, post
+from delmix import cpu, measure, post
 from delmix.measure import MeasureError
 
 
@@ -180,3 +180,51 @@ def test_noise_figure_needs_the_source_noise(tmp_path):
     (tmp_path / "nf_2.params").write_text("flo=1e9 x=0.3 duty=0.25 total=1e-5")
     with pytest.raises(MeasureError):
         post.noise_figure(tmp_path)
+
+
+# stability bench on synthetic probe records
+
+def loop_readings(dc_gain, pole1, pole2, frequency):
+    s = 1j * frequency
+    forward = dc_gain / ((1 + s / pole1) * (1 + s / pole2))
+    ratio = 0.2
+    v_out = -(forward + ratio) / (forward + 1 + ratio)
+    current = 1 / (1 + (forward + 1) / ratio)
+    return v_out, v_out + 1, current
+
+
+def write_probe_files(folder, state, mode, readings, frequency):
+    v_out, v_fb, current = readings
+    other = -1 if mode == 0 else 1
+    columns = []
+    for value in (v_out, other * v_out, v_fb, other * v_fb):
+        columns += [frequency, value.real, value.imag]
+    np.savetxt(folder / f"stability_s{state}_m{mode}_v.dat", np.column_stack(columns))
+    columns = []
+    for value in (current, other * current):
+        columns += [frequency, value.real, value.imag]
+    np.savetxt(folder / f"stability_s{state}_m{mode}_i.dat", np.column_stack(columns))
+
+
+def test_stability_separates_the_modes_and_takes_the_worse_state(tmp_path):
+    frequency = np.logspace(3, 10, 1400)
+    # the loop seen by each run: (dc gain, poles); the second pole sets the margin
+    loops = {(0, 0): (300, 1e5, 2e8), (1, 0): (300, 1e5, 5e7),
+             (0, 1): (100, 1e5, 1e7), (1, 1): (100, 1e5, 3e7)}
+    for (state, mode), loop in loops.items():
+        write_probe_files(tmp_path, state, mode, loop_readings(*loop, frequency), frequency)
+    figures = post.stability(tmp_path)
+    expected = {}
+    for (state, mode), (dc_gain, pole1, pole2) in loops.items():
+        gain = dc_gain / ((1 + 1j * frequency / pole1) * (1 + 1j * frequency / pole2))
+        expected.setdefault(mode, []).append(measure.phase_margin(frequency, gain / 1.2))
+    assert figures["pm_deg"] == pytest.approx(min(expected[0]), abs=0.1)
+    assert figures["cm_pm_deg"] == pytest.approx(min(expected[1]), abs=0.1)
+    assert figures["pm_deg"] > figures["cm_pm_deg"] + 5
+
+
+def test_stability_fails_a_missing_run(tmp_path):
+    frequency = np.logspace(3, 10, 100)
+    write_probe_files(tmp_path, 0, 0, loop_readings(300, 1e5, 2e8, frequency), frequency)
+    with pytest.raises(MeasureError):
+        post.stability(tmp_path)
