@@ -20,7 +20,7 @@
 
 .param flo=1g duty=0.25
 * receive switch and C_BB as drawn in rx_path, switch resistance at tt
-.param rsource=50 rswitch=9 wswitch=140 cbb=14.4p
+.param rsource=50 rswitch=9 wswitch=140 cbb=28.8p
 * VM switch of vm
 .param rswitch_vm=12.5 wswitch_vm=100
 .param ton={duty/flo} rpath={rsource + rswitch} x={ton/(rpath*cbb)}
@@ -84,8 +84,17 @@ xsw_q_vm_n vmid_q_vm_n vdd rep_common 0 sky130_fd_pr__nfet_01v8_lvt w={wsw_vm} l
 + ad={0.29*wsw_vm} as={0.29*wsw_vm} pd={2*(wsw_vm + 0.29)} ps={2*(wsw_vm + 0.29)}
 chold_rep rep_common 0 1m
 
+* the running state, so that the operating point never falls back to a
+* pseudo-transient that leaves the 1 mF holds unsettled
+.nodeset v(sum_i_p)=0.6 v(sum_i_n)=0.6 v(sum_q_p)=0.6 v(sum_q_n)=0.6
++ v(rf_common)=0.6 v(rep_common)=0.6
+
 .control
 set num_threads=1
+
+* operating point, checked by the post script
+op
+echo "sum_dc=$&v(sum_i_p) vcm_dc=$&v(vcm)" > nf_0.params
 
 * 1 GHz LO
 noise v(out_i_p,out_i_n) vrf dec 20 100k 5meg 1

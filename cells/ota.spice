@@ -4,11 +4,11 @@
 * bias reference, 50 uA sunk at ibias
 xpref ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
-* tail, 2.2 mA by ratio, about 1.7 mA at its working drain voltage
+* tail, 2.2 mA
 xptail tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=440 l=0.5 nf=44 ad=127.6 as=127.6 pd=905.52 ps=905.52
 
 * input pair, body on the tail for headroom
-* Two 960 um halves a side give about 17 mS at 1 mA, which keeps the pair's own
+* Two 960 um halves a side give about 14 mS at 1.1 mA, which keeps the pair's own
 * thermal noise under 1 nV/rtHz. Each half is its own instance because the kit's
 * model finds no bin for one call much above 1000 um.
 xpin_p1 x_p in_p tail tail sky130_fd_pr__pfet_01v8_lvt w=960 l=0.5 nf=96 ad=278.4 as=278.4 pd=1975.68 ps=1975.68
@@ -19,7 +19,7 @@ xpin_n2 x_n in_n tail tail sky130_fd_pr__pfet_01v8_lvt w=960 l=0.5 nf=96 ad=278.
 * load bias, 50 uA diode degenerated like the loads
 xpbias nbias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xnbias nbias nbias nbias_deg vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* about 4.8 kohm, 0.2 V
+* about 4.8 kohm, 0.24 V
 xrnbias nbias_deg vss vss sky130_fd_pr__res_high_po w=1.41 l=20
 
 * latch release
@@ -37,14 +37,14 @@ xngate steal cref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 p
 xpup_p x_p ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpup_n x_n ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* first-stage loads, 0.5 mA fixed plus about 0.3 mA from the CMFB
+* first-stage loads, 0.75 mA fixed plus about 0.35 mA from the CMFB
 * Source resistors cut the loads' flicker noise at x by about 1 + gm R. Keep the
 * trim devices short and undegenerated. When the outputs start low the tail gives
 * well over its working current, and a weaker trim leaves the TIA stuck low or
 * swinging rail to rail at ss.
 xnload_p x_p nbias load_p vss sky130_fd_pr__nfet_01v8 w=130 l=2 nf=13 ad=37.7 as=37.7 pd=267.54 ps=267.54
 xnload_n x_n nbias load_n vss sky130_fd_pr__nfet_01v8 w=130 l=2 nf=13 ad=37.7 as=37.7 pd=267.54 ps=267.54
-* about 300 ohm, 0.16 V
+* about 300 ohm, 0.23 V
 xrload_p load_p vss vss sky130_fd_pr__res_high_po w=5.73 l=4.1
 xrload_n load_n vss vss sky130_fd_pr__res_high_po w=5.73 l=4.1
 xntrim_p x_p cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16

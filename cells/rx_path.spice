@@ -34,9 +34,9 @@ xcf_n2 fb_p sum_n sky130_fd_pr__cap_mim_m3_1 w=28 l=27
 xcf_n3 fb_p sum_n sky130_fd_pr__cap_mim_m3_1 w=28 l=27
 xcf_n4 fb_p sum_n sky130_fd_pr__cap_mim_m3_1 w=28 l=27
 
-* baseband capacitors, 14 pF a side
-xcbb_p sum_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=8
-xcbb_n sum_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=8
+* baseband capacitors, 29 pF a side, near current mode down to 0.15 GHz
+xcbb_p sum_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=16
+xcbb_n sum_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=16
 * estimated wire load, switch to OTA input
 cwire_sum_p sum_p vss 40f
 cwire_sum_n sum_n vss 40f

@@ -147,7 +147,16 @@ def folding_factor(x, duty):
 NF_RUNS = ("1", "2")
 
 
+# the linear equivalent is only valid with the virtual grounds at vcm
+NF_SUM_FROM_VCM = 0.05
+
+
 def noise_figure(folder):
+    operating = read_params(folder / "nf_0.params")
+    sum_dc, vcm_dc = need(operating, "sum_dc", "vcm_dc")
+    if abs(sum_dc - vcm_dc) > NF_SUM_FROM_VCM:
+        raise MeasureError(f"virtual ground at {sum_dc:.3f} V, vcm {vcm_dc:.3f} V: "
+                           "the operating point is not the running one")
     worst = None
     for run in NF_RUNS:
         params = read_params(folder / f"nf_{run}.params")

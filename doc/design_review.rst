@@ -110,7 +110,11 @@ S4 from a second review of the plan and the specification.
        through R_F, its PMOS pair loses its current and the state can
        hold, while the bias current reads correct.
      - high
-     - S1_FIX
+     - The OTA has a release path.  When the starved pair lets its tail
+       rise above the ibias pin, a spill transistor takes current from
+       the first-stage load bias, so the first-stage outputs rise and the
+       TIA returns to vcm.  Two weak pull-ups hold the first-stage
+       outputs up while pair and loads are both off.
      - startup bench: every run also requires all TIA outputs to settle
        within 50 mV of vcm, and a fourth run starts with the sum and
        output nodes at vdd.

@@ -161,7 +161,8 @@ def test_cpu_lists_an_unreadable_log(tmp_path):
 
 # noise figure from the two LO frequencies
 
-def write_noise_runs(folder, totals):
+def write_noise_runs(folder, totals, sum_dc=0.6):
+    (folder / "nf_0.params").write_text(f"sum_dc={sum_dc} vcm_dc=0.6")
     for run, total in zip(("1", "2"), totals):
         (folder / f"nf_{run}.params").write_text(
             f"flo=1e9 x=0.3 duty=0.25 total={total} src_p=1e-6 src_n=1e-6")
@@ -228,3 +229,9 @@ def test_stability_fails_a_missing_run(tmp_path):
     write_probe_files(tmp_path, 0, 0, loop_readings(300, 1e5, 2e8, frequency), frequency)
     with pytest.raises(MeasureError):
         post.stability(tmp_path)
+
+
+def test_noise_figure_refuses_a_wrong_operating_point(tmp_path):
+    write_noise_runs(tmp_path, (4e-6, 8e-6), sum_dc=0.97)
+    with pytest.raises(MeasureError):
+        post.noise_figure(tmp_path)
