@@ -44,8 +44,8 @@ pending:
 # R1: chosen code magnitudes at tt and ss 85 C, SI at 0 and 45 degrees
 r1:
 	@for phase in 0 45; do \
-	  DELMIX_SI_PHASE=$$phase $(SIGNOFF) sim signoff/delmix.toml cancel --corner tt || exit 1; \
-	  DELMIX_SI_PHASE=$$phase $(SIGNOFF) sim signoff/delmix.toml cancel --corner ss --at temp=85 || exit 1; \
+	  DELMIX_SI_PHASE=$$phase $(SIGNOFF) sim signoff/delmix.toml cancel --corner tt --samples 0 || exit 1; \
+	  DELMIX_SI_PHASE=$$phase $(SIGNOFF) sim signoff/delmix.toml cancel --corner ss --at temp=85 --samples 0 || exit 1; \
 	done
 
 # CPU seconds of every bench run of the last sign-off

@@ -23,12 +23,17 @@ xdut vdd 0 rf rep lo0 lo90 lo180 lo270 a_sign a4 a3 a2 a1 a0 b_sign b4 b3 b2 b1 
 xload_i out_i_p out_i_n next_stage
 xload_q out_q_p out_q_n next_stage
 
-.save v(out_i_p) v(out_i_n) i(vdd)
+* the running state: the operating point has an unstable solution with the
+* TIA outputs near ground, which a transient leaves within about 100 ns
+.nodeset v(out_i_p)=0.6 v(out_i_n)=0.6 v(out_q_p)=0.6 v(out_q_n)=0.6
++ v(xdut.sum_i_p)=0.6 v(xdut.sum_i_n)=0.6 v(xdut.sum_q_p)=0.6 v(xdut.sum_q_n)=0.6
+
+.save v(out_i_p) v(out_i_n) i(vdd) v(xdut.vcm)
 .control
 set num_threads=1
 tran 5p 400n 0 25p
 let idd = -i(vdd)
-wrdata gain.dat v(out_i_p) v(out_i_n) idd
+wrdata gain.dat v(out_i_p) v(out_i_n) idd v(xdut.vcm)
 echo "flo=$&flo vs=$&vs step=$&step supply=$&supply" > gain.params
 rusage time
 .endc

@@ -27,6 +27,10 @@ xvm vdd 0 rep lo0 lo90 lo180 lo270 a_sign a4 a3 a2 a1 a0 b_sign b4 b3 b2 b1 b0
 xload_i out_p out_n next_stage
 xload_q out_q_p out_q_n next_stage
 
+* the running state, away from an unstable solution with the outputs low
+.nodeset v(out_p)=0.6 v(out_n)=0.6 v(fb_p)=0.6 v(fb_n)=0.6 v(out_q_p)=0.6 v(out_q_n)=0.6
++ v(sum_i_p)=0.6 v(sum_i_n)=0.6 v(sum_q_p)=0.6 v(sum_q_n)=0.6
+
 * double-injection probes in both legs
 vprobe_p out_p fb_p dc 0 ac 0
 vprobe_n out_n fb_n dc 0 ac 0
@@ -49,6 +53,8 @@ foreach state 0 1
     alter @vprobe_n[acphase] = 180 - 180 * $mode
     alter @iprobe_p[acmag] = 0
     alter @iprobe_n[acmag] = 0
+    op
+    echo "out_p=$&v(out_p) out_n=$&v(out_n) vcm=$&v(vcm)" > stability_s{$state}_m{$mode}.params
     ac dec 20 10k 20g
     wrdata stability_s{$state}_m{$mode}_v.dat v(out_p) v(out_n) v(fb_p) v(fb_n)
     alter @vprobe_p[acmag] = 0

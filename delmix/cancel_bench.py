@@ -61,14 +61,18 @@ xdut vdd 0 rf rep lo0 lo90 lo180 lo270 a_sign a4 a3 a2 a1 a0 b_sign b4 b3 b2 b1 
 xload_i out_i_p out_i_n next_stage
 xload_q out_q_p out_q_n next_stage
 
-.save v(out_i_p) v(out_i_n) v(out_q_p) v(out_q_n) v(xdut.ibias_i)
+* the running state, away from an unstable solution with the outputs low
+.nodeset v(out_i_p)=0.6 v(out_i_n)=0.6 v(out_q_p)=0.6 v(out_q_n)=0.6
++ v(xdut.sum_i_p)=0.6 v(xdut.sum_i_n)=0.6 v(xdut.sum_q_p)=0.6 v(xdut.sum_q_n)=0.6
+
+.save v(out_i_p) v(out_i_n) v(out_q_p) v(out_q_n) v(xdut.ibias_i) v(xdut.vcm)
 .control
 set num_threads=1
 op
 let ibias_i = v(xdut.ibias_i)
 echo "ibias_i=$&ibias_i" > {name}.params
 tran 10p {stop} 0 50p
-wrdata {name}.dat v(out_i_p) v(out_i_n) v(out_q_p) v(out_q_n)
+wrdata {name}.dat v(out_i_p) v(out_i_n) v(out_q_p) v(out_q_n) v(xdut.vcm)
 rusage time
 .endc
 .end
@@ -114,7 +118,8 @@ class Bench:
         params = read_settings(self.folder / f"{name}.params")
         self.ibias.append(params["ibias_i"])
         table = measure.read_columns(self.folder / f"{name}.dat",
-                                     ["out_i_p", "out_i_n", "out_q_p", "out_q_n"])
+                                     ["out_i_p", "out_i_n", "out_q_p", "out_q_n", "vcm"])
+        measure.check_common_mode(table, ("out_i", "out_q"), SETTLE_S, STOP_S)
         response = []
         for path_name in ("i", "q"):
             differential = table[f"out_{path_name}_p"] - table[f"out_{path_name}_n"]

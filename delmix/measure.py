@@ -88,6 +88,22 @@ def phasor(time, value, frequency, start, periods):
     return 2 * np.trapezoid(window_value * kernel, window_time) / (stop - start)
 
 
+# outputs whose common mode strays further from vcm are not in the running state
+COMMON_MODE_LIMIT = 0.05
+
+
+def check_common_mode(table, pairs, start, stop, limit=COMMON_MODE_LIMIT):
+    """Fail a record whose output pairs leave vcm over [start, stop]."""
+    time = table["scale"]
+    reference = average(time, table["vcm"], start, stop)
+    for pair in pairs:
+        level = average(time, (table[f"{pair}_p"] + table[f"{pair}_n"]) / 2, start, stop)
+        if abs(level - reference) > limit:
+            raise MeasureError(f"{pair} common mode {level:.3f} V against vcm "
+                               f"{reference:.3f} V from {start:g} to {stop:g} s")
+    return reference
+
+
 def four_phase_gain_db(levels, amplitude):
     """Gain from output levels at tone phases 0, 90, 180 and 270 degrees.
 

@@ -49,13 +49,14 @@ def need(params, *names):
 def gain(folder):
     params = read_params(folder / "gain.params")
     flo, vs, step, supply = need(params, "flo", "vs", "step", "supply")
-    table = measure.read_columns(folder / "gain.dat", ["out_p", "out_n", "idd"])
+    table = measure.read_columns(folder / "gain.dat", ["out_p", "out_n", "idd", "vcm"])
     time = table["scale"]
     differential = table["out_p"] - table["out_n"]
     window = GAIN_WINDOW_PERIODS / flo
     levels = {}
     for index, phase in enumerate((0, 90, 180, 270)):
         stop = (index + 1) * step
+        measure.check_common_mode(table, ("out",), stop - window, stop)
         levels[phase] = measure.average(time, differential, stop - window, stop)
     figures = {"gain_db": measure.four_phase_gain_db(levels, vs / 2)}
     stop = 4 * step
@@ -74,6 +75,11 @@ def stability(folder):
         margins = []
         for state, label in LO_STATES.items():
             stem = folder / f"stability_s{state}_m{mode}"
+            operating = read_params(f"{stem}.params")
+            out_p, out_n, vcm = need(operating, "out_p", "out_n", "vcm")
+            if abs((out_p + out_n) / 2 - vcm) > measure.COMMON_MODE_LIMIT:
+                raise MeasureError(f"LO {label}: outputs at {out_p:.3f} and {out_n:.3f} V, "
+                                   f"vcm {vcm:.3f} V: not the running operating point")
             volts = measure.read_complex_columns(
                 f"{stem}_v.dat", ["out_p", "out_n", "fb_p", "fb_n"])
             amps = measure.read_complex_columns(f"{stem}_i.dat", ["i_p", "i_n"])

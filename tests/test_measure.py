@@ -214,3 +214,23 @@ def test_read_columns_rejects_garbled_files(tmp_path, text):
 def test_read_columns_rejects_a_missing_file(tmp_path):
     with pytest.raises(MeasureError):
         measure.read_columns(tmp_path / "none.dat", ["a"])
+
+
+# common mode of the output pairs
+
+def pair_table(level_i, level_q):
+    time = np.linspace(0, 1e-6, 101)
+    return {"scale": time, "vcm": np.full_like(time, 0.6),
+            "out_i_p": np.full_like(time, level_i + 0.01), "out_i_n": np.full_like(time, level_i - 0.01),
+            "out_q_p": np.full_like(time, level_q), "out_q_n": np.full_like(time, level_q)}
+
+
+def test_common_mode_at_vcm_passes():
+    assert measure.check_common_mode(pair_table(0.62, 0.58), ("out_i", "out_q"), 0, 1e-6) == \
+        pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("levels", [(0.6, 0.03), (0.03, 0.6)])
+def test_common_mode_away_from_vcm_fails_on_either_pair(levels):
+    with pytest.raises(MeasureError):
+        measure.check_common_mode(pair_table(*levels), ("out_i", "out_q"), 0, 1e-6)

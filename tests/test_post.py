@@ -60,7 +60,8 @@ def write_gain_record(folder, gain, delay_degrees, offset):
     out_p = 0.6 + (level + ripple) / 2
     out_n = 0.6 - (level + ripple) / 2
     idd = np.full_like(time, 0.013)
-    columns = [time, out_p, time, out_n, time, idd]
+    vcm = np.full_like(time, 0.6)
+    columns = [time, out_p, time, out_n, time, idd, time, vcm]
     np.savetxt(folder / "gain.dat", np.column_stack(columns))
     (folder / "gain.params").write_text(f"flo={flo} vs={amplitude} step={step} supply=1.8")
 
@@ -70,6 +71,15 @@ def test_gain_bench_figures(tmp_path):
     figures = post.gain(tmp_path)
     assert figures["gain_db"] == pytest.approx(20 * math.log10(25.0), abs=0.1)
     assert figures["power_mw"] == pytest.approx(1.8 * 13.0, rel=1e-3)
+
+
+def test_gain_bench_refuses_outputs_away_from_vcm(tmp_path):
+    write_gain_record(tmp_path, 25.0, 60.0, 0.0)
+    data = np.loadtxt(tmp_path / "gain.dat")
+    data[:, 7] = 0.7
+    np.savetxt(tmp_path / "gain.dat", data)
+    with pytest.raises(MeasureError):
+        post.gain(tmp_path)
 
 
 def test_gain_bench_needs_its_settings(tmp_path):
@@ -194,7 +204,9 @@ def loop_readings(dc_gain, pole1, pole2, frequency):
     return v_out, v_out + 1, current
 
 
-def write_probe_files(folder, state, mode, readings, frequency):
+def write_probe_files(folder, state, mode, readings, frequency, out_dc=0.6):
+    (folder / f"stability_s{state}_m{mode}.params").write_text(
+        f"out_p={out_dc} out_n={out_dc} vcm=0.6")
     v_out, v_fb, current = readings
     other = -1 if mode == 0 else 1
     columns = []
@@ -235,3 +247,13 @@ def test_noise_figure_refuses_a_wrong_operating_point(tmp_path):
     write_noise_runs(tmp_path, (4e-6, 8e-6), sum_dc=0.97)
     with pytest.raises(MeasureError):
         post.noise_figure(tmp_path)
+
+
+def test_stability_refuses_an_operating_point_away_from_vcm(tmp_path):
+    frequency = np.logspace(3, 10, 100)
+    for state in (0, 1):
+        for mode in (0, 1):
+            write_probe_files(tmp_path, state, mode, loop_readings(300, 1e5, 2e8, frequency),
+                              frequency, out_dc=0.6 if state == 0 else 0.03)
+    with pytest.raises(MeasureError):
+        post.stability(tmp_path)
