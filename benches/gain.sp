@@ -2,10 +2,12 @@
 .include ../cells/delmix.spice
 .include board.spice
 
-.param flo=1g vs=10m step=100n
+.param flo=1g vs=10m step=100n settle=100n
 .csparam flo={flo}
 .csparam vs={vs}
 .csparam step={step}
+.csparam settle={settle}
+.csparam stop={settle + 4*step}
 .csparam supply={vdd}
 
 * supply and LO
@@ -13,8 +15,8 @@ vdd vdd 0 {vdd}
 xlo lo0 lo90 lo180 lo270 lo_phases period={1/flo}
 xcode a_sign a4 a3 a2 a1 a0 b_sign b4 b3 b2 b1 b0 code_pins a=16 b=16
 
-* zero-offset tone, phase stepped by 90 degrees every step
-brf rf_source 0 v = vs * cos(2*pi*flo*time + pi/2*floor(time/step))
+* zero-offset tone, phase stepped by 90 degrees every step after the settle time
+brf rf_source 0 v = vs * cos(2*pi*flo*time + pi/2*floor(max(time - settle, 0)/step))
 xrf rf_source rf board_port
 xrep 0 rep board_port
 
@@ -23,18 +25,19 @@ xdut vdd 0 rf rep lo0 lo90 lo180 lo270 a_sign a4 a3 a2 a1 a0 b_sign b4 b3 b2 b1 
 xload_i out_i_p out_i_n next_stage
 xload_q out_q_p out_q_n next_stage
 
-* the running state: the operating point has an unstable solution with the
-* TIA outputs near ground, which a transient leaves within about 100 ns
-.nodeset v(out_i_p)=0.6 v(out_i_n)=0.6 v(out_q_p)=0.6 v(out_q_n)=0.6
+* Start the TIAs at vcm. The operating point otherwise lands on an unstable
+* solution with the outputs near ground, which a transient leaves only after
+* up to 110 ns, so the steps also wait for the settle time.
+.ic v(out_i_p)=0.6 v(out_i_n)=0.6 v(out_q_p)=0.6 v(out_q_n)=0.6
 + v(xdut.sum_i_p)=0.6 v(xdut.sum_i_n)=0.6 v(xdut.sum_q_p)=0.6 v(xdut.sum_q_n)=0.6
 
 .save v(out_i_p) v(out_i_n) i(vdd) v(xdut.vcm)
 .control
 set num_threads=1
-tran 5p 400n 0 25p
+tran 5p $&stop 0 25p
 let idd = -i(vdd)
 wrdata gain.dat v(out_i_p) v(out_i_n) idd v(xdut.vcm)
-echo "flo=$&flo vs=$&vs step=$&step supply=$&supply" > gain.params
+echo "flo=$&flo vs=$&vs step=$&step settle=$&settle supply=$&supply" > gain.params
 rusage time
 .endc
 .end

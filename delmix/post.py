@@ -48,18 +48,18 @@ def need(params, *names):
 
 def gain(folder):
     params = read_params(folder / "gain.params")
-    flo, vs, step, supply = need(params, "flo", "vs", "step", "supply")
+    flo, vs, step, settle, supply = need(params, "flo", "vs", "step", "settle", "supply")
     table = measure.read_columns(folder / "gain.dat", ["out_p", "out_n", "idd", "vcm"])
     time = table["scale"]
     differential = table["out_p"] - table["out_n"]
     window = GAIN_WINDOW_PERIODS / flo
     levels = {}
     for index, phase in enumerate((0, 90, 180, 270)):
-        stop = (index + 1) * step
+        stop = settle + (index + 1) * step
         measure.check_common_mode(table, ("out",), stop - window, stop)
         levels[phase] = measure.average(time, differential, stop - window, stop)
     figures = {"gain_db": measure.four_phase_gain_db(levels, vs / 2)}
-    stop = 4 * step
+    stop = settle + 4 * step
     figures["power_mw"] = 1e3 * supply * measure.average(time, table["idd"], stop - window, stop)
     return figures
 

@@ -52,9 +52,9 @@ def test_need_names_what_is_missing():
 # gain bench on a synthetic record
 
 def write_gain_record(folder, gain, delay_degrees, offset):
-    flo, amplitude, step = 1e9, 0.01, 100e-9
-    time = np.linspace(0, 4 * step, 40001)
-    phase = 90 * np.floor(time / step)
+    flo, amplitude, step, settle = 1e9, 0.01, 100e-9, 50e-9
+    time = np.linspace(0, settle + 4 * step, 45001)
+    phase = 90 * np.floor(np.clip(time - settle, 0, None) / step)
     level = gain * amplitude / 2 * np.cos(np.radians(phase - delay_degrees)) + offset
     ripple = 0.02 * np.sin(2 * math.pi * 4 * flo * time)
     out_p = 0.6 + (level + ripple) / 2
@@ -63,7 +63,8 @@ def write_gain_record(folder, gain, delay_degrees, offset):
     vcm = np.full_like(time, 0.6)
     columns = [time, out_p, time, out_n, time, idd, time, vcm]
     np.savetxt(folder / "gain.dat", np.column_stack(columns))
-    (folder / "gain.params").write_text(f"flo={flo} vs={amplitude} step={step} supply=1.8")
+    (folder / "gain.params").write_text(
+        f"flo={flo} vs={amplitude} step={step} settle={settle} supply=1.8")
 
 
 def test_gain_bench_figures(tmp_path):
