@@ -2,7 +2,7 @@
 .include ../cells/delmix.spice
 .include board.spice
 
-.param flo=1g vs=10m step=100n settle=100n
+.param flo=1g vs=10m step=100n settle=50n
 .csparam flo={flo}
 .csparam vs={vs}
 .csparam step={step}
@@ -25,11 +25,14 @@ xdut vdd 0 rf rep lo0 lo90 lo180 lo270 a_sign a4 a3 a2 a1 a0 b_sign b4 b3 b2 b1 
 xload_i out_i_p out_i_n next_stage
 xload_q out_q_p out_q_n next_stage
 
-* Start the TIAs at vcm. The operating point otherwise lands on an unstable
-* solution with the outputs near ground, which a transient leaves only after
-* up to 110 ns, so the steps also wait for the settle time.
-.ic v(out_i_p)=0.6 v(out_i_n)=0.6 v(out_q_p)=0.6 v(out_q_n)=0.6
+* Start from the running state. The DC equations also have an unstable
+* solution with the TIA outputs near ground, and the first-stage outputs
+* and CMFB nodes need a guess near their running values to avoid it.
+.nodeset v(out_i_p)=0.6 v(out_i_n)=0.6 v(out_q_p)=0.6 v(out_q_n)=0.6
 + v(xdut.sum_i_p)=0.6 v(xdut.sum_i_n)=0.6 v(xdut.sum_q_p)=0.6 v(xdut.sum_q_n)=0.6
+.nodeset v(xdut.xrx_i.xamp.x_p)=0.7 v(xdut.xrx_i.xamp.x_n)=0.7 v(xdut.xrx_i.xamp.cmfb)=0.7
++ v(xdut.xrx_i.xamp.tail)=1.25 v(xdut.xrx_q.xamp.x_p)=0.7 v(xdut.xrx_q.xamp.x_n)=0.7
++ v(xdut.xrx_q.xamp.cmfb)=0.7 v(xdut.xrx_q.xamp.tail)=1.25
 
 .save v(out_i_p) v(out_i_n) i(vdd) v(xdut.vcm)
 .control

@@ -30,6 +30,8 @@ xload_q out_q_p out_q_n next_stage
 * the running state, away from an unstable solution with the outputs low
 .nodeset v(out_p)=0.6 v(out_n)=0.6 v(fb_p)=0.6 v(fb_n)=0.6 v(out_q_p)=0.6 v(out_q_n)=0.6
 + v(sum_i_p)=0.6 v(sum_i_n)=0.6 v(sum_q_p)=0.6 v(sum_q_n)=0.6
+.nodeset v(xrx_i.xamp.x_p)=0.7 v(xrx_i.xamp.x_n)=0.7 v(xrx_i.xamp.cmfb)=0.7 v(xrx_i.xamp.tail)=1.25
++ v(xrx_q.xamp.x_p)=0.7 v(xrx_q.xamp.x_n)=0.7 v(xrx_q.xamp.cmfb)=0.7 v(xrx_q.xamp.tail)=1.25
 
 * double-injection probes in both legs
 vprobe_p out_p fb_p dc 0 ac 0

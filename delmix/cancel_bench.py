@@ -24,8 +24,7 @@ SI_DBM = -18.0
 REPLICA_DBM = -6.0
 # first-pass runs sit this far below full level, so the TIAs stay linear
 LOW_DB = 20.0
-# the TIAs leave their start within about 110 ns, and settle in 50 ns more
-SETTLE_S = 160e-9
+SETTLE_S = 100e-9
 STOP_S = SETTLE_S + 1 / OFFSET_HZ
 MID_CODE = (16, 16)
 # full-level runs after the second pass: one on the model's slope, one secant
@@ -62,9 +61,14 @@ xdut vdd 0 rf rep lo0 lo90 lo180 lo270 a_sign a4 a3 a2 a1 a0 b_sign b4 b3 b2 b1 
 xload_i out_i_p out_i_n next_stage
 xload_q out_q_p out_q_n next_stage
 
-* Start the TIAs at vcm, away from an unstable solution with the outputs low.
-.ic v(out_i_p)=0.6 v(out_i_n)=0.6 v(out_q_p)=0.6 v(out_q_n)=0.6
+* Start from the running state. The DC equations also have an unstable
+* solution with the TIA outputs near ground, and the first-stage outputs
+* and CMFB nodes need a guess near their running values to avoid it.
+.nodeset v(out_i_p)=0.6 v(out_i_n)=0.6 v(out_q_p)=0.6 v(out_q_n)=0.6
 + v(xdut.sum_i_p)=0.6 v(xdut.sum_i_n)=0.6 v(xdut.sum_q_p)=0.6 v(xdut.sum_q_n)=0.6
+.nodeset v(xdut.xrx_i.xamp.x_p)=0.7 v(xdut.xrx_i.xamp.x_n)=0.7 v(xdut.xrx_i.xamp.cmfb)=0.7
++ v(xdut.xrx_i.xamp.tail)=1.25 v(xdut.xrx_q.xamp.x_p)=0.7 v(xdut.xrx_q.xamp.x_n)=0.7
++ v(xdut.xrx_q.xamp.cmfb)=0.7 v(xdut.xrx_q.xamp.tail)=1.25
 
 .save v(out_i_p) v(out_i_n) v(out_q_p) v(out_q_n) v(xdut.ibias_i) v(xdut.vcm)
 .control

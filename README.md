@@ -62,7 +62,13 @@ You need ngspice, the SKY130 PDK under `$PDK_ROOT`, Python 3 with NumPy and pyte
 | gain | deck, whole channel at mid code | gain_db from one run that steps a zero-offset 1 GHz tone through 0, 90, 180 and 270 degrees; power_mw |
 | nf | deck, linear equivalent at mid code | nf_db, the worse of 0.15 and 1 GHz LO |
 | stability | deck, rx_path and bias with every load | pm_deg and cm_pm_deg from double-injection probes between out and fb, the least over the LO stopped with every switch open and stopped in one phase |
-| startup | deck, whole channel with the LO stopped | settle_us, the worst of four starts |
+| startup | deck, whole channel with the LO stopped | settle_us, the worst of four starts: a 1 us supply ramp, the end of a 50 us ramp, a zero state at full supply, and the TIA sum and output nodes at vdd; every TIA output must also settle within 50 mV of vcm |
 | cancel | command, whole channel | cancel_db, model_error_db and the chosen codes |
 
-The measurement and code-choice code is in delmix/, with its tests in tests/.
+Every bench feeds rf and rep from 50 ohm sources through 1 nF board capacitors, drives the LO pins with 25% pulses of 40 ps edges through 100 ohm, drives the code pins through 1 kohm, and loads each TIA output pair with 20 kohm across it and 1 pF from each side to ground. The LO starts with lo0 high, so that the operating point sets rf and rep at vcm through a conducting switch. The transient benches start the TIA outputs and sum nodes at vcm and wait before their first window, and every window checks that the outputs sit at vcm.
+
+The cancel bench chooses the code in the way the channel is meant to be calibrated. Three low-level runs (the SI alone at mid code, the replica alone at (16, 8) and (8, 16)) feed the model in delmix/canceller.py, which picks a code and predicts its depth. A full-level run at that code measures the residual, and up to two more full-level runs correct the code, first along the model's slope and then along the slope that the full-level runs measured. cancel_db is the depth of the best full-level run, on the worse of the I and Q outputs, referred to the small-signal SI response of the first pass. model_error_db compares the first-pass prediction with the full-level run at that same code. The nine sign-off runs take fixed SI phases that cover every code quadrant, both diagonals and a near-worst rounding. All runs of one sample share one netlist and seed, and the bench fails unless ibias_i agrees to 1e-4 across them.
+
+The noise figure is a .noise estimate on a linear equivalent of the mixer after Soer et al., "Unified Frequency-Domain Analysis of Switched-Series-RC Passive Mixers and Samplers". ngspice has no periodic noise analysis, so each switch appears as an on-state transistor and each virtual ground as the windowed conductance of its source, with the harmonic folding computed for the on-time and C_BB at 0.15 and 1 GHz.
+
+The measurement and code-choice code is in delmix/, with its tests in tests/. tools/vm_cells.py writes cells/vm.spice and cells/vm_dac.spice (`make cells`). Design failures met so far, with their causes and fixes, are in doc/failures/, and the design review of the plan is in doc/design_review.rst.
