@@ -37,6 +37,9 @@ xload_q out_q_p out_q_n next_stage
 .save v(out_i_p) v(out_i_n) i(vdd) v(xdut.vcm)
 .control
 set num_threads=1
+* The transient's own operating point can land on the low solution; one
+* found by op first carries over to it.
+op
 tran 5p $&stop 0 25p
 let idd = -i(vdd)
 wrdata gain.dat v(out_i_p) v(out_i_n) idd v(xdut.vcm)

@@ -17,11 +17,18 @@ Cause
   .nodeset on the outputs and sum nodes does not move it.
 
 Fix
-  The transient benches start the TIA outputs and sum nodes at vcm with
-  .ic, and wait 100 ns (gain) or 160 ns (cancel) before the first
-  measurement window.  Every window checks that each output pair's common
-  mode lies within 50 mV of vcm and fails the run otherwise, and the
-  stability and nf benches check their operating point the same way before
-  they report.  An OTA whose DC equations have only the running solution
-  would remove the need for the wait; that is left to the next revision of
-  the OTA.
+  Forcing the outputs and sum nodes with .ic did not help: the forced
+  operating point left the CMFB balanced and its trim devices off, and the
+  released outputs fell into the low state within 20 ns at ss -40 C, where
+  one run then stayed there for 320 ns.  The op command itself converges to
+  the running state at every corner tried; it is the transient's own
+  operating point that lands on the low solution.  The gain and cancel
+  decks therefore run op before tran, so that the transient starts from the
+  op solution, and give .nodeset guesses near the running values of the
+  TIA outputs, sum nodes, first-stage outputs, CMFB node and tail.  The
+  gain bench still waits 50 ns and the cancel bench 100 ns before their
+  first window, and every window checks that each output pair's common mode
+  lies within 50 mV of vcm, failing the run otherwise.  The stability and
+  nf benches check their operating point the same way.  An OTA whose DC
+  equations have only the running solution would not need the guesses;
+  that is left to the next revision of the OTA.
