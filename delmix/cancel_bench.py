@@ -70,6 +70,10 @@ xload_q out_q_p out_q_n next_stage
 + v(xdut.xrx_i.xamp.tail)=1.25 v(xdut.xrx_q.xamp.x_p)=0.7 v(xdut.xrx_q.xamp.x_n)=0.7
 + v(xdut.xrx_q.xamp.cmfb)=0.7 v(xdut.xrx_q.xamp.tail)=1.25
 
+* Device bypass skips the static code logic between time steps. It can
+* also mislead an operating point, so every window checks the outputs' level.
+.option bypass=1
+
 .save v(out_i_p) v(out_i_n) v(out_q_p) v(out_q_n) v(xdut.ibias_i) v(xdut.vcm)
 .control
 set num_threads=1
