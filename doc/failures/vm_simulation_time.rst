@@ -12,7 +12,10 @@ Cause
   Replacing its 248 unit resistors by ideal ones saved only 7%.
 
 Fix
-  Device bypass (the sign-off option bypass=1) skips the evaluation of
-  devices whose terminals did not move, which took the same run to 12.0 s.
-  The cancel transients take a 50 ps maximum step, which the local
+  Device bypass (ngspice's bypass=1) skips the evaluation of devices whose
+  terminals did not move, which took the same run to 12.0 s.  Applied to
+  every bench it also misled the operating point of the stability, nf and
+  start-up benches at -40 C onto the TIA's low solution, so only the cancel
+  decks set it, and each of their windows checks that the outputs sit at
+  vcm.  The cancel transients take a 50 ps maximum step, which the local
   truncation error already bounds more tightly near the LO edges.
