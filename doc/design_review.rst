@@ -26,7 +26,10 @@ S4 from a second review of the plan and the specification.
        between 1.5 and 2.5 kohm.
      - ``make r1``: cancel at tt and ss 85 C with the SI at 0 and 45
        degrees; the chosen code magnitudes must stay at 27 or less.
-       R1_RESULT
+       Recorded from the sign-off's own cancel runs (schematic, commit
+       77b7533): tt with the SI at 0 degrees chose (-18, -1), ss -40 C at
+       45 degrees chose (-20, 22).  The runs at ss 85 C and tt at 45
+       degrees are not run yet and are on the pending list.
    * - R2
      - The VM weight droops with abs(a) + abs(b) and a VM node's charge
        adds a code-dependent tail, so weights scaled from single-axis

@@ -18,7 +18,23 @@ bias: beta multiplier with start-up --> ibias_i, ibias_q, vcm
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from the schematic: `signoff sim` runs of each bench at every corner and temperature of its row on commit 77b7533, and for the cancel bench the same nine runs driven in the sign-off's own run folders. The layout is not drawn yet. CI repeats every run with `signoff run`; its spec/table.md is the record.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Conversion gain, 1 GHz LO, I path | at least 22 dB | 27.3 dB | tt 85 C | met (tt -40 C 28.2, ss 85 C 27.6, ff -40 C 27.4 dB) |
+| Power at 1 GHz LO, drivers included | at most 40 mW | 24.3 mW | tt | met |
+| DSB NF, 100 kHz to 5 MHz, mid code, worse of 0.15 and 1 GHz | at most 15 dB | 12.9 dB | ff 85 C | met; stretch 12 dB missed at ff 85 C only |
+| Cancellation of a -18 dBm SI, 0.5 GHz LO, mismatch samples | at least 24 dB | 33.8 dB | ff sample 2 | met, and the 27 dB stretch |
+| Whole channel cancels the SI, typical corner | at least 24 dB | 29.5 dB | tt | met |
+| Whole channel cancels the SI, every corner | at least 24 dB | 29.5 dB | tt | met (ss 50.5, ff 34.1 dB) |
+| Model against transistors, cancellation depth | within 2 dB | 6.4 dB | tt | unmet, on the pending list |
+| TIA differential loop phase margin | at least 55 deg | 63.7 deg | ff -40 C | met |
+| CMFB loop phase margin | at least 45 deg | 50.6 deg | ff -40 C | met |
+| Bias start-up | at most 2 us | 1.71 us | ss -40 C | met |
+| Floor in 5 MHz, model | at most -80 dBm | | | not built: the model comes later |
+
+The gain at tt 27 C, ss -40 C and ff 85 C and the power were read before the last change to the gain bench (an op before its transient) and were 27.9, 28.5 and 25.5 dB and 24.3 mW; the other gain figures are from the final bench. Open items and their reasons are in signoff/pending.
 
 ## Set-up
 
