@@ -15,5 +15,5 @@ Fix
   C_BB is 28.8 pF a side, so the on-time against RC is 0.98 at 0.15 GHz
   and the folding factor 1.32.  The nf bench then reads 12.9 dB at ff
   85 C, and the larger C_BB also lowers the feedback factor at high
-  frequency, so both loop margins rose slightly.  The plan's 10 to 20 pF
-  range was set for the 1 GHz carrier only.
+  frequency, so both loop margins rose slightly.  The first sizing of 10 to
+  20 pF was set for the 1 GHz carrier only.
