@@ -15,6 +15,7 @@ import numpy as np
 
 from delmix import canceller, measure
 from delmix.measure import MeasureError
+from delmix.post import need, read_params
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -124,8 +125,8 @@ class Bench:
         for marker in ("Error", "error:", "Simulation interrupted", "Timestep too small"):
             if marker in log_text:
                 raise MeasureError(f"ngspice reported '{marker}' on {name}")
-        params = read_settings(self.folder / f"{name}.params")
-        self.ibias.append(params["ibias_i"])
+        params = read_params(self.folder / f"{name}.params")
+        self.ibias.append(need(params, "ibias_i")[0])
         table = measure.read_columns(self.folder / f"{name}.dat",
                                      ["out_i_p", "out_i_n", "out_q_p", "out_q_n", "vcm"])
         measure.check_common_mode(table, ("out_i", "out_q"), SETTLE_S, STOP_S)
@@ -134,20 +135,6 @@ class Bench:
             differential = table[f"out_{path_name}_p"] - table[f"out_{path_name}_n"]
             response.append(measure.phasor(table["scale"], differential, OFFSET_HZ, SETTLE_S, 1))
         return np.array(response)
-
-
-def read_settings(path):
-    try:
-        items = Path(path).read_text().split()
-    except OSError as error:
-        raise MeasureError(f"{path}: {error}") from error
-    settings = {}
-    for item in items:
-        key, sep, value = item.partition("=")
-        if not sep:
-            raise MeasureError(f"{path}: unreadable {item!r}")
-        settings[key] = float(value)
-    return settings
 
 
 def si_phase_for(corner, seed):
