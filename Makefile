@@ -3,39 +3,30 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := gain nf stability startup cancel
 
-.PHONY: all typical benches cells test pytest signoff pending r1 cpu clean
+.PHONY: all typical cells test pytest signoff pending r1 r8 crossed cpu clean
 
-# whole channel at the typical corner
+# whole channel at the typical corner, every bench, progress as it runs
 all: typical
 
 typical:
-	$(SIGNOFF) sim signoff/delmix.toml cancel --corner tt --samples 0
-	$(SIGNOFF) sim signoff/delmix.toml gain --corner tt
-
-# every bench at the typical corner, with its temperatures and samples
-benches:
-	@for bench in $(BENCHES); do \
-	  echo "== $$bench at tt"; \
-	  $(SIGNOFF) sim signoff/delmix.toml $$bench --corner tt || exit 1; \
-	done
+	$(PYTHON) tools/typical.py
 
 # cells written by a tool
 cells:
 	$(PYTHON) tools/vm_cells.py
 
 # what CI runs
-test: pytest signoff pending
+test: pytest pending signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
-	@for config in $(CONFIGS); do \
+	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
 
 pending:
 	@echo "== signoff/pending"
@@ -43,10 +34,15 @@ pending:
 
 # R1: chosen code magnitudes at tt and ss 85 C, SI at 0 and 45 degrees
 r1:
-	@for phase in 0 45; do \
-	  DELMIX_SI_PHASE=$$phase $(SIGNOFF) sim signoff/delmix.toml cancel --corner tt --samples 0 || exit 1; \
-	  DELMIX_SI_PHASE=$$phase $(SIGNOFF) sim signoff/delmix.toml cancel --corner ss --at temp=85 --samples 0 || exit 1; \
-	done
+	$(PYTHON) tools/records.py r1
+
+# R8: four-phase gain against a 16-phase sweep at ss -40 C
+r8:
+	$(PYTHON) tools/r8_sweep.py
+
+# crossed corners, recorded in doc/crossed.rst
+crossed:
+	$(PYTHON) tools/records.py crossed
 
 # CPU seconds of every bench run of the last sign-off
 cpu:

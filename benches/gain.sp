@@ -2,11 +2,12 @@
 .include ../cells/delmix.spice
 .include board.spice
 
-.param flo=1g vs=10m step=100n settle=50n
+.param flo=1g vs=10m step=60n settle=10n phase0=0
 .csparam flo={flo}
 .csparam vs={vs}
 .csparam step={step}
 .csparam settle={settle}
+.csparam phase0={phase0}
 .csparam stop={settle + 4*step}
 .csparam supply={vdd}
 
@@ -16,7 +17,7 @@ xlo lo0 lo90 lo180 lo270 lo_phases period={1/flo}
 xcode a_sign a4 a3 a2 a1 a0 b_sign b4 b3 b2 b1 b0 code_pins a=16 b=16
 
 * zero-offset tone, phase stepped by 90 degrees every step after the settle time
-brf rf_source 0 v = vs * cos(2*pi*flo*time + pi/2*floor(max(time - settle, 0)/step))
+brf rf_source 0 v = vs * cos(2*pi*flo*time + pi/180*phase0 + pi/2*floor(max(time - settle, 0)/step))
 xrf rf_source rf board_port
 xrep 0 rep board_port
 
@@ -43,7 +44,7 @@ op
 tran 5p $&stop 0 25p
 let idd = -i(vdd)
 wrdata gain.dat v(out_i_p) v(out_i_n) idd v(xdut.vcm)
-echo "flo=$&flo vs=$&vs step=$&step settle=$&settle supply=$&supply" > gain.params
+echo "flo=$&flo vs=$&vs step=$&step settle=$&settle phase0=$&phase0 supply=$&supply" > gain.params
 rusage time
 .endc
 .end

@@ -16,7 +16,7 @@ from delmix import measure
 from delmix.measure import MeasureError
 
 # periods of each phase step that the gain averages over
-GAIN_WINDOW_PERIODS = 20
+GAIN_WINDOW_PERIODS = 10
 
 
 def read_params(path):
@@ -46,9 +46,14 @@ def need(params, *names):
     return [params[name] for name in names]
 
 
-def gain(folder):
+def gain_levels(folder):
+    """Differential output level at each tone phase step of a gain run.
+
+    Returns the run's settings, its record and the levels keyed by the
+    phase of each step relative to the run's first phase, in degrees.
+    """
     params = read_params(folder / "gain.params")
-    flo, vs, step, settle, supply = need(params, "flo", "vs", "step", "settle", "supply")
+    flo, step, settle = need(params, "flo", "step", "settle")
     table = measure.read_columns(folder / "gain.dat", ["out_p", "out_n", "idd", "vcm"])
     time = table["scale"]
     differential = table["out_p"] - table["out_n"]
@@ -58,9 +63,17 @@ def gain(folder):
         stop = settle + (index + 1) * step
         measure.check_common_mode(table, ("out",), stop - window, stop)
         levels[phase] = measure.average(time, differential, stop - window, stop)
+    return params, table, levels
+
+
+def gain(folder):
+    params, table, levels = gain_levels(folder)
+    flo, vs, step, settle, supply = need(params, "flo", "vs", "step", "settle", "supply")
     figures = {"gain_db": measure.four_phase_gain_db(levels, vs / 2)}
+    window = GAIN_WINDOW_PERIODS / flo
     stop = settle + 4 * step
-    figures["power_mw"] = 1e3 * supply * measure.average(time, table["idd"], stop - window, stop)
+    power = measure.average(table["scale"], table["idd"], stop - window, stop)
+    figures["power_mw"] = 1e3 * supply * power
     return figures
 
 

@@ -1,0 +1,86 @@
+"""Tests of the recorded runs' arithmetic."""
+
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from delmix.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "tools" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+r8_sweep = load("r8_sweep")
+records = load("records")
+
+
+def write_gain_run(folder, gain, delay_degrees, first_phase, offset=0.003):
+    folder.mkdir(parents=True)
+    flo, amplitude, step, settle = 1e9, 0.01, 60e-9, 10e-9
+    time = np.linspace(0, settle + 4 * step, 25001)
+    phase = first_phase + 90 * np.floor(np.clip(time - settle, 0, None) / step)
+    level = gain * amplitude / 2 * np.cos(np.radians(phase - delay_degrees)) + offset
+    columns = [time, 0.6 + level / 2, time, 0.6 - level / 2,
+               time, np.full_like(time, 0.013), time, np.full_like(time, 0.6)]
+    np.savetxt(folder / "gain.dat", np.column_stack(columns))
+    (folder / "gain.params").write_text(
+        f"flo={flo} vs={amplitude} step={step} settle={settle} phase0={first_phase} supply=1.71")
+
+
+@pytest.mark.parametrize("delay", [0.0, 33.0, 200.0])
+def test_sweep_projects_the_gain_on_sixteen_phases(tmp_path, delay):
+    folders = {}
+    for first in r8_sweep.FIRST_PHASES:
+        folders[first] = tmp_path / f"run_{first:g}"
+        write_gain_run(folders[first], 25.0, delay, first)
+    projected, four_phase = r8_sweep.sweep(folders)
+    assert len(projected) == 16
+    for phase, value in projected.items():
+        assert value == pytest.approx(25.0 * math.cos(math.radians(phase - delay)), abs=0.05)
+    for value in four_phase.values():
+        assert value == pytest.approx(20 * math.log10(25.0), abs=0.02)
+
+
+def test_sweep_refuses_overlapping_runs(tmp_path):
+    folders = {}
+    for index, first in enumerate((0.0, 90.0)):
+        folders[first] = tmp_path / f"run_{index}"
+        write_gain_run(folders[first], 25.0, 10.0, first)
+    with pytest.raises(MeasureError):
+        r8_sweep.sweep(folders)
+
+
+def test_sweep_needs_each_run(tmp_path):
+    folder = tmp_path / "run"
+    write_gain_run(folder, 25.0, 10.0, 0.0)
+    (folder / "gain.dat").write_text("0 0.6\n")
+    with pytest.raises(MeasureError):
+        r8_sweep.sweep({0.0: folder})
+
+
+def test_table_rows_read_the_sign_off_table(tmp_path):
+    table = tmp_path / "table.md"
+    table.write_text("| Row | Worst | Status |\n|---|---|---|\n| gain | 27.1 | met |\n"
+                     "| nf | 16.2 | unmet |\n")
+    rows = records.table_rows(table)
+    assert rows == [["Row", "Worst", "Status"], ["gain", "27.1", "met"], ["nf", "16.2", "unmet"]]
+    lines = records.list_table(rows)
+    assert "   * - nf" in lines and "     - unmet" in lines
+
+
+def test_table_rows_refuse_an_empty_table(tmp_path):
+    table = tmp_path / "table.md"
+    table.write_text("no table here\n")
+    with pytest.raises(ValueError):
+        records.table_rows(table)
+    with pytest.raises(OSError):
+        records.table_rows(tmp_path / "missing.md")

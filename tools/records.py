@@ -1,0 +1,158 @@
+#!/usr/bin/env python3
+"""Runs outside the sign-off whose results are kept in doc/.
+
+Usage: python3 tools/records.py {crossed,r1} [JOBS]
+"""
+
+import os
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# crossed corners: corner, conditions, temperature, SI phase of the cancel run
+CROSSED = (
+    ("ss_high_supply", "ss transistors, 1.89 V, -40 C, resistors and capacitors high", -40, 45.0),
+    ("ff_low_supply", "ff transistors, 1.71 V, 85 C, resistors and capacitors low", 85, 135.0),
+    ("ss_low_passives", "ss transistors, 1.71 V, -40 C, resistors and capacitors low", -40, 225.0),
+    ("ff_high_passives", "ff transistors, 1.89 V, 85 C, resistors and capacitors high", 85, 315.0),
+)
+# the shortest bench of each block: rx_path, the bias, the vector modulator
+CROSSED_BENCHES = ("stability", "nf", "startup", "cancel")
+
+# R1: corner, temperature, SI phase
+R1 = (("tt", 27, 0.0), ("tt", 27, 45.0), ("ss", 85, 0.0), ("ss", 85, 45.0))
+
+
+def commit():
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                            capture_output=True, text=True)
+    return result.stdout.strip() or "unknown"
+
+
+def simulate(config, benches, corner, temperature, si_phase, out):
+    """One signoff sim call; returns its run folder and its output."""
+    command = ["signoff", "sim", config, *benches, "--corner", corner,
+               "--at", f"temp={temperature}", "--samples", "0",
+               "--out", str(out.relative_to(ROOT)), "-j", "1"]
+    environment = dict(os.environ, DELMIX_SI_PHASE=f"{si_phase:g}")
+    label = f"{corner} {temperature} C, SI {si_phase:g} degrees"
+    print(f"records: {label} started: {' '.join(command)}", flush=True)
+    started = time.monotonic()
+    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "sim.txt").write_text(output)
+    print(f"records: {label} finished after {time.monotonic() - started:.0f} s "
+          f"(exit {result.returncode})", flush=True)
+    return out, output
+
+
+def table_rows(path):
+    """Rows of the sign-off's markdown table, header first."""
+    rows = []
+    for line in path.read_text().splitlines():
+        if not line.startswith("|") or set(line) <= set("|-"):
+            continue
+        rows.append([cell.strip() for cell in line.strip().strip("|").split("|")])
+    if len(rows) < 2:
+        raise ValueError(f"{path}: no rows")
+    return rows
+
+
+def list_table(rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in rows:
+        for index, cell in enumerate(row):
+            lines.append(f"   {'* -' if index == 0 else '  -'} {cell or ' '}")
+    return lines
+
+
+def run_section(title, note, out, output):
+    """A heading, a note and the sign-off's table of one run, or its last lines."""
+    lines = [title, "-" * len(title), "", note, ""]
+    try:
+        lines += list_table(table_rows(out / "spec" / "table.md"))
+        return lines + [""], True
+    except (OSError, ValueError) as error:
+        lines += [f"No table was written ({error}).  The last lines of the run:", "", "::", ""]
+        lines += ["   " + line for line in output.splitlines()[-12:]]
+        return lines + [""], False
+
+
+def cancel_figures(out):
+    """The cancel bench's printed figures, as "name = value" lines."""
+    logs = sorted((out / "spec" / "cancel").glob("*/command.log"))
+    if not logs:
+        return []
+    return [line.strip() for line in logs[0].read_text(errors="replace").splitlines()
+            if " = " in line]
+
+
+def crossed(jobs):
+    config = "benches/crossed.toml"
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(
+            lambda item: simulate(config, CROSSED_BENCHES, item[0], item[2], item[3],
+                                  ROOT / "build" / "crossed" / item[0]), CROSSED))
+    lines = ["Crossed corners", "===============", "",
+             "Written by tools/records.py (make crossed); edit that, not this file.", "",
+             "The crossed corners take each process with the supply or the passives at",
+             "the end that the sign-off's own corners do not pair with it.  Each block's",
+             "shortest bench runs once at each: stability and nf for rx_path, startup for",
+             "the bias and cancel (no mismatch sample) for the vector modulator.  The",
+             "status column is the sign-off's own verdict of each row at that corner.",
+             f"Every figure is from the schematic, on commit {commit()}.", ""]
+    complete = True
+    for (corner, conditions, _, si_phase), (out, output) in zip(CROSSED, results):
+        section, found = run_section(f"{corner}: {conditions}",
+                                     f"The cancel run takes the SI at {si_phase:g} degrees.",
+                                     out, output)
+        lines += section
+        complete &= found
+    return "crossed.rst", lines, complete
+
+
+def r1(jobs):
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(
+            lambda item: simulate("signoff/delmix.toml", ("cancel",), *item,
+                                  ROOT / "build" / "r1" / f"{item[0]}_{item[1]}_{item[2]:g}"), R1))
+    lines = ["Chosen codes at two SI phases", "=============================", "",
+             "Written by tools/records.py (make r1); edit that, not this file.", "",
+             "The unit resistance of the DACs is set from the SI current at tt, so a",
+             "-18 dBm SI must need a code magnitude of 27 or less on each axis at tt",
+             "and at ss 85 C, with the SI at 0 and at 45 degrees from lo0's pulse",
+             f"centre.  Every figure is from the schematic, on commit {commit()}, with",
+             "no mismatch sample.", ""]
+    complete = True
+    for (corner, temperature, si_phase), (out, output) in zip(R1, results):
+        section, found = run_section(f"{corner} {temperature} C, SI at {si_phase:g} degrees",
+                                     "The cancel bench printed:", out, output)
+        figures = cancel_figures(out)
+        lines += section[:5] + ["::", ""] + ["   " + line for line in figures or ["nothing"]]
+        lines += [""] + section[5:]
+        complete &= found and bool(figures)
+    return "r1_codes.rst", lines, complete
+
+
+RECORDS = {"crossed": crossed, "r1": r1}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in RECORDS:
+        print(f"usage: python3 tools/records.py {{{','.join(RECORDS)}}} [JOBS]", file=sys.stderr)
+        return 2
+    jobs = int(argv[2]) if len(argv) == 3 else 2
+    name, lines, complete = RECORDS[argv[1]](jobs)
+    record = ROOT / "doc" / name
+    record.write_text("\n".join(lines))
+    print(f"records: wrote {record.relative_to(ROOT)}")
+    return 0 if complete else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
