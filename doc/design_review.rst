@@ -5,7 +5,8 @@ The plan of delmix was reviewed by reading and calculation before any
 circuit was drawn.  Each case below gives the failing case that the
 review showed, its severity, the fix or the reason for none, and the test
 or run that covers it.  R1 to R10 come from the review of the plan, S1 to
-S4 from a second review of the plan and the specification.
+S4 from a second review of the plan and the specification, and R11 to R16
+from a review of the landed channel with a few runs of its cancel decks.
 
 .. list-table::
    :header-rows: 1
@@ -146,3 +147,59 @@ S4 from a second review of the plan and the specification.
        and C_BB, and nf_db is the worse of 0.15 and 1 GHz.
      - nf bench.  The check of the equivalent's conversion gain against
        a short 0.15 GHz transient is on the pending list.
+   * - R11
+     - The canceller model assumed R(-a, -b) = -R(a, b).  A slice of
+       positive a injects into a sum node while that node's receive switch
+       conducts, one of negative a while it is isolated, so the four
+       half-axes differ.  A replica run at (0, -21) gave 28% more than the
+       fit from (16, 8) and (8, 16), and five of nine first codes in a CI
+       run left less than 24 dB.
+     - high
+     - The model carries one response per half-axis, a droop fitted from
+       the corner's own runs, and the SI's response at the loading of the
+       code it needs.  The first-pass replica runs are made in the
+       quadrant that the SI needs.
+     - Unit tests of the code choice on a table whose halves differ; the
+       sign pairs at tt in the cancel accuracy record (doc/cancel_accuracy.rst);
+       cancel bench at every corner and sample.
+   * - R12
+     - cancel_db came from a search over full-level transistor runs (a
+       secant step and the best of up to three runs).
+     - high
+     - cancel_db is the depth at the model's final code after the one
+       full-level correction, and first_cancel_db is the depth at its
+       first code.  The secant step and the best-of choice are removed.
+     - cancel bench at every corner and sample, both depths printed.
+   * - R13
+     - CI took 346 CPU-minutes on the schematic, past what a 2-core
+       machine finishes in 120 minutes.
+     - high
+     - Cancel runs of four or five shorter transients with a phasor fitted
+       over part of a period, gain runs of 290 ns instead of 450 ns, and
+       crossed corners, R1 and R8 as make targets outside CI.
+     - The CPU record (doc/cpu.rst): CPU of every bench and the wall and
+       CPU time of a fresh-clone CI run.
+   * - R14
+     - Benches guided the operating point with .nodeset guesses on inner
+       OTA nodes, which an extracted rx_path renames, so they would be
+       ignored with only a warning.
+     - medium
+     - The OTA has one DC solution and no bench guesses inner nodes.  A
+       run whose log warns of a non-existent node fails, and the common
+       mode is checked at every sample of a window.
+     - Unit tests of the log check and of the sample-wise common-mode
+       check; the OTA note (doc/ota.rst) records the operating-point runs.
+   * - R15
+     - Cancel transients were accurate to about 1% of the SI, which moved
+       a 30 dB depth by 2.6 dB.
+     - high
+     - The cancel decks take their settings from a convergence study.
+     - The study at one code at tt (doc/cancel_accuracy.rst).
+   * - R16
+     - With 44 dB of OTA gain the I path's virtual ground was 11.8 ohm and
+       the DAC network took about 5% of the signal, a share that moves
+       with the code.
+     - medium
+     - The OTA's low-frequency gain is at least 60 dB at every corner.
+     - vground bench (OTA gain and the I path's transimpedance at mid
+       code and at (0, 0)); stability, nf and startup at every corner.

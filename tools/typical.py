@@ -29,7 +29,7 @@ class Follower:
     def poll(self):
         for log in sorted(self.folder.glob("spec/*/*/*.log")):
             run = f"{log.parent.name}/{log.stem}"
-            if log.name == "command.log":
+            if log.name in ("command.log", "post.log"):
                 self.print_new_lines(log)
             elif log.name == "run.log" or log.with_suffix(".sp").exists():
                 text = log.read_text(errors="replace")
@@ -78,8 +78,7 @@ def main(argv):
     if missing:
         print(f"no figures from: {', '.join(missing)}")
         return 1
-    print("Every bench ran. Rows marked unmet above are judged against signoff/pending "
-          "only by signoff run.")
+    print("Every bench ran. signoff run judges the unmet rows above against signoff/pending.")
     return 0
 
 
