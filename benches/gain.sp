@@ -25,20 +25,10 @@ xdut vdd 0 rf rep lo0 lo90 lo180 lo270 a_sign a4 a3 a2 a1 a0 b_sign b4 b3 b2 b1 
 xload_i out_i_p out_i_n next_stage
 xload_q out_q_p out_q_n next_stage
 
-* Start from the running state. The DC equations also have an unstable
-* solution with the TIA outputs near ground, and the first-stage outputs
-* and CMFB nodes need a guess near their running values to avoid it.
-.nodeset v(out_i_p)=0.6 v(out_i_n)=0.6 v(out_q_p)=0.6 v(out_q_n)=0.6
-+ v(xdut.sum_i_p)=0.6 v(xdut.sum_i_n)=0.6 v(xdut.sum_q_p)=0.6 v(xdut.sum_q_n)=0.6
-.nodeset v(xdut.xrx_i.xamp.x_p)=0.7 v(xdut.xrx_i.xamp.x_n)=0.7 v(xdut.xrx_i.xamp.cmfb)=0.7
-+ v(xdut.xrx_i.xamp.tail)=1.25 v(xdut.xrx_q.xamp.x_p)=0.7 v(xdut.xrx_q.xamp.x_n)=0.7
-+ v(xdut.xrx_q.xamp.cmfb)=0.7 v(xdut.xrx_q.xamp.tail)=1.25
-
 .save v(out_i_p) v(out_i_n) i(vdd) v(xdut.vcm)
 .control
 set num_threads=1
-* The transient's own operating point can land on the low solution; one
-* found by op first carries over to it.
+* operating point, reported in the log ahead of the transient
 op
 tran 5p $&stop 0 25p
 let idd = -i(vdd)

@@ -27,12 +27,6 @@ xvm vdd 0 rep lo0 lo90 lo180 lo270 a_sign a4 a3 a2 a1 a0 b_sign b4 b3 b2 b1 b0
 xload_i out_p out_n next_stage
 xload_q out_q_p out_q_n next_stage
 
-* the running state, away from an unstable solution with the outputs low
-.nodeset v(out_p)=0.6 v(out_n)=0.6 v(fb_p)=0.6 v(fb_n)=0.6 v(out_q_p)=0.6 v(out_q_n)=0.6
-+ v(sum_i_p)=0.6 v(sum_i_n)=0.6 v(sum_q_p)=0.6 v(sum_q_n)=0.6
-.nodeset v(xrx_i.xamp.x_p)=0.7 v(xrx_i.xamp.x_n)=0.7 v(xrx_i.xamp.cmfb)=0.7 v(xrx_i.xamp.tail)=1.25
-+ v(xrx_q.xamp.x_p)=0.7 v(xrx_q.xamp.x_n)=0.7 v(xrx_q.xamp.cmfb)=0.7 v(xrx_q.xamp.tail)=1.25
-
 * double-injection probes in both legs
 vprobe_p out_p fb_p dc 0 ac 0
 vprobe_n out_n fb_n dc 0 ac 0

@@ -8,40 +8,38 @@ xpref ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=
 xptail tail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=440 l=0.5 nf=44 ad=127.6 as=127.6 pd=905.52 ps=905.52
 
 * input pair, body on the tail for headroom
-* Two 960 um halves a side give about 14 mS at 1.1 mA, which keeps the pair's own
-* thermal noise under 1 nV/rtHz. Each half is its own instance because the kit's
-* model finds no bin for one call much above 1000 um.
-xpin_p1 x_p in_p tail tail sky130_fd_pr__pfet_01v8_lvt w=960 l=0.5 nf=96 ad=278.4 as=278.4 pd=1975.68 ps=1975.68
-xpin_p2 x_p in_p tail tail sky130_fd_pr__pfet_01v8_lvt w=960 l=0.5 nf=96 ad=278.4 as=278.4 pd=1975.68 ps=1975.68
-xpin_n1 x_n in_n tail tail sky130_fd_pr__pfet_01v8_lvt w=960 l=0.5 nf=96 ad=278.4 as=278.4 pd=1975.68 ps=1975.68
-xpin_n2 x_n in_n tail tail sky130_fd_pr__pfet_01v8_lvt w=960 l=0.5 nf=96 ad=278.4 as=278.4 pd=1975.68 ps=1975.68
+* Two 960 um halves a side keep the pair's own thermal noise under 1 nV/rtHz. Each
+* half is its own instance because the kit's model finds no bin for one call much
+* above 1000 um. L of 2 sets the first-stage gain: at 0.5 the pair's own output
+* conductance held the OTA near 44 dB.
+xpin_p1 x_p in_p tail tail sky130_fd_pr__pfet_01v8_lvt w=960 l=2 nf=96 ad=278.4 as=278.4 pd=1975.68 ps=1975.68
+xpin_p2 x_p in_p tail tail sky130_fd_pr__pfet_01v8_lvt w=960 l=2 nf=96 ad=278.4 as=278.4 pd=1975.68 ps=1975.68
+xpin_n1 x_n in_n tail tail sky130_fd_pr__pfet_01v8_lvt w=960 l=2 nf=96 ad=278.4 as=278.4 pd=1975.68 ps=1975.68
+xpin_n2 x_n in_n tail tail sky130_fd_pr__pfet_01v8_lvt w=960 l=2 nf=96 ad=278.4 as=278.4 pd=1975.68 ps=1975.68
 
-* load bias, 50 uA diode degenerated like the loads
-xpbias nbias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+* load bias from replicas of the pair, about 50 uA
+* The loads carry a fixed share of what the pair conducts, so there is no state with
+* the pair starved and the loads holding x low. Keep the mirrors long: in weak
+* inversion a short mirror gains about 2 from its drain voltage, and the loads then
+* outrun the pair and latch the outputs high.
+xprep_p rep in_p tail tail sky130_fd_pr__pfet_01v8_lvt w=45 l=2 nf=5 ad=13.05 as=13.05 pd=92.9 ps=92.9
+xprep_n rep in_n tail tail sky130_fd_pr__pfet_01v8_lvt w=45 l=2 nf=5 ad=13.05 as=13.05 pd=92.9 ps=92.9
+xnrep rep rep vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnrep_mirror pbias rep vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpbias_diode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpbias nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xnbias nbias nbias nbias_deg vss sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * about 4.8 kohm, 0.24 V
 xrnbias nbias_deg vss vss sky130_fd_pr__res_high_po w=1.41 l=20
 
-* latch release
-* Outputs that start near vdd lift the inputs through R_F and starve the pair. The tail
-* then rises above the ibias pin, the spill device conducts and its current is taken
-* from the load bias, so the loads let go of x before the pair does and x rises.
-* The steal is gated by the CMFB reference branch, which conducts only while the
-* outputs sit high, so a low start cannot cut the loads.
-xpspill spill ibias tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
-xnspill spill spill vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnsteal nbias spill steal vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xngate steal cref vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* hold x up when the pair and loads are both off, about 25 uA
+xpup_p x_p ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpup_n x_n ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* hold x up when the pair and loads are both off
-xpup_p x_p ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpup_n x_n ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* first-stage loads, 0.75 mA fixed plus about 0.35 mA from the CMFB
+* first-stage loads, about two thirds of the pair current, the rest from the CMFB
 * Source resistors cut the loads' flicker noise at x by about 1 + gm R. Keep the
-* trim devices short and undegenerated. When the outputs start low the tail gives
-* well over its working current, and a weaker trim leaves the TIA stuck low or
-* swinging rail to rail at ss.
+* trim devices short: an 80/2 trim loads the CMFB output and took its margin to
+* 21 degrees at ss 85 C.
 xnload_p x_p nbias load_p vss sky130_fd_pr__nfet_01v8 w=130 l=2 nf=13 ad=37.7 as=37.7 pd=267.54 ps=267.54
 xnload_n x_n nbias load_n vss sky130_fd_pr__nfet_01v8 w=130 l=2 nf=13 ad=37.7 as=37.7 pd=267.54 ps=267.54
 * about 300 ohm, 0.23 V
@@ -51,17 +49,18 @@ xntrim_p x_p cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=
 xntrim_n x_n cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 
 * Miller compensation with nulling resistor
-xcc_p x_p cz_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc_p x_p cz_p sky130_fd_pr__cap_mim_m3_1 w=33 l=33
 xrz_p cz_p out_p vss sky130_fd_pr__res_high_po w=5.73 l=2.3
-xcc_n x_n cz_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcc_n x_n cz_n sky130_fd_pr__cap_mim_m3_1 w=33 l=33
 xrz_n cz_n out_n vss sky130_fd_pr__res_high_po w=5.73 l=2.3
 
-* second stage, about 0.9 mA a side
-* L of 0.6 keeps its flicker noise small at ff, where the first stage has the least gain
-xnout_p out_p x_p vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.6 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
-xnout_n out_n x_n vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.6 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
-xpout_p out_p ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
-xpout_n out_n ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=46.4 as=46.4 pd=329.28 ps=329.28
+* second stage, about 1.8 mA a side
+* R_F and the next stage load the output with about 0.6 mS, so the gain of this
+* stage comes from its current more than from its length.
+xnout_p out_p x_p vss vss sky130_fd_pr__nfet_01v8 w=480 l=0.9 nf=48 ad=139.2 as=139.2 pd=987.84 ps=987.84
+xnout_n out_n x_n vss vss sky130_fd_pr__nfet_01v8 w=480 l=0.9 nf=48 ad=139.2 as=139.2 pd=987.84 ps=987.84
+xpout_p out_p ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=640 l=1 nf=64 ad=185.6 as=185.6 pd=1317.12 ps=1317.12
+xpout_n out_n ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=640 l=1 nf=64 ad=185.6 as=185.6 pd=1317.12 ps=1317.12
 
 * common-mode sense, capacitors bypass the sense resistors
 xrsense_p cm_p cm_sense vss sky130_fd_pr__res_high_po w=0.69 l=100
