@@ -7,6 +7,7 @@ figures as "name = value".  Run as python3 -m delmix.post BENCH [DIR].
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -39,6 +40,24 @@ def read_params(path):
     return params
 
 
+# ngspice ignores a .nodeset or .ic on a missing node with only this warning
+IGNORED_NODE = re.compile(r"non-existent node\s*-?\s*(\S*)", re.IGNORECASE)
+
+
+def check_log(folder):
+    """Fail a run whose ngspice log shows an ignored operating-point guess."""
+    path = Path(folder) / "run.log"
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if not text.strip():
+        raise MeasureError(f"{path}: empty log")
+    ignored = [match.group(1).rstrip(",") for match in IGNORED_NODE.finditer(text)]
+    if ignored:
+        raise MeasureError(f"{path}: guesses on non-existent nodes: {', '.join(ignored)}")
+
+
 def need(params, *names):
     missing = [name for name in names if name not in params]
     if missing:
@@ -64,6 +83,14 @@ def gain(folder):
     return figures
 
 
+def check_running(path, label):
+    """Fail an operating point whose outputs are away from vcm."""
+    out_p, out_n, vcm = need(read_params(path), "out_p", "out_n", "vcm")
+    if abs((out_p + out_n) / 2 - vcm) > measure.COMMON_MODE_LIMIT:
+        raise MeasureError(f"{label}: outputs at {out_p:.3f} and {out_n:.3f} V, "
+                           f"vcm {vcm:.3f} V: not the running operating point")
+
+
 # stability runs: LO state and mode, as the deck numbers them
 LO_STATES = {0: "every switch open", 1: "stopped in lo0"}
 MODES = {0: "differential", 1: "common mode"}
@@ -75,11 +102,7 @@ def stability(folder):
         margins = []
         for state, label in LO_STATES.items():
             stem = folder / f"stability_s{state}_m{mode}"
-            operating = read_params(f"{stem}.params")
-            out_p, out_n, vcm = need(operating, "out_p", "out_n", "vcm")
-            if abs((out_p + out_n) / 2 - vcm) > measure.COMMON_MODE_LIMIT:
-                raise MeasureError(f"LO {label}: outputs at {out_p:.3f} and {out_n:.3f} V, "
-                                   f"vcm {vcm:.3f} V: not the running operating point")
+            check_running(f"{stem}.params", f"LO {label}")
             volts = measure.read_complex_columns(
                 f"{stem}_v.dat", ["out_p", "out_n", "fb_p", "fb_n"])
             amps = measure.read_complex_columns(f"{stem}_i.dat", ["i_p", "i_n"])
@@ -136,6 +159,37 @@ def startup(folder):
     return {"settle_us": worst * 1e6}
 
 
+# vground runs as the deck numbers them, and the tone of the transimpedance
+VGROUND_RUNS = {0: "mid", 1: "zero"}
+VGROUND_SIGNAL = 2.5e6
+
+
+def vground(folder):
+    figures = {}
+    for number, run in VGROUND_RUNS.items():
+        check_running(folder / f"vground_{number}.params", f"code {run}")
+        table = measure.read_complex_columns(
+            folder / f"vground_{number}.dat", ["out_p", "out_n", "sum_p", "sum_n"])
+        frequency = table["frequency"]
+        if frequency.size != 2 or frequency[0] >= VGROUND_SIGNAL / 100 \
+                or not math.isclose(frequency[1], VGROUND_SIGNAL, rel_tol=1e-6):
+            raise MeasureError(f"code {run}: expected points at low frequency and "
+                               f"{VGROUND_SIGNAL:g} Hz, found {frequency}")
+        output = table["out_p"] - table["out_n"]
+        virtual_ground = table["sum_p"] - table["sum_n"]
+        # a unit current into sum_p and out of sum_n gives 2 R_F across the outputs
+        zt = abs(output[1]) / 2
+        print(f"vground: code {run}, |Zt| {zt:.1f} ohm at {VGROUND_SIGNAL / 1e6:g} MHz, "
+              f"virtual ground {abs(virtual_ground[0]) / 2:.2f} ohm at {frequency[0]:g} Hz",
+              file=sys.stderr)
+        figures[f"zt_{run}_ohm"] = zt
+        if run == "mid":
+            if abs(virtual_ground[0]) == 0:
+                raise MeasureError("no signal at the virtual ground")
+            figures["ota_gain_db"] = 20 * math.log10(abs(output[0] / virtual_ground[0]))
+    return figures
+
+
 def folding_factor(x, duty):
     """Source noise in all harmonics over that at the LO fundamental.
 
@@ -179,7 +233,8 @@ def noise_figure(folder):
     return {"nf_db": worst}
 
 
-BENCHES = {"gain": gain, "nf": noise_figure, "stability": stability, "startup": startup}
+BENCHES = {"gain": gain, "nf": noise_figure, "stability": stability, "startup": startup,
+           "vground": vground}
 
 
 def main(argv):
@@ -189,6 +244,7 @@ def main(argv):
     folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "."))
     print(f"{argv[1]}: reading {folder}", file=sys.stderr)
     try:
+        check_log(folder)
         figures = BENCHES[argv[1]](folder)
     except MeasureError as error:
         print(f"{argv[1]}: {error}", file=sys.stderr)

@@ -258,3 +258,98 @@ def test_stability_refuses_an_operating_point_away_from_vcm(tmp_path):
                               frequency, out_dc=0.6 if state == 0 else 0.03)
     with pytest.raises(MeasureError):
         post.stability(tmp_path)
+
+
+# ngspice log of a run
+
+def write_log(folder, text):
+    (folder / "run.log").write_text(text)
+
+
+def test_log_without_warnings_passes(tmp_path):
+    write_log(tmp_path, "Note: Simulation executed from .control section\n")
+    post.check_log(tmp_path)
+
+
+@pytest.mark.parametrize("line", [
+    "Warning : Nodeset on non-existent node - xdut.xrx_i.xamp.x_p, ignored",
+    "Warning : IC on non-existent node - xdut.sum_i_p, ignored",
+    "WARNING : nodeset on NON-EXISTENT node - tail, ignored",
+])
+def test_log_with_an_ignored_guess_fails(tmp_path, line):
+    write_log(tmp_path, f"Circuit: * deck\n{line}\nNo. of Data Rows : 1\n")
+    with pytest.raises(MeasureError, match="non-existent"):
+        post.check_log(tmp_path)
+
+
+@pytest.mark.parametrize("text", [None, "", "\n\n"])
+def test_missing_or_empty_log_fails(tmp_path, text):
+    if text is not None:
+        write_log(tmp_path, text)
+    with pytest.raises(MeasureError):
+        post.check_log(tmp_path)
+
+
+def test_main_fails_a_bench_whose_log_names_a_missing_node(tmp_path, capsys):
+    write_noise_runs(tmp_path, (4e-6, 8e-6))
+    write_log(tmp_path, "Note: done\n")
+    assert post.main(["post", "nf", str(tmp_path)]) == 0
+    assert "nf_db = " in capsys.readouterr().out
+    write_log(tmp_path, "Warning : Nodeset on non-existent node - x_p, ignored\n")
+    assert post.main(["post", "nf", str(tmp_path)]) == 1
+    assert "nf_db" not in capsys.readouterr().out
+
+
+def test_main_fails_without_a_log(tmp_path):
+    write_noise_runs(tmp_path, (4e-6, 8e-6))
+    assert post.main(["post", "nf", str(tmp_path)]) == 1
+
+
+# virtual-ground bench on synthetic AC points
+
+def write_vground_runs(folder, gains, zt_by_run, out_dc=0.6):
+    frequency = np.array([1e3, 2.5e6])
+    for number, (run, gain) in enumerate(zip(("mid", "zero"), gains)):
+        (folder / f"vground_{number}.params").write_text(
+            f"out_p={out_dc} out_n={out_dc} vcm=0.6")
+        # unit current into sum_p: out_p - out_n = 2 Zt, sum_p - sum_n = (out_p - out_n) / -A
+        output = np.array([2 * 1990.0, 2 * zt_by_run[run] * np.exp(-0.2j)])
+        virtual_ground = -output / gain
+        out_p, out_n = output / 2, -output / 2
+        sum_p, sum_n = virtual_ground / 2, -virtual_ground / 2
+        columns = []
+        for value in (out_p, out_n, sum_p, sum_n):
+            columns += [frequency, value.real, value.imag]
+        np.savetxt(folder / f"vground_{number}.dat", np.column_stack(columns))
+
+
+@pytest.mark.parametrize("zt_mid, zt_zero", [(1897.0, 1960.0), (1960.0, 1897.0)])
+def test_vground_reads_both_codes_in_either_order(tmp_path, zt_mid, zt_zero):
+    write_vground_runs(tmp_path, (1000.0, 30.0), {"mid": zt_mid, "zero": zt_zero})
+    figures = post.vground(tmp_path)
+    assert figures["zt_mid_ohm"] == pytest.approx(zt_mid, rel=1e-6)
+    assert figures["zt_zero_ohm"] == pytest.approx(zt_zero, rel=1e-6)
+    # the gain is taken at mid code, never from the other run
+    assert figures["ota_gain_db"] == pytest.approx(60.0, abs=1e-6)
+
+
+def test_vground_refuses_a_wrong_operating_point(tmp_path):
+    write_vground_runs(tmp_path, (1000.0, 1000.0), {"mid": 1900.0, "zero": 1950.0}, out_dc=0.03)
+    with pytest.raises(MeasureError):
+        post.vground(tmp_path)
+
+
+def test_vground_fails_a_missing_run(tmp_path):
+    write_vground_runs(tmp_path, (1000.0, 1000.0), {"mid": 1900.0, "zero": 1950.0})
+    (tmp_path / "vground_1.dat").unlink()
+    with pytest.raises(MeasureError):
+        post.vground(tmp_path)
+
+
+def test_vground_fails_a_sweep_at_the_wrong_frequency(tmp_path):
+    write_vground_runs(tmp_path, (1000.0, 1000.0), {"mid": 1900.0, "zero": 1950.0})
+    data = np.loadtxt(tmp_path / "vground_0.dat")
+    data[1, 0::3] = 2.0e6
+    np.savetxt(tmp_path / "vground_0.dat", data)
+    with pytest.raises(MeasureError):
+        post.vground(tmp_path)
