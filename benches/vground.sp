@@ -37,7 +37,7 @@ foreach run 0 1
   end
   op
   echo "out_p=$&v(out_i_p) out_n=$&v(out_i_n) vcm=$&v(vcm)" > vground_{$run}.params
-  ac lin 2 1k 2.5meg
+  ac lin 3 1k 2.5meg
   wrdata vground_{$run}.dat v(out_i_p) v(out_i_n) v(sum_i_p) v(sum_i_n)
 end
 rusage time

@@ -171,14 +171,14 @@ def vground(folder):
         table = measure.read_complex_columns(
             folder / f"vground_{number}.dat", ["out_p", "out_n", "sum_p", "sum_n"])
         frequency = table["frequency"]
-        if frequency.size != 2 or frequency[0] >= VGROUND_SIGNAL / 100 \
-                or not math.isclose(frequency[1], VGROUND_SIGNAL, rel_tol=1e-6):
+        if frequency[0] >= VGROUND_SIGNAL / 100 \
+                or not math.isclose(frequency[-1], VGROUND_SIGNAL, rel_tol=1e-6):
             raise MeasureError(f"code {run}: expected points at low frequency and "
                                f"{VGROUND_SIGNAL:g} Hz, found {frequency}")
         output = table["out_p"] - table["out_n"]
         virtual_ground = table["sum_p"] - table["sum_n"]
         # a unit current into sum_p and out of sum_n gives 2 R_F across the outputs
-        zt = abs(output[1]) / 2
+        zt = abs(output[-1]) / 2
         print(f"vground: code {run}, |Zt| {zt:.1f} ohm at {VGROUND_SIGNAL / 1e6:g} MHz, "
               f"virtual ground {abs(virtual_ground[0]) / 2:.2f} ohm at {frequency[0]:g} Hz",
               file=sys.stderr)

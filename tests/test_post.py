@@ -308,12 +308,12 @@ def test_main_fails_without_a_log(tmp_path):
 # virtual-ground bench on synthetic AC points
 
 def write_vground_runs(folder, gains, zt_by_run, out_dc=0.6):
-    frequency = np.array([1e3, 2.5e6])
+    frequency = np.array([1e3, 1.2505e6, 2.5e6])
     for number, (run, gain) in enumerate(zip(("mid", "zero"), gains)):
         (folder / f"vground_{number}.params").write_text(
             f"out_p={out_dc} out_n={out_dc} vcm=0.6")
         # unit current into sum_p: out_p - out_n = 2 Zt, sum_p - sum_n = (out_p - out_n) / -A
-        output = np.array([2 * 1990.0, 2 * zt_by_run[run] * np.exp(-0.2j)])
+        output = np.array([2 * 1990.0, 2 * 1980.0, 2 * zt_by_run[run] * np.exp(-0.2j)])
         virtual_ground = -output / gain
         out_p, out_n = output / 2, -output / 2
         sum_p, sum_n = virtual_ground / 2, -virtual_ground / 2
@@ -349,7 +349,7 @@ def test_vground_fails_a_missing_run(tmp_path):
 def test_vground_fails_a_sweep_at_the_wrong_frequency(tmp_path):
     write_vground_runs(tmp_path, (1000.0, 1000.0), {"mid": 1900.0, "zero": 1950.0})
     data = np.loadtxt(tmp_path / "vground_0.dat")
-    data[1, 0::3] = 2.0e6
+    data[-1, 0::3] = 2.0e6
     np.savetxt(tmp_path / "vground_0.dat", data)
     with pytest.raises(MeasureError):
         post.vground(tmp_path)
