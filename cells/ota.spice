@@ -54,7 +54,7 @@ xrz_p cz_p out_p vss sky130_fd_pr__res_high_po w=5.73 l=2.3
 xcc_n x_n cz_n sky130_fd_pr__cap_mim_m3_1 w=33 l=33
 xrz_n cz_n out_n vss sky130_fd_pr__res_high_po w=5.73 l=2.3
 
-* second stage, about 1.8 mA a side
+* second stage, about 1.1 mA a side
 * R_F and the next stage load the output with about 0.6 mS, so the gain of this
 * stage comes from its current more than from its length.
 xnout_p out_p x_p vss vss sky130_fd_pr__nfet_01v8 w=480 l=0.9 nf=48 ad=139.2 as=139.2 pd=987.84 ps=987.84
