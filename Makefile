@@ -25,6 +25,12 @@ benches:
 cells:
 	$(PYTHON) tools/vm_cells.py
 
+# rx_path drawn in Magic, and its picture for the docs
+.PHONY: layout
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/rx_path.tcl
+	$(PYTHON_EXE) layout/picture.py build/layout/rx_path.gds doc/rx_path.png
+
 # what CI runs
 test: pytest signoff pending
 

@@ -1,0 +1,552 @@
+# rx_path layout
+
+drc off
+snap internal
+set grid 0.005
+
+# Each row of devices has a routing channel above it, with one met2 track for
+# each net that the row uses. Device pins rise to their tracks on met3. Nets
+# that span several channels join on a met3 spine column at the right edge.
+set track_width 0.5
+set track_pitch 1.0
+set power_width 2.0
+set power_nets {vdd vss tail}
+set device_gap 2.0
+set row_gap 2.5
+set spine_pitch 1.5
+
+# Snap to the manufacturing grid
+proc g {value} {
+    global grid
+    return [format %.3f [expr {round($value / $grid) * $grid}]]
+}
+
+# Paint a rectangle in um
+proc rect {layer x1 y1 x2 y2} {
+    box [g [expr {min($x1, $x2)}]]um [g [expr {min($y1, $y2)}]]um \
+        [g [expr {max($x1, $x2)}]]um [g [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+# Draw a square via centred on a point
+proc via {type x y size} {
+    set half [expr {$size / 2.0}]
+    rect $type [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Stack vias from met1 to met3 at a point
+proc stack13 {x y} {
+    via via1 $x $y 0.32
+    rect metal2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    via via2 $x $y 0.5
+}
+
+# Stack a via from met3 to met4 at a point
+proc stack34 {x y} {
+    via via3 $x $y 0.5
+}
+
+# Bounding box in um of one layer of a cell, inside a search window
+proc layer_bbox {cell layer x1 y1 x2 y2} {
+    load $cell
+    select clear
+    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    select area $layer
+    set bbox [select bbox]
+    select clear
+    load rx_path
+    if {[llength $bbox] != 4 || [lindex $bbox 0] == [lindex $bbox 2]} {
+        error "no $layer in $cell inside $x1 $y1 $x2 $y2"
+    }
+    set result {}
+    foreach value $bbox {lappend result [expr {$value * 0.005}]}
+    return $result
+}
+
+# Generate a kit device once for each set of parameters
+# The cells are named here, because the toolkit's short hash of the
+# parameters gave two different devices the same cell name.
+set made {}
+proc make {generator args} {
+    global made
+    set key [list $generator {*}$args]
+    if {![dict exists $made $key]} {
+        set parameters [magic::gencell_defaults $generator sky130 [dict create {*}$args]]
+        set name ${generator}_[dict size $made]
+        cellname create $name
+        pushstack $name
+        sky130::${generator}_draw $parameters
+        property library sky130
+        property gencell $generator
+        property parameters $parameters
+        popstack
+        dict set made $key $name
+        load rx_path
+    }
+    return [dict get $made $key]
+}
+
+# Place a device with its origin at a point
+proc place {name cell x y} {
+    load rx_path
+    box 0 0 0 0
+    getcell $cell child 0 0 parent [g $x]um [g $y]um
+    identify $name
+}
+
+# Device geometry, relative to the cell origin
+set shapes {}
+proc mos_shape {cell w} {
+    global shapes
+    if {[dict exists $shapes $cell]} {return [dict get $shapes $cell]}
+    set ring [layer_bbox $cell locali -500 -500 500 500]
+    lassign $ring rx1 ry1 rx2 ry2
+    set half [expr {$w / 2.0}]
+    set stripes [layer_bbox $cell metal1 [expr {$rx1 + 0.2}] -0.01 [expr {$rx2 - 0.2}] 0.01]
+    set top [layer_bbox $cell metal1 [expr {$rx1 + 0.2}] [expr {$half + 0.05}] [expr {$rx2 - 0.2}] [expr {$half + 0.6}]]
+    set bottom [layer_bbox $cell metal1 [expr {$rx1 + 0.2}] [expr {-$half - 0.6}] [expr {$rx2 - 0.2}] [expr {-$half - 0.05}]]
+    set tie [layer_bbox $cell metal1 [expr {$rx1 + 0.2}] [expr {$ry1 - 0.1}] [expr {$rx2 - 0.2}] [expr {$ry1 + 0.3}]]
+    set shape [dict create ring $ring stripes $stripes top $top bottom $bottom tie $tie]
+    dict set shapes $cell $shape
+    return $shape
+}
+
+proc cap_shape {cell} {
+    global shapes
+    if {[dict exists $shapes $cell]} {return [dict get $shapes $cell]}
+    set plate [layer_bbox $cell metal3 -500 -500 500 500]
+    lassign $plate px1 py1 px2 py2
+    set contact [layer_bbox $cell metal4 [expr {$px2 - 0.7}] -1 $px2 1]
+    set top [layer_bbox $cell metal4 [expr {$px1 + 1}] -1 [expr {$px2 - 2}] 1]
+    set shape [dict create plate $plate contact $contact top $top]
+    dict set shapes $cell $shape
+    return $shape
+}
+
+proc res_shape {cell} {
+    global shapes
+    if {[dict exists $shapes $cell]} {return [dict get $shapes $cell]}
+    set ring [layer_bbox $cell locali -500 -500 500 500]
+    set high [layer_bbox $cell metal1 -50 0.01 50 500]
+    set low [layer_bbox $cell metal1 -50 -500 50 -0.01]
+    set shape [dict create ring $ring high $high low $low]
+    dict set shapes $cell $shape
+    return $shape
+}
+
+# Pins found while drawing: {net x y} on met3, each rising to its channel
+set pins {}
+proc pin {net x y} {
+    global pins
+    lappend pins [list $net [g $x] [g $y]]
+}
+
+# Draw a MOS with its straps and pins, lower-left ring corner at x y
+# The gate joins on the left and rises there. Source, drain and body leave on
+# the right at 1 um pitch, so that no pin crosses the device.
+proc mos {name type w l nf nets x y} {
+    lassign $nets drain gate source body
+    set cell [make $type w [expr {double($w) / $nf}] l $l nf $nf viagb 100]
+    set shape [mos_shape $cell [expr {double($w) / $nf}]]
+    lassign [dict get $shape ring] rx1 ry1 rx2 ry2
+    set ox [expr {$x + 1.0 - $rx1}]
+    set oy [expr {$y - $ry1}]
+    place $name $cell $ox $oy
+
+    # stripes alternate source and drain from the left
+    lassign [dict get $shape stripes] sx1 sy1 sx2 sy2
+    set pitch [expr {($sx2 - $sx1 - 0.23) / $nf}]
+    set half [expr {double($w) / $nf / 2.0}]
+    set source_y [expr {$oy + max($half / 2.0, 0.3)}]
+    set drain_y [expr {$oy - max($half / 2.0, 0.3)}]
+    set right [expr {$ox + $rx2}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set sx [expr {$ox + $sx1 + 0.115 + $k * $pitch}]
+        set sy [expr {$k % 2 == 0 ? $source_y : $drain_y}]
+        via via1 $sx $sy 0.32
+    }
+    set first [expr {$ox + $sx1 + 0.115}]
+    rect metal2 [expr {$first - 0.16}] [expr {$source_y - 0.16}] [expr {$right + 0.85}] [expr {$source_y + 0.16}]
+    rect metal2 [expr {$first + $pitch - 0.16}] [expr {$drain_y - 0.16}] [expr {$right + 1.85}] [expr {$drain_y + 0.16}]
+    via via2 [expr {$right + 0.6}] $source_y 0.5
+    via via2 [expr {$right + 1.6}] $drain_y 0.5
+    pin $source [expr {$right + 0.6}] $source_y
+    pin $drain [expr {$right + 1.6}] $drain_y
+
+    # gate pads joined top and bottom, then on the left
+    set left [expr {$ox + $rx1 - 0.6}]
+    lassign [dict get $shape top] tx1 ty1 tx2 ty2
+    lassign [dict get $shape bottom] bx1 by1 bx2 by2
+    rect metal1 [expr {$left - 0.15}] [expr {$oy + $ty1}] [expr {$ox + $tx2}] [expr {$oy + $ty2}]
+    rect metal1 [expr {$left - 0.15}] [expr {$oy + $by1}] [expr {$ox + $bx2}] [expr {$oy + $by2}]
+    set gate_y [expr {$oy + $ry2 + 0.6}]
+    rect metal1 [expr {$left - 0.15}] [expr {$oy + $by1}] [expr {$left + 0.15}] $gate_y
+    rect metal1 [expr {$left - 0.25}] [expr {$gate_y - 0.25}] [expr {$left + 0.25}] [expr {$gate_y + 0.25}]
+    stack13 $left $gate_y
+    pin $gate $left $gate_y
+
+    # body from the ring's lower metal
+    lassign [dict get $shape tie] ux1 uy1 ux2 uy2
+    set tie_y [expr {$oy + ($uy1 + $uy2) / 2.0}]
+    rect metal1 [expr {$ox + $ux2 - 0.3}] [expr {$tie_y - 0.15}] [expr {$right + 2.6}] [expr {$tie_y + 0.15}]
+    rect metal1 [expr {$right + 2.35}] [expr {$tie_y - 0.25}] [expr {$right + 2.85}] [expr {$tie_y + 0.25}]
+    stack13 [expr {$right + 2.6}] $tie_y
+    pin $body [expr {$right + 2.6}] $tie_y
+
+    return [list [expr {$right + 3.1}] [expr {$oy + $ry2 + 1.0}]]
+}
+
+# Draw a MIM capacitor, lower-left plate corner at x y
+# Both plates are taken up on met4 above the capacitor, top plate first. The
+# via to met3 sits 2 um clear of the plate, for the MIM spacing rules.
+proc mim {name w l nets x y} {
+    lassign $nets top_net bottom_net
+    set cell [make sky130_fd_pr__cap_mim_m3_1 w $w l $l]
+    set shape [cap_shape $cell]
+    lassign [dict get $shape plate] px1 py1 px2 py2
+    set ox [expr {$x - $px1}]
+    set oy [expr {$y - $py1}]
+    place $name $cell $ox $oy
+    set rise [expr {$oy + $py2 + 2.0}]
+
+    lassign [dict get $shape top] tx1 ty1 tx2 ty2
+    set tx [expr {$ox + ($tx1 + $tx2) / 2.0}]
+    rect metal4 [expr {$tx - 0.5}] [expr {$oy + $ty2 - 0.5}] [expr {$tx + 0.5}] [expr {$rise + 0.25}]
+    stack34 $tx $rise
+    pin $top_net $tx $rise
+
+    lassign [dict get $shape contact] cx1 cy1 cx2 cy2
+    set cx [expr {$ox + ($cx1 + $cx2) / 2.0}]
+    rect metal4 [expr {$cx - 0.25}] [expr {$oy + $cy2 - 0.5}] [expr {$cx + 0.25}] [expr {$rise + 0.25}]
+    stack34 $cx $rise
+    pin $bottom_net $cx $rise
+
+    return [list [expr {$ox + $px2}] [expr {$rise + 0.5}]]
+}
+
+# Draw a res_high_po, lower-left ring corner at x y
+# The high end rises from its pad and the low end leaves on the right on met2.
+proc resistor {name w l nets x y} {
+    lassign $nets high_net low_net
+    set generator [format "sky130_fd_pr__res_high_po_%s" [string map {. p} [format %.2f $w]]]
+    set cell [make $generator l $l]
+    set shape [res_shape $cell]
+    lassign [dict get $shape ring] rx1 ry1 rx2 ry2
+    set ox [expr {$x - $rx1}]
+    set oy [expr {$y - $ry1}]
+    place $name $cell $ox $oy
+
+    lassign [dict get $shape high] hx1 hy1 hx2 hy2
+    set hx [expr {$ox + ($hx1 + $hx2) / 2.0}]
+    set hy [expr {$oy + ($hy1 + $hy2) / 2.0}]
+    stack13 $hx $hy
+    pin $high_net $hx $hy
+
+    lassign [dict get $shape low] lx1 ly1 lx2 ly2
+    set lx [expr {$ox + ($lx1 + $lx2) / 2.0}]
+    set ly [expr {$oy + ($ly1 + $ly2) / 2.0}]
+    set right [expr {$ox + $rx2}]
+    via via1 $lx $ly 0.32
+    rect metal2 [expr {$lx - 0.25}] [expr {$ly - 0.25}] [expr {$right + 0.85}] [expr {$ly + 0.25}]
+    via via2 [expr {$right + 0.6}] $ly 0.5
+    pin $low_net [expr {$right + 0.6}] $ly
+
+    return [list [expr {$right + 1.1}] [expr {$oy + $ry2 + 1.0}]]
+}
+
+# Width of a device spec
+proc footprint {spec} {
+    lassign $spec kind parameters
+    switch $kind {
+        mos {
+            lassign $parameters type w l nf
+            set cell [make $type w [expr {double($w) / $nf}] l $l nf $nf viagb 100]
+            lassign [dict get [mos_shape $cell [expr {double($w) / $nf}]] ring] x1 y1 x2 y2
+            return [expr {$x2 - $x1 + 4.1}]
+        }
+        mim {
+            lassign $parameters w l
+            lassign [dict get [cap_shape [make sky130_fd_pr__cap_mim_m3_1 w $w l $l]] plate] x1 y1 x2 y2
+            return [expr {$x2 - $x1}]
+        }
+        res {
+            lassign $parameters w l
+            set generator [format "sky130_fd_pr__res_high_po_%s" [string map {. p} [format %.2f $w]]]
+            lassign [dict get [res_shape [make $generator l $l]] ring] x1 y1 x2 y2
+            return [expr {$x2 - $x1 + 1.1}]
+        }
+    }
+}
+
+# Draw one device spec at a lower-left corner
+proc draw {name spec x y} {
+    lassign $spec kind parameters nets
+    switch $kind {
+        mos {return [mos $name {*}$parameters $nets $x $y]}
+        mim {return [mim $name {*}$parameters $nets $x $y]}
+        res {return [resistor $name {*}$parameters $nets $x $y]}
+    }
+}
+
+# Devices: {kind {parameters} {nets}}, MOS nets in the order drain gate source body
+set devices [dict create]
+proc device {name kind parameters nets} {
+    global devices
+    dict set devices $name [list $kind $parameters $nets]
+}
+
+# LO drivers
+foreach side {p n} {
+    set in lo_$side
+    set stage1 drive_${side}_n1
+    set stage2 drive_${side}_n2
+    set stage3 drive_${side}_n3
+    set out gate_$side
+    device drive_${side}_n1 mos {sky130_fd_pr__nfet_01v8 1 0.15 1} [list $stage1 $in vss vss]
+    device drive_${side}_p1 mos {sky130_fd_pr__pfet_01v8 2 0.15 1} [list $stage1 $in vdd vdd]
+    device drive_${side}_n2 mos {sky130_fd_pr__nfet_01v8 4 0.15 1} [list $stage2 $stage1 vss vss]
+    device drive_${side}_p2 mos {sky130_fd_pr__pfet_01v8 6 0.15 1} [list $stage2 $stage1 vdd vdd]
+    device drive_${side}_n3 mos {sky130_fd_pr__nfet_01v8 8 0.15 2} [list $stage3 $stage2 vss vss]
+    device drive_${side}_p3 mos {sky130_fd_pr__pfet_01v8 16 0.15 2} [list $stage3 $stage2 vdd vdd]
+    device drive_${side}_n4 mos {sky130_fd_pr__nfet_01v8 30 0.15 4} [list $out $stage3 vss vss]
+    device drive_${side}_p4 mos {sky130_fd_pr__pfet_01v8 42 0.15 4} [list $out $stage3 vdd vdd]
+}
+
+# Mixer switches
+device switch_p mos {sky130_fd_pr__nfet_01v8_lvt 140 0.15 28} {rf gate_p sum_p vss}
+device switch_n mos {sky130_fd_pr__nfet_01v8_lvt 140 0.15 28} {rf gate_n sum_n vss}
+
+# Feedback and baseband capacitors, top plate first
+foreach index {1 2 3 4} {
+    device cf_p$index mim {28 27} {fb_n sum_p}
+    device cf_n$index mim {28 27} {fb_p sum_n}
+}
+for {set index 1} {$index <= 16} {incr index} {
+    device cbb_p$index mim {30 30} {sum_p vss}
+    device cbb_n$index mim {30 30} {sum_n vss}
+}
+device rf_p res {2.85 16.3} {fb_n sum_p}
+device rf_n res {2.85 16.3} {fb_p sum_n}
+
+# OTA devices
+# Edit this table and the OTA rows below when the amplifier changes.
+set pmos sky130_fd_pr__pfet_01v8_lvt
+set nmos sky130_fd_pr__nfet_01v8
+set nmos_lvt sky130_fd_pr__nfet_01v8_lvt
+set ota {
+    pref       mos {PMOS 10 0.5 2}       {ibias ibias vdd vdd}
+    ptail      mos {PMOS 440 0.5 44}     {tail ibias vdd vdd}
+    pin_a1     mos {PMOS 480 0.5 48}     {x_p sum_p tail tail}
+    pin_a2     mos {PMOS 480 0.5 48}     {x_p sum_p tail tail}
+    pin_a3     mos {PMOS 480 0.5 48}     {x_p sum_p tail tail}
+    pin_a4     mos {PMOS 480 0.5 48}     {x_p sum_p tail tail}
+    pin_b1     mos {PMOS 480 0.5 48}     {x_n sum_n tail tail}
+    pin_b2     mos {PMOS 480 0.5 48}     {x_n sum_n tail tail}
+    pin_b3     mos {PMOS 480 0.5 48}     {x_n sum_n tail tail}
+    pin_b4     mos {PMOS 480 0.5 48}     {x_n sum_n tail tail}
+    dummy_1    mos {PMOS 20 0.5 2}       {tail tail tail tail}
+    dummy_2    mos {PMOS 20 0.5 2}       {tail tail tail tail}
+    dummy_3    mos {PMOS 20 0.5 2}       {tail tail tail tail}
+    dummy_4    mos {PMOS 20 0.5 2}       {tail tail tail tail}
+    pbias      mos {PMOS 10 0.5 2}       {nbias ibias vdd vdd}
+    nbias      mos {NMOS 10 2 1}         {nbias nbias nbias_deg vss}
+    rnbias     res {1.41 20}             {nbias_deg vss}
+    pspill     mos {PMOS 40 0.5 4}       {spill ibias tail tail}
+    nspill     mos {NMOS 2 1 1}          {spill spill vss vss}
+    nsteal     mos {NMOS 4 1 1}          {nbias spill steal vss}
+    ngate      mos {NMOS 8 1 2}          {steal cref vss vss}
+    pup_p      mos {PMOS 1 0.5 1}        {x_p ibias vdd vdd}
+    pup_n      mos {PMOS 1 0.5 1}        {x_n ibias vdd vdd}
+    nload_p    mos {NMOS 130 2 13}       {x_p nbias load_p vss}
+    nload_n    mos {NMOS 130 2 13}       {x_n nbias load_n vss}
+    rload_p    res {5.73 4.1}            {load_p vss}
+    rload_n    res {5.73 4.1}            {load_n vss}
+    ntrim_p    mos {NMOS_LVT 20 0.5 2}   {x_p cmfb vss vss}
+    ntrim_n    mos {NMOS_LVT 20 0.5 2}   {x_n cmfb vss vss}
+    cc_p       mim {30 30}               {x_p cz_p}
+    cc_n       mim {30 30}               {x_n cz_n}
+    rz_p       res {5.73 2.3}            {cz_p out_p}
+    rz_n       res {5.73 2.3}            {cz_n out_n}
+    nout_p     mos {NMOS 160 0.6 16}     {out_p x_p vss vss}
+    nout_n     mos {NMOS 160 0.6 16}     {out_n x_n vss vss}
+    pout_p     mos {PMOS 160 0.5 16}     {out_p ibias vdd vdd}
+    pout_n     mos {PMOS 160 0.5 16}     {out_n ibias vdd vdd}
+    rsense_p1  res {0.69 25}             {fb_p sense_p1}
+    rsense_p2  res {0.69 25}             {sense_p1 sense_p2}
+    rsense_p3  res {0.69 25}             {sense_p2 sense_p3}
+    rsense_p4  res {0.69 25}             {sense_p3 cm_sense}
+    rsense_n1  res {0.69 25}             {fb_n sense_n1}
+    rsense_n2  res {0.69 25}             {sense_n1 sense_n2}
+    rsense_n3  res {0.69 25}             {sense_n2 sense_n3}
+    rsense_n4  res {0.69 25}             {sense_n3 cm_sense}
+    csense_p   mim {12 12}               {fb_p cm_sense}
+    csense_n   mim {12 12}               {fb_n cm_sense}
+    pctail     mos {PMOS 4 0.5 1}        {ctail ibias vdd vdd}
+    pcm_sense  mos {PMOS 4 0.5 1}        {cmfb cm_sense ctail ctail}
+    pcm_ref    mos {PMOS 4 0.5 1}        {cref vcm ctail ctail}
+    ncm_ref    mos {NMOS 2 1 1}          {cref cref vss vss}
+    ncm_mirror mos {NMOS 2 1 1}          {cmfb cref vss vss}
+    rcm        res {1.41 12.2}           {cmfb cmfb_zero}
+    ccm1       mim {30 30}               {cmfb_zero vss}
+    ccm2       mim {30 30}               {cmfb_zero vss}
+    ccm3       mim {30 30}               {cmfb_zero vss}
+    ccm4       mim {30 30}               {cmfb_zero vss}
+}
+foreach {name kind parameters nets} $ota {
+    set parameters [string map [list NMOS_LVT $nmos_lvt PMOS $pmos NMOS $nmos] $parameters]
+    device amp_$name $kind $parameters $nets
+}
+
+# Rows from the LO edge upwards, each centred on the axis
+# The input pair is ABBA over BAAB with dummies at the ends. Each CMFB sense
+# resistor is four equal pieces in series, to keep its row as low as the
+# capacitors.
+set rows {
+    {drive_p_n1 drive_p_p1 drive_p_n2 drive_p_p2 drive_p_n3 drive_p_p3 drive_p_n4 drive_p_p4
+     switch_p switch_n
+     drive_n_p4 drive_n_n4 drive_n_p3 drive_n_n3 drive_n_p2 drive_n_n2 drive_n_p1 drive_n_n1}
+    {cbb_p1 cbb_p2 cbb_p3 cbb_p4 cbb_n1 cbb_n2 cbb_n3 cbb_n4}
+    {cbb_p5 cbb_p6 cbb_p7 cbb_p8 cbb_n5 cbb_n6 cbb_n7 cbb_n8}
+    {cbb_p9 cbb_p10 cbb_p11 cbb_p12 cbb_n9 cbb_n10 cbb_n11 cbb_n12}
+    {cbb_p13 cbb_p14 cbb_p15 cbb_p16 cbb_n13 cbb_n14 cbb_n15 cbb_n16}
+    {rf_p cf_p1 cf_n1 cf_p2 cf_n2 cf_n3 cf_p3 cf_n4 cf_p4 rf_n}
+    {amp_dummy_1 amp_pin_a1 amp_pin_b1 amp_pin_b2 amp_pin_a2 amp_dummy_2}
+    {amp_dummy_3 amp_pin_b3 amp_pin_a3 amp_pin_a4 amp_pin_b4 amp_dummy_4}
+    {amp_rload_p amp_nload_p amp_ntrim_p amp_pup_p amp_pup_n amp_ntrim_n amp_nload_n amp_rload_n}
+    {amp_cc_p amp_rz_p amp_nout_p amp_pout_p amp_pout_n amp_nout_n amp_rz_n amp_cc_n}
+    {amp_pref amp_pbias amp_nbias amp_rnbias amp_ptail amp_pspill amp_nspill amp_nsteal amp_ngate}
+    {amp_rsense_p1 amp_rsense_p2 amp_rsense_p3 amp_rsense_p4 amp_csense_p amp_pctail amp_pcm_sense amp_pcm_ref
+     amp_ncm_ref amp_ncm_mirror amp_rcm amp_csense_n amp_rsense_n4 amp_rsense_n3 amp_rsense_n2 amp_rsense_n1}
+    {amp_ccm1 amp_ccm2 amp_ccm3 amp_ccm4}
+}
+
+set ports {vdd vss rf lo_p lo_n sum_p sum_n out_p out_n fb_p fb_n vcm ibias}
+
+# Start the top cell
+load rx_path
+
+# Draw the rows and their channels
+set tracks {}
+set channels [dict create]
+set row_y 0.0
+set left_edge 0.0
+set right_edge 0.0
+set channel 0
+foreach row $rows {
+    set width [expr {$device_gap * ([llength $row] - 1)}]
+    foreach name $row {
+        set width [expr {$width + [footprint [dict get $devices $name]]}]
+    }
+    set x [expr {-$width / 2.0}]
+    set left_edge [expr {min($left_edge, $x)}]
+    set top $row_y
+    set first [llength $pins]
+    foreach name $row {
+        lassign [draw $name [dict get $devices $name] $x $row_y] x_end y_end
+        set x [expr {$x_end + $device_gap}]
+        set top [expr {max($top, $y_end)}]
+    }
+    set right_edge [expr {max($right_edge, $x)}]
+
+    # one track a net, in the order the pins appear
+    set cursor [expr {$top + 0.5}]
+    set track_y [dict create]
+    foreach item [lrange $pins $first end] {
+        lassign $item net px py
+        if {[dict exists $track_y $net]} continue
+        set wide [expr {[lsearch $power_nets $net] >= 0 ? $power_width : $track_width}]
+        dict set track_y $net [expr {$cursor + $wide / 2.0}]
+        dict lappend channels $net $channel
+        set cursor [expr {$cursor + $wide + 0.6}]
+    }
+
+    # stubs from the pins up to their tracks
+    set span [dict create]
+    foreach item [lrange $pins $first end] {
+        lassign $item net px py
+        set ty [dict get $track_y $net]
+        rect metal3 [expr {$px - 0.25}] [expr {$py - 0.25}] [expr {$px + 0.25}] [expr {$ty + 0.25}]
+        via via2 $px $ty 0.5
+        if {[dict exists $span $net]} {
+            lassign [dict get $span $net] x1 x2
+            dict set span $net [list [expr {min($x1, $px)}] [expr {max($x2, $px)}]]
+        } else {
+            dict set span $net [list $px $px]
+        }
+    }
+    dict for {net ty} $track_y {
+        lappend tracks [list $net $ty {*}[dict get $span $net]]
+    }
+    set row_y [expr {$cursor + $row_gap}]
+    incr channel
+}
+
+# Spine columns for ports and for nets on several channels
+# Nets of the p side rise on the left edge and those of the n side on the
+# right, so that the two halves see mirrored wiring. Supplies and the tail
+# have a spine on each edge.
+proc sides {net} {
+    global power_nets
+    if {[lsearch $power_nets $net] >= 0} {return {left right}}
+    if {[string match *_p $net]} {return left}
+    return right
+}
+set spine_x [dict create left [expr {$left_edge - 3.0}] right [expr {$right_edge + 3.0}]]
+set spines [dict create]
+dict for {net list} $channels {
+    if {[llength $list] < 2 && [lsearch $ports $net] < 0} continue
+    set wide [expr {[lsearch $power_nets $net] >= 0 ? $power_width : $track_width}]
+    foreach side [sides $net] {
+        set step [expr {$side eq "left" ? -1.0 : 1.0}]
+        set x [dict get $spine_x $side]
+        dict lappend spines $net [list [expr {$x + $step * $wide / 2.0}] $wide]
+        dict set spine_x $side [expr {$x + $step * ($wide + 1.0)}]
+    }
+}
+
+# Tracks, extended to their spines
+set reach [dict create]
+foreach track $tracks {
+    lassign $track net ty x1 x2
+    set wide [expr {[lsearch $power_nets $net] >= 0 ? $power_width : $track_width}]
+    if {[dict exists $spines $net]} {
+        foreach spine [dict get $spines $net] {
+            set sx [lindex $spine 0]
+            set x1 [expr {min($x1, $sx)}]
+            set x2 [expr {max($x2, $sx)}]
+            via via2 $sx $ty 0.5
+        }
+        if {[dict exists $reach $net]} {
+            lassign [dict get $reach $net] y1 y2
+            dict set reach $net [list [expr {min($y1, $ty)}] [expr {max($y2, $ty)}]]
+        } else {
+            dict set reach $net [list $ty $ty]
+        }
+    }
+    rect metal2 [expr {$x1 - 0.25}] [expr {$ty - $wide / 2.0}] [expr {$x2 + 0.25}] [expr {$ty + $wide / 2.0}]
+}
+dict for {net list} $spines {
+    lassign [dict get $reach $net] y1 y2
+    set y2 [expr {max($y2, $y1 + 4.0)}]
+    foreach spine $list {
+        lassign $spine sx wide
+        rect metal3 [expr {$sx - $wide / 2.0}] [expr {$y1 - 0.25}] [expr {$sx + $wide / 2.0}] [expr {$y2 + 0.25}]
+    }
+}
+
+# Port labels on the spines
+foreach net $ports {
+    if {![dict exists $spines $net]} {error "port $net has no pins"}
+    lassign [lindex [dict get $spines $net] 0] sx wide
+    lassign [dict get $reach $net] y1 y2
+    box [g [expr {$sx - 0.25}]]um [g $y1]um [g [expr {$sx + 0.25}]]um [g [expr {$y1 + 0.5}]]um
+    label $net c metal3
+    port make
+}
+
+# Write the layout
+file mkdir build/layout
+select top cell
+gds write build/layout/rx_path.gds
+puts "rx_path: [llength $pins] pins, [llength $tracks] tracks, [dict size $spines] spines"
+quit -noprompt
