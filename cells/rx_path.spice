@@ -7,15 +7,10 @@
 * switch drivers
 xdrive_p vdd vss lo_p gate_p lo_driver
 xdrive_n vdd vss lo_n gate_n lo_driver
-* estimated wire load, driver to switch gate
-cwire_gate_p gate_p vss 20f
-cwire_gate_n gate_n vss 20f
 
 * mixer switches, Ron about 9 ohm at vcm (140 um for margin at ss)
 xswitch_p rf gate_p sum_p vss sky130_fd_pr__nfet_01v8_lvt w=140 l=0.15 nf=28 ad=40.6 as=40.6 pd=296.24 ps=296.24
 xswitch_n rf gate_n sum_n vss sky130_fd_pr__nfet_01v8_lvt w=140 l=0.15 nf=28 ad=40.6 as=40.6 pd=296.24 ps=296.24
-* estimated wire load, rf to both switches
-cwire_rf rf vss 30f
 
 * TIA amplifier
 xamp vdd vss sum_p sum_n out_p out_n fb_p fb_n vcm ibias ota
@@ -37,8 +32,5 @@ xcf_n4 fb_p sum_n sky130_fd_pr__cap_mim_m3_1 w=28 l=27
 * baseband capacitors, 29 pF a side, near current mode down to 0.15 GHz
 xcbb_p sum_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=16
 xcbb_n sum_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=16
-* estimated wire load, switch to OTA input
-cwire_sum_p sum_p vss 40f
-cwire_sum_n sum_n vss 40f
 
 .ends rx_path
