@@ -6,14 +6,18 @@ set grid 0.005
 
 # Each row of devices has a routing channel above it, with one met2 track for
 # each net that the row uses. Device pins rise to their tracks on met3. Nets
-# that span several channels join on a met3 spine column at the right edge.
-set track_width 0.5
-set track_pitch 1.0
-set power_width 2.0
+# that span several channels join on met3 spine columns at the edges.
 set power_nets {vdd vss tail}
+set wide_nets {vdd vss tail rf sum_p sum_n}
 set device_gap 2.0
 set row_gap 2.5
-set spine_pitch 1.5
+
+# Width of a net's pins, tracks and spines
+# The mixer current and the supplies get 2 um, everything else 0.5 um.
+proc width {net} {
+    global wide_nets
+    return [expr {[lsearch $wide_nets $net] >= 0 ? 2.0 : 0.5}]
+}
 
 # Snap to the manufacturing grid
 proc g {value} {
@@ -143,7 +147,7 @@ proc pin {net x y} {
 
 # Draw a MOS with its straps and pins, lower-left ring corner at x y
 # The gate joins on the left and rises there. Source, drain and body leave on
-# the right at 1 um pitch, so that no pin crosses the device.
+# the right side by side, so that no pin crosses the device.
 proc mos {name type w l nf nets x y} {
     lassign $nets drain gate source body
     set cell [make $type w [expr {double($w) / $nf}] l $l nf $nf viagb 100]
@@ -153,25 +157,47 @@ proc mos {name type w l nf nets x y} {
     set oy [expr {$y - $ry1}]
     place $name $cell $ox $oy
 
+    # pin columns on the right
+    set right [expr {$ox + $rx2}]
+    set source_x [expr {$right + 0.35 + [width $source] / 2.0}]
+    set drain_x [expr {$source_x + ([width $source] + [width $drain]) / 2.0 + 0.5}]
+    set body_x [expr {$drain_x + ([width $drain] + [width $body]) / 2.0 + 0.5}]
+
+    # straps over the upper and lower halves of the fingers
+    # Fingers under 2 um get single-via straps at least 0.3 um off centre.
+    set half [expr {double($w) / $nf / 2.0}]
+    if {$half >= 1.0} {
+        set inner 0.25
+        set outer [expr {$half - 0.1}]
+    } else {
+        set inner [expr {max($half / 2.0, 0.3) - 0.16}]
+        set outer [expr {$inner + 0.32}]
+    }
+    set source_y [expr {$oy + ($inner + $outer) / 2.0}]
+    set drain_y [expr {$oy - ($inner + $outer) / 2.0}]
+
     # stripes alternate source and drain from the left
     lassign [dict get $shape stripes] sx1 sy1 sx2 sy2
     set pitch [expr {($sx2 - $sx1 - 0.23) / $nf}]
-    set half [expr {double($w) / $nf / 2.0}]
-    set source_y [expr {$oy + max($half / 2.0, 0.3)}]
-    set drain_y [expr {$oy - max($half / 2.0, 0.3)}]
-    set right [expr {$ox + $rx2}]
     for {set k 0} {$k <= $nf} {incr k} {
         set sx [expr {$ox + $sx1 + 0.115 + $k * $pitch}]
-        set sy [expr {$k % 2 == 0 ? $source_y : $drain_y}]
-        via via1 $sx $sy 0.32
+        if {$k % 2 == 0} {
+            rect via1 [expr {$sx - 0.16}] [expr {$oy + $inner}] [expr {$sx + 0.16}] [expr {$oy + $outer}]
+        } else {
+            rect via1 [expr {$sx - 0.16}] [expr {$oy - $outer}] [expr {$sx + 0.16}] [expr {$oy - $inner}]
+        }
     }
     set first [expr {$ox + $sx1 + 0.115}]
-    rect metal2 [expr {$first - 0.16}] [expr {$source_y - 0.16}] [expr {$right + 0.85}] [expr {$source_y + 0.16}]
-    rect metal2 [expr {$first + $pitch - 0.16}] [expr {$drain_y - 0.16}] [expr {$right + 1.85}] [expr {$drain_y + 0.16}]
-    via via2 [expr {$right + 0.6}] $source_y 0.5
-    via via2 [expr {$right + 1.6}] $drain_y 0.5
-    pin $source [expr {$right + 0.6}] $source_y
-    pin $drain [expr {$right + 1.6}] $drain_y
+    set source_end [expr {$source_x + [width $source] / 2.0}]
+    set drain_end [expr {$drain_x + [width $drain] / 2.0}]
+    rect metal2 [expr {$first - 0.16}] [expr {$oy + $inner}] $source_end [expr {$oy + $outer}]
+    rect metal2 [expr {$first + $pitch - 0.16}] [expr {$oy - $outer}] $drain_end [expr {$oy - $inner}]
+    rect via2 [expr {$source_x - [width $source] / 2.0}] [expr {min($oy + $inner, $source_y - 0.25)}] \
+        $source_end [expr {max($oy + $outer, $source_y + 0.25)}]
+    rect via2 [expr {$drain_x - [width $drain] / 2.0}] [expr {min($oy - $outer, $drain_y - 0.25)}] \
+        $drain_end [expr {max($oy - $inner, $drain_y + 0.25)}]
+    pin $source $source_x $source_y
+    pin $drain $drain_x $drain_y
 
     # gate pads joined top and bottom, then on the left
     set left [expr {$ox + $rx1 - 0.6}]
@@ -188,12 +214,12 @@ proc mos {name type w l nf nets x y} {
     # body from the ring's lower metal
     lassign [dict get $shape tie] ux1 uy1 ux2 uy2
     set tie_y [expr {$oy + ($uy1 + $uy2) / 2.0}]
-    rect metal1 [expr {$ox + $ux2 - 0.3}] [expr {$tie_y - 0.15}] [expr {$right + 2.6}] [expr {$tie_y + 0.15}]
-    rect metal1 [expr {$right + 2.35}] [expr {$tie_y - 0.25}] [expr {$right + 2.85}] [expr {$tie_y + 0.25}]
-    stack13 [expr {$right + 2.6}] $tie_y
-    pin $body [expr {$right + 2.6}] $tie_y
+    rect metal1 [expr {$ox + $ux2 - 0.3}] [expr {$tie_y - 0.15}] $body_x [expr {$tie_y + 0.15}]
+    rect metal1 [expr {$body_x - 0.25}] [expr {$tie_y - 0.25}] [expr {$body_x + 0.25}] [expr {$tie_y + 0.25}]
+    stack13 $body_x $tie_y
+    pin $body $body_x $tie_y
 
-    return [list [expr {$right + 3.1}] [expr {$oy + $ry2 + 1.0}]]
+    return [list [expr {$body_x + [width $body] / 2.0 + 0.25}] [expr {$oy + $ry2 + 1.0}]]
 }
 
 # Draw a MIM capacitor, lower-left plate corner at x y
@@ -211,8 +237,9 @@ proc mim {name w l nets x y} {
 
     lassign [dict get $shape top] tx1 ty1 tx2 ty2
     set tx [expr {$ox + ($tx1 + $tx2) / 2.0}]
-    rect metal4 [expr {$tx - 0.5}] [expr {$oy + $ty2 - 0.5}] [expr {$tx + 0.5}] [expr {$rise + 0.25}]
-    stack34 $tx $rise
+    set lead [expr {max(1.0, [width $top_net]) / 2.0}]
+    rect metal4 [expr {$tx - $lead}] [expr {$oy + $ty2 - 0.5}] [expr {$tx + $lead}] [expr {$rise + 0.25}]
+    rect via3 [expr {$tx - [width $top_net] / 2.0}] [expr {$rise - 0.25}] [expr {$tx + [width $top_net] / 2.0}] [expr {$rise + 0.25}]
     pin $top_net $tx $rise
 
     lassign [dict get $shape contact] cx1 cy1 cx2 cy2
@@ -221,7 +248,7 @@ proc mim {name w l nets x y} {
     stack34 $cx $rise
     pin $bottom_net $cx $rise
 
-    return [list [expr {$ox + $px2}] [expr {$rise + 0.5}]]
+    return [list [expr {max($ox + $px2, $cx + [width $bottom_net] / 2.0 + 0.25)}] [expr {$rise + 0.5}]]
 }
 
 # Draw a res_high_po, lower-left ring corner at x y
@@ -245,35 +272,41 @@ proc resistor {name w l nets x y} {
     lassign [dict get $shape low] lx1 ly1 lx2 ly2
     set lx [expr {$ox + ($lx1 + $lx2) / 2.0}]
     set ly [expr {$oy + ($ly1 + $ly2) / 2.0}]
-    set right [expr {$ox + $rx2}]
+    set low_x [expr {$ox + $rx2 + 0.35 + [width $low_net] / 2.0}]
+    set low_end [expr {$low_x + [width $low_net] / 2.0}]
     via via1 $lx $ly 0.32
-    rect metal2 [expr {$lx - 0.25}] [expr {$ly - 0.25}] [expr {$right + 0.85}] [expr {$ly + 0.25}]
-    via via2 [expr {$right + 0.6}] $ly 0.5
-    pin $low_net [expr {$right + 0.6}] $ly
+    rect metal2 [expr {$lx - 0.25}] [expr {$ly - 0.25}] $low_end [expr {$ly + 0.25}]
+    rect via2 [expr {$low_x - [width $low_net] / 2.0}] [expr {$ly - 0.25}] $low_end [expr {$ly + 0.25}]
+    pin $low_net $low_x $ly
 
-    return [list [expr {$right + 1.1}] [expr {$oy + $ry2 + 1.0}]]
+    return [list [expr {$low_end + 0.25}] [expr {$oy + $ry2 + 1.0}]]
 }
 
 # Width of a device spec
 proc footprint {spec} {
-    lassign $spec kind parameters
+    lassign $spec kind parameters nets
     switch $kind {
         mos {
             lassign $parameters type w l nf
+            lassign $nets drain gate source body
             set cell [make $type w [expr {double($w) / $nf}] l $l nf $nf viagb 100]
             lassign [dict get [mos_shape $cell [expr {double($w) / $nf}]] ring] x1 y1 x2 y2
-            return [expr {$x2 - $x1 + 4.1}]
+            set pins [expr {[width $source] + [width $drain] + [width $body] + 1.0}]
+            return [expr {$x2 - $x1 + 1.6 + $pins}]
         }
         mim {
             lassign $parameters w l
-            lassign [dict get [cap_shape [make sky130_fd_pr__cap_mim_m3_1 w $w l $l]] plate] x1 y1 x2 y2
-            return [expr {$x2 - $x1}]
+            set shape [cap_shape [make sky130_fd_pr__cap_mim_m3_1 w $w l $l]]
+            lassign [dict get $shape plate] x1 y1 x2 y2
+            lassign [dict get $shape contact] cx1 cy1 cx2 cy2
+            set reach [expr {($cx1 + $cx2) / 2.0 + [width [lindex $nets 1]] / 2.0 + 0.25}]
+            return [expr {max($x2, $reach) - $x1}]
         }
         res {
             lassign $parameters w l
             set generator [format "sky130_fd_pr__res_high_po_%s" [string map {. p} [format %.2f $w]]]
             lassign [dict get [res_shape [make $generator l $l]] ring] x1 y1 x2 y2
-            return [expr {$x2 - $x1 + 1.1}]
+            return [expr {$x2 - $x1 + 0.6 + [width [lindex $nets 1]]}]
         }
     }
 }
@@ -454,7 +487,7 @@ foreach row $rows {
     foreach item [lrange $pins $first end] {
         lassign $item net px py
         if {[dict exists $track_y $net]} continue
-        set wide [expr {[lsearch $power_nets $net] >= 0 ? $power_width : $track_width}]
+        set wide [width $net]
         dict set track_y $net [expr {$cursor + $wide / 2.0}]
         dict lappend channels $net $channel
         set cursor [expr {$cursor + $wide + 0.6}]
@@ -465,8 +498,9 @@ foreach row $rows {
     foreach item [lrange $pins $first end] {
         lassign $item net px py
         set ty [dict get $track_y $net]
-        rect metal3 [expr {$px - 0.25}] [expr {$py - 0.25}] [expr {$px + 0.25}] [expr {$ty + 0.25}]
-        via via2 $px $ty 0.5
+        set half [expr {[width $net] / 2.0}]
+        rect metal3 [expr {$px - $half}] [expr {$py - 0.25}] [expr {$px + $half}] [expr {$ty + $half}]
+        rect via2 [expr {$px - $half}] [expr {$ty - $half}] [expr {$px + $half}] [expr {$ty + $half}]
         if {[dict exists $span $net]} {
             lassign [dict get $span $net] x1 x2
             dict set span $net [list [expr {min($x1, $px)}] [expr {max($x2, $px)}]]
@@ -495,7 +529,7 @@ set spine_x [dict create left [expr {$left_edge - 3.0}] right [expr {$right_edge
 set spines [dict create]
 dict for {net list} $channels {
     if {[llength $list] < 2 && [lsearch $ports $net] < 0} continue
-    set wide [expr {[lsearch $power_nets $net] >= 0 ? $power_width : $track_width}]
+    set wide [width $net]
     foreach side [sides $net] {
         set step [expr {$side eq "left" ? -1.0 : 1.0}]
         set x [dict get $spine_x $side]
@@ -508,13 +542,14 @@ dict for {net list} $channels {
 set reach [dict create]
 foreach track $tracks {
     lassign $track net ty x1 x2
-    set wide [expr {[lsearch $power_nets $net] >= 0 ? $power_width : $track_width}]
+    set wide [width $net]
+    set half [expr {$wide / 2.0}]
     if {[dict exists $spines $net]} {
         foreach spine [dict get $spines $net] {
             set sx [lindex $spine 0]
             set x1 [expr {min($x1, $sx)}]
             set x2 [expr {max($x2, $sx)}]
-            via via2 $sx $ty 0.5
+            rect via2 [expr {$sx - $half}] [expr {$ty - $half}] [expr {$sx + $half}] [expr {$ty + $half}]
         }
         if {[dict exists $reach $net]} {
             lassign [dict get $reach $net] y1 y2
@@ -523,7 +558,7 @@ foreach track $tracks {
             dict set reach $net [list $ty $ty]
         }
     }
-    rect metal2 [expr {$x1 - 0.25}] [expr {$ty - $wide / 2.0}] [expr {$x2 + 0.25}] [expr {$ty + $wide / 2.0}]
+    rect metal2 [expr {$x1 - $half}] [expr {$ty - $half}] [expr {$x2 + $half}] [expr {$ty + $half}]
 }
 dict for {net list} $spines {
     lassign [dict get $reach $net] y1 y2
