@@ -433,7 +433,8 @@ foreach {name kind parameters nets} $ota {
 # Rows from the LO edge upwards, each centred on the axis
 # The input pair is ABBA over BAAB with dummies at the ends. Each CMFB sense
 # resistor is four equal pieces in series, to keep its row as low as the
-# capacitors.
+# capacitors. The CMFB row sits next to the first-stage loads, and its mirror
+# stays within one channel, to keep the CMFB nodes short.
 set rows {
     {drive_p_n1 drive_p_p1 drive_p_n2 drive_p_p2 drive_p_n3 drive_p_p3 drive_p_n4 drive_p_p4
      switch_p switch_n
@@ -446,10 +447,10 @@ set rows {
     {amp_dummy_1 amp_pin_a1 amp_pin_b1 amp_pin_b2 amp_pin_a2 amp_dummy_2}
     {amp_dummy_3 amp_pin_b3 amp_pin_a3 amp_pin_a4 amp_pin_b4 amp_dummy_4}
     {amp_rload_p amp_nload_p amp_ntrim_p amp_pup_p amp_pup_n amp_ntrim_n amp_nload_n amp_rload_n}
-    {amp_cc_p amp_rz_p amp_nout_p amp_pout_p amp_pout_n amp_nout_n amp_rz_n amp_cc_n}
-    {amp_pref amp_pbias amp_nbias amp_rnbias amp_ptail amp_pspill amp_nspill amp_nsteal amp_ngate}
     {amp_rsense_p1 amp_rsense_p2 amp_rsense_p3 amp_rsense_p4 amp_csense_p amp_pctail amp_pcm_sense amp_pcm_ref
-     amp_ncm_ref amp_ncm_mirror amp_rcm amp_csense_n amp_rsense_n4 amp_rsense_n3 amp_rsense_n2 amp_rsense_n1}
+     amp_ncm_ref amp_ncm_mirror amp_ngate amp_rcm amp_csense_n amp_rsense_n4 amp_rsense_n3 amp_rsense_n2 amp_rsense_n1}
+    {amp_cc_p amp_rz_p amp_nout_p amp_pout_p amp_pout_n amp_nout_n amp_rz_n amp_cc_n}
+    {amp_pref amp_pbias amp_nbias amp_rnbias amp_ptail amp_pspill amp_nspill amp_nsteal}
     {amp_ccm1 amp_ccm2 amp_ccm3 amp_ccm4}
 }
 
@@ -461,6 +462,7 @@ load rx_path
 # Draw the rows and their channels
 set tracks {}
 set channels [dict create]
+set row_span [dict create]
 set row_y 0.0
 set left_edge 0.0
 set right_edge 0.0
@@ -480,6 +482,7 @@ foreach row $rows {
         set top [expr {max($top, $y_end)}]
     }
     set right_edge [expr {max($right_edge, $x)}]
+    dict set row_span $channel [list [expr {-$width / 2.0}] [expr {$x - $device_gap}]]
 
     # one track a net, in the order the pins appear
     set cursor [expr {$top + 0.5}]
@@ -516,19 +519,50 @@ foreach row $rows {
 }
 
 # Spine columns for ports and for nets on several channels
-# Nets of the p side rise on the left edge and those of the n side on the
-# right, so that the two halves see mirrored wiring. Supplies and the tail
-# have a spine on each edge.
+# Nets of the p side rise on the left and those of the n side on the right,
+# so that the two halves see mirrored wiring. Supplies and the tail have a
+# spine on each side.
 proc sides {net} {
     global power_nets
     if {[lsearch $power_nets $net] >= 0} {return {left right}}
     if {[string match *_p $net]} {return left}
     return right
 }
-set spine_x [dict create left [expr {$left_edge - 3.0}] right [expr {$right_edge + 3.0}]]
-set spines [dict create]
+# Inner nets get spines just outside the rows they span, ports at the edges
+set local [dict create left {} right {}]
 dict for {net list} $channels {
-    if {[llength $list] < 2 && [lsearch $ports $net] < 0} continue
+    if {[llength $list] < 2 || [lsearch $ports $net] >= 0} continue
+    set first [tcl::mathfunc::min {*}$list]
+    set last [tcl::mathfunc::max {*}$list]
+    set low 1e9
+    set high -1e9
+    for {set index $first} {$index <= $last} {incr index} {
+        lassign [dict get $row_span $index] row_left row_right
+        set low [expr {min($low, $row_left)}]
+        set high [expr {max($high, $row_right)}]
+    }
+    foreach side [sides $net] {
+        set base [expr {$side eq "left" ? -$low : $high}]
+        dict lappend local $side [list $base $net]
+    }
+}
+set spines [dict create]
+set outer [dict create left $left_edge right $right_edge]
+foreach side {left right} {
+    set step [expr {$side eq "left" ? -1.0 : 1.0}]
+    set previous -1e9
+    foreach item [lsort -real -index 0 [dict get $local $side]] {
+        lassign $item base net
+        set wide [width $net]
+        set edge [expr {max($base + 1.5, $previous + 1.0)}]
+        dict lappend spines $net [list [expr {$step * ($edge + $wide / 2.0)}] $wide]
+        set previous [expr {$edge + $wide}]
+        dict set outer $side [expr {$side eq "left" ? min([dict get $outer left], -$previous) : max([dict get $outer right], $previous)}]
+    }
+}
+set spine_x [dict create left [expr {[dict get $outer left] - 3.0}] right [expr {[dict get $outer right] + 3.0}]]
+dict for {net list} $channels {
+    if {[lsearch $ports $net] < 0} continue
     set wide [width $net]
     foreach side [sides $net] {
         set step [expr {$side eq "left" ? -1.0 : 1.0}]
