@@ -8,7 +8,8 @@ set grid 0.005
 # each net that the row uses. Device pins rise to their tracks on met3. Nets
 # that span several channels join on met3 spine columns at the edges.
 set power_nets {vdd vss tail}
-set wide_nets {vdd vss tail rf sum_p sum_n}
+set mixer_nets {rf sum_p sum_n}
+set wide_nets [concat $power_nets $mixer_nets]
 set device_gap 2.0
 set row_gap 2.5
 
@@ -164,9 +165,12 @@ proc mos {name type w l nf nets x y} {
     set body_x [expr {$drain_x + ([width $drain] + [width $body]) / 2.0 + 0.5}]
 
     # straps over the upper and lower halves of the fingers
-    # Fingers under 2 um get single-via straps at least 0.3 um off centre.
+    # Only the mixer current gets straps over the whole half finger, because
+    # on the input pair such straps added 100 fF from tail to x. Other straps
+    # hold one via a stripe, at least 0.3 um off centre.
+    global mixer_nets
     set half [expr {double($w) / $nf / 2.0}]
-    if {$half >= 1.0} {
+    if {$half >= 1.0 && [lsearch $mixer_nets $source] >= 0} {
         set inner 0.25
         set outer [expr {$half - 0.1}]
     } else {
