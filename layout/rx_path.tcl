@@ -480,6 +480,7 @@ foreach row $rows {
     set left_edge [expr {min($left_edge, $x)}]
     set top $row_y
     set first [llength $pins]
+    puts "rx_path: row [expr {$channel + 1}] of [llength $rows], [llength $row] devices"
     foreach name $row {
         lassign [draw $name [dict get $devices $name] $x $row_y] x_end y_end
         set x [expr {$x_end + $device_gap}]
