@@ -80,10 +80,10 @@ the 46 kohm).
 Results
 -------
 
-The figures below come from commit 347be54 (the layout script as
-committed), from ``signoff run signoff/rx_path.toml --only drc,lvs,pex``
-and from ``signoff sim`` runs of one bench at one corner, on the extracted
-layout unless the table says schematic.
+The figures below come from the layout of commit 347be54 (later commits
+draw the same geometry), from ``signoff run signoff/rx_path.toml --only
+drc,lvs,pex`` and from ``signoff sim`` runs of one bench at one corner, on
+the extracted layout unless the table says schematic.
 
 .. list-table::
    :header-rows: 1
@@ -175,11 +175,25 @@ time of each run, one thread, on a shared machine.
      - 43.6
      - 5.4
      - 73.2
+   * - ff -40 C
+     - 63.7
+     - 63.7
+     - 50.6
+     - 37.8
+     - 76.7
+     - 789.5
+   * - ff 85 C
+     - 82.5
+     - 83.0
+     - 56.2
+     - 43.7
+     - 4.3
+     - 62.7
 
 The differential margin (the locked row of this configuration, at least
 55 degrees) holds on the extracted path.  The CMFB margin falls under its
 45 degrees on the extracted path at every corner run (see the failure
-note "The CMFB loop loses its margin on the extracted I path").  The ff corner was not run.
+note "The CMFB loop loses its margin on the extracted I path"). 
 
 A whole-channel bench takes the extracted I path (both instances) from
 signoff/delmix.toml: ``signoff sim signoff/delmix.toml nf --corner tt``
@@ -200,10 +214,10 @@ What is rough
   current density, and no antenna check was run.
 - The extracted netlist holds every finger as its own device (702 devices
   and 266 wiring capacitors), so a stability run takes about 10 to 15
-  times the schematic's CPU time.  At tt -40 C it took 11 times, because
-  the bench's guesses for the OTA's inner nodes use the schematic's names
-  and are ignored on the flat extracted netlist, so the operating point
-  needs gmin stepping.
+  times the schematic's CPU time.  At -40 C a run took about 13 minutes at
+  tt and at ff, because the bench's guesses for the OTA's inner nodes use
+  the schematic's names and are ignored on the flat extracted netlist, so
+  the operating point needs gmin stepping.
 
 How you run it
 --------------

@@ -6,7 +6,7 @@ set grid 0.005
 
 # Each row of devices has a routing channel above it, with one met2 track for
 # each net that the row uses. Device pins rise to their tracks on met3. Nets
-# that span several channels join on met3 spine columns at the edges.
+# that span several channels join on met3 spine columns beside the rows.
 set power_nets {vdd vss tail}
 set mixer_nets {rf sum_p sum_n}
 set wide_nets [concat $power_nets $mixer_nets]

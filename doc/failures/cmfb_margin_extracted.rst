@@ -22,7 +22,9 @@ Fix
   The layout was changed to shorten the CMFB nodes: inner nets join on
   spines beside the rows they use instead of the cell's edges, the CMFB row
   sits next to the first-stage loads, and the CMFB mirror stays within one
-  channel.  cmfb fell from 97 to 66 fF and cref from 74 to 42 fF, and the
-  margin at tt 85 C rose to 42.2 degrees.  The rest must come from the
-  CMFB's compensation, which the OTA sets, and which must be designed
-  against the extracted I path.  The margin is still under 45 degrees.
+  channel.  cmfb fell from 97 to 65 fF and cref from 74 to 41 fF, and the
+  margin at tt 85 C rose to 42.8 degrees.  Over tt, ss and ff at -40 and
+  85 C the extracted path gives 37.8 to 43.7 degrees, so the margin is
+  still under 45 degrees.  The rest must come from the CMFB's
+  compensation, which the OTA sets and which must be designed against the
+  extracted I path.
