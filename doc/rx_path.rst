@@ -199,7 +199,13 @@ A whole-channel bench takes the extracted I path (both instances) from
 signoff/delmix.toml: ``signoff sim signoff/delmix.toml nf --corner tt``
 gave 11.37 dB at -40 C and 11.76 dB at 85 C, against 11.38 and 11.77 dB
 with ``--schematic``, at 35.6 and 27.3 CPU seconds a run against 2.0 and
-0.5.
+0.5.  ``signoff sim signoff/delmix.toml startup --corner tt`` gave
+settle_us of 1.45 at -40 C and 1.32 at 85 C, against 1.44 and 1.30 with
+``--schematic``.  ngspice's analysis time was 105 and 108 s a run against
+14 and 19 s, and the whole command took 17.6 CPU minutes for the two runs
+against 2.7, so the transient benches of the whole channel will take
+several times their former CPU time.  The gain and cancel benches were not
+run on the extracted path.
 
 What is rough
 -------------
