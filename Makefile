@@ -25,10 +25,17 @@ benches:
 cells:
 	$(PYTHON) tools/vm_cells.py
 
-# rx_path drawn in Magic, and its picture for the docs
-.PHONY: layout
+# rx_path drawn in Magic and extracted for simulation
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: layout picture
 layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/rx_path.tcl
+	$(MAGIC) layout/rx_path.tcl
+	$(MAGIC) layout/extract.tcl
+	$(PYTHON) layout/simnetlist.py build/layout/rx_path.fingers.spice cells/rx_path.spice \
+	  build/layout/rx_path.sim.spice
+
+# picture of the layout for the docs
+picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/rx_path.gds doc/rx_path.png
 
 # what CI runs
