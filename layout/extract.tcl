@@ -2,7 +2,9 @@
 
 crashbackups stop
 drc off
-gds read build/layout/rx_path.gds
+# keep Magic's .ext files out of the source tree
+cd build/layout
+gds read rx_path.gds
 load rx_path
 select top cell
 expand
@@ -19,5 +21,5 @@ ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
 ext2spice merge none
-ext2spice -o build/layout/rx_path.fingers.spice
+ext2spice -o rx_path.fingers.spice
 quit -noprompt
