@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # whole channel at the typical corner, every bench, progress as it runs
 all: typical
 
-typical:
+typical: layout
 	$(PYTHON) tools/typical.py
 
 # cells written by a tool
@@ -30,7 +30,7 @@ picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/rx_path.gds doc/rx_path.png
 
 # what CI runs
-test: pytest pending signoff
+test: pytest pending layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -46,15 +46,15 @@ pending:
 	@cat signoff/pending
 
 # R1: chosen code magnitudes at tt and ss 85 C, SI at 0 and 45 degrees
-r1:
+r1: layout
 	$(PYTHON) tools/records.py r1
 
 # R8: four-phase gain against a 16-phase sweep at ss -40 C
-r8:
+r8: layout
 	$(PYTHON) tools/r8_sweep.py
 
 # crossed corners, recorded in doc/crossed.rst
-crossed:
+crossed: layout
 	$(PYTHON) tools/records.py crossed
 
 # CPU seconds of every bench run of the last sign-off
