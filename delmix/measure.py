@@ -88,20 +88,56 @@ def phasor(time, value, frequency, start, periods):
     return 2 * np.trapezoid(window_value * kernel, window_time) / (stop - start)
 
 
+def tone_fit(time, value, frequency, start, stop):
+    """Complex amplitude of the tone at frequency from a part of a period.
+
+    Fits value(t) ~ c + Re(X exp(j 2 pi f t)) over [start, stop] in the
+    least-squares sense, integrated over time so that the dense time
+    points near the LO edges carry no extra weight.  Returns X.
+    """
+    if frequency <= 0:
+        raise MeasureError("the tone frequency must be positive")
+    window_time, window_value = _window(time, value, start, stop)
+
+    # project the interpolated waveform on an even 1 ps grid, because a
+    # trapezoid over the sparse steps between LO edges misweights the ripple
+    grid = np.linspace(start, stop, max(2001, int(round((stop - start) / 1e-12)) + 1))
+    window_value = np.interp(grid, window_time, window_value)
+    window_time = grid
+    angle = 2 * math.pi * frequency * window_time
+    basis = np.vstack([np.ones_like(angle), np.cos(angle), -np.sin(angle)])
+    gram = np.trapezoid(basis[:, None, :] * basis[None, :, :], window_time, axis=2)
+    projection = np.trapezoid(basis * window_value, window_time, axis=1)
+    # a window of well under a tenth of a period cannot tell the tone from the offset
+    if np.linalg.cond(gram) > 1e8:
+        raise MeasureError(f"window {start:g} to {stop:g} s too short for a tone at {frequency:g} Hz")
+    _, real, imaginary = np.linalg.solve(gram, projection)
+    return complex(real, imaginary)
+
+
 # outputs whose common mode strays further from vcm are not in the running state
 COMMON_MODE_LIMIT = 0.05
 
 
 def check_common_mode(table, pairs, start, stop, limit=COMMON_MODE_LIMIT):
-    """Fail a record whose output pairs leave vcm over [start, stop]."""
+    """Fail a record whose output pairs leave vcm at any sample of [start, stop].
+
+    Returns the average of vcm over the window.
+    """
+    missing = [name for name in ["scale", "vcm"] + [f"{pair}_{side}" for pair in pairs
+                                                    for side in ("p", "n")] if name not in table]
+    if missing:
+        raise MeasureError(f"record lacks {', '.join(missing)}")
     time = table["scale"]
-    reference = average(time, table["vcm"], start, stop)
+    _, reference = _window(time, table["vcm"], start, stop)
     for pair in pairs:
-        level = average(time, (table[f"{pair}_p"] + table[f"{pair}_n"]) / 2, start, stop)
-        if abs(level - reference) > limit:
-            raise MeasureError(f"{pair} common mode {level:.3f} V against vcm "
-                               f"{reference:.3f} V from {start:g} to {stop:g} s")
-    return reference
+        _, level = _window(time, (table[f"{pair}_p"] + table[f"{pair}_n"]) / 2, start, stop)
+        error = level - reference
+        worst = int(np.argmax(np.abs(error)))
+        if abs(error[worst]) > limit:
+            raise MeasureError(f"{pair} common mode {level[worst]:.3f} V against vcm "
+                               f"{reference[worst]:.3f} V within {start:g} to {stop:g} s")
+    return average(time, table["vcm"], start, stop)
 
 
 def four_phase_gain_db(levels, amplitude):

@@ -45,6 +45,57 @@ def test_phasor_rejects_part_periods_and_short_records():
         measure.phasor(time, wave, 2.5e6, 0.5e-6, 2)
 
 
+# tone over part of a period
+
+def tone_record(amplitude=0.3, phase=0.7, offset=0.6, ripple=0.02):
+    time = uneven_time(200e-9, 40000)
+    wave = (amplitude * np.cos(2 * math.pi * 2.5e6 * time + phase) + offset
+            + ripple * np.cos(2 * math.pi * 0.5e9 * time))
+    return time, wave
+
+
+def test_tone_fit_recovers_amplitude_phase_under_offset_and_ripple():
+    time, wave = tone_record()
+    value = measure.tone_fit(time, wave, 2.5e6, 100e-9, 200e-9)
+    assert abs(value) == pytest.approx(0.3, rel=1e-3)
+    assert np.angle(value) == pytest.approx(0.7, abs=1e-3)
+
+
+def test_tone_fit_catches_a_factor_of_two_and_the_sign_of_phase():
+    time, wave = tone_record(amplitude=0.15, phase=-0.7)
+    value = measure.tone_fit(time, wave, 2.5e6, 100e-9, 200e-9)
+    assert abs(value) == pytest.approx(0.15, rel=1e-3)
+    assert np.angle(value) == pytest.approx(-0.7, abs=1e-3)
+
+
+def test_tone_fit_ignores_the_density_of_time_points():
+    # time points crowd into one tenth of every LO period, as near the edges
+    period = 2e-9
+    base = np.arange(0, 200e-9, period)
+    offsets = np.concatenate([np.linspace(0, 0.1, 20, endpoint=False), [0.55]]) * period
+    time = (base[:, None] + offsets[None, :]).reshape(-1)
+    pulse = np.tile(np.where(offsets < 0.1 * period, 0.05, 0.0), base.size)
+    wave = 0.3 * np.cos(2 * math.pi * 2.5e6 * time) + pulse
+    crowded = measure.tone_fit(time, wave, 2.5e6, 100e-9, 180e-9)
+
+    # the same waveform on an even 1 ps grid
+    even_time = np.linspace(0, time[-1], int(round(time[-1] / 1e-12)) + 1)
+    even = measure.tone_fit(even_time, np.interp(even_time, time, wave), 2.5e6, 100e-9, 180e-9)
+    assert abs(crowded - even) < 1e-5 * abs(even)
+
+
+def test_tone_fit_rejects_short_windows_and_bad_input():
+    time, wave = tone_record()
+    with pytest.raises(MeasureError):
+        measure.tone_fit(time, wave, 2.5e6, 100e-9, 100.0001e-9)
+    with pytest.raises(MeasureError):
+        measure.tone_fit(time, wave, 2.5e6, 100e-9, 300e-9)
+    with pytest.raises(MeasureError):
+        measure.tone_fit(time, wave, 0.0, 100e-9, 200e-9)
+    with pytest.raises(MeasureError):
+        measure.tone_fit(time[::-1], wave, 2.5e6, 100e-9, 200e-9)
+
+
 def test_average_over_window():
     time = np.linspace(0, 4, 401)
     assert measure.average(time, time, 1, 3) == pytest.approx(2.0)
@@ -234,3 +285,40 @@ def test_common_mode_at_vcm_passes():
 def test_common_mode_away_from_vcm_fails_on_either_pair(levels):
     with pytest.raises(MeasureError):
         measure.check_common_mode(pair_table(*levels), ("out_i", "out_q"), 0, 1e-6)
+
+
+@pytest.mark.parametrize("pair", ["out_i", "out_q"])
+def test_common_mode_fails_on_one_excursion_that_the_average_hides(pair):
+    table = pair_table(0.6, 0.6)
+    # 60 mV low for a tenth of the window, then 7 mV high: the average sits at vcm
+    for side in ("p", "n"):
+        table[f"{pair}_{side}"][10:20] -= 0.06
+        table[f"{pair}_{side}"][20:] += 0.0073
+    assert abs(measure.average(table["scale"], (table[f"{pair}_p"] + table[f"{pair}_n"]) / 2,
+                               0, 1e-6) - 0.6) < 0.01
+    with pytest.raises(MeasureError):
+        measure.check_common_mode(table, ("out_i", "out_q"), 0, 1e-6)
+
+
+def test_common_mode_follows_a_moving_vcm():
+    table = pair_table(0.6, 0.6)
+    ramp = np.linspace(-0.04, 0.04, table["scale"].size)
+    table["vcm"] = table["vcm"] + ramp
+    for name in ("out_i_p", "out_i_n", "out_q_p", "out_q_n"):
+        table[name] = table[name] + ramp
+    assert measure.check_common_mode(table, ("out_i", "out_q"), 0, 1e-6) == pytest.approx(0.6)
+
+
+def test_common_mode_outside_the_window_is_not_judged():
+    table = pair_table(0.6, 0.6)
+    table["out_i_p"][:10] = 0.0
+    measure.check_common_mode(table, ("out_i", "out_q"), 0.2e-6, 1e-6)
+    with pytest.raises(MeasureError):
+        measure.check_common_mode(table, ("out_i", "out_q"), 0, 1e-6)
+
+
+def test_common_mode_needs_every_column():
+    table = pair_table(0.6, 0.6)
+    del table["out_q_n"]
+    with pytest.raises(MeasureError):
+        measure.check_common_mode(table, ("out_i", "out_q"), 0, 1e-6)
