@@ -1,14 +1,10 @@
-"""Cancellation bench: code choice from block runs, then the full-level runs.
-
-Runs in the sign-off's run folder for one corner and mismatch sample.
-Every deck holds the same netlist and seed; only sources and code pins
-change, so every device keeps its mismatch draw.
-"""
+"""Cancellation bench"""
 
 import math
 import os
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -25,12 +21,7 @@ SI_DBM = -18.0
 REPLICA_DBM = -6.0
 # first-pass runs sit this far below full level, so the TIAs stay linear
 LOW_DB = 20.0
-SETTLE_S = 100e-9
-STOP_S = SETTLE_S + 1 / OFFSET_HZ
 MID_CODE = (16, 16)
-# full-level runs after the second pass: one on the model's slope, one secant
-FULL_LEVEL_CORRECTIONS = 2
-FIRST_PASS_CODES = ((16, 8), (8, 16))
 
 # SI phase of each run against the replica, in degrees, spread so that the
 # chosen codes fall in every quadrant and on both diagonals; 11.8 degrees
@@ -41,52 +32,81 @@ SI_PHASES = {
     ("ff", ""): 90.0, ("ff", "1"): 225.0, ("ff", "2"): 11.8,
 }
 
+
+@dataclass(frozen=True)
+class Settings:
+    reltol: float = 1e-4
+    max_step: float = 20e-12
+    settle: float = 100e-9
+    # A low-level run is fitted over a whole number of LO periods, so the LO
+    # ripple drops out.  A full-level run carries harmonics of the offset
+    # tone that a part of a period cannot separate, so it takes one whole
+    # period of the offset.
+    low_window: float = 100e-9
+    full_window: float = 1 / OFFSET_HZ
+
+    def window(self, full):
+        return self.full_window if full else self.low_window
+
+
+# from the convergence study in the cancel accuracy note
+SETTINGS = Settings()
+
+# Nominal responses per step at tt, full level, from the low-level replica
+# runs at (16, 8), (8, 16), (-16, -8) and (-8, -16).  They only pick the
+# quadrant of the first pass, which the runs then check.
+NOMINAL = canceller.ReplicaResponse(
+    u={1: np.array([0.07775 - 0.03230j, 0.03230 + 0.07786j]),
+       -1: np.array([-0.07620 + 0.03468j, -0.03463 - 0.07613j])},
+    v={1: np.array([-0.03260 - 0.07201j, 0.07199 - 0.03250j]),
+       -1: np.array([0.03623 + 0.08050j, -0.08046 + 0.03633j])},
+    droop=canceller.DROOP_START)
+
 DECK = """* delmix cancellation run {name}
 .include {header}
 .include {netlist}
 .include {root}/cells/delmix.spice
 .include {root}/benches/board.spice
 
+* supply and LO
 vdd vdd 0 {{vdd}}
 xlo lo0 lo90 lo180 lo270 lo_phases period={period}
-xcode a_sign a4 a3 a2 a1 a0 b_sign b4 b3 b2 b1 b0 code_pins a={a} b={b}
 
-* SI and replica tones, 50 ohm sources
+* SI and replica tones from 50 ohm sources, code pins
 vsi si_source 0 sin(0 {si_amplitude} {frequency} 0 0 {si_phase})
 vrep rep_source 0 sin(0 {rep_amplitude} {frequency} 0 0 0)
 xrf si_source rf board_port
 xrep rep_source rep board_port
+xcode a_sign a4 a3 a2 a1 a0 b_sign b4 b3 b2 b1 b0 code_pins a={a} b={b}
 
+* device under test
 xdut vdd 0 rf rep lo0 lo90 lo180 lo270 a_sign a4 a3 a2 a1 a0 b_sign b4 b3 b2 b1 b0
 + out_i_p out_i_n out_q_p out_q_n delmix
+
+* loads
 xload_i out_i_p out_i_n next_stage
 xload_q out_q_p out_q_n next_stage
 
-* Start from the running state. The DC equations also have an unstable
-* solution with the TIA outputs near ground, and the first-stage outputs
-* and CMFB nodes need a guess near their running values to avoid it.
+* running state
 .nodeset v(out_i_p)=0.6 v(out_i_n)=0.6 v(out_q_p)=0.6 v(out_q_n)=0.6
 + v(xdut.sum_i_p)=0.6 v(xdut.sum_i_n)=0.6 v(xdut.sum_q_p)=0.6 v(xdut.sum_q_n)=0.6
-.nodeset v(xdut.xrx_i.xamp.x_p)=0.7 v(xdut.xrx_i.xamp.x_n)=0.7 v(xdut.xrx_i.xamp.cmfb)=0.7
-+ v(xdut.xrx_i.xamp.tail)=1.25 v(xdut.xrx_q.xamp.x_p)=0.7 v(xdut.xrx_q.xamp.x_n)=0.7
-+ v(xdut.xrx_q.xamp.cmfb)=0.7 v(xdut.xrx_q.xamp.tail)=1.25
 
-* Device bypass skips the static code logic between time steps. It can
-* also mislead an operating point, so every window checks the outputs' level.
-.option bypass=1
-
+* run and write
+.options reltol={reltol}
 .save v(out_i_p) v(out_i_n) v(out_q_p) v(out_q_n) v(xdut.ibias_i) v(xdut.vcm)
 .control
 set num_threads=1
-op
-let ibias_i = v(xdut.ibias_i)
+tran 10p {stop} 0 {max_step}
+let ibias_i = v(xdut.ibias_i)[0]
 echo "ibias_i=$&ibias_i" > {name}.params
-tran 10p {stop} 0 50p
 wrdata {name}.dat v(out_i_p) v(out_i_n) v(out_q_p) v(out_q_n) v(xdut.vcm)
 rusage time
 .endc
 .end
 """
+
+LOG_FAILURES = ("Error", "error:", "Simulation interrupted", "Timestep too small",
+                "non-existent node")
 
 
 def available_to_amplitude(dbm):
@@ -95,46 +115,68 @@ def available_to_amplitude(dbm):
 
 
 class Bench:
-    def __init__(self, folder, header, netlist, si_phase):
+    def __init__(self, folder, header, netlist, si_phase, settings=SETTINGS):
         self.folder = Path(folder)
         self.header = header
         self.netlist = netlist
         self.si_phase = si_phase
+        self.settings = settings
         self.ibias = []
         self.cpu_seconds = 0.0
 
-    def run(self, name, code, si_dbm=None, replica_dbm=None):
+    def run(self, name, code, si_dbm=None, replica_dbm=None, full=False):
         a, b = canceller.check_code(code)
+        settings = self.settings
+        stop = settings.settle + settings.window(full)
         deck = DECK.format(
             name=name, header=self.header, netlist=self.netlist, root=ROOT,
             period=1 / LO_HZ, a=a, b=b, frequency=LO_HZ + OFFSET_HZ,
             si_amplitude=0 if si_dbm is None else available_to_amplitude(si_dbm),
             rep_amplitude=0 if replica_dbm is None else available_to_amplitude(replica_dbm),
-            si_phase=self.si_phase, stop=STOP_S)
+            si_phase=self.si_phase, stop=stop, reltol=settings.reltol,
+            max_step=settings.max_step)
         path = self.folder / f"{name}.sp"
         path.write_text(deck)
         print(f"cancel: {name} at code ({a}, {b})", file=sys.stderr, flush=True)
+
+        # run and time
+        before = os.times()
         with open(self.folder / f"{name}.log", "w") as log:
             result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder,
                                     stdout=log, stderr=subprocess.STDOUT)
-        usage = os.times()
-        self.cpu_seconds = usage.children_user + usage.children_system
+        after = os.times()
+        seconds = (after.children_user + after.children_system
+                   - before.children_user - before.children_system)
+        self.cpu_seconds += seconds
+        print(f"cancel: {name} took {seconds:.0f} CPU s", file=sys.stderr, flush=True)
+
+        # refuse failed or misguided runs
         if result.returncode != 0:
             raise MeasureError(f"ngspice failed on {name} (exit {result.returncode})")
-        log_text = (self.folder / f"{name}.log").read_text(errors="replace")
-        for marker in ("Error", "error:", "Simulation interrupted", "Timestep too small"):
-            if marker in log_text:
-                raise MeasureError(f"ngspice reported '{marker}' on {name}")
+        check_log((self.folder / f"{name}.log").read_text(errors="replace"), name)
         params = read_params(self.folder / f"{name}.params")
         self.ibias.append(need(params, "ibias_i")[0])
+
+        # phasors of both outputs
         table = measure.read_columns(self.folder / f"{name}.dat",
                                      ["out_i_p", "out_i_n", "out_q_p", "out_q_n", "vcm"])
-        measure.check_common_mode(table, ("out_i", "out_q"), SETTLE_S, STOP_S)
-        response = []
-        for path_name in ("i", "q"):
-            differential = table[f"out_{path_name}_p"] - table[f"out_{path_name}_n"]
-            response.append(measure.phasor(table["scale"], differential, OFFSET_HZ, SETTLE_S, 1))
-        return np.array(response)
+        return phasors(table, settings.settle, stop)
+
+
+def check_log(text, name):
+    for marker in LOG_FAILURES:
+        if marker in text:
+            raise MeasureError(f"ngspice reported '{marker}' on {name}")
+
+
+def phasors(table, start, stop):
+    """(I, Q) phasors of the offset tone over [start, stop]."""
+    measure.check_common_mode(table, ("out_i", "out_q"), start, stop)
+    response = []
+    for path_name in ("i", "q"):
+        differential = table[f"out_{path_name}_p"] - table[f"out_{path_name}_n"]
+        response.append(measure.tone_fit(table["scale"], differential, OFFSET_HZ, start, stop))
+    return np.array(response)
 
 
 def si_phase_for(corner, seed):
@@ -148,51 +190,73 @@ def si_phase_for(corner, seed):
             f"no SI phase for corner {corner!r} sample {seed!r}; set DELMIX_SI_PHASE") from error
 
 
-def cancel(bench):
+def first_pass(bench):
+    """Block runs at low level and the model fitted to them."""
     low = 10 ** (LOW_DB / 20)
+    si_low_dbm = SI_DBM - LOW_DB
+    replica_low_dbm = REPLICA_DBM - LOW_DB
 
-    # first pass, block runs at low level
-    si_low = bench.run("si_low", MID_CODE, si_dbm=SI_DBM - LOW_DB)
-    replica_runs = {
-        code: bench.run(f"replica_{code[0]}_{code[1]}", code, replica_dbm=REPLICA_DBM - LOW_DB)
-        for code in FIRST_PASS_CODES
-    }
-    si_full = si_low * low
-    replica = canceller.fit_replica(replica_runs, scale=low)
-    first, predicted = canceller.choose_code(si_full, replica)
+    # SI alone at mid code, then the quadrant from the nominal table
+    si = canceller.SiResponse()
+    si.loads[canceller.loading(MID_CODE)] = bench.run("si_mid", MID_CODE, si_dbm=si_low_dbm) * low
+    guess, _ = canceller.choose_code(si, NOMINAL)
+    print(f"cancel: nominal table points to {guess}", file=sys.stderr)
+
+    # replica alone in that quadrant, and the SI at the guess's loading
+    runs = {}
+    for code in canceller.replica_codes(guess):
+        runs[code] = bench.run(f"replica_{code[0]}_{code[1]}", code, replica_dbm=replica_low_dbm)
+    if canceller.loading(guess) not in si.loads:
+        si.loads[canceller.loading(guess)] = bench.run(
+            "si_load", guess, si_dbm=si_low_dbm) * low
+    replica, misfit = canceller.fit_replica(runs, scale=low)
+    print(f"cancel: replica fit misfit {misfit:.2e}, droop k {replica.droop:.4f}",
+          file=sys.stderr)
+
+    # one further replica run when the SI wants the neighbouring quadrant
+    quadrant = (canceller.sign(guess[0]), canceller.sign(guess[1]))
+    _, (free_a, free_b) = canceller.solve(si, replica, quadrant)
+    if min(free_a, free_b) < -0.5:
+        if free_a < free_b:
+            code = (-quadrant[0] * max(8, round(-free_a)), quadrant[1] * max(0, round(free_b)))
+        else:
+            code = (quadrant[0] * max(0, round(free_a)), -quadrant[1] * max(8, round(-free_b)))
+        code = tuple(int(np.clip(value, -canceller.CODE_LIMIT, canceller.CODE_LIMIT))
+                     for value in code)
+        print(f"cancel: the SI leaves the quadrant of {guess}", file=sys.stderr)
+        runs[code] = bench.run(f"replica_{code[0]}_{code[1]}", code, replica_dbm=replica_low_dbm)
+        replica, misfit = canceller.fit_replica(runs, scale=low)
+        print(f"cancel: replica fit misfit {misfit:.2e}", file=sys.stderr)
+    return si, replica
+
+
+def cancel(bench):
+    si, replica = first_pass(bench)
+    first, predicted = canceller.choose_code(si, replica)
     print(f"cancel: model picks {first}, predicting {predicted:.1f} dB", file=sys.stderr)
 
     # second pass, SI and replica together at full level
-    measured = bench.run("full_1", first, si_dbm=SI_DBM, replica_dbm=REPLICA_DBM)
-    first_depth = canceller.depth_db(si_full, measured)
-    figures = {"model_error_db": abs(predicted - first_depth)}
-    full = {first: measured}
+    measured = bench.run("full_1", first, si_dbm=SI_DBM, replica_dbm=REPLICA_DBM, full=True)
+    first_depth = canceller.depth_db(si.at(first), measured)
     print(f"cancel: {first} measures {first_depth:.1f} dB", file=sys.stderr)
 
-    # corrections at full level: the model's slope, then a secant step
-    for index in range(1, FULL_LEVEL_CORRECTIONS + 1):
-        last = list(full)[-1]
-        if index == 1:
-            code, expected = canceller.correct_code(last, full[last], si_full, replica)
-        else:
-            code, expected = canceller.secant_code(full, si_full, replica)
-        if code in full:
-            break
-        print(f"cancel: correction {index} picks {code}, predicting {expected:.1f} dB",
-              file=sys.stderr)
-        full[code] = bench.run(f"full_{index + 1}", code, si_dbm=SI_DBM, replica_dbm=REPLICA_DBM)
-        print(f"cancel: {code} measures {canceller.depth_db(si_full, full[code]):.1f} dB",
-              file=sys.stderr)
+    # one correction from the measured residual, then the final run
+    final, expected = canceller.correct_code(first, measured, si, replica)
+    print(f"cancel: correction picks {final}, predicting {expected:.1f} dB", file=sys.stderr)
+    if final == first:
+        remainder = measured
+    else:
+        remainder = bench.run("full_2", final, si_dbm=SI_DBM, replica_dbm=REPLICA_DBM,
+                              full=True)
+    depth = canceller.depth_db(si.at(final), remainder)
+    print(f"cancel: {final} measures {depth:.1f} dB", file=sys.stderr)
 
-    # the final code is the best that a full-level run measured
-    final = max(full, key=lambda code: canceller.depth_db(si_full, full[code]))
     measure.same_draw(bench.ibias)
-    figures.update({"cancel_db": canceller.depth_db(si_full, full[final]),
-                    "code_a": final[0], "code_b": final[1],
-                    "first_code_a": first[0], "first_code_b": first[1],
-                    "full_runs": len(full), "si_phase_deg": bench.si_phase,
-                    "cpu_s": bench.cpu_seconds})
-    return figures
+    return {"cancel_db": depth, "first_cancel_db": first_depth,
+            "model_error_db": abs(predicted - first_depth), "predicted_db": predicted,
+            "code_a": final[0], "code_b": final[1],
+            "first_code_a": first[0], "first_code_b": first[1],
+            "si_phase_deg": bench.si_phase, "cpu_s": bench.cpu_seconds}
 
 
 def main():

@@ -4,26 +4,29 @@ The channel's baseband response to the SI and to the replica is kept
 as one complex phasor per output (I and Q).  With code (a, b) the
 replica adds
 
-    R(a, b) = g(|a| + |b|) (a u + b v)
+    R(a, b) = g(|a| + |b|) (|a| u_s(a) + |b| v_s(b))
 
-where u and v are the responses per code step along each axis and
-g(s) = 1 / (1 + k s) is the droop of the VM node voltage when s unit
-resistors load it through the replica source and a VM switch.
+with one response per step for each half-axis (a > 0, a < 0, b > 0,
+b < 0) and the droop g(s) = 1 / (1 + k s) of the VM node voltage when s
+unit resistors load it.  k is complex, because the node's held charge
+adds a term out of phase with the switch current.  The SI response
+moves with the DAC loading s, and is interpolated between the loadings
+at which it was simulated.
 """
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 import itertools
 import math
 
 import numpy as np
 
 CODE_LIMIT = 31
+HALVES = (1, -1)
+QUADRANTS = tuple(itertools.product(HALVES, HALVES))
 
-# 1/weight grows by this share of its unloaded value per unit resistor on a
-# VM node; fitted to VM block runs at tt (replica alone, abs(a) + abs(b)
-# from 24 to 62), where the node's held charge makes the replica's source
-# look like about 110 ohm rather than the 62 ohm of source and switch
-DROOP_PER_UNIT = 0.0267
+# starting guess of k for the droop fit
+DROOP_START = 0.0267
+DROOP_ITERATIONS = 40
 
 
 class CodeError(ValueError):
@@ -45,10 +48,13 @@ def check_code(code):
     return int(a), int(b)
 
 
-def droop(code, per_unit=DROOP_PER_UNIT):
-    """Weight of the replica at code, against an unloaded VM node."""
+def loading(code):
     a, b = check_code(code)
-    return 1.0 / (1.0 + per_unit * (abs(a) + abs(b)))
+    return abs(a) + abs(b)
+
+
+def sign(value):
+    return -1 if value < 0 else 1
 
 
 def _vector(value, name):
@@ -60,54 +66,145 @@ def _vector(value, name):
 
 @dataclass
 class ReplicaResponse:
-    """Per-step replica responses u and v at droop 1, full level."""
+    """Per-step replica responses of each half-axis at full level.
 
-    u: np.ndarray
-    v: np.ndarray
-    per_unit: float = DROOP_PER_UNIT
+    u and v map a sign (+1 or -1) to the (I, Q) response per step of
+    that half-axis of a and of b; a half-axis that no run reached is
+    absent.
+    """
+
+    u: dict
+    v: dict
+    droop: complex = DROOP_START
+
+    def g(self, total):
+        return 1.0 / (1.0 + self.droop * total)
+
+    def knows(self, code):
+        a, b = check_code(code)
+        return (a == 0 or sign(a) in self.u) and (b == 0 or sign(b) in self.v)
+
+    def quadrants(self):
+        return [(sa, sb) for sa, sb in QUADRANTS if sa in self.u and sb in self.v]
 
     def at(self, code):
         a, b = check_code(code)
-        return droop((a, b), self.per_unit) * (a * self.u + b * self.v)
+        if not self.knows((a, b)):
+            raise CodeError(f"no replica response for the half-axes of code ({a}, {b})")
+        total = np.zeros(2, dtype=complex)
+        if a:
+            total = total + abs(a) * self.u[sign(a)]
+        if b:
+            total = total + abs(b) * self.v[sign(b)]
+        return self.g(abs(a) + abs(b)) * total
 
 
-def fit_replica(runs, scale=1.0, per_unit=DROOP_PER_UNIT):
-    """Solve u and v from replica-alone runs at two or more codes.
+def _half_axes(codes):
+    axes = []
+    for a, b in codes:
+        if a:
+            axes.append(("u", sign(a)))
+        if b:
+            axes.append(("v", sign(b)))
+    return sorted(set(axes))
+
+
+def _design(codes, axes, droop):
+    matrix = np.zeros((len(codes), len(axes)), dtype=complex)
+    for row, (a, b) in enumerate(codes):
+        g = 1.0 / (1.0 + droop * (abs(a) + abs(b)))
+        for column, (axis, half) in enumerate(axes):
+            value = a if axis == "u" else b
+            if value and sign(value) == half:
+                matrix[row, column] = g * abs(value)
+    return matrix
+
+
+def _projection(codes, axes, values, droop):
+    """Least-squares half-axis responses at a given droop, and the misfit."""
+    matrix = _design(codes, axes, droop)
+    solution, *_ = np.linalg.lstsq(matrix, values, rcond=None)
+    return solution, (values - matrix @ solution).reshape(-1)
+
+
+def fit_replica(runs, scale=1.0):
+    """Fit the half-axis responses and the droop to replica-alone runs.
 
     runs maps a code to its measured (I, Q) phasors; scale takes the
-    run's replica level to full level.
+    run's replica level to full level.  Every half-axis that the codes
+    reach is solved, so the runs need one more code than they reach
+    half-axes, and two loadings, for the droop.  Returns the response
+    and the relative misfit of the runs.
     """
-    if len(runs) < 2:
-        raise CodeError("the replica fit needs runs at two codes at least")
-    rows = []
-    values = []
-    for code, response in runs.items():
-        a, b = check_code(code)
-        g = droop((a, b), per_unit)
-        rows.append([g * a, g * b])
-        values.append(_vector(response, f"response at {code}") * scale)
-    matrix = np.array(rows, dtype=float)
-    if np.linalg.matrix_rank(matrix) < 2:
-        raise CodeError("the replica runs' codes do not span both axes")
-    solution, *_ = np.linalg.lstsq(matrix.astype(complex), np.array(values), rcond=None)
-    return ReplicaResponse(u=solution[0], v=solution[1], per_unit=per_unit)
+    codes = [check_code(code) for code in runs]
+    values = np.array([_vector(runs[code], f"response at {code}") * scale for code in runs])
+    axes = _half_axes(codes)
+    if len(codes) < len(axes) + 1:
+        raise CodeError(f"{len(codes)} replica runs cannot fit {len(axes)} half-axes and the droop")
+    if len({abs(a) + abs(b) for a, b in codes}) < 2:
+        raise CodeError("the replica runs share one loading, so the droop is unknown")
+    if np.linalg.matrix_rank(_design(codes, axes, DROOP_START)) < len(axes):
+        raise CodeError("the replica runs' codes do not span their half-axes")
+
+    # Gauss-Newton on the real and imaginary parts of k, the rest by projection
+    droop = complex(DROOP_START)
+    for _ in range(DROOP_ITERATIONS):
+        _, misfit = _projection(codes, axes, values, droop)
+        step = 1e-6
+        jacobian = np.column_stack([
+            (_projection(codes, axes, values, droop + delta)[1] - misfit) / step
+            for delta in (step, 1j * step)])
+        real_jacobian = np.vstack([jacobian.real, jacobian.imag])
+        real_misfit = np.concatenate([misfit.real, misfit.imag])
+        change, *_ = np.linalg.lstsq(real_jacobian, -real_misfit, rcond=None)
+        droop += complex(change[0], change[1])
+        if abs(complex(change[0], change[1])) < 1e-9:
+            break
+    else:
+        raise CodeError("the droop fit did not converge")
+    if not np.isfinite(droop) or abs(droop) > 1.0:
+        raise CodeError(f"the droop fit gave k = {droop:.4g}, outside any loading")
+
+    solution, misfit = _projection(codes, axes, values, droop)
+    response = ReplicaResponse(u={}, v={}, droop=droop)
+    for (axis, half), row in zip(axes, solution):
+        getattr(response, axis)[half] = row
+    relative = float(np.linalg.norm(misfit) / np.linalg.norm(values))
+    return response, relative
 
 
-def _solve_continuous(target, replica, start=(0.0, 0.0)):
-    """Real (a, b) minimising |target + droop (a u + b v)|, droop iterated."""
-    basis = np.column_stack([replica.u, replica.v])
-    real_basis = np.vstack([basis.real, basis.imag])
-    real_target = np.concatenate([target.real, target.imag])
-    a, b = start
-    for _ in range(20):
-        g = 1.0 / (1.0 + replica.per_unit * (abs(a) + abs(b)))
-        solution, *_ = np.linalg.lstsq(g * real_basis, -real_target, rcond=None)
-        a, b = float(solution[0]), float(solution[1])
-    return a, b
+@dataclass
+class SiResponse:
+    """SI response (I, Q) at full level, by DAC loading abs(a) + abs(b)."""
+
+    loads: dict = field(default_factory=dict)
+
+    def at(self, code):
+        return self.at_load(loading(code))
+
+    def at_load(self, total):
+        if not self.loads:
+            raise CodeError("no SI response")
+        points = sorted(self.loads)
+        if len(points) == 1:
+            return _vector(self.loads[points[0]], "SI response")
+        # straight line through the two nearest loadings, also outside them
+        low, high = sorted(sorted(points, key=lambda point: (abs(point - total), point))[:2])
+        share = (total - low) / (high - low)
+        return (1 - share) * _vector(self.loads[low], "SI response") \
+            + share * _vector(self.loads[high], "SI response")
+
+    def shifted(self, code, seen):
+        """The same loading slope through the SI seen at code."""
+        offset = _vector(seen, "seen SI") - self.at(code)
+        return SiResponse({load: _vector(value, "SI response") + offset
+                           for load, value in self.loads.items()})
 
 
-def residual(target, replica, code):
-    return _vector(target, "target") + replica.at(code)
+def as_si(value):
+    if isinstance(value, SiResponse):
+        return value
+    return SiResponse({0: _vector(value, "SI response")})
 
 
 def depth_db(reference, remainder):
@@ -124,59 +221,92 @@ def depth_db(reference, remainder):
     return min(depths)
 
 
-def choose_code(target, replica, reference=None, reach=2):
+def solve(si, replica, quadrant, iterations=30):
+    """Real code magnitudes in one quadrant that cancel the SI best.
+
+    Returns the magnitudes (x, y) kept at zero or above, and the
+    unconstrained pair, whose negative part says that the SI wants the
+    neighbouring quadrant.
+    """
+    si = as_si(si)
+    sa, sb = quadrant
+    basis = np.column_stack([replica.u[sa], replica.v[sb]])
+    x = y = 0.0
+    free = (0.0, 0.0)
+    for _ in range(iterations):
+        g = replica.g(x + y)
+        target = si.at_load(x + y)
+        real_basis = np.vstack([(g * basis).real, (g * basis).imag])
+        real_target = np.concatenate([target.real, target.imag])
+        solution, *_ = np.linalg.lstsq(real_basis, -real_target, rcond=None)
+        free = (float(solution[0]), float(solution[1]))
+        x, y = free
+        if x < 0 or y < 0:
+            # one axis only, the other held at zero
+            column = 0 if x >= y else 1
+            single, *_ = np.linalg.lstsq(real_basis[:, [column]], -real_target, rcond=None)
+            value = max(0.0, float(single[0]))
+            x, y = (value, 0.0) if column == 0 else (0.0, value)
+    return (x, y), free
+
+
+def choose_code(si, replica, reference=None, reach=2):
     """Integer code that the model predicts leaves the least residual.
 
-    The rounded solution and its neighbours within reach are compared
-    by the predicted depth of the worse output.
+    Every quadrant whose half-axes the replica knows is solved, and the
+    rounded solution and its neighbours within reach are compared by
+    the predicted depth of the worse output, against the reference SI
+    (by default the SI itself) at each code's loading.
     """
-    target = _vector(target, "target")
-    reference = target if reference is None else _vector(reference, "reference")
-    a, b = _solve_continuous(target, replica)
+    si = as_si(si)
+    reference = si if reference is None else as_si(reference)
     best = None
-    for da, db in itertools.product(range(-reach, reach + 1), repeat=2):
-        code = (round(a) + da, round(b) + db)
-        if max(abs(code[0]), abs(code[1])) > CODE_LIMIT:
-            continue
-        depth = depth_db(reference, residual(target, replica, code))
-        if best is None or depth > best[1]:
-            best = (code, depth)
+    for quadrant in replica.quadrants():
+        (x, y), _ = solve(si, replica, quadrant)
+        centre = (quadrant[0] * round(x), quadrant[1] * round(y))
+        for da, db in itertools.product(range(-reach, reach + 1), repeat=2):
+            code = (centre[0] + da, centre[1] + db)
+            if max(abs(code[0]), abs(code[1])) > CODE_LIMIT or not replica.knows(code):
+                continue
+            depth = depth_db(reference.at(code), si.at(code) + replica.at(code))
+            if best is None or depth > best[1]:
+                best = (code, depth)
     if best is None:
-        raise CodeError(f"the SI needs a code beyond +-{CODE_LIMIT}: ({a:.1f}, {b:.1f})")
+        raise CodeError("no code within +-31 on the known half-axes")
     return best
 
 
-def correct_code(code, measured, reference, replica, reach=1):
+def correct_code(code, measured, si, replica, reach=1):
     """Second pass: re-estimate the SI from the full-level residual.
 
-    The full-level run at code measured the SI plus the replica at that
-    code, so removing the model's replica part leaves the SI as the
-    channel sees it at full level.  The new code cancels that.
+    The full-level run at code measured the SI plus the replica there,
+    so removing the model's replica part leaves the SI as the channel
+    sees it at full level.  The new code cancels that, with the SI's
+    loading slope of the first pass.
     """
     code = check_code(code)
+    si = as_si(si)
     seen = _vector(measured, "measured residual") - replica.at(code)
-    return choose_code(seen, replica, reference=reference, reach=reach)
+    return choose_code(si.shifted(code, seen), replica, reference=si, reach=reach)
 
 
-def secant_code(runs, reference, replica, reach=1):
-    """Code from two or more full-level runs, past the model's slope.
+def replica_codes(code, spread=0.25):
+    """First-pass replica codes in the quadrant of code.
 
-    runs maps measured codes to their residuals.  The model's per-step
-    responses are corrected by a Broyden update along the step between the
-    last two codes, so a slope that the block runs mispredicted is taken
-    from the transistors themselves.
+    Two codes of the same loading span both axes of the quadrant, and a
+    third at a loading 8 lower (8 higher for a small code) gives the
+    droop.
     """
-    if len(runs) < 2:
-        raise CodeError("the secant step needs two full-level runs")
-    (first, first_residual), (last, last_residual) = list(runs.items())[-2:]
-    first, last = check_code(first), check_code(last)
-    step = np.array(last, dtype=float) - np.array(first, dtype=float)
-    if not step.any():
-        raise CodeError("the last two runs share one code")
-    change = _vector(last_residual, "residual") - _vector(first_residual, "residual")
-    slope = np.column_stack([replica.u, replica.v]) * droop(last, replica.per_unit)
-    slope = slope + np.outer(change - slope @ step, step) / (step @ step)
-    local = ReplicaResponse(u=slope[:, 0], v=slope[:, 1], per_unit=0.0)
-    # the SI as the last run saw it, under the corrected slope
-    seen = _vector(last_residual, "residual") - local.at(last)
-    return choose_code(seen, local, reference=reference, reach=reach)
+    a, b = check_code(code)
+    sa, sb = sign(a), sign(b)
+    total = max(abs(a) + abs(b), 12)
+    total = min(total, 2 * CODE_LIMIT - 4)
+    codes = []
+    for share in (1 - spread, spread):
+        first = min(CODE_LIMIT, max(total - CODE_LIMIT, round(share * total)))
+        codes.append((sa * first, sb * (total - first)))
+    other = total - 8 if total >= 20 else total + 8
+    ratio = abs(a) / (abs(a) + abs(b)) if abs(a) + abs(b) else 0.5
+    first = min(CODE_LIMIT, max(other - CODE_LIMIT, round(ratio * other)))
+    codes.append((sa * first, sb * (other - first)))
+    return [check_code(item) for item in codes]
