@@ -1,18 +1,4 @@
-"""Canceller code choice from block simulations.
-
-The channel's baseband response to the SI and to the replica is kept
-as one complex phasor per output (I and Q).  With code (a, b) the
-replica adds
-
-    R(a, b) = g(|a| + |b|) (|a| u_s(a) + |b| v_s(b))
-
-with one response per step for each half-axis (a > 0, a < 0, b > 0,
-b < 0) and the droop g(s) = 1 / (1 + k s) of the VM node voltage when s
-unit resistors load it.  k is complex, because the node's held charge
-adds a term out of phase with the switch current.  The SI response
-moves with the DAC loading s, and is interpolated between the loadings
-at which it was simulated.
-"""
+"""Canceller code choice"""
 
 from dataclasses import dataclass, field
 import itertools
@@ -66,11 +52,13 @@ def _vector(value, name):
 
 @dataclass
 class ReplicaResponse:
-    """Per-step replica responses of each half-axis at full level.
+    """Replica response R(a, b) = g(|a| + |b|) (|a| u_s(a) + |b| v_s(b)).
 
     u and v map a sign (+1 or -1) to the (I, Q) response per step of
-    that half-axis of a and of b; a half-axis that no run reached is
-    absent.
+    that half-axis of a and of b at full level; a half-axis that no run
+    reached is absent.  The droop g(s) = 1 / (1 + k s) takes a complex k,
+    because the VM node's held charge adds a term out of phase with the
+    switch current.
     """
 
     u: dict
