@@ -35,7 +35,11 @@ SI_PHASES = {
 
 @dataclass(frozen=True)
 class Settings:
+    # The full-level residual is a few percent of the SI, so its runs need
+    # reltol 1e-4.  The low-level runs see the SI or the replica alone, where
+    # reltol 1e-3 is within 0.3% at half the CPU.
     reltol: float = 1e-4
+    low_reltol: float = 1e-3
     max_step: float = 20e-12
     settle: float = 100e-9
     # A low-level run is fitted over a whole number of LO periods, so the LO
@@ -47,6 +51,9 @@ class Settings:
 
     def window(self, full):
         return self.full_window if full else self.low_window
+
+    def tolerance(self, full):
+        return self.reltol if full else self.low_reltol
 
 
 # from the convergence study in the cancel accuracy note
@@ -133,7 +140,7 @@ class Bench:
             period=1 / LO_HZ, a=a, b=b, frequency=LO_HZ + OFFSET_HZ,
             si_amplitude=0 if si_dbm is None else available_to_amplitude(si_dbm),
             rep_amplitude=0 if replica_dbm is None else available_to_amplitude(replica_dbm),
-            si_phase=self.si_phase, stop=stop, reltol=settings.reltol,
+            si_phase=self.si_phase, stop=stop, reltol=settings.tolerance(full),
             max_step=settings.max_step)
         path = self.folder / f"{name}.sp"
         path.write_text(deck)

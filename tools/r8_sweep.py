@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Four-phase gain against a 16-phase sweep at ss, -40 C.
 
-Usage: python3 tools/r8_sweep.py [JOBS]
+Usage: python3 tools/r8_sweep.py [JOBS] [--no-run]
 """
 
 import math
@@ -43,18 +43,21 @@ def sweep(folders):
 
 
 def main(argv):
-    jobs = argv[1] if len(argv) > 1 else "2"
+    run = "--no-run" not in argv
+    numbers = [item for item in argv[1:] if item != "--no-run"]
+    jobs = numbers[0] if numbers else "2"
     phases = ",".join(f"{phase:g}" for phase in FIRST_PHASES)
     command = ["signoff", "sim", "signoff/delmix.toml", "gain", "--corner", "ss",
-               "--at", "temp=-40", "--at", f"phase0={phases}", "--out",
+               "--at", "temp=-40", "--at", f"phase0={phases}", "--schematic", "--out",
                str(OUT.relative_to(ROOT)), "-j", jobs]
-    print("r8: " + " ".join(command), flush=True)
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    print(result.stdout + result.stderr, end="")
+    if run:
+        print("r8: " + " ".join(command), flush=True)
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        print(result.stdout + result.stderr, end="")
 
     folders = {}
     for first in FIRST_PHASES:
-        found = sorted((OUT / "spec" / "gain").glob(f"ss_*phase0_{first:g}"))
+        found = sorted((OUT / "spec" / "gain").glob(f"ss_phase0_{first:.1f}_*"))
         if len(found) != 1:
             print(f"r8: no single run folder for the first phase {first:g}", file=sys.stderr)
             return 1
@@ -67,10 +70,11 @@ def main(argv):
 
     peak_phase = max(projected, key=projected.get)
     peak_db = 20 * math.log10(projected[peak_phase])
-    fitted = 2 / len(projected) * abs(sum(value * complex(math.cos(math.radians(phase)),
-                                                          math.sin(math.radians(phase)))
-                                          for phase, value in projected.items()))
-    fitted_db = 20 * math.log10(fitted)
+    harmonic = 2 / len(projected) * sum(value * complex(math.cos(math.radians(phase)),
+                                                        math.sin(math.radians(phase)))
+                                        for phase, value in projected.items())
+    fitted_db = 20 * math.log10(abs(harmonic))
+    fitted_phase = math.degrees(math.atan2(harmonic.imag, harmonic.real)) % 360
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True).stdout.strip() or "unknown"
     lines = ["Gain against a 16-phase sweep", "=============================", "",
@@ -95,7 +99,8 @@ def main(argv):
     for first, value in four_phase.items():
         lines += [f"   * - {first:g}", f"     - {value:.2f}", f"     - {value - peak_db:+.2f}"]
     lines += ["", f"The sweep peaks at {peak_phase:g} degrees with {peak_db:.2f} dB, and a "
-              f"sinusoid fitted to all 16 phases has an amplitude of {fitted_db:.2f} dB.", ""]
+              f"sinusoid fitted to all 16 phases has an amplitude of {fitted_db:.2f} dB and its peak "
+              f"at {fitted_phase:.1f} degrees.", ""]
     RECORD.write_text("\n".join(lines))
     print(f"r8: peak {peak_db:.2f} dB at {peak_phase:g} degrees, fitted {fitted_db:.2f} dB; "
           "four-phase "

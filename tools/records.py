@@ -13,15 +13,16 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# crossed corners: corner, conditions, temperature, SI phase of the cancel run
+# crossed corners: corner, conditions, temperature
 CROSSED = (
-    ("ss_high_supply", "ss transistors, 1.89 V, -40 C, resistors and capacitors high", -40, 45.0),
-    ("ff_low_supply", "ff transistors, 1.71 V, 85 C, resistors and capacitors low", 85, 135.0),
-    ("ss_low_passives", "ss transistors, 1.71 V, -40 C, resistors and capacitors low", -40, 225.0),
-    ("ff_high_passives", "ff transistors, 1.89 V, 85 C, resistors and capacitors high", 85, 315.0),
+    ("ss_high_supply", "ss transistors, 1.89 V, -40 C, resistors and capacitors high", -40),
+    ("ff_low_supply", "ff transistors, 1.71 V, 85 C, resistors and capacitors low", 85),
+    ("ss_low_passives", "ss transistors, 1.71 V, -40 C, resistors and capacitors low", -40),
+    ("ff_high_passives", "ff transistors, 1.89 V, 85 C, resistors and capacitors high", 85),
 )
-# the shortest bench of each block: rx_path, the bias, the vector modulator
-CROSSED_BENCHES = ("stability", "nf", "startup", "cancel")
+# the shortest bench of each block: rx_path, the bias, and the whole channel
+# with the vector modulator at mid code
+CROSSED_BENCHES = ("stability", "nf", "startup", "gain")
 
 # R1: corner, temperature, SI phase
 R1 = (("tt", 27, 0.0), ("tt", 27, 45.0), ("ss", 85, 0.0), ("ss", 85, 45.0))
@@ -33,13 +34,16 @@ def commit():
     return result.stdout.strip() or "unknown"
 
 
-def simulate(config, benches, corner, temperature, si_phase, out):
+def simulate(config, benches, corner, temperature, out, si_phase=None):
     """One signoff sim call; returns its run folder and its output."""
     command = ["signoff", "sim", config, *benches, "--corner", corner,
-               "--at", f"temp={temperature}", "--samples", "0",
+               "--at", f"temp={temperature}", "--samples", "0", "--schematic",
                "--out", str(out.relative_to(ROOT)), "-j", "1"]
-    environment = dict(os.environ, DELMIX_SI_PHASE=f"{si_phase:g}")
-    label = f"{corner} {temperature} C, SI {si_phase:g} degrees"
+    environment = dict(os.environ)
+    label = f"{corner} {temperature} C"
+    if si_phase is not None:
+        environment["DELMIX_SI_PHASE"] = f"{si_phase:g}"
+        label += f", SI {si_phase:g} degrees"
     print(f"records: {label} started: {' '.join(command)}", flush=True)
     started = time.monotonic()
     result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
@@ -96,21 +100,22 @@ def crossed(jobs):
     config = "benches/crossed.toml"
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(
-            lambda item: simulate(config, CROSSED_BENCHES, item[0], item[2], item[3],
+            lambda item: simulate(config, CROSSED_BENCHES, item[0], item[2],
                                   ROOT / "build" / "crossed" / item[0]), CROSSED))
     lines = ["Crossed corners", "===============", "",
              "Written by tools/records.py (make crossed); edit that, not this file.", "",
              "The crossed corners take each process with the supply or the passives at",
              "the end that the sign-off's own corners do not pair with it.  Each block's",
              "shortest bench runs once at each: stability and nf for rx_path, startup for",
-             "the bias and cancel (no mismatch sample) for the vector modulator.  The",
-             "status column is the sign-off's own verdict of each row at that corner.",
+             "the bias, and gain for the whole channel with the vector modulator at mid",
+             "code.  The cancel bench, the vector modulator's own, takes about half an",
+             "hour a run and was not run at these corners.  The status column is the",
+             "sign-off's own verdict of each row at that corner.",
              f"Every figure is from the schematic, on commit {commit()}.", ""]
     complete = True
-    for (corner, conditions, _, si_phase), (out, output) in zip(CROSSED, results):
+    for (corner, conditions, temperature, _), (out, output) in zip(CROSSED, results):
         section, found = run_section(f"{corner}: {conditions}",
-                                     f"The cancel run takes the SI at {si_phase:g} degrees.",
-                                     out, output)
+                                     f"Every bench runs at {temperature} C.", out, output)
         lines += section
         complete &= found
     return "crossed.rst", lines, complete
@@ -119,8 +124,9 @@ def crossed(jobs):
 def r1(jobs):
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(
-            lambda item: simulate("signoff/delmix.toml", ("cancel",), *item,
-                                  ROOT / "build" / "r1" / f"{item[0]}_{item[1]}_{item[2]:g}"), R1))
+            lambda item: simulate("signoff/delmix.toml", ("cancel",), item[0], item[1],
+                                  ROOT / "build" / "r1" / f"{item[0]}_{item[1]}_{item[2]:g}",
+                                  si_phase=item[2]), R1))
     lines = ["Chosen codes at two SI phases", "=============================", "",
              "Written by tools/records.py (make r1); edit that, not this file.", "",
              "The unit resistance of the DACs is set from the SI current at tt, so a",
