@@ -153,8 +153,11 @@ SI responses are differential output volts per full-level SI, that is the
 low-level run scaled by 20 dB.  At reltol 1e-3 the residual moved by half
 its own size, so the depth looked right only by chance.  reltol 1e-4 with a
 20 ps step agrees with the reference within 0.1 dB of depth, at the same
-CPU per nanosecond as the 10 ps step, and the cancel decks use it.  Device
-bypass is not set.
+CPU per nanosecond as the 10 ps step, and the full-level runs use it.  The
+low-level runs see the SI or the replica alone, where reltol 1e-3 moved the
+response by 0.28% at half the CPU, so they take reltol 1e-3 with the same
+20 ps step.  The runs of the results below were made before that change,
+with every run at reltol 1e-4.  Device bypass is not set.
 
 Fitting window
 --------------

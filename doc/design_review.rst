@@ -91,8 +91,11 @@ from a review of the landed channel with a few runs of its cancel decks.
      - One run steps the tone through 0, 90, 180 and 270 degrees and
        takes the vector difference.
      - Unit test of the four-phase gain with a 60 degree delay and an
-       offset (within 0.1 dB).  The comparison with a 16-phase sweep at
-       ss -40 C is on the pending list.
+       offset (within 0.1 dB).  ``make r8`` at ss -40 C on the schematic
+       (doc/r8_sweep.rst): the four-phase figure of four runs lay 0.10 dB
+       below to 0.07 dB above the amplitude of a sinusoid fitted to the
+       16-phase sweep, and 0.08 to 0.26 dB above the sweep's highest grid
+       point, whose phase lies 8.7 degrees off the fitted peak.
    * - R9
      - Model agreement at the chosen code moves by -4 to +7.7 dB with the
        SI phase, so the 2 dB row passes or fails by chance.
@@ -114,11 +117,11 @@ from a review of the landed channel with a few runs of its cancel decks.
        through R_F, its PMOS pair loses its current and the state can
        hold, while the bias current reads correct.
      - high
-     - The OTA has a release path.  When the starved pair lets its tail
-       rise above the ibias pin, a spill transistor takes current from
-       the first-stage load bias, so the first-stage outputs rise and the
-       TIA returns to vcm.  Two weak pull-ups hold the first-stage
-       outputs up while pair and loads are both off.
+     - The OTA's first-stage loads are biased from replicas of the
+       input pair, so a starved pair lets go of the first-stage outputs,
+       and weak pull-ups then turn the second stage on (the OTA note).
+       The earlier release path through a spill transistor was removed
+       with it.
      - startup bench: every run also requires all TIA outputs to settle
        within 50 mV of vcm, and a fourth run starts with the sum and
        output nodes at vdd.
@@ -174,9 +177,13 @@ from a review of the landed channel with a few runs of its cancel decks.
      - CI took 346 CPU-minutes on the schematic, past what a 2-core
        machine finishes in 120 minutes.
      - high
-     - Cancel runs of four or five shorter transients with a phasor fitted
-       over part of a period, gain runs of 290 ns instead of 450 ns, and
-       crossed corners, R1 and R8 as make targets outside CI.
+     - Gain runs of 250 ns instead of 450 ns (phase steps of 60 ns,
+       averaged over the last 10 LO periods), the cancel bench's low-level
+       runs at reltol 1e-3, the extracted rx_path simulated with each drawn
+       device's fingers joined, and crossed corners, R1 and R8 as make
+       targets outside CI.  The cancel bench still takes far more than its
+       10 CPU-minutes a run, because its full-level runs need reltol 1e-4
+       over a whole offset period (R15), so the budget is not met.
      - The CPU record (doc/cpu.rst): CPU of every bench and the wall and
        CPU time of a fresh-clone CI run.
    * - R14
@@ -193,13 +200,24 @@ from a review of the landed channel with a few runs of its cancel decks.
      - Cancel transients were accurate to about 1% of the SI, which moved
        a 30 dB depth by 2.6 dB.
      - high
-     - The cancel decks take their settings from a convergence study.
-     - The study at one code at tt (doc/cancel_accuracy.rst).
+     - The cancel decks take their settings from a convergence study:
+       reltol 1e-4 and a 20 ps maximum step at full level, fitted over one
+       whole offset period, and reltol 1e-3 for the low-level runs, whose
+       SI response it moved by 0.28%.
+     - The study at code (-18, -1) at tt (doc/cancel_accuracy.rst):
+       32.33 dB against 32.27 dB with reltol 1e-4 and a 10 ps step.
    * - R16
      - With 44 dB of OTA gain the I path's virtual ground was 11.8 ohm and
        the DAC network took about 5% of the signal, a share that moves
        with the code.
      - medium
-     - The OTA's low-frequency gain is at least 60 dB at every corner.
+     - The OTA's input pair is 2 um long and its second stage carries
+       1.1 mA a side, which gives 60.9 dB at tt 27 C and 61.8 dB at ss
+       -40 C.  At 85 C it gives 58.1 dB (tt), 59.8 dB (ss) and 54.8 dB (ff),
+       short of the 60 dB of the plan, because the bias runs about 60%
+       higher at ff 85 C and leaves the first stage little headroom.
      - vground bench (OTA gain and the I path's transimpedance at mid
-       code and at (0, 0)); stability, nf and startup at every corner.
+       code and at (0, 0)): at tt the transimpedance is 1949 ohm at mid
+       code against 1975 ohm at (0, 0) (1.3% of the signal taken by the
+       DACs, against 5% before).  The shortfall at 85 C is on the pending
+       list.

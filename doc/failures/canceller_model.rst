@@ -24,3 +24,11 @@ Fix
   two full-level runs measured.  The final code is the best that a
   full-level run measured.  The agreement row stays unmet until the model
   carries the coupling between the DACs.
+
+Later fix
+  The secant step and the choice of the best full-level run were removed,
+  because the specification takes the cancellation at the model's code.
+  The model now holds one response per half-axis and a droop fitted at
+  each run, and the first-pass replica runs are made in the quadrant that
+  the SI needs.  The failure note "Half-axis responses" and the cancel
+  accuracy record give the runs.

@@ -32,3 +32,9 @@ Fix
   nf benches check their operating point the same way.  An OTA whose DC
   equations have only the running solution would not need the guesses;
   that is left to the next revision of the OTA.
+
+Later fix
+  The OTA was redesigned so that its DC equations have only the running
+  solution (see the failure note on the OTA's latched operating point and
+  the OTA note), and every guess on a node inside rx_path was removed from
+  the benches.  A run whose log warns of a non-existent node now fails.
