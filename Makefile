@@ -2,6 +2,7 @@
 
 SIGNOFF ?= signoff
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all typical cells test pytest signoff pending r1 r8 crossed cpu clean
