@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """Runs outside the sign-off whose results are kept in doc/.
 
-Usage: python3 tools/records.py {crossed,r1} [JOBS]
+Usage: python3 tools/records.py {crossed,r1} [JOBS] [--no-run]
+
+With --no-run the record is written again from the last runs' folders.
 """
 
 import os
@@ -36,6 +38,11 @@ def commit():
 
 def simulate(config, benches, corner, temperature, out, si_phase=None):
     """One signoff sim call; returns its run folder and its output."""
+    if NO_RUN:
+        try:
+            return out, (out / "sim.txt").read_text()
+        except OSError:
+            return out, "no earlier run"
     command = ["signoff", "sim", config, *benches, "--corner", corner,
                "--at", f"temp={temperature}", "--samples", "0", "--schematic",
                "--out", str(out.relative_to(ROOT)), "-j", "1"]
@@ -113,7 +120,7 @@ def crossed(jobs):
              "sign-off's own verdict of each row at that corner.",
              f"Every figure is from the schematic, on commit {commit()}.", ""]
     complete = True
-    for (corner, conditions, temperature, _), (out, output) in zip(CROSSED, results):
+    for (corner, conditions, temperature), (out, output) in zip(CROSSED, results):
         section, found = run_section(f"{corner}: {conditions}",
                                      f"Every bench runs at {temperature} C.", out, output)
         lines += section
@@ -146,11 +153,16 @@ def r1(jobs):
 
 
 RECORDS = {"crossed": crossed, "r1": r1}
+NO_RUN = False
 
 
 def main(argv):
+    global NO_RUN
+    NO_RUN = "--no-run" in argv
+    argv = [item for item in argv if item != "--no-run"]
     if len(argv) not in (2, 3) or argv[1] not in RECORDS:
-        print(f"usage: python3 tools/records.py {{{','.join(RECORDS)}}} [JOBS]", file=sys.stderr)
+        print(f"usage: python3 tools/records.py {{{','.join(RECORDS)}}} [JOBS] [--no-run]",
+              file=sys.stderr)
         return 2
     jobs = int(argv[2]) if len(argv) == 3 else 2
     name, lines, complete = RECORDS[argv[1]](jobs)
