@@ -30,7 +30,12 @@ CROSSED_BENCHES = ("stability", "nf", "startup", "gain")
 R1 = (("tt", 27, 0.0), ("tt", 27, 45.0), ("ss", 85, 0.0), ("ss", 85, 45.0))
 
 
-def commit():
+def commit(outputs=()):
+    """The commit that the runs were made on, or else the one checked out."""
+    for output in outputs:
+        first = output.splitlines()[0] if output else ""
+        if first.startswith("commit "):
+            return first.split()[1]
     result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                             capture_output=True, text=True)
     return result.stdout.strip() or "unknown"
@@ -51,10 +56,11 @@ def simulate(config, benches, corner, temperature, out, si_phase=None):
     if si_phase is not None:
         environment["DELMIX_SI_PHASE"] = f"{si_phase:g}"
         label += f", SI {si_phase:g} degrees"
+    started_on = commit()
     print(f"records: {label} started: {' '.join(command)}", flush=True)
     started = time.monotonic()
     result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
-    output = result.stdout + result.stderr
+    output = f"commit {started_on}\n" + result.stdout + result.stderr
     out.mkdir(parents=True, exist_ok=True)
     (out / "sim.txt").write_text(output)
     print(f"records: {label} finished after {time.monotonic() - started:.0f} s "
@@ -118,7 +124,8 @@ def crossed(jobs):
              "code.  The cancel bench, the vector modulator's own, takes about half an",
              "hour a run and was not run at these corners.  The status column is the",
              "sign-off's own verdict of each row at that corner.",
-             f"Every figure is from the schematic, on commit {commit()}.", ""]
+             f"Every figure is from the schematic, on commit "
+             f"{commit(output for _, output in results)}.", ""]
     complete = True
     for (corner, conditions, temperature), (out, output) in zip(CROSSED, results):
         section, found = run_section(f"{corner}: {conditions}",
@@ -139,7 +146,8 @@ def r1(jobs):
              "The unit resistance of the DACs is set from the SI current at tt, so a",
              "-18 dBm SI must need a code magnitude of 27 or less on each axis at tt",
              "and at ss 85 C, with the SI at 0 and at 45 degrees from lo0's pulse",
-             f"centre.  Every figure is from the schematic, on commit {commit()}, with",
+             "centre.  Every figure is from the schematic, on commit "
+             f"{commit(output for _, output in results)}, with",
              "no mismatch sample.", ""]
     complete = True
     for (corner, temperature, si_phase), (out, output) in zip(R1, results):
