@@ -1,47 +1,64 @@
 CPU time of the benches
 =======================
 
-Each ngspice run ends with ``rusage time``, so its log holds the analysis
-time of the run, and ``make cpu`` sums them per bench from the last
-sign-off's logs.  The figures below are one thread each, read from the
-``signoff sim`` runs of every bench at every corner on the final cells
-(schematic), with up to eight other simulations sharing the eight cores, so
-they are upper bounds for an idle core.
+CI runs every bench of both configurations at every corner, so the CPU
+time of the benches sets whether a machine of 2 cores can finish CI within
+its 120 minutes.  The plan gives CI 180 CPU-minutes in all.  Each ngspice
+run ends with ``rusage time``, so its log holds the analysis time of the
+run, and ``make cpu`` sums them per bench from the last sign-off's logs.
+The cancel bench also prints its own CPU seconds (cpu_s).
+
+Single runs
+-----------
+
+These runs were made with ``signoff sim`` while other simulations shared
+the eight cores, so they read high against an idle core.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Runs in a sign-off
-     - CPU seconds a run
-     - Runs that gave the figure
+     - Run
+     - CPU seconds
+     - Netlist
    * - gain
-     - 7
-     - 350 to 760
-     - tt -40 C, tt 85 C, ss 85 C
-   * - nf
-     - 6
-     - 3 to 6
-     - all six
+     - tt 27 C, 450 ns of 100 ns phase steps (before)
+     - 724
+     - schematic
+   * - gain
+     - tt 27 C, 250 ns of 60 ns phase steps, last 10 LO periods of each
+       averaged (now)
+     - 397
+     - schematic
    * - stability
-     - 6
-     - 30 to 170
-     - all six
-   * - startup
-     - 6
-     - 15 to 32
-     - all six
-   * - cancel
-     - 9
-     - about 1300, five transients of 200 to 410 s
-     - ff, no mismatch sample
-   * - planted faults
-     - 18 (startup and stability at every corner)
-     - as their benches
-     - not timed
+     - tt -40 C and 85 C, with every finger of the drawn rx_path
+     - 794 and 77
+     - extracted
+   * - stability
+     - tt -40 C and 85 C, fingers joined by layout/simnetlist.py
+     - 76 and 23
+     - extracted
+   * - nf
+     - tt -40 C and 85 C, every finger
+     - 36 and 27
+     - extracted
+   * - cancel, low-level run
+     - 200 ns at reltol 1e-3, SI or replica alone
+     - 136 to 178
+     - schematic
+   * - cancel, full-level run
+     - 500 ns at reltol 1e-4
+     - 896 and 906
+     - schematic
 
-The nine cancel runs dominate, at about 3.5 CPU hours in all, then the gain
-runs at about an hour.  On eight cores the whole sign-off takes about 40 to
-60 minutes, of which the longest single cancel run is about 25 minutes.  A
-cancel run may take up to 100 minutes under load before the sign-off calls
-it a time-out.
+The gain bench with 60 ns steps read 27.75 dB at tt against 27.87 dB with
+100 ns steps, and a run with reltol 1e-4 and a 10 ps maximum step read
+27.81 dB with 70 ns steps, so the shorter steps cost about 0.1 dB of
+settling.  ngspice's trtol of 20 saved a third of the CPU but moved the
+gain by 0.15 dB, and device bypass, KLU and a looser vntol saved nothing,
+so none of them is used.
+
+The CI run
+----------
+
+CIRUN
