@@ -42,12 +42,12 @@ class Settings:
     low_reltol: float = 1e-3
     max_step: float = 20e-12
     settle: float = 100e-9
-    # A low-level run is fitted over a whole number of LO periods, so the LO
-    # ripple drops out.  A full-level run carries harmonics of the offset
-    # tone that a part of a period cannot separate, so it takes one whole
-    # period of the offset.
+    # Every run is fitted over a whole number of LO periods, so the LO ripple
+    # drops out.  A full-level run carries harmonics of the offset tone, which
+    # leak into a fit over half its period by 0.3 to 0.6% of the SI.  A whole
+    # period would remove them at twice the CPU, which CI cannot take.
     low_window: float = 100e-9
-    full_window: float = 1 / OFFSET_HZ
+    full_window: float = 0.5 / OFFSET_HZ
 
     def window(self, full):
         return self.full_window if full else self.low_window

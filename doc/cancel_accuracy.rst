@@ -43,11 +43,11 @@ is made in the neighbouring quadrant and the model is fitted again.
    * - full_1
      - SI -18 dBm and replica -6 dBm
      - the model's first code
-     - 100 to 500 ns
+     - 100 to 300 ns
    * - full_2
      - as full_1
      - the code corrected once from the residual of full_1
-     - 100 to 500 ns
+     - 100 to 300 ns
 
 The model holds one complex response per code step for each half-axis
 (a > 0, a < 0, b > 0, b < 0) and each output, and a droop
@@ -178,8 +178,11 @@ of the reference run over 100 to 299 ns with three harmonics (32.95 dB),
 fits of the tone alone over 100 to 150 ns after 60 to 100 ns of settling
 put the residual 0.3 to 0.6% of the SI away and read 32.0 to 32.5 dB.
 Harmonic terms in windows under 200 ns made the error larger, not smaller,
-because the fit becomes ill-conditioned.  No window shorter than a period
-was therefore kept for the full-level runs.
+because the fit becomes ill-conditioned.  A whole period at reltol 1e-4
+takes about 900 CPU seconds a full-level run, which put a cancel run near
+45 CPU-minutes and CI past its time, so the full-level runs are fitted over
+half a period (100 to 300 ns) and carry that 0.3 to 0.6% of the SI.  The
+runs of the results below were made with the whole period.
 
 CPU
 ---

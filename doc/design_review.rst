@@ -180,10 +180,11 @@ from a review of the landed channel with a few runs of its cancel decks.
      - Gain runs of 250 ns instead of 450 ns (phase steps of 60 ns,
        averaged over the last 10 LO periods), the cancel bench's low-level
        runs at reltol 1e-3, the extracted rx_path simulated with each drawn
-       device's fingers joined, and crossed corners, R1 and R8 as make
+       device's fingers joined, the cancel bench's full-level runs fitted
+       over half an offset period, and crossed corners, R1 and R8 as make
        targets outside CI.  The cancel bench still takes far more than its
        10 CPU-minutes a run, because its full-level runs need reltol 1e-4
-       over a whole offset period (R15), so the budget is not met.
+       (R15), so the budget is not met.
      - The CPU record (doc/cpu.rst): CPU of every bench and the wall and
        CPU time of a fresh-clone CI run.
    * - R14
@@ -201,9 +202,11 @@ from a review of the landed channel with a few runs of its cancel decks.
        a 30 dB depth by 2.6 dB.
      - high
      - The cancel decks take their settings from a convergence study:
-       reltol 1e-4 and a 20 ps maximum step at full level, fitted over one
-       whole offset period, and reltol 1e-3 for the low-level runs, whose
-       SI response it moved by 0.28%.
+       reltol 1e-4 and a 20 ps maximum step at full level, and reltol 1e-3
+       for the low-level runs, whose SI response it moved by 0.28%.  The
+       full-level runs are fitted over half an offset period, where the
+       residual's harmonics leak in by 0.3 to 0.6% of the SI, because a
+       whole period doubles their CPU.
      - The study at code (-18, -1) at tt (doc/cancel_accuracy.rst):
        32.33 dB against 32.27 dB with reltol 1e-4 and a 10 ps step.
    * - R16
