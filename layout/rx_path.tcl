@@ -371,63 +371,64 @@ set pmos sky130_fd_pr__pfet_01v8_lvt
 set nmos sky130_fd_pr__nfet_01v8
 set nmos_lvt sky130_fd_pr__nfet_01v8_lvt
 set ota {
-    pref       mos {PMOS 10 0.5 2}       {ibias ibias vdd vdd}
-    ptail      mos {PMOS 440 0.5 44}     {tail ibias vdd vdd}
-    pin_a1     mos {PMOS 480 0.5 48}     {x_p sum_p tail tail}
-    pin_a2     mos {PMOS 480 0.5 48}     {x_p sum_p tail tail}
-    pin_a3     mos {PMOS 480 0.5 48}     {x_p sum_p tail tail}
-    pin_a4     mos {PMOS 480 0.5 48}     {x_p sum_p tail tail}
-    pin_b1     mos {PMOS 480 0.5 48}     {x_n sum_n tail tail}
-    pin_b2     mos {PMOS 480 0.5 48}     {x_n sum_n tail tail}
-    pin_b3     mos {PMOS 480 0.5 48}     {x_n sum_n tail tail}
-    pin_b4     mos {PMOS 480 0.5 48}     {x_n sum_n tail tail}
-    dummy_1    mos {PMOS 20 0.5 2}       {tail tail tail tail}
-    dummy_2    mos {PMOS 20 0.5 2}       {tail tail tail tail}
-    dummy_3    mos {PMOS 20 0.5 2}       {tail tail tail tail}
-    dummy_4    mos {PMOS 20 0.5 2}       {tail tail tail tail}
-    pbias      mos {PMOS 10 0.5 2}       {nbias ibias vdd vdd}
-    nbias      mos {NMOS 10 2 1}         {nbias nbias nbias_deg vss}
-    rnbias     res {1.41 20}             {nbias_deg vss}
-    pspill     mos {PMOS 40 0.5 4}       {spill ibias tail tail}
-    nspill     mos {NMOS 2 1 1}          {spill spill vss vss}
-    nsteal     mos {NMOS 4 1 1}          {nbias spill steal vss}
-    ngate      mos {NMOS 8 1 2}          {steal cref vss vss}
-    pup_p      mos {PMOS 1 0.5 1}        {x_p ibias vdd vdd}
-    pup_n      mos {PMOS 1 0.5 1}        {x_n ibias vdd vdd}
-    nload_p    mos {NMOS 130 2 13}       {x_p nbias load_p vss}
-    nload_n    mos {NMOS 130 2 13}       {x_n nbias load_n vss}
-    rload_p    res {5.73 4.1}            {load_p vss}
-    rload_n    res {5.73 4.1}            {load_n vss}
-    ntrim_p    mos {NMOS_LVT 20 0.5 2}   {x_p cmfb vss vss}
-    ntrim_n    mos {NMOS_LVT 20 0.5 2}   {x_n cmfb vss vss}
-    cc_p       mim {30 30}               {x_p cz_p}
-    cc_n       mim {30 30}               {x_n cz_n}
-    rz_p       res {5.73 2.3}            {cz_p out_p}
-    rz_n       res {5.73 2.3}            {cz_n out_n}
-    nout_p     mos {NMOS 160 0.6 16}     {out_p x_p vss vss}
-    nout_n     mos {NMOS 160 0.6 16}     {out_n x_n vss vss}
-    pout_p     mos {PMOS 160 0.5 16}     {out_p ibias vdd vdd}
-    pout_n     mos {PMOS 160 0.5 16}     {out_n ibias vdd vdd}
-    rsense_p1  res {0.69 25}             {fb_p sense_p1}
-    rsense_p2  res {0.69 25}             {sense_p1 sense_p2}
-    rsense_p3  res {0.69 25}             {sense_p2 sense_p3}
-    rsense_p4  res {0.69 25}             {sense_p3 cm_sense}
-    rsense_n1  res {0.69 25}             {fb_n sense_n1}
-    rsense_n2  res {0.69 25}             {sense_n1 sense_n2}
-    rsense_n3  res {0.69 25}             {sense_n2 sense_n3}
-    rsense_n4  res {0.69 25}             {sense_n3 cm_sense}
-    csense_p   mim {12 12}               {fb_p cm_sense}
-    csense_n   mim {12 12}               {fb_n cm_sense}
-    pctail     mos {PMOS 4 0.5 1}        {ctail ibias vdd vdd}
-    pcm_sense  mos {PMOS 4 0.5 1}        {cmfb cm_sense ctail ctail}
-    pcm_ref    mos {PMOS 4 0.5 1}        {cref vcm ctail ctail}
-    ncm_ref    mos {NMOS 2 1 1}          {cref cref vss vss}
-    ncm_mirror mos {NMOS 2 1 1}          {cmfb cref vss vss}
-    rcm        res {1.41 12.2}           {cmfb cmfb_zero}
-    ccm1       mim {30 30}               {cmfb_zero vss}
-    ccm2       mim {30 30}               {cmfb_zero vss}
-    ccm3       mim {30 30}               {cmfb_zero vss}
-    ccm4       mim {30 30}               {cmfb_zero vss}
+    pref        mos {PMOS 10 0.5 2}       {ibias ibias vdd vdd}
+    ptail       mos {PMOS 440 0.5 44}     {tail ibias vdd vdd}
+    pin_a1      mos {PMOS 480 2 48}       {x_p sum_p tail tail}
+    pin_a2      mos {PMOS 480 2 48}       {x_p sum_p tail tail}
+    pin_a3      mos {PMOS 480 2 48}       {x_p sum_p tail tail}
+    pin_a4      mos {PMOS 480 2 48}       {x_p sum_p tail tail}
+    pin_b1      mos {PMOS 480 2 48}       {x_n sum_n tail tail}
+    pin_b2      mos {PMOS 480 2 48}       {x_n sum_n tail tail}
+    pin_b3      mos {PMOS 480 2 48}       {x_n sum_n tail tail}
+    pin_b4      mos {PMOS 480 2 48}       {x_n sum_n tail tail}
+    dummy_1     mos {PMOS 20 2 2}         {tail tail tail tail}
+    dummy_2     mos {PMOS 20 2 2}         {tail tail tail tail}
+    dummy_3     mos {PMOS 20 2 2}         {tail tail tail tail}
+    dummy_4     mos {PMOS 20 2 2}         {tail tail tail tail}
+    prep_p      mos {PMOS 45 2 5}         {rep sum_p tail tail}
+    prep_n      mos {PMOS 45 2 5}         {rep sum_n tail tail}
+    nrep        mos {NMOS 10 2 1}         {rep rep vss vss}
+    nrep_mirror mos {NMOS 10 2 1}         {pbias rep vss vss}
+    pbias_diode mos {PMOS 10 2 1}         {pbias pbias vdd vdd}
+    pbias       mos {PMOS 10 2 1}         {nbias pbias vdd vdd}
+    nbias       mos {NMOS 10 2 1}         {nbias nbias nbias_deg vss}
+    rnbias      res {1.41 20}             {nbias_deg vss}
+    pup_p       mos {PMOS 4 0.5 1}        {x_p ibias vdd vdd}
+    pup_n       mos {PMOS 4 0.5 1}        {x_n ibias vdd vdd}
+    nload_p     mos {NMOS 130 2 13}       {x_p nbias load_p vss}
+    nload_n     mos {NMOS 130 2 13}       {x_n nbias load_n vss}
+    rload_p     res {5.73 4.1}            {load_p vss}
+    rload_n     res {5.73 4.1}            {load_n vss}
+    ntrim_p     mos {NMOS_LVT 20 0.5 2}   {x_p cmfb vss vss}
+    ntrim_n     mos {NMOS_LVT 20 0.5 2}   {x_n cmfb vss vss}
+    cc_p        mim {33 33}               {x_p cz_p}
+    cc_n        mim {33 33}               {x_n cz_n}
+    rz_p        res {5.73 2.3}            {cz_p out_p}
+    rz_n        res {5.73 2.3}            {cz_n out_n}
+    nout_p      mos {NMOS 480 0.9 48}     {out_p x_p vss vss}
+    nout_n      mos {NMOS 480 0.9 48}     {out_n x_n vss vss}
+    pout_p      mos {PMOS 640 1 64}       {out_p ibias vdd vdd}
+    pout_n      mos {PMOS 640 1 64}       {out_n ibias vdd vdd}
+    rsense_p1   res {0.69 25}             {fb_p sense_p1}
+    rsense_p2   res {0.69 25}             {sense_p1 sense_p2}
+    rsense_p3   res {0.69 25}             {sense_p2 sense_p3}
+    rsense_p4   res {0.69 25}             {sense_p3 cm_sense}
+    rsense_n1   res {0.69 25}             {fb_n sense_n1}
+    rsense_n2   res {0.69 25}             {sense_n1 sense_n2}
+    rsense_n3   res {0.69 25}             {sense_n2 sense_n3}
+    rsense_n4   res {0.69 25}             {sense_n3 cm_sense}
+    csense_p    mim {12 12}               {fb_p cm_sense}
+    csense_n    mim {12 12}               {fb_n cm_sense}
+    pctail      mos {PMOS 4 0.5 1}        {ctail ibias vdd vdd}
+    pcm_sense   mos {PMOS 4 0.5 1}        {cmfb cm_sense ctail ctail}
+    pcm_ref     mos {PMOS 4 0.5 1}        {cref vcm ctail ctail}
+    ncm_ref     mos {NMOS 2 1 1}          {cref cref vss vss}
+    ncm_mirror  mos {NMOS 2 1 1}          {cmfb cref vss vss}
+    rcm         res {1.41 12.2}           {cmfb cmfb_zero}
+    ccm1        mim {30 30}               {cmfb_zero vss}
+    ccm2        mim {30 30}               {cmfb_zero vss}
+    ccm3        mim {30 30}               {cmfb_zero vss}
+    ccm4        mim {30 30}               {cmfb_zero vss}
 }
 foreach {name kind parameters nets} $ota {
     set parameters [string map [list NMOS_LVT $nmos_lvt PMOS $pmos NMOS $nmos] $parameters]
@@ -452,9 +453,9 @@ set rows {
     {amp_dummy_3 amp_pin_b3 amp_pin_a3 amp_pin_a4 amp_pin_b4 amp_dummy_4}
     {amp_rload_p amp_nload_p amp_ntrim_p amp_pup_p amp_pup_n amp_ntrim_n amp_nload_n amp_rload_n}
     {amp_rsense_p1 amp_rsense_p2 amp_rsense_p3 amp_rsense_p4 amp_csense_p amp_pctail amp_pcm_sense amp_pcm_ref
-     amp_ncm_ref amp_ncm_mirror amp_ngate amp_rcm amp_csense_n amp_rsense_n4 amp_rsense_n3 amp_rsense_n2 amp_rsense_n1}
+     amp_ncm_ref amp_ncm_mirror amp_rcm amp_csense_n amp_rsense_n4 amp_rsense_n3 amp_rsense_n2 amp_rsense_n1}
     {amp_cc_p amp_rz_p amp_nout_p amp_pout_p amp_pout_n amp_nout_n amp_rz_n amp_cc_n}
-    {amp_pref amp_pbias amp_nbias amp_rnbias amp_ptail amp_pspill amp_nspill amp_nsteal}
+    {amp_prep_p amp_nrep amp_nrep_mirror amp_pbias_diode amp_pbias amp_pref amp_nbias amp_rnbias amp_ptail amp_prep_n}
     {amp_ccm1 amp_ccm2 amp_ccm3 amp_ccm4}
 }
 
@@ -480,7 +481,7 @@ foreach row $rows {
     set left_edge [expr {min($left_edge, $x)}]
     set top $row_y
     set first [llength $pins]
-    puts "rx_path: row [expr {$channel + 1}] of [llength $rows], [llength $row] devices"
+    puts "rx_path: row [expr {$channel + 1}] of [llength $rows], [llength $row] devices, [format %.1f $width] um wide"
     foreach name $row {
         lassign [draw $name [dict get $devices $name] $x $row_y] x_end y_end
         set x [expr {$x_end + $device_gap}]
