@@ -75,11 +75,19 @@ xpcm_ref cref vcm ctail ctail sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1
 xncm_ref cref cref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xncm_mirror cmfb cref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* CMFB compensation, zero near 7 MHz
+* CMFB compensation, zero near 2.5 MHz
 xrcm cmfb cmfb_zero vss sky130_fd_pr__res_high_po w=1.41 l=12.2
 xccm1 cmfb_zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xccm2 cmfb_zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xccm3 cmfb_zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xccm4 cmfb_zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccm5 cmfb_zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccm6 cmfb_zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccm7 cmfb_zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccm8 cmfb_zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccm9 cmfb_zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccm10 cmfb_zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccm11 cmfb_zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccm12 cmfb_zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 .ends ota

@@ -429,6 +429,14 @@ set ota {
     ccm2        mim {30 30}               {cmfb_zero vss}
     ccm3        mim {30 30}               {cmfb_zero vss}
     ccm4        mim {30 30}               {cmfb_zero vss}
+    ccm5        mim {30 30}               {cmfb_zero vss}
+    ccm6        mim {30 30}               {cmfb_zero vss}
+    ccm7        mim {30 30}               {cmfb_zero vss}
+    ccm8        mim {30 30}               {cmfb_zero vss}
+    ccm9        mim {30 30}               {cmfb_zero vss}
+    ccm10       mim {30 30}               {cmfb_zero vss}
+    ccm11       mim {30 30}               {cmfb_zero vss}
+    ccm12       mim {30 30}               {cmfb_zero vss}
 }
 foreach {name kind parameters nets} $ota {
     set parameters [string map [list NMOS_LVT $nmos_lvt PMOS $pmos NMOS $nmos] $parameters]
@@ -456,7 +464,7 @@ set rows {
      amp_ncm_ref amp_ncm_mirror amp_rcm amp_csense_n amp_rsense_n4 amp_rsense_n3 amp_rsense_n2 amp_rsense_n1}
     {amp_cc_p amp_rz_p amp_nout_p amp_pout_p amp_pout_n amp_nout_n amp_rz_n amp_cc_n}
     {amp_prep_p amp_nrep amp_nrep_mirror amp_pbias_diode amp_pbias amp_pref amp_nbias amp_rnbias amp_ptail amp_prep_n}
-    {amp_ccm1 amp_ccm2 amp_ccm3 amp_ccm4}
+    {amp_ccm1 amp_ccm2 amp_ccm3 amp_ccm4 amp_ccm5 amp_ccm6 amp_ccm7 amp_ccm8 amp_ccm9 amp_ccm10 amp_ccm11 amp_ccm12}
 }
 
 set ports {vdd vss rf lo_p lo_n sum_p sum_n out_p out_n fb_p fb_n vcm ibias}
@@ -468,6 +476,7 @@ load rx_path
 set tracks {}
 set channels [dict create]
 set row_span [dict create]
+set row_pins [dict create]
 set row_y 0.0
 set left_edge 0.0
 set right_edge 0.0
@@ -518,10 +527,56 @@ foreach row $rows {
         }
     }
     dict for {net ty} $track_y {
-        lappend tracks [list $net $ty {*}[dict get $span $net]]
+        lappend tracks [list $net $ty {*}[dict get $span $net] $channel]
     }
+    dict set row_pins $channel [lrange $pins $first end]
     set row_y [expr {$cursor + $row_gap}]
     incr channel
+}
+
+# Drop a net from a pin of the upper row straight onto its track below
+# A drop replaces the spine, which would take the net out to the edge of the
+# rows and back. It is used on the CMFB output, whose wiring capacitance
+# costs the common-mode loop its phase margin.
+set dropped {cmfb}
+foreach net $dropped {
+    set list [lsort -integer [dict get $channels $net]]
+    lassign $list lower upper
+    if {[llength $list] != 2 || $upper != $lower + 1} {
+        error "$net is not on two neighbouring channels"
+    }
+    set index -1
+    foreach track $tracks {
+        incr index
+        lassign $track tnet ty x1 x2 tchannel
+        if {$tnet eq $net && $tchannel == $lower} break
+    }
+
+    # first pin of the upper row with no stub of the lower row beside it
+    set drop {}
+    foreach pin [dict get $row_pins $upper] {
+        lassign $pin pnet px py
+        if {$pnet ne $net} continue
+        set clear 1
+        foreach other [dict get $row_pins $lower] {
+            lassign $other onet ox oy
+            if {abs($ox - $px) < ([width $onet] + [width $net]) / 2.0 + 0.4} {
+                set clear 0
+                break
+            }
+        }
+        if {$clear} {
+            set drop [list $px $py]
+            break
+        }
+    }
+    if {$drop eq {}} {error "no clear place to drop $net"}
+    lassign $drop px py
+    set half [expr {[width $net] / 2.0}]
+    rect metal3 [expr {$px - $half}] [expr {$ty - $half}] [expr {$px + $half}] [expr {$py + 0.25}]
+    rect via2 [expr {$px - $half}] [expr {$ty - $half}] [expr {$px + $half}] [expr {$ty + $half}]
+    lset tracks $index [list $net $ty [expr {min($x1, $px)}] [expr {max($x2, $px)}] $lower]
+    puts "rx_path: $net dropped at x = [format %.2f $px] um"
 }
 
 # Spine columns for ports and for nets on several channels
@@ -537,7 +592,7 @@ proc sides {net} {
 # Inner nets get spines just outside the rows they span, ports at the edges
 set local [dict create left {} right {}]
 dict for {net list} $channels {
-    if {[llength $list] < 2 || [lsearch $ports $net] >= 0} continue
+    if {[llength $list] < 2 || [lsearch $ports $net] >= 0 || [lsearch $dropped $net] >= 0} continue
     set first [tcl::mathfunc::min {*}$list]
     set last [tcl::mathfunc::max {*}$list]
     set low 1e9
