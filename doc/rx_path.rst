@@ -45,24 +45,27 @@ edges, where each port is labelled on its spine.
        ends of the row.
    * - 7, 8
      - Input pair
-     - Four units of 480 um a side, A B B A over B A A B (A is the p side),
-       with a dummy at each end of each row, tied to the tail.
+     - Four units of 480/2 um (48 fingers) a side, A B B A over B A A B
+       (A is the p side), with a 20/2 um dummy at each end of each row,
+       tied to the tail.  These two rows set the cell's width.
    * - 9
      - First-stage loads
      - Load resistors, loads, CMFB trim devices and pull-ups, mirrored.
    * - 10
      - CMFB
      - Sense resistors (four pieces a side), sense capacitors, the CMFB
-       amplifier and its compensation resistor.
+       amplifier with its source resistors, and its compensation resistor.
    * - 11
      - Second stage
-     - Miller capacitors, nulling resistors and the output devices.
+     - Miller capacitors (33 x 33 um), nulling resistors and the output
+       devices (480/0.9 and 640/1 um).
    * - 12
      - Bias and tail
-     - Bias reference, load bias, tail and the latch-release devices.
+     - The pair replicas at the ends of the row (prep_p left, prep_n
+       right), the load bias mirrors, the bias reference and the tail.
    * - 13
      - CMFB compensation capacitors
-     -
+     - Eight units of 30 x 30 um on cmfb_zero.
 
 The mixer current path (rf, sum_p, sum_n) and the supplies and tail use
 2 um pins, tracks and spines, and the switch fingers carry a via array over
@@ -72,6 +75,13 @@ The OTA is described by a table in the script (device, generator,
 width, length, fingers and nets) and by its rows.  When the amplifier
 changes, you edit that table and the OTA rows, and the wiring follows.
 
+The CMFB output (cmfb) has no spine.  It is dropped on met3 from the drain
+pin of a CMFB device in row 10 straight onto its track above row 9, at the
+first such pin with no pin of row 9 beside it.  A spine would take the net
+to the edge of rows 9 and 10 and back, and the common-mode loop is
+sensitive to the capacitance on this node.  The script stops with an error
+if no clear place is found, for example after the rows are reordered.
+
 Each CMFB sense resistor is drawn as four pieces of l = 25 um in series.
 LVS merges them into the schematic's l = 100 um resistor, and the extracted
 netlist carries the four pieces, with three more contact ends (about 1% of
@@ -80,10 +90,10 @@ the 46 kohm).
 Results
 -------
 
-The figures below come from the layout of commit 347be54 (later commits
-draw the same geometry), from ``signoff run signoff/rx_path.toml --only
-drc,lvs,pex`` and from ``signoff sim`` runs of one bench at one corner, on
-the extracted layout unless the table says schematic.
+The figures below come from the layout of commit 27bbfd7, from
+``signoff run signoff/rx_path.toml --only drc,lvs,pex`` and from ``signoff
+sim`` runs of one bench at one corner, on the extracted layout unless the
+table says schematic.
 
 .. list-table::
    :header-rows: 1
@@ -95,12 +105,16 @@ the extracted layout unless the table says schematic.
    * - LVS against cells/rx_path.spice
      - match (the pair's dummies are dropped as shorted devices)
    * - Area, rx_path.area_um2
-     - 165,386 um2 (317 x 521 um)
+     - 296,725 um2 (559 x 531 um)
    * - Wiring capacitance, rx_path.wiring_fF
-     - 7,850 fF in all
+     - 10,846 fF in all
 
-Most of the wiring capacitance sits on a few nets.  The figures below sum
-every extracted capacitor on the net in build/extracted/rx_path.spice.
+The area grew from 165,386 um2 with the first OTA, because the input pair's
+2 um length makes each 480 um unit about 120 um wide, so the pair rows are
+512 um wide.  Most of the wiring capacitance sits on a few nets.  The
+figures below sum every extracted capacitor on the net in
+build/extracted/rx_path.spice (``signoff extract signoff/rx_path.toml
+rx_path``).
 
 .. list-table::
    :header-rows: 1
@@ -109,33 +123,38 @@ every extracted capacitor on the net in build/extracted/rx_path.spice.
      - Extracted
      - Where it comes from
    * - sum_p, sum_n
-     - 2.2 pF each
-     - 1.56 pF to vss at the edges of the C_BB plates (11% of C_BB),
-       0.28 pF to the far side's fb at the edges of the C_F plates (5% of
-       C_F, which moves the baseband pole from 13 to about 12.4 MHz), and
-       0.15 pF to the tail and 0.1 pF to x at the input pair.
+     - 2.65 pF each
+     - 1.64 pF to vss at the edges of the C_BB plates (11% of C_BB),
+       0.38 pF to the tail and 0.2 pF to x at the input pair, and 0.28 pF
+       to the far side's fb at the edges of the C_F plates.
    * - tail
-     - 1.4 pF
-     - The input pair's wells (0.56 pF to vss) and the pair's own
-       source and drain stripes.
+     - 2.8 pF
+     - The input pair's wells (1.6 pF to vss) and the pair's own stripes.
    * - x_p, x_n
-     - 0.52 pF each
-     - Mostly the pair's stripes (0.24 pF to the tail).
+     - 0.65 pF each
+     - Mostly the pair's stripes (0.2 pF to sum, 0.16 pF to the tail).
    * - fb_p, fb_n
-     - 0.36 pF each
+     - 0.37 pF each
      - C_F's plate edges.
+   * - out_p, out_n
+     - 0.2 pF each
+     - The second stage's stripes and the Miller row's wiring.
    * - rf
-     - 108 fF
-     - The schematic's estimate was 30 fF.
-   * - gate_p, gate_n
-     - 38 and 45 fF
-     - The schematic's estimate was 20 fF.
+     - 117 fF
+     - The switches' drains and the rf spine.
+   * - cmfb
+     - 45 fF
+     - 65 fF before it was dropped onto its track (see Floorplan).
+   * - cm_sense
+     - 63 fF
+     - 28 fF of it to fb_p and fb_n, which is in parallel with the sense
+       capacitors.
 
 The TIA loop margins of the stability bench, from
-``signoff sim signoff/rx_path.toml stability --corner CORNER``, with and
-without ``--schematic``.  The schematic runs use cells/rx_path.spice
-without its former wire estimates.  CPU seconds are ngspice's analysis
-time of each run, one thread, on a shared machine.
+``signoff sim signoff/rx_path.toml stability --corner CORNER -j 1``, with
+and without ``--schematic``, on commit 27bbfd7.  The schematic runs use
+cells/rx_path.spice with no wire estimates.  CPU seconds are ngspice's
+analysis time of each run, one thread, on a shared machine.
 
 .. list-table::
    :header-rows: 1
@@ -148,64 +167,62 @@ time of each run, one thread, on a shared machine.
      - CPU s, schematic
      - CPU s, extracted
    * - tt -40 C
-     - 65.6
-     - 65.7
-     - 52.9
-     - 39.9
-     - 71.0
-     - 793.9
+     - 60.1
+     - 60.4
+     - 61.1
+     - 50.5
+     - 40.5
+     - 29.7
    * - tt 85 C
-     - 71.0
-     - 71.5
-     - 54.8
-     - 42.8
-     - 7.3
-     - 76.7
+     - 59.6
+     - 60.2
+     - 65.3
+     - 55.0
+     - 12.4
+     - 19.2
    * - ss -40 C
-     - 67.9
-     - 68.1
-     - 55.2
-     - 42.4
-     - 5.9
-     - 78.5
+     - 63.8
+     - 64.0
+     - 62.3
+     - 50.7
+     - 56.3
+     - 59.3
    * - ss 85 C
-     - 67.7
-     - 68.3
-     - 55.2
-     - 43.6
-     - 5.4
-     - 73.2
+     - 62.1
+     - 62.5
+     - 65.4
+     - 54.8
+     - 14.0
+     - 15.8
    * - ff -40 C
-     - 63.7
-     - 63.7
-     - 50.6
-     - 37.8
-     - 76.7
-     - 789.5
+     - 56.5
+     - 57.0
+     - 60.3
+     - 50.7
+     - 20.0
+     - 28.6
    * - ff 85 C
-     - 82.5
-     - 83.0
-     - 56.2
-     - 43.7
-     - 4.3
-     - 62.7
+     - 57.5
+     - 58.1
+     - 66.0
+     - 55.8
+     - 13.9
+     - 14.8
 
-The differential margin (the locked row of this configuration, at least
-55 degrees) holds on the extracted path.  The CMFB margin falls under its
-45 degrees on the extracted path at every corner run (see the failure
-note "The CMFB loop loses its margin on the extracted I path"). 
+Both margins hold on the extracted path at every corner and temperature:
+tia_pm (at least 55 degrees) by 2.0 degrees at ff -40 C, and cm_pm (at
+least 45 degrees) by 5.5 degrees at tt -40 C.  The extracted CMFB margin
+is still 9.6 to 11.6 degrees under the schematic's (see the failure note
+"The CMFB loop loses its margin on the extracted I path").
 
 A whole-channel bench takes the extracted I path (both instances) from
-signoff/delmix.toml: ``signoff sim signoff/delmix.toml nf --corner tt``
-gave 11.37 dB at -40 C and 11.76 dB at 85 C, against 11.38 and 11.77 dB
-with ``--schematic``, at 35.6 and 27.3 CPU seconds a run against 2.0 and
-0.5.  ``signoff sim signoff/delmix.toml startup --corner tt`` gave
-settle_us of 1.45 at -40 C and 1.32 at 85 C, against 1.44 and 1.30 with
-``--schematic``.  ngspice's analysis time was 105 and 108 s a run against
-14 and 19 s, and the whole command took 17.6 CPU minutes for the two runs
-against 2.7, so the transient benches of the whole channel will take
-several times their former CPU time.  The gain and cancel benches were not
-run on the extracted path.
+signoff/delmix.toml.  On commit 27bbfd7 ``signoff sim signoff/delmix.toml
+startup --corner ss -j 1`` gave settle_us of 1.59 at -40 C and 1.69 at
+85 C (at most 2 us), in 17.3 and 18.2 CPU seconds, and ``signoff sim
+signoff/delmix.toml nf --corner ff -j 1`` gave 13.42 dB at -40 C and
+13.68 dB at 85 C (at most 15 dB), in 1.0 and 0.6 CPU seconds.  No other
+corner of these benches, and neither the gain nor the cancel bench, was
+run on this layout.
 
 What is rough
 -------------
@@ -213,17 +230,22 @@ What is rough
 - The rows are centred on the axis and mirrored by their device order, but
   every device keeps the generator's own orientation and its pins on its
   right, so the two halves are mirrored in placement, not in every wire.
-- R_F is one resistor a side at the ends of the C_F row, not interleaved.
+- R_F is one resistor a side at the ends of the C_F row, not interleaved
+  with C_F.
 - The sum nodes reach the input pair through the left and right spines,
   past the C_BB and C_F rows, rather than by a short direct wire.
+- The input pair rows are nearly twice as wide as the other rows.  Units of
+  fewer, wider fingers would narrow them, but the extracted devices would
+  then fall in another bin of the kit's model than the schematic's 10 um
+  fingers.
+- Magic hands a node's junction areas to the devices on it in its own
+  way, not each device its own diffusion.  On x_p the input pair's drain
+  area (about 280 um2) is carried by the 4 um pull-up, whose body is vdd,
+  while on x_n the pair carries it with its body on the tail, so the
+  simulated junction capacitance of x sits on different terminals on the
+  two sides.  Its effect on the margins was not measured.
 - Supply pins of the devices are 0.5 to 2 um wide and not sized for
   current density, and no antenna check was run.
-- The extracted netlist holds every finger as its own device (702 devices
-  and 266 wiring capacitors), so a stability run takes about 10 to 15
-  times the schematic's CPU time.  At -40 C a run took about 13 minutes at
-  tt and at ff, because the bench's guesses for the OTA's inner nodes use
-  the schematic's names and are ignored on the flat extracted netlist, so
-  the operating point needs gmin stepping.
 
 How you run it
 --------------
@@ -234,15 +256,18 @@ How you run it
    * - Command
      - What it does
    * - ``make layout``
-     - Draws build/layout/rx_path.gds in Magic (about 5 s) and redraws
-       doc/rx_path.png from it with KLayout.
+     - Draws build/layout/rx_path.gds in Magic, extracts it and joins
+       each device's fingers into build/layout/rx_path.sim.spice, in
+       about a minute.
+   * - ``make picture``
+     - Redraws doc/rx_path.png from the GDS with KLayout.
    * - ``signoff extract signoff/rx_path.toml rx_path``
      - Matches the layout against cells/rx_path.spice in about 20 s and
        writes build/extracted/rx_path.spice.
    * - ``signoff run signoff/rx_path.toml --only drc,lvs,pex``
      - DRC in the kit's KLayout deck and Magic's full rules, LVS and
-       extraction, in about 90 s.
-   * - ``signoff sim signoff/rx_path.toml stability --corner tt``
+       extraction, in about 65 s.
+   * - ``signoff sim signoff/rx_path.toml stability --corner tt -j 1``
      - TIA loop margins on the extracted I path.
 
 signoff/rx_path.toml lists rx_path alone with its layout, extracted with
@@ -252,5 +277,35 @@ extracted I path (both the I and the Q instance), and the schematic's wire
 load estimates are gone.  The build folder must hold the layout before
 either configuration runs, so you run ``make layout`` first.
 
-The planted fault pair_gate_crossed wires the gate of one p-side input pair
-unit to sum_n, and LVS must refuse the layout.
+Planted faults
+--------------
+
+Each planted fault of the OTA changes cells/ota.spice and the OTA table of
+layout/rx_path.tcl alike, so that the drawn cell carries the slip and LVS
+still matches, and its entry builds the layout again (``build = "make
+layout"``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Result at ss, -40 and 85 C
+   * - miller_quarter
+     - Miller capacitors cut to a quarter of their area
+     - pm_deg 22.6 and 18.1 degrees (cm_pm_deg 24.0 and 28.9), in 56.6
+       and 22.3 CPU seconds
+   * - cmfb_uncompensated
+     - CMFB compensation resistor and capacitors left out
+     - cm_pm_deg -39.5 and -32.5 degrees, in 57.7 and 15.9 CPU seconds
+   * - pair_gate_crossed
+     - Gate of one p-side pair unit wired to sum_n
+     - LVS fails (the p side has one pair unit too few and sum_n one gate
+       too many), and pex refuses the netlist.  DRC passes.
+
+Each was applied to a copy of commit 27bbfd7 with ``make layout`` run
+there.  The two OTA faults were run with ``signoff sim signoff/delmix.toml
+stability --corner ss -j 1``, and their patched layouts pass LVS.  The
+layout fault was run with ``signoff run signoff/rx_path.toml --only
+drc,lvs,pex``.  The sign-off's own fault runs, which repeat each row at
+every corner, were not run.
