@@ -71,7 +71,7 @@ xcsense_n cm_n cm_sense sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * CMFB amplifier, 60 uA tail, degenerated pair, mirror load
 * Keep the tail current up against the compensation capacitor: 20 uA into 22 pF
 * slewed so slowly that the common mode ran a limit cycle at start-up at ss 85 C.
-* The source resistors hold the pair's gm near its value at 20 uA.
+* The source resistors are sized to bring the pair's gm back near its value at 20 uA.
 xpctail ctail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xrcs_sense cs_sense ctail vss sky130_fd_pr__res_high_po w=1.41 l=12.2
 xrcs_ref cs_ref ctail vss sky130_fd_pr__res_high_po w=1.41 l=12.2

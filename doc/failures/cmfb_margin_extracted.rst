@@ -32,7 +32,8 @@ Fix
   units of 30 x 30 um (7.2 to 14.4 pF) with the same resistor, which
   moves the zero from about 7.5 to 4 MHz, and the CMFB amplifier runs at
   60 uA instead of 20 uA with a source resistor of about 3 kohm on each
-  input device, so that its transconductance stays near its former value.
+  input device, sized to bring its transconductance back near its former
+  value.
 
   The size came from trials on the extracted netlist of the first drawing
   of this OTA (41.1 degrees as drawn at tt -40 C), in decks that are not

@@ -20,8 +20,8 @@ Cause
 
 Fix
   The CMFB amplifier runs at 60 uA (xpctail 12/0.5 um) with a res_high_po
-  of about 3 kohm in series with each input device's source, which holds
-  its transconductance near the value at 20 uA, and the capacitor is eight
+  of about 3 kohm in series with each input device's source, sized to bring
+  its transconductance back near the value at 20 uA, and the capacitor is eight
   units (14.4 pF).  The slew rate is 4.2 V/us.  On commit 27bbfd7 the
   startup bench at ss gave 1.59 us at -40 C and 1.69 us at 85 C on the
   extracted path.
