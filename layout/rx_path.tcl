@@ -454,7 +454,7 @@ set rows {
     {cbb_p5 cbb_p6 cbb_p7 cbb_p8 cbb_n5 cbb_n6 cbb_n7 cbb_n8}
     {cbb_p9 cbb_p10 cbb_p11 cbb_p12 cbb_n9 cbb_n10 cbb_n11 cbb_n12}
     {cbb_p13 cbb_p14 cbb_p15 cbb_p16 cbb_n13 cbb_n14 cbb_n15 cbb_n16}
-    {rf_p cf_p1 cf_n1 cf_p2 cf_n2 cf_n3 cf_p3 cf_n4 cf_p4 rf_n}
+    {cf_p1 cf_n1 rf_p cf_p2 cf_n2 cf_n3 cf_p3 rf_n cf_n4 cf_p4}
     {amp_dummy_1 amp_pin_a1 amp_pin_b1 amp_pin_b2 amp_pin_a2 amp_dummy_2}
     {amp_dummy_3 amp_pin_b3 amp_pin_a3 amp_pin_a4 amp_pin_b4 amp_dummy_4}
     {amp_rload_p amp_nload_p amp_ntrim_p amp_pup_p amp_pup_n amp_ntrim_n amp_nload_n amp_rload_n}
