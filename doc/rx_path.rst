@@ -41,8 +41,9 @@ edges, where each port is labelled on its spine.
      - sum_p units left, sum_n units right.
    * - 6
      - R_F and C_F
-     - C_F units interleaved p n p n | n p n p, R_F of each side at the
-       ends of the row.
+     - C_F units and R_F in the order p n R_p p n | n p R_n n p, so that
+       each R_F sits among the C_F units of its own half, mirrored about
+       the axis.
    * - 7, 8
      - Input pair
      - Four units of 480/2 um (48 fingers) a side, A B B A over B A A B
@@ -90,7 +91,7 @@ the 46 kohm).
 Results
 -------
 
-The figures below come from the layout of commit 27bbfd7, from
+The figures below come from the layout of commit aad4903, from
 ``signoff run signoff/rx_path.toml --only drc,lvs,pex`` and from ``signoff
 sim`` runs of one bench at one corner, on the extracted layout unless the
 table says schematic.
@@ -107,7 +108,7 @@ table says schematic.
    * - Area, rx_path.area_um2
      - 296,725 um2 (559 x 531 um)
    * - Wiring capacitance, rx_path.wiring_fF
-     - 10,846 fF in all
+     - 10,843 fF in all
 
 The area grew from 165,386 um2 with the first OTA, because the input pair's
 2 um length makes each 480 um unit about 120 um wide, so the pair rows are
@@ -152,9 +153,11 @@ rx_path``).
 
 The TIA loop margins of the stability bench, from
 ``signoff sim signoff/rx_path.toml stability --corner CORNER -j 1``, with
-and without ``--schematic``, on commit 27bbfd7.  The schematic runs use
-cells/rx_path.spice with no wire estimates.  CPU seconds are ngspice's
-analysis time of each run, one thread, on a shared machine.
+and without ``--schematic``.  The extracted runs are on commit aad4903
+and the schematic runs on commit 27bbfd7, whose cells differ only in a
+comment.  The schematic runs use cells/rx_path.spice with no wire
+estimates.  CPU seconds are ngspice's analysis time of each run, one
+thread, on a shared machine.
 
 .. list-table::
    :header-rows: 1
@@ -172,42 +175,42 @@ analysis time of each run, one thread, on a shared machine.
      - 61.1
      - 50.5
      - 40.5
-     - 29.7
+     - 17.2
    * - tt 85 C
      - 59.6
      - 60.2
      - 65.3
      - 55.0
      - 12.4
-     - 19.2
+     - 12.3
    * - ss -40 C
      - 63.8
      - 64.0
      - 62.3
      - 50.7
      - 56.3
-     - 59.3
+     - 37.3
    * - ss 85 C
      - 62.1
      - 62.5
      - 65.4
      - 54.8
      - 14.0
-     - 15.8
+     - 18.7
    * - ff -40 C
      - 56.5
      - 57.0
      - 60.3
      - 50.7
      - 20.0
-     - 28.6
+     - 15.4
    * - ff 85 C
      - 57.5
      - 58.1
      - 66.0
      - 55.8
      - 13.9
-     - 14.8
+     - 7.5
 
 Both margins hold on the extracted path at every corner and temperature:
 tia_pm (at least 55 degrees) by 2.0 degrees at ff -40 C, and cm_pm (at
@@ -216,11 +219,11 @@ is still 9.6 to 11.6 degrees under the schematic's (see the failure note
 "The CMFB loop loses its margin on the extracted I path").
 
 A whole-channel bench takes the extracted I path (both instances) from
-signoff/delmix.toml.  On commit 27bbfd7 ``signoff sim signoff/delmix.toml
+signoff/delmix.toml.  On commit aad4903 ``signoff sim signoff/delmix.toml
 startup --corner ss -j 1`` gave settle_us of 1.59 at -40 C and 1.69 at
-85 C (at most 2 us), in 17.3 and 18.2 CPU seconds, and ``signoff sim
+85 C (at most 2 us), in 15.7 and 9.4 CPU seconds, and ``signoff sim
 signoff/delmix.toml nf --corner ff -j 1`` gave 13.42 dB at -40 C and
-13.68 dB at 85 C (at most 15 dB), in 1.0 and 0.6 CPU seconds.  No other
+13.68 dB at 85 C (at most 15 dB), in 0.6 and 0.3 CPU seconds.  No other
 corner of these benches, and neither the gain nor the cancel bench, was
 run on this layout.
 
@@ -230,8 +233,8 @@ What is rough
 - The rows are centred on the axis and mirrored by their device order, but
   every device keeps the generator's own orientation and its pins on its
   right, so the two halves are mirrored in placement, not in every wire.
-- R_F is one resistor a side at the ends of the C_F row, not interleaved
-  with C_F.
+- R_F is one resistor a side, not split into pieces between every C_F
+  unit, so its two sides are mirrored but not common-centroid.
 - The sum nodes reach the input pair through the left and right spines,
   past the C_BB and C_F rows, rather than by a short direct wire.
 - The input pair rows are nearly twice as wide as the other rows.  Units of
@@ -293,17 +296,17 @@ layout"``).
      - Result at ss, -40 and 85 C
    * - miller_quarter
      - Miller capacitors cut to a quarter of their area
-     - pm_deg 22.6 and 18.1 degrees (cm_pm_deg 24.0 and 28.9), in 56.6
-       and 22.3 CPU seconds
+     - pm_deg 22.6 and 18.1 degrees (cm_pm_deg 24.0 and 28.9), in 35.6
+       and 11.6 CPU seconds
    * - cmfb_uncompensated
      - CMFB compensation resistor and capacitors left out
-     - cm_pm_deg -39.5 and -32.5 degrees, in 57.7 and 15.9 CPU seconds
+     - cm_pm_deg -39.5 and -32.5 degrees, in 37.7 and 13.3 CPU seconds
    * - pair_gate_crossed
      - Gate of one p-side pair unit wired to sum_n
      - LVS fails (the p side has one pair unit too few and sum_n one gate
        too many), and pex refuses the netlist.  DRC passes.
 
-Each was applied to a copy of commit 27bbfd7 with ``make layout`` run
+Each was applied to a copy of commit aad4903 with ``make layout`` run
 there.  The two OTA faults were run with ``signoff sim signoff/delmix.toml
 stability --corner ss -j 1``, and their patched layouts pass LVS.  The
 layout fault was run with ``signoff run signoff/rx_path.toml --only
