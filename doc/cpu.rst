@@ -61,4 +61,46 @@ so none of them is used.
 The CI run
 ----------
 
-CIRUN
+A fresh clone of commit 49bb387 ran ``bash .ci/run`` with an empty HOME on
+this machine of eight cores, with one other simulation beside it.  The
+table gives ngspice's analysis time summed per bench from the sign-off's
+logs (``python3 -m delmix.cpu build/signoff/delmix``), read 40 minutes into
+the run, when every bench but cancel had finished and the cancel runs
+had made 40 of their transients.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU seconds in all
+     - Longest run (s)
+   * - gain
+     - 7
+     - 3,832
+     - 622
+   * - nf
+     - 6
+     - 6
+     - 2
+   * - stability
+     - 6
+     - 136
+     - 45
+   * - startup
+     - 6
+     - 131
+     - 23
+   * - cancel, low-level transients
+     - 40
+     - 9,631
+     - 344
+
+A cancel run makes five or six low-level transients of about 250 CPU
+seconds on the extracted path and one or two full-level ones of several
+times that, so it takes about 45 CPU-minutes, and its nine runs alone take
+about seven CPU-hours.  CI therefore takes far more than its 180
+CPU-minutes, and a machine of 2 cores would not finish it within 120
+minutes.  The budget is on the pending list.
+
+CIWALL

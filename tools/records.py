@@ -93,6 +93,11 @@ def run_section(title, note, out, output):
     lines = [title, "-" * len(title), "", note, ""]
     try:
         lines += list_table(table_rows(out / "spec" / "table.md"))
+        unmeasured = [line for line in output.splitlines()
+                      if line.startswith("row ") and "not measured" in line]
+        if unmeasured:
+            lines += ["", "The sign-off gave these reasons:", "", "::", ""]
+            lines += ["   " + line for line in unmeasured]
         return lines + [""], True
     except (OSError, ValueError) as error:
         lines += [f"No table was written ({error}).  The last lines of the run:", "", "::", ""]

@@ -46,7 +46,17 @@ bias: beta multiplier with start-up --> ibias_i, ibias_q, vcm
 
 ## Results
 
-`signoff run` writes every figure, with its corner and its verdict, to build/signoff/NAME/ and spec/table.md. The rows that are not met yet, with their best figures and the runs that gave them, are in signoff/pending.
+The figures below come from the sign-off run of a fresh clone of commit 49bb387 (`signoff run signoff/delmix.toml`), with the extracted rx_path in every whole-channel bench and the vm and bias schematics. Each is the worst over the row's corners and temperatures. The sign-off writes every figure with its corner to build/signoff/delmix/ and spec/table.md, and signoff/pending holds each row that is not met, with its best figure.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| Conversion gain, 1 GHz LO, I path, extracted | at least 22 dB | 16.2 dB | ss 85 C | unmet at ss 85 C only (28.2 dB there on the schematic); 27.5 to 28.5 dB at every other corner |
+| Power at 1 GHz LO, drivers included | at most 40 mW | 26.8 mW | tt 27 C | met |
+| DSB NF, 100 kHz to 5 MHz, mid code | at most 15 dB | 13.7 dB | ff 85 C | met; the 12 dB stretch is missed at every corner |
+| TIA differential loop phase margin, extracted | at least 55 deg | 57.0 deg | ff -40 C | met |
+| CMFB loop phase margin, extracted | at least 45 deg | 50.5 deg | tt -40 C | met |
+| Bias start-up | at most 2 us | 1.69 us | ss 85 C | met |
+CANCELROWS| Floor in 5 MHz, model | at most -80 dBm | | | not built |
 
 ## Running it
 
