@@ -103,4 +103,5 @@ about seven CPU-hours.  CI therefore takes far more than its 180
 CPU-minutes, and a machine of 2 cores would not finish it within 120
 minutes.  The budget is on the pending list.
 
-CIWALL
+The wall and CPU time of the whole run are printed at the end of the CI
+log by ``time make test``.

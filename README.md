@@ -56,7 +56,8 @@ The figures below come from the sign-off run of a fresh clone of commit 49bb387 
 | TIA differential loop phase margin, extracted | at least 55 deg | 57.0 deg | ff -40 C | met |
 | CMFB loop phase margin, extracted | at least 45 deg | 50.5 deg | tt -40 C | met |
 | Bias start-up | at most 2 us | 1.69 us | ss 85 C | met |
-CANCELROWS| Floor in 5 MHz, model | at most -80 dBm | | | not built |
+| Cancellation of a -18 dBm SI, 0.5 GHz LO, mismatch samples | at least 24 dB | | ff samples | unmet: both ff samples fail the running-state check (signoff/pending) |
+| Floor in 5 MHz, model | at most -80 dBm | | | not built |
 
 ## Running it
 
