@@ -56,7 +56,10 @@ The figures below come from the sign-off run of a fresh clone of commit 49bb387 
 | TIA differential loop phase margin, extracted | at least 55 deg | 57.0 deg | ff -40 C | met |
 | CMFB loop phase margin, extracted | at least 45 deg | 50.5 deg | tt -40 C | met |
 | Bias start-up | at most 2 us | 1.69 us | ss 85 C | met |
-| Cancellation of a -18 dBm SI, 0.5 GHz LO, mismatch samples | at least 24 dB | | ff samples | unmet: both ff samples fail the running-state check (signoff/pending) |
+| Cancellation of a -18 dBm SI, 0.5 GHz LO, mismatch samples, at the model's code | at least 24 dB | 28.2 dB | ss sample 1 | unmet: both ff samples fail the running-state check; tt and ss samples 28.2 to 35.1 dB |
+| Whole channel cancels the SI, typical corner | at least 24 dB | 14.2 dB | tt | unmet: the model's first code (-17, 6) measured 19.8 dB and its correction moved to (-30, 16); 32.8 dB on the schematic |
+| Whole channel cancels the SI, every corner | at least 24 dB | 14.2 dB | tt | unmet at tt only (ss 30.2 dB, ff 38.3 dB) |
+| Model against transistors, cancellation depth | within 2 dB | 11.9 dB | tt | unmet: predicted 31.7 dB, measured 19.8 dB at the first code |
 | Floor in 5 MHz, model | at most -80 dBm | | | not built |
 
 ## Running it
