@@ -62,11 +62,11 @@ The CI run
 ----------
 
 A fresh clone of commit 49bb387 ran ``bash .ci/run`` with an empty HOME on
-this machine of eight cores, with one other simulation beside it.  The
-table gives ngspice's analysis time summed per bench from the sign-off's
-logs (``python3 -m delmix.cpu build/signoff/delmix``), read 40 minutes into
-the run, when every bench but cancel had finished and the cancel runs
-had made 40 of their transients.
+this machine of eight cores, with one or two other simulations beside it
+for its first 35 minutes.  The table gives ngspice's analysis time summed
+per bench from the sign-off's logs (``python3 -m delmix.cpu
+build/signoff/delmix``), read 77 minutes into the run, when every bench of
+delmix.toml had finished and its planted faults were running.
 
 .. list-table::
    :header-rows: 1
@@ -75,14 +75,14 @@ had made 40 of their transients.
      - Runs
      - CPU seconds in all
      - Longest run (s)
+   * - cancel (49 transients of 9 runs)
+     - 9
+     - 23,580
+     - 1,051 (one full-level transient)
    * - gain
      - 7
      - 3,832
      - 622
-   * - nf
-     - 6
-     - 6
-     - 2
    * - stability
      - 6
      - 136
@@ -91,17 +91,16 @@ had made 40 of their transients.
      - 6
      - 131
      - 23
-   * - cancel, low-level transients
-     - 40
-     - 9,631
-     - 344
+   * - nf
+     - 6
+     - 6
+     - 2
 
-A cancel run makes five or six low-level transients of about 250 CPU
-seconds on the extracted path and one or two full-level ones of several
-times that, so it takes about 45 CPU-minutes, and its nine runs alone take
-about seven CPU-hours.  CI therefore takes far more than its 180
-CPU-minutes, and a machine of 2 cores would not finish it within 120
-minutes.  The budget is on the pending list.
-
-The wall and CPU time of the whole run are printed at the end of the CI
-log by ``time make test``.
+A cancel run took 2,214 to 3,376 CPU seconds (the bench's own cpu_s):
+five or six low-level transients of about 250 CPU seconds on the extracted
+path and one or two full-level ones of about 1,000.  The benches of
+delmix.toml alone took about 460 CPU-minutes, so CI takes far more than
+its 180 CPU-minutes, and a machine of 2 cores would not finish it within
+120 minutes.  The budget is on the pending list.  The planted faults and
+the configuration of the drawn I path had not finished when these figures
+were read, so the wall and CPU time of the whole run are not recorded here.
