@@ -46,7 +46,7 @@ bias: beta multiplier with start-up --> ibias_i, ibias_q, vcm
 
 ## Results
 
-The figures below come from the sign-off run of a fresh clone of commit 49bb387 (`signoff run signoff/delmix.toml`), with the extracted rx_path in every whole-channel bench and the vm and bias schematics. Each is the worst over the row's corners and temperatures. The sign-off writes every figure with its corner to build/signoff/delmix/ and spec/table.md, and signoff/pending holds each row that is not met, with its best figure.
+The figures below come from the sign-off run of a fresh clone of commit 49bb387 (`signoff run signoff/delmix.toml`; signoff/rx_path.toml ended in SIGNOFF PASS in the same run), with the extracted rx_path in every whole-channel bench and the vm and bias schematics. Each is the worst over the row's corners and temperatures. The sign-off writes every figure with its corner to build/signoff/delmix/ and spec/table.md, and signoff/pending holds each row that is not met, with its best figure.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
