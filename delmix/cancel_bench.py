@@ -43,14 +43,18 @@ class Settings:
     max_step: float = 20e-12
     settle: float = 100e-9
     # Every run is fitted over a whole number of LO periods, so the LO ripple
-    # drops out.  A full-level run carries harmonics of the offset tone, which
-    # leak into a fit over half its period by 0.3 to 0.6% of the SI.  A whole
-    # period would remove them at twice the CPU, which CI cannot take.
+    # drops out.  A full-level run carries the third harmonic of the offset
+    # tone, 1 to 2 mV, which the fit over half a period takes out by a term of
+    # its own.  The second harmonic is too small to fit over that window.
     low_window: float = 100e-9
     full_window: float = 0.5 / OFFSET_HZ
+    full_harmonics: tuple = (3,)
 
     def window(self, full):
         return self.full_window if full else self.low_window
+
+    def harmonics(self, full):
+        return self.full_harmonics if full else ()
 
     def tolerance(self, full):
         return self.reltol if full else self.low_reltol
@@ -167,7 +171,7 @@ class Bench:
         # phasors of both outputs
         table = measure.read_columns(self.folder / f"{name}.dat",
                                      ["out_i_p", "out_i_n", "out_q_p", "out_q_n", "vcm"])
-        return phasors(table, settings.settle, stop)
+        return phasors(table, settings.settle, stop, settings.harmonics(full))
 
 
 def check_log(text, name):
@@ -176,13 +180,14 @@ def check_log(text, name):
             raise MeasureError(f"ngspice reported '{marker}' on {name}")
 
 
-def phasors(table, start, stop):
+def phasors(table, start, stop, harmonics=()):
     """(I, Q) phasors of the offset tone over [start, stop]."""
     measure.check_common_mode(table, ("out_i", "out_q"), start, stop)
     response = []
     for path_name in ("i", "q"):
         differential = table[f"out_{path_name}_p"] - table[f"out_{path_name}_n"]
-        response.append(measure.tone_fit(table["scale"], differential, OFFSET_HZ, start, stop))
+        response.append(measure.tone_fit(table["scale"], differential, OFFSET_HZ, start, stop,
+                                         harmonics))
     return np.array(response)
 
 
@@ -209,13 +214,10 @@ def first_pass(bench):
     guess, _ = canceller.choose_code(si, NOMINAL)
     print(f"cancel: nominal table points to {guess}", file=sys.stderr)
 
-    # replica alone in that quadrant, and the SI at the guess's loading
+    # replica alone in that quadrant
     runs = {}
     for code in canceller.replica_codes(guess):
         runs[code] = bench.run(f"replica_{code[0]}_{code[1]}", code, replica_dbm=replica_low_dbm)
-    if canceller.loading(guess) not in si.loads:
-        si.loads[canceller.loading(guess)] = bench.run(
-            "si_load", guess, si_dbm=si_low_dbm) * low
     replica, misfit = canceller.fit_replica(runs, scale=low)
     print(f"cancel: replica fit misfit {misfit:.2e}, droop k {replica.droop:.4f}",
           file=sys.stderr)
@@ -234,6 +236,11 @@ def first_pass(bench):
         runs[code] = bench.run(f"replica_{code[0]}_{code[1]}", code, replica_dbm=replica_low_dbm)
         replica, misfit = canceller.fit_replica(runs, scale=low)
         print(f"cancel: replica fit misfit {misfit:.2e}", file=sys.stderr)
+
+    # SI alone at the code that the fitted replica wants
+    code, _ = canceller.choose_code(si, replica)
+    if canceller.loading(code) not in si.loads:
+        si.loads[canceller.loading(code)] = bench.run("si_load", code, si_dbm=si_low_dbm) * low
     return si, replica
 
 

@@ -14,6 +14,9 @@ QUADRANTS = tuple(itertools.product(HALVES, HALVES))
 DROOP_START = 0.0267
 DROOP_ITERATIONS = 40
 
+# loadings closer than this give the SI no slope
+MIN_SLOPE_SPREAD = 6
+
 
 class CodeError(ValueError):
     """A code or response table that the model cannot use."""
@@ -174,10 +177,13 @@ class SiResponse:
         if not self.loads:
             raise CodeError("no SI response")
         points = sorted(self.loads)
-        if len(points) == 1:
-            return _vector(self.loads[points[0]], "SI response")
+        nearest = sorted(points, key=lambda point: (abs(point - total), point))
+        # Codes of one loading differ by up to 0.5% in the SI that they pass,
+        # so a slope from two close loadings would be mostly that spread.
+        if len(points) == 1 or abs(nearest[1] - nearest[0]) < MIN_SLOPE_SPREAD:
+            return _vector(self.loads[nearest[0]], "SI response")
         # straight line through the two nearest loadings, also outside them
-        low, high = sorted(sorted(points, key=lambda point: (abs(point - total), point))[:2])
+        low, high = sorted(nearest[:2])
         share = (total - low) / (high - low)
         return (1 - share) * _vector(self.loads[low], "SI response") \
             + share * _vector(self.loads[high], "SI response")

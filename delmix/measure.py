@@ -88,15 +88,20 @@ def phasor(time, value, frequency, start, periods):
     return 2 * np.trapezoid(window_value * kernel, window_time) / (stop - start)
 
 
-def tone_fit(time, value, frequency, start, stop):
+def tone_fit(time, value, frequency, start, stop, harmonics=()):
     """Complex amplitude of the tone at frequency from a part of a period.
 
     Fits value(t) ~ c + Re(X exp(j 2 pi f t)) over [start, stop] in the
     least-squares sense, integrated over time so that the dense time
-    points near the LO edges carry no extra weight.  Returns X.
+    points near the LO edges carry no extra weight.  Each harmonic order
+    in harmonics gets a term of its own, so that a distorted tone does not
+    leak into X over a window of part of its period.  Returns X.
     """
     if frequency <= 0:
         raise MeasureError("the tone frequency must be positive")
+    orders = [1] + [int(order) for order in harmonics]
+    if any(order < 2 for order in orders[1:]) or len(set(orders)) != len(orders):
+        raise MeasureError(f"harmonic orders must be distinct integers above 1, got {harmonics!r}")
     window_time, window_value = _window(time, value, start, stop)
 
     # project the interpolated waveform on an even 1 ps grid, because a
@@ -104,15 +109,18 @@ def tone_fit(time, value, frequency, start, stop):
     grid = np.linspace(start, stop, max(2001, int(round((stop - start) / 1e-12)) + 1))
     window_value = np.interp(grid, window_time, window_value)
     window_time = grid
-    angle = 2 * math.pi * frequency * window_time
-    basis = np.vstack([np.ones_like(angle), np.cos(angle), -np.sin(angle)])
+    rows = [np.ones_like(window_time)]
+    for order in orders:
+        angle = 2 * math.pi * order * frequency * window_time
+        rows += [np.cos(angle), -np.sin(angle)]
+    basis = np.vstack(rows)
     gram = np.trapezoid(basis[:, None, :] * basis[None, :, :], window_time, axis=2)
     projection = np.trapezoid(basis * window_value, window_time, axis=1)
     # a window of well under a tenth of a period cannot tell the tone from the offset
     if np.linalg.cond(gram) > 1e8:
         raise MeasureError(f"window {start:g} to {stop:g} s too short for a tone at {frequency:g} Hz")
-    _, real, imaginary = np.linalg.solve(gram, projection)
-    return complex(real, imaginary)
+    solution = np.linalg.solve(gram, projection)
+    return complex(solution[1], solution[2])
 
 
 # outputs whose common mode strays further from vcm are not in the running state

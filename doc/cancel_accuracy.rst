@@ -15,10 +15,11 @@ The first pass is made 20 dB below full level, where the TIAs stay linear.
 The SI alone at mid code points, through a nominal table of replica
 responses, to the code that the SI needs.  The nominal table only picks the
 quadrant and the loading of the replica runs.  Three replica runs in that
-quadrant and the SI at the loading of the guessed code then feed the model
-in ``delmix/canceller.py``, which picks the first code and predicts its
-depth.  When the model's solution leaves the quadrant, one more replica run
-is made in the neighbouring quadrant and the model is fitted again.
+quadrant feed the model in ``delmix/canceller.py``.  When the model's
+solution leaves the quadrant, one more replica run is made in the
+neighbouring quadrant and the model is fitted again.  The SI alone is then
+run at the code that the fitted model wants, and the model picks the first
+code with the SI at both loadings and predicts its depth.
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +39,7 @@ is made in the neighbouring quadrant and the model is fitted again.
      - 100 to 200 ns
    * - si_load
      - SI alone, -38 dBm
-     - the guessed code
+     - the code that the fitted replica wants with the SI of si_mid
      - 100 to 200 ns
    * - full_1
      - SI -18 dBm and replica -6 dBm
@@ -52,7 +53,9 @@ is made in the neighbouring quadrant and the model is fitted again.
 The model holds one complex response per code step for each half-axis
 (a > 0, a < 0, b > 0, b < 0) and each output, and a droop
 g(s) = 1/(1 + k s) with a complex k, all fitted to the three replica runs.
-The SI response is interpolated in s between its two runs.
+The SI response is a straight line in s through its two runs.  Codes of
+one loading pass SI responses up to 0.5% apart, so two runs less than 6
+apart in s give no slope, and the SI of the run nearer in s is taken.
 
 The bench prints these figures.
 
@@ -170,19 +173,65 @@ the SI-alone run above was 58 mV off a fitted steady state in its first
 over 100 to 299 ns with three harmonics, the 100 ns window gave the SI
 response within 0.21%.
 
-A full-level run is fitted over one whole period of the offset, 100 to
-500 ns.  Its output carries the residual tone and its second and third
-harmonics (23.7, 1.6 and 1.1 mV at the I output in the reference run),
-and over part of a period the harmonics leak into the tone.  Against a fit
-of the reference run over 100 to 299 ns with three harmonics (32.95 dB),
-fits of the tone alone over 100 to 150 ns after 60 to 100 ns of settling
-put the residual 0.3 to 0.6% of the SI away and read 32.0 to 32.5 dB.
-Harmonic terms in windows under 200 ns made the error larger, not smaller,
-because the fit becomes ill-conditioned.  A whole period at reltol 1e-4
-takes about 900 CPU seconds a full-level run, which put a cancel run near
-45 CPU-minutes and CI past its time, so the full-level runs are fitted over
-half a period (100 to 300 ns) and carry that 0.3 to 0.6% of the SI.  The
-runs of the results below were made with the whole period.
+A full-level run is fitted over half a period of the offset, 100 to
+300 ns, with a term for the third harmonic.  Its output carries the
+residual tone and its second and third harmonics (23.7, 1.6 and 1.1 mV at
+the I output in a schematic run at tt), and over part of a period the
+third harmonic leaks into the tone.  The full-level run of the sign-off at
+tt on the extracted I path (commit 07a3243, code (-17, 6), residual about
+105 mV) shows it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fit
+     - 100 to 200 ns
+     - 100 to 250 ns
+     - 100 to 300 ns
+   * - tone alone, I output (mV)
+     - 95.8 + 26.8j
+     - not fitted
+     - 101.1 + 29.5j
+   * - tone and third harmonic, I output (mV)
+     - 98.3 + 27.3j
+     - 101.1 + 29.5j
+     - 101.2 + 29.5j
+   * - tone and third harmonic, Q output (mV)
+     - -12.7 + 108.0j
+     - -14.1 + 106.9j
+     - -15.1 + 106.6j
+
+A second-harmonic term as well made the fit ill-conditioned, and the
+tone moved by up to 14 mV between windows, so it is left out.  The two
+mismatch samples of the same run moved by 0.7 to 4.7 mV between the
+100 to 250 ns and 100 to 300 ns fits with the third harmonic, about 0.4% of
+the SI, so the window stays at 100 to 300 ns.  Over a whole period the
+harmonics would drop out by themselves, at twice the CPU.
+
+Two cheaper settings were tried on the same full-level deck stopped at
+250 ns, each fitted with the third harmonic over 100 to 250 ns, against
+the sign-off's run at reltol 1e-4 fitted over the same window.
+Neither is used.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Time points
+     - Residual change, I and Q (mV)
+   * - reltol 1e-4 (used)
+     - 54,292 (over 300 ns)
+     - reference
+   * - reltol 3e-4
+     - 30,104
+     - 1.7 and 2.6
+   * - reltol 1e-4, trtol 20
+     - 30,556
+     - 2.4 and 2.2
+
+Both cut the time points by a third but the analysis time by only about
+15%, and moved the residual by 0.2% of the SI, which is 0.8 dB at a depth
+of 32 dB.
 
 CPU
 ---

@@ -166,6 +166,14 @@ def test_si_response_at_one_loading_is_flat():
         canceller.SiResponse().at((1, 1))
 
 
+def test_si_response_takes_no_slope_from_close_loadings():
+    si = canceller.SiResponse({32: np.array([1.0, 1j]), 31: np.array([0.995, 0.995j])})
+    assert np.allclose(si.at((12, 11)), [0.995, 0.995j])
+    assert np.allclose(si.at((16, 16)), [1.0, 1j])
+    spread = canceller.SiResponse({32: np.array([1.0, 1j]), 26: np.array([0.97, 0.97j])})
+    assert np.allclose(spread.at((10, 10)), [0.94, 0.94j])
+
+
 # full-level correction
 
 def test_correct_code_removes_a_model_error():

@@ -84,6 +84,24 @@ def test_tone_fit_ignores_the_density_of_time_points():
     assert abs(crowded - even) < 1e-5 * abs(even)
 
 
+def test_tone_fit_separates_a_third_harmonic():
+    time = uneven_time(300e-9, 60000)
+    wave = (0.05 * np.cos(2 * math.pi * 2.5e6 * time + 0.4) + 0.6
+            + 0.01 * np.cos(2 * math.pi * 7.5e6 * time - 1.1))
+    plain = measure.tone_fit(time, wave, 2.5e6, 100e-9, 250e-9)
+    value = measure.tone_fit(time, wave, 2.5e6, 100e-9, 250e-9, harmonics=(3,))
+    assert abs(value) == pytest.approx(0.05, rel=1e-3)
+    assert np.angle(value) == pytest.approx(0.4, abs=1e-3)
+    assert abs(plain - 0.05 * np.exp(0.4j)) > 1e-3
+
+
+def test_tone_fit_rejects_garbled_harmonics():
+    time, wave = tone_record()
+    for harmonics in [(1,), (3, 3), (0,), (-2,)]:
+        with pytest.raises(MeasureError):
+            measure.tone_fit(time, wave, 2.5e6, 100e-9, 200e-9, harmonics=harmonics)
+
+
 def test_tone_fit_rejects_short_windows_and_bad_input():
     time, wave = tone_record()
     with pytest.raises(MeasureError):

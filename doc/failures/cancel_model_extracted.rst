@@ -7,18 +7,37 @@ Failure
   and predicted 31.7 dB, but the full-level run measured 19.8 dB.  The
   model's one correction moved the code to (-30, 16), which measured
   14.2 dB.  On the schematic the same bench chose (-17, -1) and ended at
-  32.8 dB (make r1, commit 33ade01).  The mismatch samples of the same run
-  missed their predictions by 0.9 to 8.3 dB and still ended at 28.2 to
-  35.1 dB.
+  32.8 dB (make r1, commit 33ade01).  ``signoff sim signoff/delmix.toml
+  cancel --corner tt`` on commit 07a3243 repeated every figure of the tt
+  run, and its two mismatch samples ended at 34.9 and 35.1 dB after first
+  codes of 28.5 and 25.5 dB.
 
 Cause
-  Not found yet.  The first pass's SI and replica responses at low level
-  do not predict the full-level residual on the extracted path, so the
-  correction, which takes the full-level residual against the model's
-  slope, steps in the wrong direction.  The compression of the SI path and
-  of the VM at full level, which the model does not carry, and the slow
-  differential settling seen in the gain record at ss 85 C are the first
-  suspects.
+  Three faults add up.
+
+  * The SI's slope with the DAC loading came from two runs one step of
+    loading apart, si_mid at (16, 16) and si_load at the guess (-23, 8).
+    Their SI responses differ by 0.49%, mostly because codes of one
+    loading pass slightly different SI, not because of the loading.  The
+    model took that as 0.49% per step and extrapolated it 8 steps to the
+    first code, and the correction extrapolated it 23 steps, where the
+    strongly drooping replica (k = 0.037 + 0.033j) needed a code of
+    loading 46 to follow it.
+  * The full-level residual at (-17, 6) (101 + 30j mV on I, -15 + 107j mV
+    on Q) is about 6% of the SI away from the sum of the SI and replica
+    runs at low level, so the replica or the SI path compresses at full
+    level on the extracted path.  The model does not carry it.
+  * With the LO running, the extracted I path had a differential output
+    offset of -82 mV on I and -65 mV on Q at tt with no signal, against
+    0 on the schematic.  Deleting the wiring capacitance of the LO
+    drivers and switch gates from the extracted netlist removed it, so it
+    came from the unequal wiring of the two drivers.
 
 Fix
-  None yet.  function_tt, function and agreement are on the pending list.
+  The SI takes no slope from loadings less than 6 apart, and si_load is
+  run at the code that the fitted replica wants, so the SI is measured
+  where the first code lies.  The LO row's tracks were reordered so that
+  the two drivers are wired alike (see the note on the gain collapse at
+  ss 85 C), which brought the offset at tt to -19 and -14 mV.  The
+  full-level compression is not modelled yet.  function_tt, function and
+  agreement stay on the pending list until a sign-off run meets them.
