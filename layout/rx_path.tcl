@@ -467,6 +467,20 @@ set rows {
 
 set ports {vdd vss rf lo_p lo_n sum_p sum_n out_p out_n fb_p fb_n vcm ibias}
 
+# Rows whose tracks are taken from the outer pins inwards
+# The LO row needs it: in pin order the n-side driver took the top tracks, and
+# its stubs climbed past rf and sum_n, which slowed that driver until its 25%
+# pulse collapsed at ss 85 C. Taken from the outside, the two drivers get
+# mirrored tracks below the mixer nets.
+set outside_in {0}
+proc outer_first {a b} {
+    set a_x [expr {abs([lindex $a 1])}]
+    set b_x [expr {abs([lindex $b 1])}]
+    if {$a_x > $b_x} {return -1}
+    if {$a_x < $b_x} {return 1}
+    return 0
+}
+
 # Start the top cell
 load rx_path
 
@@ -500,7 +514,11 @@ foreach row $rows {
     # one track a net, in the order the pins appear
     set cursor [expr {$top + 0.5}]
     set track_y [dict create]
-    foreach item [lrange $pins $first end] {
+    set order [lrange $pins $first end]
+    if {[lsearch $outside_in $channel] >= 0} {
+        set order [lsort -command outer_first $order]
+    }
+    foreach item $order {
         lassign $item net px py
         if {[dict exists $track_y $net]} continue
         set wide [width $net]
