@@ -339,12 +339,12 @@ foreach side {p n} {
     set stage2 drive_${side}_n2
     set stage3 drive_${side}_n3
     set out gate_$side
-    device drive_${side}_n1 mos {sky130_fd_pr__nfet_01v8 1 0.15 1} [list $stage1 $in vss vss]
-    device drive_${side}_p1 mos {sky130_fd_pr__pfet_01v8 2 0.15 1} [list $stage1 $in vdd vdd]
-    device drive_${side}_n2 mos {sky130_fd_pr__nfet_01v8 4 0.15 1} [list $stage2 $stage1 vss vss]
-    device drive_${side}_p2 mos {sky130_fd_pr__pfet_01v8 6 0.15 1} [list $stage2 $stage1 vdd vdd]
-    device drive_${side}_n3 mos {sky130_fd_pr__nfet_01v8 8 0.15 2} [list $stage3 $stage2 vss vss]
-    device drive_${side}_p3 mos {sky130_fd_pr__pfet_01v8 16 0.15 2} [list $stage3 $stage2 vdd vdd]
+    device drive_${side}_n1 mos {sky130_fd_pr__nfet_01v8 2 0.15 1} [list $stage1 $in vss vss]
+    device drive_${side}_p1 mos {sky130_fd_pr__pfet_01v8 4 0.15 1} [list $stage1 $in vdd vdd]
+    device drive_${side}_n2 mos {sky130_fd_pr__nfet_01v8 8 0.15 2} [list $stage2 $stage1 vss vss]
+    device drive_${side}_p2 mos {sky130_fd_pr__pfet_01v8 12 0.15 2} [list $stage2 $stage1 vdd vdd]
+    device drive_${side}_n3 mos {sky130_fd_pr__nfet_01v8 16 0.15 4} [list $stage3 $stage2 vss vss]
+    device drive_${side}_p3 mos {sky130_fd_pr__pfet_01v8 32 0.15 4} [list $stage3 $stage2 vdd vdd]
     device drive_${side}_n4 mos {sky130_fd_pr__nfet_01v8 30 0.15 4} [list $out $stage3 vss vss]
     device drive_${side}_p4 mos {sky130_fd_pr__pfet_01v8 42 0.15 4} [list $out $stage3 vdd vdd]
 }
