@@ -83,6 +83,14 @@ to the edge of rows 9 and 10 and back, and the common-mode loop is
 sensitive to the capacitance on this node.  The script stops with an error
 if no clear place is found, for example after the rows are reordered.
 
+The LO row takes its tracks from the outer pins inwards, where every other
+row takes them in the order its pins appear.  The two drivers then get
+mirrored tracks below rf, gate_p, gate_n and the sum nodes, and no driver
+stub climbs past a mixer track.  In pin order the n-side driver had the top
+tracks, its inner nodes carried up to 6 fF more than the p side's, and its
+gate pulse collapsed at ss 85 C.  Each inner driver node now carries 19 to
+30 fF, with the two sides within 3 fF of each other.
+
 Each CMFB sense resistor is drawn as four pieces of l = 25 um in series.
 LVS merges them into the schematic's l = 100 um resistor, and the extracted
 netlist carries the four pieces, with three more contact ends (about 1% of
