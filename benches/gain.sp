@@ -2,7 +2,10 @@
 .include ../cells/delmix.spice
 .include board.spice
 
-.param flo=1g vs=10m step=60n settle=10n phase0=0
+* Keep step at 30 ns or longer.  The post fits each step's settling tail
+* from 10 ns after the step, and a shorter window no longer pins the TIA's
+* time constant of about 16 ns.
+.param flo=1g vs=10m step=30n settle=10n phase0=0
 .csparam flo={flo}
 .csparam vs={vs}
 .csparam step={step}

@@ -244,3 +244,72 @@ def same_draw(values, relative=1e-4):
             f"runs disagree by {worst:.2e} (limit {relative:.0e}): "
             "not one mismatch draw")
     return worst
+
+
+
+def period_means(time, value, start, stop, period):
+    """Mean of a waveform over each whole period from start to stop.
+
+    The periods are counted back from stop.  Returns their centre times
+    and means, oldest first.
+    """
+    if period <= 0:
+        raise MeasureError("the period must be positive")
+    count = int(math.floor((stop - start) / period + 1e-6))
+    if count < 1:
+        raise MeasureError(f"no whole period of {period:g} s in {start:g} to {stop:g} s")
+    ends = stop - period * np.arange(count - 1, -1, -1)
+    means = np.array([average(time, value, end - period, end) for end in ends])
+    return ends - period / 2, means
+
+
+# settling time constants that a tail fit may find
+TAIL_TAU_RANGE = (0.5e-9, 200e-9)
+# a segment whose period means spread less than this has no tail to fit
+TAIL_SETTLED = 1e-6
+
+
+def tail_fit(segments):
+    """Settled levels of step responses that share one time constant.
+
+    Each segment is (step time, centre times, period means), modelled as
+    level + b exp(-(t - step) / tau) with one tau for every segment.
+    Returns the levels, tau (0 when every segment is already flat) and
+    the rms residual of the fit.
+    """
+    if not segments:
+        raise MeasureError("no segments to fit")
+    for _, centres, means in segments:
+        if len(centres) < 3 or len(centres) != len(means):
+            raise MeasureError("a tail fit needs three period means a segment at least")
+    if all(np.ptp(means) < TAIL_SETTLED for _, _, means in segments):
+        return np.array([np.mean(means) for _, _, means in segments]), 0.0, 0.0
+
+    def solve(tau):
+        levels, residual = [], 0.0
+        for step, centres, means in segments:
+            basis = np.column_stack([np.ones_like(centres), np.exp(-(centres - step) / tau)])
+            coefficients, *_ = np.linalg.lstsq(basis, means, rcond=None)
+            levels.append(coefficients[0])
+            residual += float(np.sum((basis @ coefficients - means) ** 2))
+        return levels, residual
+
+    # search tau on a log grid, then refine by golden section
+    low, high = TAIL_TAU_RANGE
+    grid = np.geomspace(low, high, 81)
+    errors = [solve(tau)[1] for tau in grid]
+    best = int(np.argmin(errors))
+    if best in (0, len(grid) - 1):
+        raise MeasureError(f"no settling time constant within {low:g} to {high:g} s")
+    a, b = math.log(grid[best - 1]), math.log(grid[best + 1])
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(40):
+        c, d = b - ratio * (b - a), a + ratio * (b - a)
+        if solve(math.exp(c))[1] < solve(math.exp(d))[1]:
+            b = d
+        else:
+            a = c
+    tau = math.exp((a + b) / 2)
+    levels, residual = solve(tau)
+    count = sum(len(centres) for _, centres, _ in segments)
+    return np.array(levels), tau, math.sqrt(residual / count)

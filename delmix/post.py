@@ -16,8 +16,15 @@ import numpy as np
 from delmix import measure
 from delmix.measure import MeasureError
 
-# periods of each phase step that the gain averages over
-GAIN_WINDOW_PERIODS = 10
+# gain record: phases of the tone steps and the fit of their settling
+GAIN_PHASES = (0, 90, 180, 270)
+# leave out the LO start and the fast modes after each phase step
+GAIN_SKIP = 10e-9
+# largest fit residual and largest move of a level by the fit, over the tone's output
+GAIN_FIT_RMS = 0.01
+GAIN_FIT_MOVE = 0.4
+# periods at the end of the record that the power averages over
+POWER_WINDOW_PERIODS = 10
 
 
 def read_params(path):
@@ -68,20 +75,47 @@ def need(params, *names):
 def gain_levels(folder):
     """Differential output level at each tone phase step of a gain run.
 
-    Returns the run's settings, its record and the levels keyed by the
-    phase of each step relative to the run's first phase, in degrees.
+    Each step's level is the settled level of an exponential tail, with
+    one time constant for all steps, fitted to the means of whole LO
+    periods from GAIN_SKIP after the step to its end.  Returns the run's
+    settings, its record and the levels keyed by the phase of each step
+    relative to the run's first phase, in degrees.
     """
     params = read_params(folder / "gain.params")
-    flo, step, settle = need(params, "flo", "step", "settle")
+    flo, vs, step, settle = need(params, "flo", "vs", "step", "settle")
+    if flo <= 0 or vs <= 0 or step <= GAIN_SKIP or settle < 0:
+        raise MeasureError(f"impossible settings: flo {flo:g}, vs {vs:g}, step {step:g}, "
+                           f"settle {settle:g}")
     table = measure.read_columns(folder / "gain.dat", ["out_p", "out_n", "idd", "vcm"])
     time = table["scale"]
     differential = table["out_p"] - table["out_n"]
-    window = GAIN_WINDOW_PERIODS / flo
-    levels = {}
-    for index, phase in enumerate((0, 90, 180, 270)):
+    # the tone runs from time zero, so the first step also carries the LO start
+    segments, last_means = [], []
+    for index in range(len(GAIN_PHASES)):
+        begin = settle + index * step if index else 0.0
         stop = settle + (index + 1) * step
-        measure.check_common_mode(table, ("out",), stop - window, stop)
-        levels[phase] = measure.average(time, differential, stop - window, stop)
+        measure.check_common_mode(table, ("out",), begin + GAIN_SKIP, stop)
+        centres, means = measure.period_means(time, differential, begin + GAIN_SKIP, stop, 1 / flo)
+        segments.append((begin, centres, means))
+        last_means.append(means[-1])
+    fitted, tau, rms = measure.tail_fit(segments)
+    levels = dict(zip(GAIN_PHASES, fitted))
+    # check the fit against the tone's output amplitude
+    tone = abs(complex(levels[0] - levels[180], levels[90] - levels[270])) / 2
+    if tone <= 0:
+        raise MeasureError("no response at any phase")
+    move = max(abs(level - last) for level, last in zip(fitted, last_means))
+    unfitted = measure.four_phase_gain_db(dict(zip(GAIN_PHASES, last_means)), vs / 2)
+    print(f"gain: tau {tau * 1e9:.2f} ns, fit rms {rms / tone:.2%} and largest move "
+          f"{move / tone:.1%} of the tone's {tone * 1e3:.1f} mV, levels "
+          + ", ".join(f"{level * 1e3:.2f}" for level in fitted)
+          + f" mV, last periods alone {unfitted:.2f} dB", file=sys.stderr)
+    if rms > GAIN_FIT_RMS * tone:
+        raise MeasureError(f"the steps do not settle as one exponential: fit rms "
+                           f"{rms / tone:.2%} of the tone, limit {GAIN_FIT_RMS:.0%}")
+    if move > GAIN_FIT_MOVE * tone:
+        raise MeasureError(f"the steps are far from settled: the fit moves a level by "
+                           f"{move / tone:.0%} of the tone, limit {GAIN_FIT_MOVE:.0%}")
     return params, table, levels
 
 
@@ -89,9 +123,9 @@ def gain(folder):
     params, table, levels = gain_levels(folder)
     flo, vs, step, settle, supply = need(params, "flo", "vs", "step", "settle", "supply")
     figures = {"gain_db": measure.four_phase_gain_db(levels, vs / 2)}
-    window = GAIN_WINDOW_PERIODS / flo
-    stop = settle + 4 * step
-    power = measure.average(table["scale"], table["idd"], stop - window, stop)
+    stop = settle + len(GAIN_PHASES) * step
+    # average the supply over whole LO periods at the end of the record
+    power = measure.average(table["scale"], table["idd"], stop - POWER_WINDOW_PERIODS / flo, stop)
     figures["power_mw"] = 1e3 * supply * power
     return figures
 

@@ -101,6 +101,61 @@ def test_average_over_window():
     assert measure.average(time, time, 1, 3) == pytest.approx(2.0)
 
 
+# period means and the settling tail
+
+def test_period_means_remove_the_ripple():
+    time = uneven_time(20e-9, 8000)
+    wave = 0.1 + 0.02 * np.sin(2 * math.pi * 4e9 * time)
+    centres, means = measure.period_means(time, wave, 3.3e-9, 20e-9, 1e-9)
+    # whole periods counted back from the end
+    assert len(centres) == 16
+    assert centres[-1] == pytest.approx(19.5e-9)
+    assert np.allclose(means, 0.1, atol=1e-5)
+
+
+def test_period_means_need_a_whole_period():
+    time = np.linspace(0, 1e-9, 101)
+    with pytest.raises(MeasureError):
+        measure.period_means(time, time, 0.2e-9, 0.9e-9, 1e-9)
+
+
+def tail_segments(levels, tau, starts, length=25e-9, skip=8e-9, previous=0.0):
+    segments = []
+    for level, start in zip(levels, starts):
+        centres = start + skip + 0.5e-9 + 1e-9 * np.arange(int((length - skip) / 1e-9))
+        means = level + (previous - level) * np.exp(-(centres - start) / tau)
+        segments.append((start, centres, means))
+        previous = level
+    return segments
+
+
+@pytest.mark.parametrize("tau", [4e-9, 15e-9, 40e-9])
+def test_tail_fit_recovers_the_levels_and_time_constant(tau):
+    levels = [-0.18, -0.14, 0.026, -0.017]
+    segments = tail_segments(levels, tau, [0, 25e-9, 50e-9, 75e-9])
+    fitted, found, rms = measure.tail_fit(segments)
+    assert found == pytest.approx(tau, rel=1e-3)
+    assert np.allclose(fitted, levels, atol=1e-6)
+    assert rms < 1e-6
+
+
+def test_tail_fit_of_flat_segments_gives_their_means():
+    segments = [(0.0, np.arange(5.0), np.full(5, 0.1)), (5.0, np.arange(5.0) + 5, np.full(5, -0.2))]
+    fitted, tau, rms = measure.tail_fit(segments)
+    assert list(fitted) == pytest.approx([0.1, -0.2])
+    assert tau == 0.0 and rms == 0.0
+
+
+def test_tail_fit_refuses_a_ramp_and_short_segments():
+    centres = 1e-9 * np.arange(10.0)
+    with pytest.raises(MeasureError):
+        measure.tail_fit([(0.0, centres, 1e3 * centres)])
+    with pytest.raises(MeasureError):
+        measure.tail_fit([(0.0, centres[:2], centres[:2])])
+    with pytest.raises(MeasureError):
+        measure.tail_fit([])
+
+
 # four-phase gain
 
 def four_phase_levels(gain, amplitude, delay_degrees, offset):

@@ -51,11 +51,37 @@ def test_need_names_what_is_missing():
 
 # gain bench on a synthetic record
 
-def write_gain_record(folder, gain, delay_degrees, offset):
-    flo, amplitude, step, settle = 1e9, 0.01, 100e-9, 50e-9
-    time = np.linspace(0, settle + 4 * step, 45001)
-    phase = 90 * np.floor(np.clip(time - settle, 0, None) / step)
-    level = gain * amplitude / 2 * np.cos(np.radians(phase - delay_degrees)) + offset
+GAIN_SETTINGS = {"flo": 1e9, "vs": 0.01, "step": 30e-9, "settle": 10e-9}
+
+
+def gain_levels_known(gain, delay_degrees, offset):
+    amplitude = GAIN_SETTINGS["vs"] / 2
+    return {phase: gain * amplitude * math.cos(math.radians(phase - delay_degrees)) + offset
+            for phase in (0, 90, 180, 270)}
+
+
+def settling(time, changes, tau, ringing=0.0):
+    """Output that moves by each (time, change) with one time constant."""
+    value = np.zeros_like(time)
+    for start, change in changes:
+        elapsed = np.clip(time - start, 0, None)
+        shape = 1 - np.exp(-elapsed / tau) * np.cos(ringing * elapsed)
+        value += change * np.where(time > start, shape, 0.0)
+    return value
+
+
+def write_gain_record(folder, gain, delay_degrees, offset, tau=15e-9, ringing=0.0,
+                      settings=GAIN_SETTINGS):
+    flo, step, settle = settings["flo"], settings["step"], settings["settle"]
+    stop = settle + 4 * step
+    time = np.linspace(0, stop, int(round(stop / 5e-12)) + 1)
+    levels = gain_levels_known(gain, delay_degrees, offset)
+    # the tone and the running offset both start at time zero
+    changes, previous = [], 0.0
+    for index, phase in enumerate((0, 90, 180, 270)):
+        changes.append((settle + index * step if index else 0.0, levels[phase] - previous))
+        previous = levels[phase]
+    level = settling(time, changes, tau, ringing)
     ripple = 0.02 * np.sin(2 * math.pi * 4 * flo * time)
     out_p = 0.6 + (level + ripple) / 2
     out_n = 0.6 - (level + ripple) / 2
@@ -63,15 +89,45 @@ def write_gain_record(folder, gain, delay_degrees, offset):
     vcm = np.full_like(time, 0.6)
     columns = [time, out_p, time, out_n, time, idd, time, vcm]
     np.savetxt(folder / "gain.dat", np.column_stack(columns))
-    (folder / "gain.params").write_text(
-        f"flo={flo} vs={amplitude} step={step} settle={settle} supply=1.8")
+    settings_text = " ".join(f"{key}={value}" for key, value in settings.items())
+    (folder / "gain.params").write_text(f"{settings_text} phase0=0 supply=1.8")
 
 
-def test_gain_bench_figures(tmp_path):
-    write_gain_record(tmp_path, 25.0, 60.0, 0.004)
+@pytest.mark.parametrize("gain, delay", [(25.0, 60.0), (12.5, 200.0), (50.0, -30.0)])
+def test_gain_bench_figures(tmp_path, gain, delay):
+    write_gain_record(tmp_path, gain, delay, 0.004)
     figures = post.gain(tmp_path)
-    assert figures["gain_db"] == pytest.approx(20 * math.log10(25.0), abs=0.1)
+    # a factor of 2 in the gain is 6 dB
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(gain), abs=0.02)
     assert figures["power_mw"] == pytest.approx(1.8 * 13.0, rel=1e-3)
+
+
+def test_gain_bench_fits_each_level_with_its_sign(tmp_path):
+    write_gain_record(tmp_path, 25.0, 60.0, -0.08)
+    _, _, levels = post.gain_levels(tmp_path)
+    known = gain_levels_known(25.0, 60.0, -0.08)
+    # swapped outputs or phase steps taken in the wrong order would move these
+    for phase, level in levels.items():
+        assert level == pytest.approx(known[phase], abs=2e-4)
+
+
+def test_gain_bench_reads_a_long_step_without_a_tail(tmp_path):
+    settings = dict(GAIN_SETTINGS, step=200e-9)
+    write_gain_record(tmp_path, 25.0, 60.0, 0.004, tau=5e-9, settings=settings)
+    assert post.gain(tmp_path)["gain_db"] == pytest.approx(20 * math.log10(25.0), abs=0.01)
+
+
+def test_gain_bench_refuses_steps_far_from_settled(tmp_path, capsys):
+    write_gain_record(tmp_path, 25.0, 60.0, 0.004, tau=45e-9)
+    with pytest.raises(MeasureError, match="far from settled"):
+        post.gain(tmp_path)
+    assert "last periods alone" in capsys.readouterr().err
+
+
+def test_gain_bench_refuses_a_ringing_response(tmp_path):
+    write_gain_record(tmp_path, 25.0, 60.0, 0.004, tau=15e-9, ringing=2 * math.pi * 30e6)
+    with pytest.raises(MeasureError):
+        post.gain(tmp_path)
 
 
 def test_gain_bench_refuses_outputs_away_from_vcm(tmp_path):
@@ -86,6 +142,24 @@ def test_gain_bench_refuses_outputs_away_from_vcm(tmp_path):
 def test_gain_bench_needs_its_settings(tmp_path):
     write_gain_record(tmp_path, 25.0, 60.0, 0.0)
     (tmp_path / "gain.params").write_text("flo=1e9 vs=0.01")
+    with pytest.raises(MeasureError):
+        post.gain(tmp_path)
+
+
+@pytest.mark.parametrize("damage", ["missing", "columns", "text", "short"])
+def test_gain_bench_fails_a_missing_or_garbled_record(tmp_path, damage):
+    write_gain_record(tmp_path, 25.0, 60.0, 0.0)
+    record = tmp_path / "gain.dat"
+    if damage == "missing":
+        record.unlink()
+    elif damage == "columns":
+        np.savetxt(record, np.loadtxt(record)[:, :6])
+    elif damage == "text":
+        record.write_text(record.read_text().replace("e-", "x-", 1))
+    else:
+        # a run that stopped early lacks the last step
+        data = np.loadtxt(record)
+        np.savetxt(record, data[: len(data) // 2])
     with pytest.raises(MeasureError):
         post.gain(tmp_path)
 

@@ -23,12 +23,20 @@ r8_sweep = load("r8_sweep")
 records = load("records")
 
 
-def write_gain_run(folder, gain, delay_degrees, first_phase, offset=0.003):
+def write_gain_run(folder, gain, delay_degrees, first_phase, offset=0.003, tau=15e-9):
     folder.mkdir(parents=True)
-    flo, amplitude, step, settle = 1e9, 0.01, 60e-9, 10e-9
-    time = np.linspace(0, settle + 4 * step, 25001)
-    phase = first_phase + 90 * np.floor(np.clip(time - settle, 0, None) / step)
-    level = gain * amplitude / 2 * np.cos(np.radians(phase - delay_degrees)) + offset
+    flo, amplitude, step, settle = 1e9, 0.01, 30e-9, 10e-9
+    time = np.linspace(0, settle + 4 * step, 26001)
+    # each phase step settles with one time constant, from time zero for the first
+    level = np.zeros_like(time)
+    previous = 0.0
+    for index in range(4):
+        start = settle + index * step if index else 0.0
+        target = gain * amplitude / 2 * math.cos(
+            math.radians(first_phase + 90 * index - delay_degrees)) + offset
+        elapsed = np.clip(time - start, 0, None)
+        level += (target - previous) * np.where(time > start, 1 - np.exp(-elapsed / tau), 0.0)
+        previous = target
     columns = [time, 0.6 + level / 2, time, 0.6 - level / 2,
                time, np.full_like(time, 0.013), time, np.full_like(time, 0.6)]
     np.savetxt(folder / "gain.dat", np.column_stack(columns))
