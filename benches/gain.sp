@@ -34,7 +34,9 @@ xload_q out_q_p out_q_n next_stage
 set num_threads=1
 * operating point, reported in the log ahead of the transient
 op
-tran 5p $&stop 0 25p
+* Cap the step at 10 ps.  With 25 ps the truncation-error control alone
+* set the steps and left the gain 0.2 dB low, and the cap costs no CPU.
+tran 5p $&stop 0 10p
 let idd = -i(vdd)
 wrdata gain.dat v(out_i_p) v(out_i_n) idd v(xdut.vcm)
 echo "flo=$&flo vs=$&vs step=$&step settle=$&settle phase0=$&phase0 supply=$&supply" > gain.params
