@@ -34,8 +34,8 @@ xload_q out_q_p out_q_n next_stage
 set num_threads=1
 * operating point, reported in the log ahead of the transient
 op
-* Cap the step at 10 ps.  With 25 ps the truncation-error control alone
-* set the steps and left the gain 0.2 dB low, and the cap costs no CPU.
+* Cap the step at 10 ps.  With 25 ps the gain at tt -40 C read 0.13 dB
+* below a run with reltol 1e-4, for about the same CPU.
 tran 5p $&stop 0 10p
 let idd = -i(vdd)
 wrdata gain.dat v(out_i_p) v(out_i_n) idd v(xdut.vcm)

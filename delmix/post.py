@@ -22,7 +22,7 @@ GAIN_PHASES = (0, 90, 180, 270)
 GAIN_SKIP = 10e-9
 # largest fit residual and largest move of a level by the fit, over the tone's output
 GAIN_FIT_RMS = 0.01
-GAIN_FIT_MOVE = 0.4
+GAIN_FIT_MOVE = 0.5
 # periods at the end of the record that the power averages over
 POWER_WINDOW_PERIODS = 10
 

@@ -27,7 +27,7 @@ the eight cores, so they read high against an idle core.
      - schematic
    * - gain
      - tt 27 C, 250 ns of 60 ns phase steps, last 10 LO periods of each
-       averaged (now)
+       averaged
      - 397
      - schematic
    * - stability
@@ -57,6 +57,181 @@ The gain bench with 60 ns steps read 27.75 dB at tt against 27.87 dB with
 settling.  ngspice's trtol of 20 saved a third of the CPU but moved the
 gain by 0.15 dB, and device bypass, KLU and a looser vntol saved nothing,
 so none of them is used.
+
+The gain bench on the extracted I path
+--------------------------------------
+
+The gain bench now steps its tone every 30 ns, fits each step's settling
+tail with one exponential, and caps ngspice's time step at 10 ps.  Before,
+it stepped every 60 ns, averaged the last 10 LO periods of each step and
+capped the step at 25 ps.  Every run in the table simulated the extracted
+rx_path with ``signoff sim signoff/delmix.toml gain --corner CORNER`` (with
+``--at step=...`` for the 60 ns and 120 ns runs at ss and the 120 ns runs
+at tt) while other simulations shared the eight cores.  The 120 ns runs
+are the settling reference: their steps settle to within 0.1% and they
+read the same with the fit as with the average.  The runs marked reltol
+1e-4 are the final deck of their corner run by hand in ngspice with
+reltol 1e-4 and the sign-off's own settings file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bench
+     - Commit
+     - CPU seconds
+     - gain_db
+     - power_mw
+   * - tt -40 C
+     - 60 ns steps, averaged, 25 ps
+     - 07a3243
+     - 367
+     - 28.44
+     - 22.26
+   * - tt -40 C
+     - 120 ns steps, averaged, 25 ps
+     - 07a3243
+     - 733
+     - 28.74
+     - 22.25
+   * - tt -40 C
+     - 30 ns steps, fitted, 25 ps
+     - c32c02d
+     - 178
+     - 28.77
+     - 22.25
+   * - tt -40 C
+     - 30 ns steps, fitted, 10 ps
+     - f2d1c84
+     - 220
+     - 28.90
+     - 22.24
+   * - tt -40 C
+     - 30 ns steps, fitted, 10 ps, reltol 1e-4
+     - f2d1c84
+     - 548
+     - 28.90
+     - 22.24
+   * - tt 85 C
+     - 60 ns steps, averaged, 25 ps
+     - 07a3243
+     - 317
+     - 27.62
+     - 30.69
+   * - tt 85 C
+     - 30 ns steps, fitted, 25 ps
+     - c32c02d
+     - 198
+     - 27.88
+     - 30.69
+   * - tt 85 C
+     - 30 ns steps, fitted, 10 ps
+     - f2d1c84
+     - 179
+     - 27.89
+     - 30.68
+   * - tt 27 C
+     - 60 ns steps, averaged, 25 ps
+     - 07a3243
+     - 313
+     - 28.13
+     - 26.78
+   * - tt 27 C
+     - 30 ns steps, fitted, 25 ps
+     - c32c02d
+     - 211
+     - 28.36
+     - 26.78
+   * - tt 27 C
+     - 30 ns steps, fitted, 10 ps
+     - f2d1c84
+     - 174
+     - 28.41
+     - 26.76
+   * - ss -40 C
+     - 60 ns steps, averaged, 25 ps
+     - c32c02d, read by 07a3243
+     - 359
+     - 27.98
+     - 17.65
+   * - ss -40 C
+     - 120 ns steps, averaged, 25 ps
+     - c32c02d, read by 07a3243
+     - 813
+     - 28.77
+     - 17.64
+   * - ss -40 C
+     - 30 ns steps, fitted, 25 ps
+     - c32c02d
+     - 205
+     - 28.75
+     - 17.64
+   * - ss -40 C
+     - 30 ns steps, fitted, 10 ps
+     - f2d1c84
+     - 196
+     - 28.73
+     - 17.64
+   * - ss -40 C
+     - 30 ns steps, fitted, 10 ps, reltol 1e-4
+     - f2d1c84
+     - 505
+     - 28.73
+     - 17.64
+   * - ss 85 C
+     - 60 ns steps, averaged, 25 ps
+     - c32c02d, read by 07a3243
+     - 313
+     - 16.20
+     - 23.27
+   * - ss 85 C
+     - 30 ns steps, fitted, 25 ps
+     - c32c02d
+     - 157
+     - none, fit refused
+     - none
+   * - ss 85 C
+     - 30 ns steps, fitted, 10 ps
+     - f2d1c84
+     - 181
+     - none, fit refused
+     - none
+
+The output settles after each phase step with a time constant of 15.8 to
+16.1 ns at tt and 20.3 to 20.9 ns at ss -40 C, so 60 ns steps left each
+level 2 to 8% of the step short of its settled value, and the old bench
+read 0.23 to 0.31 dB low at tt and 0.79 dB low at ss -40 C.  The fitted
+30 ns steps read within 0.03 dB of the 120 ns runs at both corners with the
+same 25 ps cap.  The
+fit moves each level by 26% of the tone at tt and 33% at ss -40 C, and the
+post refuses a fit that moves a level by more than 50% or leaves a
+residual above 1% of the tone.
+
+The 10 ps cap matters at tt -40 C, where the 25 ps runs read 0.13 dB
+lower and their levels carried about 0.3 mV of numerical ripple, and it
+moved the other corners by 0.05 dB or less.  With reltol 1e-4 as well,
+the final deck read 28.903 dB at tt -40 C and 28.732 dB at ss -40 C,
+against 28.896 and 28.730 dB without, at about 2.7 times the CPU.  The
+120 ns runs share the 25 ps cap, so they judge the settling and not the
+time step.  Runs made by hand in ngspice without the sign-off's settings
+file (``ngbehavior=hsa``) read up to 0.1 dB apart from these and are not
+used.
+
+At ss 85 C the bench gives no figure.  The steps there do not settle as
+one exponential (fit residual 1.72% of the tone, time constant 34 ns).
+The record shows a slow differential drift from the LO start through all
+four steps, and the refused fit puts the tone's output at 45 mV against
+124 to 140 mV at the other corners.  The last period of each step alone reads 17.5 dB,
+and the 60 ns bench read 16.2 dB, as in the sign-off run, so the gain
+row stays unmet there, now as not measured.
+
+At tt and ss a run took 313 to 367 CPU seconds before and takes 174 to
+220 now.  ff was not run.  If ff is alike, the seven CI runs of the bench
+drop from about 38 to about 23 CPU-minutes.  Three other ideas were not run.  A maximum step
+above 25 ps would change little, because only 12 of the 25,000 steps of a
+25 ps run reached the cap.  Fewer phase steps with the Q outputs would
+read the Q path's gain into the figure, and the row judges the I path
+alone.  The bench already saves only the four vectors it reads.
 
 The CI run
 ----------

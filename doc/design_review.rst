@@ -89,10 +89,18 @@ from a review of the landed channel with a few runs of its cancel decks.
        tt against 22 dB.
      - high
      - One run steps the tone through 0, 90, 180 and 270 degrees and
-       takes the vector difference.
+       takes the vector difference.  Each step's level is the settled
+       level of an exponential fitted to its tail, and a fit that leaves
+       more than 1% of the tone or moves a level by more than 50% of it
+       gives no figure.
      - Unit test of the four-phase gain with a 60 degree delay and an
-       offset (within 0.1 dB).  ``make r8`` at ss -40 C on the schematic
-       (doc/r8_sweep.rst): the four-phase figure of four runs lay 0.10 dB
+       offset (within 0.1 dB), and of the fitted bench on records that
+       settle with a 15 ns time constant (within 0.02 dB, each level with
+       its sign).  On the extracted path at tt -40 C, 30 ns steps read
+       28.77 dB against 28.74 dB with 120 ns steps (CPU time of the
+       benches, the gain bench on the extracted I path).
+       ``make r8`` at ss -40 C on the schematic, run before the fit with
+       60 ns steps (doc/r8_sweep.rst): the four-phase figure of four runs lay 0.10 dB
        below to 0.07 dB above the amplitude of a sinusoid fitted to the
        16-phase sweep, and 0.08 to 0.26 dB above the sweep's highest grid
        point, whose phase lies 8.7 degrees off the fitted peak.

@@ -94,7 +94,7 @@ You need ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, P
 
 | Bench | Kind | Figures |
 |---|---|---|
-| gain | deck, whole channel at mid code | gain_db from one run that steps a zero-offset 1 GHz tone through 0, 90, 180 and 270 degrees; power_mw |
+| gain | deck, whole channel at mid code | gain_db from one run that steps a zero-offset 1 GHz tone through 0, 90, 180 and 270 degrees every 30 ns and fits each step's settling tail; power_mw |
 | nf | deck, linear equivalent at mid code | nf_db, the worse of 0.15 and 1 GHz LO |
 | stability | deck, rx_path and bias with every load | pm_deg and cm_pm_deg from double-injection probes between out and fb, the least over the LO stopped with every switch open and stopped in one phase |
 | startup | deck, whole channel with the LO stopped | settle_us, the worst of four starts |
