@@ -2,7 +2,10 @@
 .include ../cells/delmix.spice
 .include board.spice
 
-.param flo=1g vs=10m step=60n settle=10n phase0=0
+* Keep step at 30 ns or longer.  The post fits each step's settling tail
+* from 10 ns after the step, and a shorter window no longer pins the TIA's
+* time constant of about 16 ns.
+.param flo=1g vs=10m step=30n settle=10n phase0=0
 .csparam flo={flo}
 .csparam vs={vs}
 .csparam step={step}
@@ -31,7 +34,9 @@ xload_q out_q_p out_q_n next_stage
 set num_threads=1
 * operating point, reported in the log ahead of the transient
 op
-tran 5p $&stop 0 25p
+* Cap the step at 10 ps.  With 25 ps the gain at tt -40 C read 0.13 dB
+* below a run with reltol 1e-4, for about the same CPU.
+tran 5p $&stop 0 10p
 let idd = -i(vdd)
 wrdata gain.dat v(out_i_p) v(out_i_n) idd v(xdut.vcm)
 echo "flo=$&flo vs=$&vs step=$&step settle=$&settle phase0=$&phase0 supply=$&supply" > gain.params

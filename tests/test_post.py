@@ -1,6 +1,8 @@
 """Tests of the bench figures read from raw output."""
 
 import math
+import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -51,11 +53,37 @@ def test_need_names_what_is_missing():
 
 # gain bench on a synthetic record
 
-def write_gain_record(folder, gain, delay_degrees, offset):
-    flo, amplitude, step, settle = 1e9, 0.01, 100e-9, 50e-9
-    time = np.linspace(0, settle + 4 * step, 45001)
-    phase = 90 * np.floor(np.clip(time - settle, 0, None) / step)
-    level = gain * amplitude / 2 * np.cos(np.radians(phase - delay_degrees)) + offset
+GAIN_SETTINGS = {"flo": 1e9, "vs": 0.01, "step": 30e-9, "settle": 10e-9}
+
+
+def gain_levels_known(gain, delay_degrees, offset):
+    amplitude = GAIN_SETTINGS["vs"] / 2
+    return {phase: gain * amplitude * math.cos(math.radians(phase - delay_degrees)) + offset
+            for phase in (0, 90, 180, 270)}
+
+
+def settling(time, changes, tau, ringing=0.0):
+    """Output that moves by each (time, change) with one time constant."""
+    value = np.zeros_like(time)
+    for start, change in changes:
+        elapsed = np.clip(time - start, 0, None)
+        shape = 1 - np.exp(-elapsed / tau) * np.cos(ringing * elapsed)
+        value += change * np.where(time > start, shape, 0.0)
+    return value
+
+
+def write_gain_record(folder, gain, delay_degrees, offset, tau=15e-9, ringing=0.0,
+                      settings=GAIN_SETTINGS):
+    flo, step, settle = settings["flo"], settings["step"], settings["settle"]
+    stop = settle + 4 * step
+    time = np.linspace(0, stop, int(round(stop / 5e-12)) + 1)
+    levels = gain_levels_known(gain, delay_degrees, offset)
+    # the tone and the running offset both start at time zero
+    changes, previous = [], 0.0
+    for index, phase in enumerate((0, 90, 180, 270)):
+        changes.append((settle + index * step if index else 0.0, levels[phase] - previous))
+        previous = levels[phase]
+    level = settling(time, changes, tau, ringing)
     ripple = 0.02 * np.sin(2 * math.pi * 4 * flo * time)
     out_p = 0.6 + (level + ripple) / 2
     out_n = 0.6 - (level + ripple) / 2
@@ -63,15 +91,45 @@ def write_gain_record(folder, gain, delay_degrees, offset):
     vcm = np.full_like(time, 0.6)
     columns = [time, out_p, time, out_n, time, idd, time, vcm]
     np.savetxt(folder / "gain.dat", np.column_stack(columns))
-    (folder / "gain.params").write_text(
-        f"flo={flo} vs={amplitude} step={step} settle={settle} supply=1.8")
+    settings_text = " ".join(f"{key}={value}" for key, value in settings.items())
+    (folder / "gain.params").write_text(f"{settings_text} phase0=0 supply=1.8")
 
 
-def test_gain_bench_figures(tmp_path):
-    write_gain_record(tmp_path, 25.0, 60.0, 0.004)
+@pytest.mark.parametrize("gain, delay", [(25.0, 60.0), (12.5, 200.0), (50.0, -30.0)])
+def test_gain_bench_figures(tmp_path, gain, delay):
+    write_gain_record(tmp_path, gain, delay, 0.004)
     figures = post.gain(tmp_path)
-    assert figures["gain_db"] == pytest.approx(20 * math.log10(25.0), abs=0.1)
+    # a factor of 2 in the gain is 6 dB
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(gain), abs=0.02)
     assert figures["power_mw"] == pytest.approx(1.8 * 13.0, rel=1e-3)
+
+
+def test_gain_bench_fits_each_level_with_its_sign(tmp_path):
+    write_gain_record(tmp_path, 25.0, 60.0, -0.08)
+    _, _, levels = post.gain_levels(tmp_path)
+    known = gain_levels_known(25.0, 60.0, -0.08)
+    # swapped outputs or phase steps taken in the wrong order would move these
+    for phase, level in levels.items():
+        assert level == pytest.approx(known[phase], abs=2e-4)
+
+
+def test_gain_bench_reads_a_long_step_without_a_tail(tmp_path):
+    settings = dict(GAIN_SETTINGS, step=200e-9)
+    write_gain_record(tmp_path, 25.0, 60.0, 0.004, tau=5e-9, settings=settings)
+    assert post.gain(tmp_path)["gain_db"] == pytest.approx(20 * math.log10(25.0), abs=0.01)
+
+
+def test_gain_bench_refuses_steps_far_from_settled(tmp_path, capsys):
+    write_gain_record(tmp_path, 25.0, 60.0, 0.004, tau=45e-9)
+    with pytest.raises(MeasureError, match="far from settled"):
+        post.gain(tmp_path)
+    assert "last periods alone" in capsys.readouterr().err
+
+
+def test_gain_bench_refuses_a_ringing_response(tmp_path):
+    write_gain_record(tmp_path, 25.0, 60.0, 0.004, tau=15e-9, ringing=2 * math.pi * 30e6)
+    with pytest.raises(MeasureError):
+        post.gain(tmp_path)
 
 
 def test_gain_bench_refuses_outputs_away_from_vcm(tmp_path):
@@ -88,6 +146,65 @@ def test_gain_bench_needs_its_settings(tmp_path):
     (tmp_path / "gain.params").write_text("flo=1e9 vs=0.01")
     with pytest.raises(MeasureError):
         post.gain(tmp_path)
+
+
+@pytest.mark.parametrize("damage", ["missing", "columns", "text", "short"])
+def test_gain_bench_fails_a_missing_or_garbled_record(tmp_path, damage):
+    write_gain_record(tmp_path, 25.0, 60.0, 0.0)
+    record = tmp_path / "gain.dat"
+    if damage == "missing":
+        record.unlink()
+    elif damage == "columns":
+        np.savetxt(record, np.loadtxt(record)[:, :6])
+    elif damage == "text":
+        record.write_text(record.read_text().replace("e-", "x-", 1))
+    else:
+        # a run that stopped early lacks the last step
+        data = np.loadtxt(record)
+        np.savetxt(record, data[: len(data) // 2])
+    with pytest.raises(MeasureError):
+        post.gain(tmp_path)
+
+
+# gain bench on records of the extracted I path (tests/cases, from tools/gain_cases.py)
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def copy_gain_case(folder, name):
+    shutil.copyfile(CASES / f"gain_{name}.dat", folder / "gain.dat")
+    shutil.copyfile(CASES / f"gain_{name}.params", folder / "gain.params")
+
+
+def test_gain_bench_reads_the_tt_cold_record(tmp_path):
+    copy_gain_case(tmp_path, "tt_cold")
+    figures = post.gain(tmp_path)
+    # the full record of this run read 28.896 dB and 22.245 mW
+    assert figures["gain_db"] == pytest.approx(28.896, abs=0.01)
+    assert figures["power_mw"] == pytest.approx(22.245, rel=2e-3)
+    _, _, levels = post.gain_levels(tmp_path)
+    assert levels[0] == pytest.approx(-0.2852, abs=5e-4)
+    assert levels[180] == pytest.approx(-0.0399, abs=5e-4)
+
+
+def test_gain_bench_catches_swapped_outputs_and_a_doubled_tone(tmp_path):
+    copy_gain_case(tmp_path, "tt_cold")
+    data = np.loadtxt(tmp_path / "gain.dat")
+    data[:, [1, 3]] = data[:, [3, 1]]
+    np.savetxt(tmp_path / "gain.dat", data)
+    _, _, levels = post.gain_levels(tmp_path)
+    assert levels[0] == pytest.approx(0.2852, abs=5e-4)
+    params = (tmp_path / "gain.params").read_text().replace("vs=0.01", "vs=0.02")
+    (tmp_path / "gain.params").write_text(params)
+    assert post.gain(tmp_path)["gain_db"] == pytest.approx(28.896 - 6.02, abs=0.01)
+
+
+def test_gain_bench_refuses_the_ss_hot_record(tmp_path, capsys):
+    copy_gain_case(tmp_path, "ss_hot")
+    with pytest.raises(MeasureError, match="one exponential"):
+        post.gain(tmp_path)
+    # the log still shows what the last periods alone read
+    assert "last periods alone 17.5" in capsys.readouterr().err
 
 
 # start-up bench on synthetic records
