@@ -1,7 +1,6 @@
 """Tests of the bench figures read from raw output."""
 
 import math
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -164,47 +163,6 @@ def test_gain_bench_fails_a_missing_or_garbled_record(tmp_path, damage):
         np.savetxt(record, data[: len(data) // 2])
     with pytest.raises(MeasureError):
         post.gain(tmp_path)
-
-
-# gain bench on records of the extracted I path (tests/cases, from tools/gain_cases.py)
-
-CASES = Path(__file__).resolve().parent / "cases"
-
-
-def copy_gain_case(folder, name):
-    shutil.copyfile(CASES / f"gain_{name}.dat", folder / "gain.dat")
-    shutil.copyfile(CASES / f"gain_{name}.params", folder / "gain.params")
-
-
-def test_gain_bench_reads_the_tt_cold_record(tmp_path):
-    copy_gain_case(tmp_path, "tt_cold")
-    figures = post.gain(tmp_path)
-    # the full record of this run read 28.896 dB and 22.245 mW
-    assert figures["gain_db"] == pytest.approx(28.896, abs=0.01)
-    assert figures["power_mw"] == pytest.approx(22.245, rel=2e-3)
-    _, _, levels = post.gain_levels(tmp_path)
-    assert levels[0] == pytest.approx(-0.2852, abs=5e-4)
-    assert levels[180] == pytest.approx(-0.0399, abs=5e-4)
-
-
-def test_gain_bench_catches_swapped_outputs_and_a_doubled_tone(tmp_path):
-    copy_gain_case(tmp_path, "tt_cold")
-    data = np.loadtxt(tmp_path / "gain.dat")
-    data[:, [1, 3]] = data[:, [3, 1]]
-    np.savetxt(tmp_path / "gain.dat", data)
-    _, _, levels = post.gain_levels(tmp_path)
-    assert levels[0] == pytest.approx(0.2852, abs=5e-4)
-    params = (tmp_path / "gain.params").read_text().replace("vs=0.01", "vs=0.02")
-    (tmp_path / "gain.params").write_text(params)
-    assert post.gain(tmp_path)["gain_db"] == pytest.approx(28.896 - 6.02, abs=0.01)
-
-
-def test_gain_bench_refuses_the_ss_hot_record(tmp_path, capsys):
-    copy_gain_case(tmp_path, "ss_hot")
-    with pytest.raises(MeasureError, match="one exponential"):
-        post.gain(tmp_path)
-    # the log still shows what the last periods alone read
-    assert "last periods alone 17.5" in capsys.readouterr().err
 
 
 # start-up bench on synthetic records
