@@ -68,19 +68,24 @@ xrsense_n cm_n cm_sense vss sky130_fd_pr__res_high_po w=0.69 l=100
 xcsense_p cm_p cm_sense sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xcsense_n cm_n cm_sense sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
-* CMFB amplifier, 60 uA tail, degenerated pair, mirror load
+* CMFB amplifier, 60 uA tail, mirror load
 * Keep the tail current up against the compensation capacitor: 20 uA into 22 pF
 * slewed so slowly that the common mode ran a limit cycle at start-up at ss 85 C.
-* The source resistors are sized to bring the pair's gm back near its value at 20 uA.
+* The pair is long so that its drains stay in saturation at ff 85 C, where the
+* short pair left the reference side in triode and the outputs 42 mV above vcm.
+* Its area sets the offset: every doubling of the pair costs about 2 degrees of
+* CMFB margin on the extracted path.
 xpctail ctail ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xrcs_sense cs_sense ctail vss sky130_fd_pr__res_high_po w=1.41 l=12.2
-xrcs_ref cs_ref ctail vss sky130_fd_pr__res_high_po w=1.41 l=12.2
-xpcm_sense cmfb cm_sense cs_sense cs_sense sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpcm_ref cref vcm cs_ref cs_ref sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xncm_ref cref cref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xncm_mirror cmfb cref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpcm_sense cmfb cm_sense ctail ctail sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpcm_ref cref vcm ctail ctail sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The mirror's gate sits within 70 mV of the trims' gate at every corner, so both
+* halves of the pair see the same drain voltage.
+xncm_ref cref cref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xncm_mirror cmfb cref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* CMFB compensation, zero near 4 MHz
+* CMFB compensation, zero near 2.5 MHz
+* Twelve units win back the margin that the long pair costs, and 60 uA still
+* slews them at 2.8 V/us.
 xrcm cmfb cmfb_zero vss sky130_fd_pr__res_high_po w=1.41 l=12.2
 xccm1 cmfb_zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xccm2 cmfb_zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -90,5 +95,9 @@ xccm5 cmfb_zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xccm6 cmfb_zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xccm7 cmfb_zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xccm8 cmfb_zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccm9 cmfb_zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccm10 cmfb_zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccm11 cmfb_zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccm12 cmfb_zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 .ends ota

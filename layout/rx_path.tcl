@@ -420,12 +420,10 @@ set ota {
     csense_p    mim {12 12}               {fb_p cm_sense}
     csense_n    mim {12 12}               {fb_n cm_sense}
     pctail      mos {PMOS 12 0.5 1}       {ctail ibias vdd vdd}
-    rcs_sense   res {1.41 12.2}           {cs_sense ctail}
-    rcs_ref     res {1.41 12.2}           {cs_ref ctail}
-    pcm_sense   mos {PMOS 4 0.5 1}        {cmfb cm_sense cs_sense cs_sense}
-    pcm_ref     mos {PMOS 4 0.5 1}        {cref vcm cs_ref cs_ref}
-    ncm_ref     mos {NMOS 2 1 1}          {cref cref vss vss}
-    ncm_mirror  mos {NMOS 2 1 1}          {cmfb cref vss vss}
+    pcm_sense   mos {PMOS 8 2 1}          {cmfb cm_sense ctail ctail}
+    pcm_ref     mos {PMOS 8 2 1}          {cref vcm ctail ctail}
+    ncm_ref     mos {NMOS 4 1 1}          {cref cref vss vss}
+    ncm_mirror  mos {NMOS 4 1 1}          {cmfb cref vss vss}
     rcm         res {1.41 12.2}           {cmfb cmfb_zero}
     ccm1        mim {30 30}               {cmfb_zero vss}
     ccm2        mim {30 30}               {cmfb_zero vss}
@@ -435,6 +433,10 @@ set ota {
     ccm6        mim {30 30}               {cmfb_zero vss}
     ccm7        mim {30 30}               {cmfb_zero vss}
     ccm8        mim {30 30}               {cmfb_zero vss}
+    ccm9        mim {30 30}               {cmfb_zero vss}
+    ccm10       mim {30 30}               {cmfb_zero vss}
+    ccm11       mim {30 30}               {cmfb_zero vss}
+    ccm12       mim {30 30}               {cmfb_zero vss}
 }
 foreach {name kind parameters nets} $ota {
     set parameters [string map [list NMOS_LVT $nmos_lvt PMOS $pmos NMOS $nmos] $parameters]
@@ -458,11 +460,11 @@ set rows {
     {amp_dummy_1 amp_pin_a1 amp_pin_b1 amp_pin_b2 amp_pin_a2 amp_dummy_2}
     {amp_dummy_3 amp_pin_b3 amp_pin_a3 amp_pin_a4 amp_pin_b4 amp_dummy_4}
     {amp_rload_p amp_nload_p amp_ntrim_p amp_pup_p amp_pup_n amp_ntrim_n amp_nload_n amp_rload_n}
-    {amp_rsense_p1 amp_rsense_p2 amp_rsense_p3 amp_rsense_p4 amp_csense_p amp_pctail amp_rcs_sense amp_pcm_sense
-     amp_pcm_ref amp_rcs_ref amp_ncm_ref amp_ncm_mirror amp_rcm amp_csense_n amp_rsense_n4 amp_rsense_n3 amp_rsense_n2 amp_rsense_n1}
+    {amp_rsense_p1 amp_rsense_p2 amp_rsense_p3 amp_rsense_p4 amp_csense_p amp_pctail amp_pcm_sense
+     amp_pcm_ref amp_ncm_ref amp_ncm_mirror amp_rcm amp_csense_n amp_rsense_n4 amp_rsense_n3 amp_rsense_n2 amp_rsense_n1}
     {amp_cc_p amp_rz_p amp_nout_p amp_pout_p amp_pout_n amp_nout_n amp_rz_n amp_cc_n}
     {amp_prep_p amp_nrep amp_nrep_mirror amp_pbias_diode amp_pbias amp_pref amp_nbias amp_rnbias amp_ptail amp_prep_n}
-    {amp_ccm1 amp_ccm2 amp_ccm3 amp_ccm4 amp_ccm5 amp_ccm6 amp_ccm7 amp_ccm8}
+    {amp_ccm1 amp_ccm2 amp_ccm3 amp_ccm4 amp_ccm5 amp_ccm6 amp_ccm7 amp_ccm8 amp_ccm9 amp_ccm10 amp_ccm11 amp_ccm12}
 }
 
 set ports {vdd vss rf lo_p lo_n sum_p sum_n out_p out_n fb_p fb_n vcm ibias}
