@@ -84,8 +84,9 @@ xncm_ref cref cref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.
 xncm_mirror cmfb cref vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CMFB compensation, zero near 2.5 MHz
-* Twelve units win back the margin that the long pair costs, and 60 uA still
-* slews them at 2.8 V/us.
+* Twelve units win back the margin that the long pair costs. The tail, which
+* sits at the edge of saturation and carries about 47 uA at tt, slews them at
+* about 2.2 V/us.
 xrcm cmfb cmfb_zero vss sky130_fd_pr__res_high_po w=1.41 l=12.2
 xccm1 cmfb_zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xccm2 cmfb_zero vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
