@@ -55,7 +55,7 @@ edges, where each port is labelled on its spine.
    * - 10
      - CMFB
      - Sense resistors (four pieces a side), sense capacitors, the CMFB
-       amplifier with its source resistors, and its compensation resistor.
+       amplifier and its compensation resistor.
    * - 11
      - Second stage
      - Miller capacitors (33 x 33 um), nulling resistors and the output
@@ -66,7 +66,7 @@ edges, where each port is labelled on its spine.
        right), the load bias mirrors, the bias reference and the tail.
    * - 13
      - CMFB compensation capacitors
-     - Eight units of 30 x 30 um on cmfb_zero.
+     - Twelve units of 30 x 30 um on cmfb_zero.
 
 The mixer current path (rf, sum_p, sum_n) and the supplies and tail use
 2 um pins, tracks and spines, and the switch fingers carry a via array over
@@ -218,6 +218,16 @@ least 45 degrees) by 5.5 degrees at tt -40 C.  The extracted CMFB margin
 is still 9.6 to 11.6 degrees under the schematic's (see the failure note
 "The CMFB loop loses its margin on the extracted I path").
 
+On commit c419961, whose CMFB amplifier has a longer pair, no source
+resistors and twelve compensation units, the extracted margins are 60.3,
+63.9 and 56.9 degrees (tia_pm) and 47.4, 48.3 and 46.7 degrees (cm_pm) at
+tt, ss and ff at -40 C, and 60.2, 62.5 and 58.4 (tia_pm) and 51.8, 52.2 and
+52.3 (cm_pm) at 85 C.  cm_pm now holds by 1.7 degrees at ff -40 C.  The
+OTA note has these runs.  ``signoff sim signoff/rx_path.toml stability
+--corner tt -j 1`` matched the layout to the schematic on that commit, and
+a batch run of Magic's full DRC rules on build/layout/rx_path.gds counted
+no errors.  The KLayout deck and pex were not run on it.
+
 A whole-channel bench takes the extracted I path (both instances) from
 signoff/delmix.toml.  On commit aad4903 ``signoff sim signoff/delmix.toml
 startup --corner ss -j 1`` gave settle_us of 1.59 at -40 C and 1.69 at
@@ -307,7 +317,10 @@ layout"``).
        too many), and pex refuses the netlist.  DRC passes.
 
 Each was applied to a copy of commit aad4903 with ``make layout`` run
-there.  The two OTA faults were run with ``signoff sim signoff/delmix.toml
+there.  On commit f7f23a0 (the CMFB of commit c419961) the two OTA
+faults, applied and built the same way, read pm_deg 22.5 and 18.1 degrees (miller_quarter) and
+cm_pm_deg -49.8 and -45.3 degrees (cmfb_uncompensated) at ss -40 and
+85 C.  The two OTA faults were run with ``signoff sim signoff/delmix.toml
 stability --corner ss -j 1``, and their patched layouts pass LVS.  The
 layout fault was run with ``signoff run signoff/rx_path.toml --only
 drc,lvs,pex``.  The sign-off's own fault runs, which repeat each row at

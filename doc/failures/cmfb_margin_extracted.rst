@@ -51,3 +51,9 @@ Fix
   over tt, ss and ff at -40 and 85 C, and the schematic 60.3 to 66.0
   degrees.  The differential margin did not change.  The rx_path layout
   note has the table under Results.
+
+  Commit c419961 took the source resistors out again, lengthened the CMFB
+  pair to 8/2 um and grew the capacitor to twelve units (see the failure
+  note "The outputs' common mode leaves vcm at ff with mismatch").  The
+  extracted path then gives 46.7 to 52.3 degrees over tt, ss and ff at -40
+  and 85 C.

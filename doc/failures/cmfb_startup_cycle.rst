@@ -25,3 +25,9 @@ Fix
   units (14.4 pF).  The slew rate is 4.2 V/us.  On commit 27bbfd7 the
   startup bench at ss gave 1.59 us at -40 C and 1.69 us at 85 C on the
   extracted path.
+
+  Commit c419961 took the source resistors out again, lengthened the CMFB
+  pair to 8/2 um and grew the capacitor to twelve units, to hold the
+  outputs' common mode at vcm (see the failure note "The outputs' common
+  mode leaves vcm at ff with mismatch").  The startup bench then gave
+  1.71 and 1.88 us at ss -40 and 85 C on the extracted path.
