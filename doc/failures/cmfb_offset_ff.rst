@@ -70,8 +70,11 @@ Fix
   ``signoff sim signoff/delmix.toml cancel --corner ff`` on commit c419961
   passed the check in every low-level run of both samples, on the
   extracted I path.  Sample 2 was stopped after its first run (si_mid).
-  Sample 1 ran the four further low-level runs within the same range and
-  reached its first full-level run (full_1).
+  Sample 1 ran its four further low-level runs within the same range and
+  completed: over its full-level run (full_1, 100 to 300 ns) out_i sat
+  -0.6 mV from vcm on average (-6.0 to 5.1 mV) and out_q 6.5 mV (1.0 to
+  11.2 mV), and it read cancel_db 41.8 dB at code (10, -17), with the
+  model's prediction 8.4 dB below, in 1726 CPU seconds.
 
   .. list-table::
      :header-rows: 1

@@ -53,10 +53,10 @@ The figures below come from the sign-off run of a fresh clone of commit 49bb387 
 | Conversion gain, 1 GHz LO, I path, extracted | at least 22 dB | 16.2 dB | ss 85 C | unmet at ss 85 C only (28.2 dB there on the schematic); 27.5 to 28.5 dB at every other corner |
 | Power at 1 GHz LO, drivers included | at most 40 mW | 26.8 mW | tt 27 C | met |
 | DSB NF, 100 kHz to 5 MHz, mid code | at most 15 dB | 13.7 dB | ff 85 C | met; the 12 dB stretch is missed at every corner |
-| TIA differential loop phase margin, extracted | at least 55 deg | 57.0 deg | ff -40 C | met |
-| CMFB loop phase margin, extracted | at least 45 deg | 50.5 deg | tt -40 C | met |
-| Bias start-up | at most 2 us | 1.69 us | ss 85 C | met |
-| Cancellation of a -18 dBm SI, 0.5 GHz LO, mismatch samples, at the model's code | at least 24 dB | 28.2 dB | ss sample 1 | unmet: both ff samples fail the running-state check; tt and ss samples 28.2 to 35.1 dB |
+| TIA differential loop phase margin, extracted | at least 55 deg | 56.9 deg | ff -40 C | met (commit c419961) |
+| CMFB loop phase margin, extracted | at least 45 deg | 46.7 deg | ff -40 C | met (commit c419961) |
+| Bias start-up | at most 2 us | 1.88 us | ss 85 C | met (commit c419961) |
+| Cancellation of a -18 dBm SI, 0.5 GHz LO, mismatch samples, at the model's code | at least 24 dB | 28.2 dB | ss sample 1 | unmet on 49bb387, where both ff samples failed the running-state check (tt and ss samples 28.2 to 35.1 dB); on commit c419961 ff sample 1 reads 41.8 dB and ff sample 2 passes the check in its first run, the rest not rerun |
 | Whole channel cancels the SI, typical corner | at least 24 dB | 14.2 dB | tt | unmet: the model's first code (-17, 6) measured 19.8 dB and its correction moved to (-30, 16); 32.8 dB on the schematic |
 | Whole channel cancels the SI, every corner | at least 24 dB | 14.2 dB | tt | unmet at tt only (ss 30.2 dB, ff 38.3 dB) |
 | Model against transistors, cancellation depth | within 2 dB | 11.9 dB | tt | unmet: predicted 31.7 dB, measured 19.8 dB at the first code |
