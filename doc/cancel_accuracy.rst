@@ -208,31 +208,6 @@ mismatch samples of the same run moved by 0.7 to 4.7 mV between the
 the SI, so the window stays at 100 to 300 ns.  Over a whole period the
 harmonics would drop out by themselves, at twice the CPU.
 
-Two cheaper settings were tried on the same full-level deck stopped at
-250 ns, each fitted with the third harmonic over 100 to 250 ns, against
-the sign-off's run at reltol 1e-4 fitted over the same window.
-Neither is used.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Setting
-     - Time points
-     - Residual change, I and Q (mV)
-   * - reltol 1e-4 (used)
-     - 54,292 (over 300 ns)
-     - reference
-   * - reltol 3e-4
-     - 30,104
-     - 1.7 and 2.6
-   * - reltol 1e-4, trtol 20
-     - 30,556
-     - 2.4 and 2.2
-
-Both cut the time points by a third but the analysis time by only about
-15%, and moved the residual by 0.2% of the SI, which is 0.8 dB at a depth
-of 32 dB.
-
 CPU
 ---
 

@@ -167,9 +167,11 @@ from a review of the landed channel with a few runs of its cancel decks.
        run left less than 24 dB.
      - high
      - The model carries one response per half-axis, a droop fitted from
-       the corner's own runs, and the SI's response at the loading of the
-       code it needs.  The first-pass replica runs are made in the
-       quadrant that the SI needs.
+       the corner's own runs, and the SI's response measured at the code
+       that the fitted replica wants.  The first-pass replica runs are
+       made in the quadrant that the SI needs.  Two SI runs less than 6
+       steps of loading apart give the SI no slope, because codes of one
+       loading pass SI responses up to 0.5% apart.
      - Unit tests of the code choice on a table whose halves differ; the
        sign pairs at tt in the cancel accuracy record (doc/cancel_accuracy.rst);
        cancel bench at every corner and sample.
@@ -185,8 +187,8 @@ from a review of the landed channel with a few runs of its cancel decks.
      - CI took 346 CPU-minutes on the schematic, past what a 2-core
        machine finishes in 120 minutes.
      - high
-     - Gain runs of 250 ns instead of 450 ns (phase steps of 60 ns,
-       averaged over the last 10 LO periods), the cancel bench's low-level
+     - Gain runs of phase steps of 30 ns whose settling tails are fitted
+       (about 3 CPU-minutes a run), the cancel bench's low-level
        runs at reltol 1e-3, the extracted rx_path simulated with each drawn
        device's fingers joined, the cancel bench's full-level runs fitted
        over half an offset period, and crossed corners, R1 and R8 as make
@@ -215,9 +217,9 @@ from a review of the landed channel with a few runs of its cancel decks.
      - The cancel decks take their settings from a convergence study:
        reltol 1e-4 and a 20 ps maximum step at full level, and reltol 1e-3
        for the low-level runs, whose SI response it moved by 0.28%.  The
-       full-level runs are fitted over half an offset period, where the
-       residual's harmonics leak in by 0.3 to 0.6% of the SI, because a
-       whole period doubles their CPU.
+       full-level runs are fitted over half an offset period with a term
+       for the residual's third harmonic, which otherwise leaks in by up to
+       1% of the SI.  A whole period would double their CPU.
      - The study at code (-18, -1) at tt (doc/cancel_accuracy.rst):
        32.33 dB against 32.27 dB with reltol 1e-4 and a 10 ps step.
    * - R16

@@ -27,17 +27,20 @@ Cause
     on Q) is about 6% of the SI away from the sum of the SI and replica
     runs at low level, so the replica or the SI path compresses at full
     level on the extracted path.  The model does not carry it.
-  * With the LO running, the extracted I path had a differential output
-    offset of -82 mV on I and -65 mV on Q at tt with no signal, against
-    0 on the schematic.  Deleting the wiring capacitance of the LO
-    drivers and switch gates from the extracted netlist removed it, so it
-    came from the unequal wiring of the two drivers.
+  * With the LO running at 0.5 GHz, the whole channel on the extracted I
+    path had a differential output offset of -80 mV on I and -55 mV on Q
+    at tt with no signal, against 0.0 mV on the schematic (150 ns
+    transients of the cancel deck with both tones off, commit 07a3243).
+    The same run with the wiring capacitance of the LO drivers and switch
+    gates deleted from the extracted netlist showed under 0.2 mV, so the
+    offset came from the unequal wiring of the two drivers.
 
 Fix
   The SI takes no slope from loadings less than 6 apart, and si_load is
   run at the code that the fitted replica wants, so the SI is measured
   where the first code lies.  The LO row's tracks were reordered so that
   the two drivers are wired alike (see the note on the gain collapse at
-  ss 85 C), which brought the offset at tt to -19 and -14 mV.  The
+  ss 85 C), which brought the offset at tt to -19 and -14 mV (commit
+  cf2b78e, same deck).  The
   full-level compression is not modelled yet.  function_tt, function and
   agreement stay on the pending list until a sign-off run meets them.
