@@ -146,23 +146,29 @@ proc pin {net x y} {
     lappend pins [list $net [g $x] [g $y]]
 }
 
-# Draw a MOS with its straps and pins, lower-left ring corner at x y
+# Draw a MOS with its straps and pins, lower-left corner at x y
 # The gate joins on the left and rises there. Source, drain and body leave on
-# the right side by side, so that no pin crosses the device.
-proc mos {name type w l nf nets x y} {
+# the right side by side, so that no pin crosses the device. A mirrored MOS
+# has its gate on the right and its pins on the left, in the reverse order.
+proc mos {name type w l nf nets x y {mirror 0}} {
     lassign $nets drain gate source body
     set cell [make $type w [expr {double($w) / $nf}] l $l nf $nf viagb 100]
     set shape [mos_shape $cell [expr {double($w) / $nf}]]
     lassign [dict get $shape ring] rx1 ry1 rx2 ry2
-    set ox [expr {$x + 1.0 - $rx1}]
     set oy [expr {$y - $ry1}]
+    if {$mirror} {
+        set body_x [expr {$x + 0.25 + [width $body] / 2.0}]
+        set drain_x [expr {$body_x + ([width $body] + [width $drain]) / 2.0 + 0.5}]
+        set source_x [expr {$drain_x + ([width $drain] + [width $source]) / 2.0 + 0.5}]
+        set ox [expr {$source_x + [width $source] / 2.0 + 0.35 - $rx1}]
+    } else {
+        set ox [expr {$x + 1.0 - $rx1}]
+        set right [expr {$ox + $rx2}]
+        set source_x [expr {$right + 0.35 + [width $source] / 2.0}]
+        set drain_x [expr {$source_x + ([width $source] + [width $drain]) / 2.0 + 0.5}]
+        set body_x [expr {$drain_x + ([width $drain] + [width $body]) / 2.0 + 0.5}]
+    }
     place $name $cell $ox $oy
-
-    # pin columns on the right
-    set right [expr {$ox + $rx2}]
-    set source_x [expr {$right + 0.35 + [width $source] / 2.0}]
-    set drain_x [expr {$source_x + ([width $source] + [width $drain]) / 2.0 + 0.5}]
-    set body_x [expr {$drain_x + ([width $drain] + [width $body]) / 2.0 + 0.5}]
 
     # straps over the upper and lower halves of the fingers
     # Only the mixer current gets straps over the whole half finger, because
@@ -192,37 +198,60 @@ proc mos {name type w l nf nets x y} {
         }
     }
     set first [expr {$ox + $sx1 + 0.115}]
+    set last_source [expr {$first + 2 * ($nf / 2) * $pitch}]
+    set last_drain [expr {$first + (2 * (($nf - 1) / 2) + 1) * $pitch}]
+    set source_start [expr {$source_x - [width $source] / 2.0}]
     set source_end [expr {$source_x + [width $source] / 2.0}]
+    set drain_start [expr {$drain_x - [width $drain] / 2.0}]
     set drain_end [expr {$drain_x + [width $drain] / 2.0}]
-    rect metal2 [expr {$first - 0.16}] [expr {$oy + $inner}] $source_end [expr {$oy + $outer}]
-    rect metal2 [expr {$first + $pitch - 0.16}] [expr {$oy - $outer}] $drain_end [expr {$oy - $inner}]
-    rect via2 [expr {$source_x - [width $source] / 2.0}] [expr {min($oy + $inner, $source_y - 0.25)}] \
+    if {$mirror} {
+        rect metal2 $source_start [expr {$oy + $inner}] [expr {$last_source + 0.16}] [expr {$oy + $outer}]
+        rect metal2 $drain_start [expr {$oy - $outer}] [expr {$last_drain + 0.16}] [expr {$oy - $inner}]
+    } else {
+        rect metal2 [expr {$first - 0.16}] [expr {$oy + $inner}] $source_end [expr {$oy + $outer}]
+        rect metal2 [expr {$first + $pitch - 0.16}] [expr {$oy - $outer}] $drain_end [expr {$oy - $inner}]
+    }
+    rect via2 $source_start [expr {min($oy + $inner, $source_y - 0.25)}] \
         $source_end [expr {max($oy + $outer, $source_y + 0.25)}]
-    rect via2 [expr {$drain_x - [width $drain] / 2.0}] [expr {min($oy - $outer, $drain_y - 0.25)}] \
+    rect via2 $drain_start [expr {min($oy - $outer, $drain_y - 0.25)}] \
         $drain_end [expr {max($oy - $inner, $drain_y + 0.25)}]
     pin $source $source_x $source_y
     pin $drain $drain_x $drain_y
 
-    # gate pads joined top and bottom, then on the left
-    set left [expr {$ox + $rx1 - 0.6}]
+    # gate pads joined top and bottom, then at the side
     lassign [dict get $shape top] tx1 ty1 tx2 ty2
     lassign [dict get $shape bottom] bx1 by1 bx2 by2
-    rect metal1 [expr {$left - 0.15}] [expr {$oy + $ty1}] [expr {$ox + $tx2}] [expr {$oy + $ty2}]
-    rect metal1 [expr {$left - 0.15}] [expr {$oy + $by1}] [expr {$ox + $bx2}] [expr {$oy + $by2}]
+    if {$mirror} {
+        set gate_x [expr {$ox + $rx2 + 0.6}]
+        set top_x [expr {$ox + $tx1}]
+        set bottom_x [expr {$ox + $bx1}]
+        set outside [expr {$gate_x + 0.15}]
+    } else {
+        set gate_x [expr {$ox + $rx1 - 0.6}]
+        set top_x [expr {$ox + $tx2}]
+        set bottom_x [expr {$ox + $bx2}]
+        set outside [expr {$gate_x - 0.15}]
+    }
+    rect metal1 $outside [expr {$oy + $ty1}] $top_x [expr {$oy + $ty2}]
+    rect metal1 $outside [expr {$oy + $by1}] $bottom_x [expr {$oy + $by2}]
     set gate_y [expr {$oy + $ry2 + 0.6}]
-    rect metal1 [expr {$left - 0.15}] [expr {$oy + $by1}] [expr {$left + 0.15}] $gate_y
-    rect metal1 [expr {$left - 0.25}] [expr {$gate_y - 0.25}] [expr {$left + 0.25}] [expr {$gate_y + 0.25}]
-    stack13 $left $gate_y
-    pin $gate $left $gate_y
+    rect metal1 [expr {$gate_x - 0.15}] [expr {$oy + $by1}] [expr {$gate_x + 0.15}] $gate_y
+    rect metal1 [expr {$gate_x - 0.25}] [expr {$gate_y - 0.25}] [expr {$gate_x + 0.25}] [expr {$gate_y + 0.25}]
+    stack13 $gate_x $gate_y
+    pin $gate $gate_x $gate_y
 
     # body from the ring's lower metal
     lassign [dict get $shape tie] ux1 uy1 ux2 uy2
     set tie_y [expr {$oy + ($uy1 + $uy2) / 2.0}]
-    rect metal1 [expr {$ox + $ux2 - 0.3}] [expr {$tie_y - 0.15}] $body_x [expr {$tie_y + 0.15}]
+    set tie_x [expr {$mirror ? $ox + $ux1 + 0.3 : $ox + $ux2 - 0.3}]
+    rect metal1 $tie_x [expr {$tie_y - 0.15}] $body_x [expr {$tie_y + 0.15}]
     rect metal1 [expr {$body_x - 0.25}] [expr {$tie_y - 0.25}] [expr {$body_x + 0.25}] [expr {$tie_y + 0.25}]
     stack13 $body_x $tie_y
     pin $body $body_x $tie_y
 
+    if {$mirror} {
+        return [list [expr {$ox + $rx2 + 1.0}] [expr {$oy + $ry2 + 1.0}]]
+    }
     return [list [expr {$body_x + [width $body] / 2.0 + 0.25}] [expr {$oy + $ry2 + 1.0}]]
 }
 
@@ -255,15 +284,23 @@ proc mim {name w l nets x y} {
     return [list [expr {max($ox + $px2, $cx + [width $bottom_net] / 2.0 + 0.25)}] [expr {$rise + 0.5}]]
 }
 
-# Draw a res_high_po, lower-left ring corner at x y
-# The high end rises from its pad and the low end leaves on the right on met2.
-proc resistor {name w l nets x y} {
+# Draw a res_high_po, lower-left corner at x y
+# The high end rises from its pad and the low end leaves on the right on met2,
+# or on the left when the resistor is mirrored.
+proc resistor {name w l nets x y {mirror 0}} {
     lassign $nets high_net low_net
     set generator [format "sky130_fd_pr__res_high_po_%s" [string map {. p} [format %.2f $w]]]
     set cell [make $generator l $l]
     set shape [res_shape $cell]
     lassign [dict get $shape ring] rx1 ry1 rx2 ry2
-    set ox [expr {$x - $rx1}]
+    set low_half [expr {[width $low_net] / 2.0}]
+    if {$mirror} {
+        set low_x [expr {$x + 0.25 + $low_half}]
+        set ox [expr {$low_x + $low_half + 0.35 - $rx1}]
+    } else {
+        set ox [expr {$x - $rx1}]
+        set low_x [expr {$ox + $rx2 + 0.35 + $low_half}]
+    }
     set oy [expr {$y - $ry1}]
     place $name $cell $ox $oy
 
@@ -276,13 +313,20 @@ proc resistor {name w l nets x y} {
     lassign [dict get $shape low] lx1 ly1 lx2 ly2
     set lx [expr {$ox + ($lx1 + $lx2) / 2.0}]
     set ly [expr {$oy + ($ly1 + $ly2) / 2.0}]
-    set low_x [expr {$ox + $rx2 + 0.35 + [width $low_net] / 2.0}]
-    set low_end [expr {$low_x + [width $low_net] / 2.0}]
+    set low_start [expr {$low_x - $low_half}]
+    set low_end [expr {$low_x + $low_half}]
     via via1 $lx $ly 0.32
-    rect metal2 [expr {$lx - 0.25}] [expr {$ly - 0.25}] $low_end [expr {$ly + 0.25}]
-    rect via2 [expr {$low_x - [width $low_net] / 2.0}] [expr {$ly - 0.25}] $low_end [expr {$ly + 0.25}]
+    if {$mirror} {
+        rect metal2 $low_start [expr {$ly - 0.25}] [expr {$lx + 0.25}] [expr {$ly + 0.25}]
+    } else {
+        rect metal2 [expr {$lx - 0.25}] [expr {$ly - 0.25}] $low_end [expr {$ly + 0.25}]
+    }
+    rect via2 $low_start [expr {$ly - 0.25}] $low_end [expr {$ly + 0.25}]
     pin $low_net $low_x $ly
 
+    if {$mirror} {
+        return [list [expr {$ox + $rx2}] [expr {$oy + $ry2 + 1.0}]]
+    }
     return [list [expr {$low_end + 0.25}] [expr {$oy + $ry2 + 1.0}]]
 }
 
@@ -316,12 +360,12 @@ proc footprint {spec} {
 }
 
 # Draw one device spec at a lower-left corner
-proc draw {name spec x y} {
+proc draw {name spec x y {mirror 0}} {
     lassign $spec kind parameters nets
     switch $kind {
-        mos {return [mos $name {*}$parameters $nets $x $y]}
+        mos {return [mos $name {*}$parameters $nets $x $y $mirror]}
         mim {return [mim $name {*}$parameters $nets $x $y]}
-        res {return [resistor $name {*}$parameters $nets $x $y]}
+        res {return [resistor $name {*}$parameters $nets $x $y $mirror]}
     }
 }
 
@@ -467,6 +511,22 @@ set rows {
 
 set ports {vdd vss rf lo_p lo_n sum_p sum_n out_p out_n fb_p fb_n vcm ibias}
 
+# Sides whose spines a net rises on
+# Nets of the p side rise on the left and those of the n side on the right,
+# so that the two halves see mirrored wiring. Every net shared by the halves
+# has a spine on each side, except rf, which enters between the two switches
+# and is labelled on its track at the axis.
+set centre_ports {rf}
+proc sides {net} {
+    global centre_ports
+    if {[lsearch $centre_ports $net] >= 0} {return {}}
+    foreach token [lrange [split $net _] 1 end] {
+        if {[regexp {^p[0-9]*$} $token]} {return left}
+        if {[regexp {^n[0-9]*$} $token]} {return right}
+    }
+    return {left right}
+}
+
 # Rows whose tracks are taken from the outer pins inwards
 # The LO row needs it: in pin order the n-side driver took the top tracks, and
 # its stubs climbed past rf and sum_n, which slowed that driver until its 25%
@@ -479,6 +539,78 @@ proc outer_first {a b} {
     if {$a_x > $b_x} {return -1}
     if {$a_x < $b_x} {return 1}
     return 0
+}
+
+# Rows whose devices right of the axis keep the generator's orientation
+# The CMFB amplifier is not a mirrored pair, and the drop of its output
+# depends on where its pins lie.
+set unmirrored {9}
+
+# Partner of a net in the other half: the first p or n token swapped
+proc partner {net} {
+    set tokens [split $net _]
+    for {set index 1} {$index < [llength $tokens]} {incr index} {
+        set token [lindex $tokens $index]
+        if {[regexp {^([pn])([0-9]*)$} $token -> side digits]} {
+            set other [expr {$side eq "p" ? "n" : "p"}]
+            return [join [lreplace $tokens $index $index $other$digits] _]
+        }
+    }
+    return {}
+}
+
+# Order the tracks of one channel as a mirror image
+# A p/n pair whose nets stay in their own halves shares one level, the p net
+# left of the axis and the n net right of it. A pair that crosses the axis
+# takes one level below and one above the shared levels, in reverse order,
+# so that each net of a pair has its partner's neighbours. The lower level
+# goes to the net whose pins lie further left, or, in a row mirrored into
+# itself, to the net with the wider span, so that two such rows swap their
+# halves. Shared nets keep the order of the pins.
+proc mirror_order {order} {
+    set nets {}
+    set xs [dict create]
+    foreach item $order {
+        lassign $item net px
+        if {![dict exists $xs $net]} {lappend nets $net}
+        dict lappend xs $net $px
+    }
+    set levels {}
+    set lower {}
+    set upper {}
+    set done {}
+    foreach net $nets {
+        if {[lsearch $done $net] >= 0} continue
+        set other [partner $net]
+        if {$other eq {} || ![dict exists $xs $other]} {
+            lappend levels [list $net]
+            lappend done $net
+            continue
+        }
+        lappend done $net $other
+        set mean_net [expr {[tcl::mathop::+ {*}[dict get $xs $net]] / [llength [dict get $xs $net]]}]
+        set mean_other [expr {[tcl::mathop::+ {*}[dict get $xs $other]] / [llength [dict get $xs $other]]}]
+        if {abs($mean_net - $mean_other) < 1.0} {
+            set span_net [expr {[tcl::mathfunc::max {*}[dict get $xs $net]] - [tcl::mathfunc::min {*}[dict get $xs $net]]}]
+            set span_other [expr {[tcl::mathfunc::max {*}[dict get $xs $other]] - [tcl::mathfunc::min {*}[dict get $xs $other]]}]
+            set swap [expr {$span_other > $span_net}]
+        } else {
+            set swap [expr {$mean_net > $mean_other}]
+        }
+        if {$swap} {
+            lassign [list $other $net] net other
+        }
+        set reach [expr {([width $net] + [width $other]) / 2.0 + 0.5}]
+        set net_right [tcl::mathfunc::max {*}[dict get $xs $net]]
+        set other_left [tcl::mathfunc::min {*}[dict get $xs $other]]
+        if {[sides $net] eq "left" && [sides $other] eq "right" && $net_right < -$reach / 2.0 && $other_left > $reach / 2.0} {
+            lappend levels [list $net $other]
+        } else {
+            lappend lower [list $net]
+            set upper [linsert $upper 0 [list $other]]
+        }
+    }
+    return [concat $lower $levels $upper]
 }
 
 # Start the top cell
@@ -504,26 +636,29 @@ foreach row $rows {
     set first [llength $pins]
     puts "rx_path: row [expr {$channel + 1}] of [llength $rows], [llength $row] devices, [format %.1f $width] um wide"
     foreach name $row {
-        lassign [draw $name [dict get $devices $name] $x $row_y] x_end y_end
+        # mirror the devices right of the axis
+        set spec [dict get $devices $name]
+        set mirror [expr {$x > -0.01 && [lsearch $unmirrored $channel] < 0}]
+        lassign [draw $name $spec $x $row_y $mirror] x_end y_end
         set x [expr {$x_end + $device_gap}]
         set top [expr {max($top, $y_end)}]
     }
     set right_edge [expr {max($right_edge, $x)}]
     dict set row_span $channel [list [expr {-$width / 2.0}] [expr {$x - $device_gap}]]
 
-    # one track a net, in the order the pins appear
+    # one track level a net or a mirrored pair, in the order the pins appear
     set cursor [expr {$top + 0.5}]
     set track_y [dict create]
     set order [lrange $pins $first end]
     if {[lsearch $outside_in $channel] >= 0} {
         set order [lsort -command outer_first $order]
     }
-    foreach item $order {
-        lassign $item net px py
-        if {[dict exists $track_y $net]} continue
-        set wide [width $net]
-        dict set track_y $net [expr {$cursor + $wide / 2.0}]
-        dict lappend channels $net $channel
+    foreach level [mirror_order $order] {
+        set wide [tcl::mathfunc::max {*}[lmap net $level {width $net}]]
+        foreach net $level {
+            dict set track_y $net [expr {$cursor + $wide / 2.0}]
+            dict lappend channels $net $channel
+        }
         set cursor [expr {$cursor + $wide + 0.6}]
     }
 
@@ -596,15 +731,6 @@ foreach net $dropped {
 }
 
 # Spine columns for ports and for nets on several channels
-# Nets of the p side rise on the left and those of the n side on the right,
-# so that the two halves see mirrored wiring. Supplies and the tail have a
-# spine on each side.
-proc sides {net} {
-    global power_nets
-    if {[lsearch $power_nets $net] >= 0} {return {left right}}
-    if {[string match *_p $net]} {return left}
-    return right
-}
 # Inner nets get spines just outside the rows they span, ports at the edges
 set local [dict create left {} right {}]
 dict for {net list} $channels {
@@ -620,7 +746,8 @@ dict for {net list} $channels {
     }
     foreach side [sides $net] {
         set base [expr {$side eq "left" ? -$low : $high}]
-        dict lappend local $side [list $base $net]
+        set name [expr {$side eq "right" && [partner $net] ne {} ? [partner $net] : $net}]
+        dict lappend local $side [list [g $base] $net $name]
     }
 }
 set spines [dict create]
@@ -628,7 +755,8 @@ set outer [dict create left $left_edge right $right_edge]
 foreach side {left right} {
     set step [expr {$side eq "left" ? -1.0 : 1.0}]
     set previous -1e9
-    foreach item [lsort -real -index 0 [dict get $local $side]] {
+    # sort by row edge, then by the p name, so that the two sides match
+    foreach item [lsort -real -index 0 [lsort -index 2 [dict get $local $side]]] {
         lassign $item base net
         set wide [width $net]
         set edge [expr {max($base + 1.5, $previous + 1.0)}]
@@ -637,9 +765,18 @@ foreach side {left right} {
         dict set outer $side [expr {$side eq "left" ? min([dict get $outer left], -$previous) : max([dict get $outer right], $previous)}]
     }
 }
+# Port spines from the rows outwards, in the same order on both sides
+# Each sum node runs between the two supplies, away from the bias lines and
+# from its own half's output.
+set spine_order {lo_p lo_n vss sum_p sum_n vdd fb_p fb_n out_p out_n ibias vcm}
+foreach net $ports {
+    if {[lsearch $spine_order $net] < 0 && [lsearch $centre_ports $net] < 0} {
+        error "port $net has no place in the spine order"
+    }
+}
 set spine_x [dict create left [expr {[dict get $outer left] - 3.0}] right [expr {[dict get $outer right] + 3.0}]]
-dict for {net list} $channels {
-    if {[lsearch $ports $net] < 0} continue
+foreach net $spine_order {
+    if {![dict exists $channels $net]} continue
     set wide [width $net]
     foreach side [sides $net] {
         set step [expr {$side eq "left" ? -1.0 : 1.0}]
@@ -680,8 +817,23 @@ dict for {net list} $spines {
     }
 }
 
-# Port labels on the spines
+# Port labels on the spines, centre ports on their track at the axis
+# Labels go in the order of the ports, which sets the extracted port order.
 foreach net $ports {
+    if {[lsearch $centre_ports $net] >= 0} {
+        set found 0
+        foreach track $tracks {
+            lassign $track tnet ty x1 x2
+            if {$tnet ne $net || $x1 > 0 || $x2 < 0} continue
+            box [g -0.25]um [g [expr {$ty - 0.25}]]um [g 0.25]um [g [expr {$ty + 0.25}]]um
+            label $net c metal2
+            port make
+            set found 1
+            break
+        }
+        if {!$found} {error "centre port $net has no track across the axis"}
+        continue
+    }
     if {![dict exists $spines $net]} {error "port $net has no pins"}
     lassign [lindex [dict get $spines $net] 0] sx wide
     lassign [dict get $reach $net] y1 y2
