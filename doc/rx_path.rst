@@ -21,9 +21,12 @@ above it, with one horizontal met2 track for each net that the row uses.
 Every device terminal rises to its track on met3, beside the device, so no
 wire crosses a device.  A net that spans several channels joins on a
 vertical met3 spine: nets of the p side on the left, nets of the n side on
-the right, and the supplies and the tail on both sides.  Inner nets have
-their spines just outside the rows they join, and the ports at the outer
-edges, where each port is labelled on its spine.
+the right, and every net shared by the two halves (the supplies, the tail,
+ibias, vcm, nbias and cmfb_zero) on both sides.  Inner nets have their
+spines just outside the rows they join, and the ports at the outer edges,
+where each port is labelled on its spine.  rf has no spine.  It is
+labelled on its track at the axis, between the two switches, where it
+enters the cell.
 
 .. list-table::
    :header-rows: 1
@@ -72,6 +75,90 @@ The mixer current path (rf, sum_p, sum_n) and the supplies and tail use
 2 um pins, tracks and spines, and the switch fingers carry a via array over
 each half of the finger.  Every other net is 0.5 um wide.
 
+Wiring of the two halves
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The two halves are wired as mirror images, so that each sum node sees the
+same couplings to rf, to the outputs and to the bias lines.
+
+- Every MOS and resistor right of the axis is drawn mirrored, with its
+  gate on its right and its source, drain and body pins on its left, or
+  with the low end of a resistor leaving on the left.  The CMFB row keeps
+  the generator's orientation throughout, because its amplifier is not a
+  mirrored pair and the drop of cmfb (below) depends on its pins.  The MIM
+  capacitors keep their orientation in every row.
+- In each channel, a p/n pair whose nets stay in their own halves shares
+  one track level, the p net left of the axis and the n net right of it.
+  The pair of a row that crosses the axis (the sum and fb nets over C_F,
+  and x and sum over the input pair) takes one level below and one above
+  the shared levels, in mirror order, so that each net has its partner's
+  neighbours.  In the two input pair channels the wider net of each pair
+  takes the lower level, so the two channels swap their halves.
+- The port spines take the same order on both sides, from the rows
+  outwards: lo, vss, sum, vdd, fb, out, ibias, vcm.  Each sum spine runs
+  between the two supplies, away from the bias lines and from the output
+  of its own half.
+
+A pair that shares a level has tracks of equal length, and the couplings
+of the two sum nodes now agree within a few femtofarads.  The table
+compares the couplings between signal nets in build/layout/rx_path.sim.spice
+before (commit bb3492d) and after (commit 700a4f5) the mirrored wiring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coupling, p half and n half
+     - p half before
+     - n half before
+     - p half after
+     - n half after
+   * - sum_p to rf, sum_n to rf
+     - 30.8 fF
+     - 46.5 fF
+     - 30.4 fF
+     - 30.4 fF
+   * - sum_p to fb_p, sum_n to fb_n
+     - 31.2 fF
+     - 13.3 fF
+     - 7.6 fF
+     - 6.0 fF
+   * - sum_p to ibias, sum_n to ibias
+     - none
+     - 9.3 fF
+     - 0.9 fF
+     - 0.9 fF
+   * - out_p to ibias, out_n to ibias
+     - 40.8 fF
+     - 51.8 fF
+     - 41.0 fF
+     - 41.0 fF
+   * - gate_p to sum_p, gate_n to sum_n
+     - 3.8 fF
+     - 4.0 fF
+     - 4.7 fF
+     - 4.7 fF
+   * - gate_p to rf, gate_n to rf
+     - 3.4 fF
+     - 5.0 fF
+     - 3.4 fF
+     - 3.4 fF
+   * - sum_p to x_n, sum_n to x_p
+     - 12.4 fF
+     - 23.8 fF
+     - 8.1 fF
+     - 4.9 fF
+   * - x_p, x_n, all couplings
+     - 653 fF
+     - 723 fF
+     - 633 fF
+     - 686 fF
+
+The output of a half is the fb port on the other side of its C_F (sum_p
+reaches fb_n through C_F and R_F), so a coupling from sum_p to fb_p is
+positive feedback.  rf now carries 77 fF of wiring, down from 116 fF,
+because its track no longer runs to a spine at the right edge beside
+sum_n.
+
 The OTA is described by a table in the script (device, generator,
 width, length, fingers and nets) and by its rows.  When the amplifier
 changes, you edit that table and the OTA rows, and the wiring follows.
@@ -84,12 +171,13 @@ sensitive to the capacitance on this node.  The script stops with an error
 if no clear place is found, for example after the rows are reordered.
 
 The LO row takes its tracks from the outer pins inwards, where every other
-row takes them in the order its pins appear.  The two drivers then get
-mirrored tracks below rf, gate_p, gate_n and the sum nodes, and no driver
+row takes them in the order its pins appear.  The two drivers then share
+mirrored track levels below the gates, the sum nodes and rf, and no driver
 stub climbs past a mixer track.  In pin order the n-side driver had the top
 tracks, its inner nodes carried up to 6 fF more than the p side's, and its
 gate pulse collapsed at ss 85 C.  Each inner driver node now carries 19 to
-30 fF, with the two sides within 3 fF of each other.
+29 fF, and the two sides agree within 0.1 fF (within 3 fF before the
+mirrored wiring).
 
 Each CMFB sense resistor is drawn as four pieces of l = 25 um in series.
 LVS merges them into the schematic's l = 100 um resistor, and the extracted
@@ -99,31 +187,38 @@ the 46 kohm).
 Results
 -------
 
-The figures below come from the layout of commit aad4903, from
-``signoff run signoff/rx_path.toml --only drc,lvs,pex`` and from ``signoff
-sim`` runs of one bench at one corner, on the extracted layout unless the
-table says schematic.
+The figures below come from the layout of commit 700a4f5, with its
+mirrored wiring, on the extracted layout unless the table says schematic.
+DRC ran in Magic's full rule deck (drc(full)) on build/layout/rx_path.gds,
+and LVS in ``signoff extract signoff/rx_path.toml rx_path``.  The kit's
+KLayout deck and the sign-off's pex rows were not run on this layout.  The
+earlier layout of commit aad4903 passed both DRC decks and read 296,725 um2
+and 10,843 fF in the sign-off's rx_path.area_um2 and rx_path.wiring_fF.
 
 .. list-table::
    :header-rows: 1
 
    * - Check or figure
      - Result
-   * - DRC, the kit's KLayout deck and Magic's full rules
+   * - DRC, Magic's full rules
      - no errors
    * - LVS against cells/rx_path.spice
      - match (the pair's dummies are dropped as shorted devices)
-   * - Area, rx_path.area_um2
-     - 296,725 um2 (559 x 531 um)
-   * - Wiring capacitance, rx_path.wiring_fF
-     - 10,843 fF in all
+   * - Area, bounding box of the GDS
+     - 279,387 um2 (559 x 500 um)
+   * - Wiring capacitance, every capacitor in build/extracted/rx_path.spice
+     - 10,937 fF in all
 
 The area grew from 165,386 um2 with the first OTA, because the input pair's
 2 um length makes each 480 um unit about 120 um wide, so the pair rows are
-512 um wide.  Most of the wiring capacitance sits on a few nets.  The
-figures below sum every extracted capacitor on the net in
-build/extracted/rx_path.spice (``signoff extract signoff/rx_path.toml
-rx_path``).
+512 um wide.  The mirrored wiring took 31 um off the height, because each
+pair that stays in its own half now shares one track level.  The same sum
+of capacitors gives 10,837 fF on the layout of commit bb3492d, so the
+mirrored wiring adds about 100 fF, most of it on ibias, vcm and the
+supplies, whose tracks now run to a spine on each side.  Most of the wiring
+capacitance sits on a few nets.  The figures below sum every extracted
+capacitor on the net in build/layout/rx_path.sim.spice, which carries the
+same capacitors as build/extracted/rx_path.spice.
 
 .. list-table::
    :header-rows: 1
@@ -132,40 +227,43 @@ rx_path``).
      - Extracted
      - Where it comes from
    * - sum_p, sum_n
-     - 2.65 pF each
+     - 2.67 pF each
      - 1.64 pF to vss at the edges of the C_BB plates (11% of C_BB),
-       0.38 pF to the tail and 0.2 pF to x at the input pair, and 0.28 pF
+       0.43 pF to the tail and 0.2 pF to x at the input pair, and 0.28 pF
        to the far side's fb at the edges of the C_F plates.
    * - tail
-     - 2.8 pF
+     - 2.87 pF
      - The input pair's wells (1.6 pF to vss) and the pair's own stripes.
    * - x_p, x_n
-     - 0.65 pF each
-     - Mostly the pair's stripes (0.2 pF to sum, 0.16 pF to the tail).
+     - 0.63 and 0.69 pF
+     - Mostly the pair's stripes (0.2 pF to sum, 0.15 to 0.17 pF to the
+       tail).
    * - fb_p, fb_n
-     - 0.37 pF each
+     - 0.36 pF each
      - C_F's plate edges.
    * - out_p, out_n
      - 0.2 pF each
      - The second stage's stripes and the Miller row's wiring.
    * - rf
-     - 117 fF
-     - The switches' drains and the rf spine.
+     - 77 fF
+     - The switches' drains and the rf track between them (117 fF with
+       the rf spine at the right edge).
    * - cmfb
      - 45 fF
      - 65 fF before it was dropped onto its track (see Floorplan).
    * - cm_sense
-     - 63 fF
+     - 62 fF
      - 28 fF of it to fb_p and fb_n, which is in parallel with the sense
        capacitors.
 
-The TIA loop margins of the stability bench, from
-``signoff sim signoff/rx_path.toml stability --corner CORNER -j 1``, with
-and without ``--schematic``.  The extracted runs are on commit aad4903
-and the schematic runs on commit 27bbfd7, whose cells differ only in a
-comment.  The schematic runs use cells/rx_path.spice with no wire
-estimates.  CPU seconds are ngspice's analysis time of each run, one
-thread, on a shared machine.
+The TIA loop margins of the stability bench.  The extracted runs are on
+commit 700a4f5, from ``signoff sim signoff/rx_path.toml stability --corner
+tt -j 1`` and ``signoff sim signoff/delmix.toml stability --corner ss``
+(and ``--corner ff``), which run the same deck on the extracted rx_path.
+The schematic runs are ``signoff sim signoff/rx_path.toml stability
+--corner CORNER -j 1 --schematic`` on commit 27bbfd7, and use
+cells/rx_path.spice with no wire estimates.  CPU seconds are ngspice's
+analysis time of each run, one thread, on a shared machine.
 
 .. list-table::
    :header-rows: 1
@@ -181,49 +279,51 @@ thread, on a shared machine.
      - 60.1
      - 60.4
      - 61.1
-     - 50.5
+     - 51.0
      - 40.5
-     - 17.2
+     - 26.4
    * - tt 85 C
      - 59.6
      - 60.2
      - 65.3
-     - 55.0
+     - 55.4
      - 12.4
-     - 12.3
+     - 19.1
    * - ss -40 C
      - 63.8
      - 64.0
      - 62.3
-     - 50.7
+     - 51.3
      - 56.3
-     - 37.3
+     - 97.5
    * - ss 85 C
      - 62.1
      - 62.5
      - 65.4
-     - 54.8
+     - 55.3
      - 14.0
-     - 18.7
+     - 21.7
    * - ff -40 C
      - 56.5
      - 57.0
      - 60.3
-     - 50.7
+     - 51.0
      - 20.0
-     - 15.4
+     - 18.4
    * - ff 85 C
      - 57.5
      - 58.1
      - 66.0
-     - 55.8
+     - 56.2
      - 13.9
-     - 7.5
+     - 12.9
 
-Both margins hold on the extracted path at every corner and temperature:
-tia_pm (at least 55 degrees) by 2.0 degrees at ff -40 C, and cm_pm (at
-least 45 degrees) by 5.5 degrees at tt -40 C.  The extracted CMFB margin
-is still 9.6 to 11.6 degrees under the schematic's (see the failure note
+Both margins hold on the extracted path at every corner and temperature.
+tia_pm (at least 55 degrees) holds by 2.0 degrees at ff -40 C, and cm_pm
+(at least 45 degrees) by 6.0 degrees at tt -40 C.  The mirrored wiring
+moved tia_pm by less than 0.1 degree and raised cm_pm by 0.3 to 0.6
+degree against commit aad4903.  The extracted CMFB margin is still 9.3 to
+11.0 degrees under the schematic's (see the failure note
 "The CMFB loop loses its margin on the extracted I path").
 
 A whole-channel bench takes the extracted I path (both instances) from
@@ -233,14 +333,61 @@ startup --corner ss -j 1`` gave settle_us of 1.59 at -40 C and 1.69 at
 signoff/delmix.toml nf --corner ff -j 1`` gave 13.42 dB at -40 C and
 13.68 dB at 85 C (at most 15 dB), in 0.6 and 0.3 CPU seconds.  No other
 corner of these benches, and neither the gain nor the cancel bench, was
-run on this layout.
+run on that layout.
+
+On commit 700a4f5 ``signoff sim signoff/delmix.toml gain --corner ss -j 2``
+gave gain_db of 28.96 dB at -40 C and 28.31 dB at 85 C (at least 22 dB),
+in 480 and 360 CPU seconds, and power_mw of 19.4 mW at ss -40 C (at most
+40 mW) in a third run of 416 CPU seconds.  Commit cf2b78e, before the
+mirrored wiring, gave 29.1 and 28.1 dB.  The startup, nf, cancel and
+vground benches were not run on this layout.
+
+Output offset
+~~~~~~~~~~~~~
+
+With the LO running and no tone, the whole channel settles at a small
+differential output offset on the extracted I path.  The figures come from
+a 150 ns transient of the whole channel at tt 27 C, with the board's LO
+phases at 2 ns (0.5 GHz), the SI and replica sources at zero amplitude,
+code (16, 16), reltol 1e-3 and a 20 ps maximum step.  Both rx_path
+instances are extracted, and the vm and bias cells are schematics.  Each
+figure is the mean of the differential output over 140 to 148 ns, which
+moves by less than 0.05 mV after 100 ns.  The deck is not kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rx_path
+     - out_i_p - out_i_n
+     - out_q_p - out_q_n
+     - CPU s
+   * - Schematic, commit 700a4f5
+     - 0.00 mV
+     - -0.01 mV
+     - 67
+   * - Extracted, commit bb3492d
+     - -17.42 mV
+     - -15.62 mV
+     - 110
+   * - Extracted, commit 700a4f5, mirrored wiring
+     - -1.00 mV
+     - -1.06 mV
+     - 94
+
+The failure note "The extracted I path shows an output offset with the LO
+running" gives the couplings that caused it.
 
 What is rough
 -------------
 
-- The rows are centred on the axis and mirrored by their device order, but
-  every device keeps the generator's own orientation and its pins on its
-  right, so the two halves are mirrored in placement, not in every wire.
+- The MIM capacitors keep the generator's orientation, with the bottom
+  plate's contact on their right, and so does every device of the CMFB
+  row.  Over C_F and the Miller row the two halves are therefore not
+  exact mirror images, and cz_n carries 3.2 fF to out_n against 1.3 fF
+  from cz_p to out_p.
+- x_n carries 53 fF more wiring than x_p (686 against 633 fF), mostly to
+  the tail and vss in the input pair rows, and sum_p carries 8.1 fF to x_n
+  against 4.9 fF from sum_n to x_p.  Their source was not found.
 - R_F is one resistor a side, not split into pieces between every C_F
   unit, so its two sides are mirrored but not common-centroid.
 - The sum nodes reach the input pair through the left and right spines,
@@ -254,7 +401,8 @@ What is rough
   area (about 280 um2) is carried by the 4 um pull-up, whose body is vdd,
   while on x_n the pair carries it with its body on the tail, so the
   simulated junction capacitance of x sits on different terminals on the
-  two sides.  Its effect on the margins was not measured.
+  two sides.  Its effect on the margins and on the remaining 1 mV of
+  offset was not measured.
 - Supply pins of the devices are 0.5 to 2 um wide and not sized for
   current density, and no antenna check was run.
 

@@ -38,6 +38,8 @@ Fix
   run at the code that the fitted replica wants, so the SI is measured
   where the first code lies.  The LO row's tracks were reordered so that
   the two drivers are wired alike (see the note on the gain collapse at
-  ss 85 C), which brought the offset at tt to -19 and -14 mV.  The
+  ss 85 C), which brought the offset at tt to -19 and -14 mV.  Mirrored
+  wiring of the two halves later brought it to about -1 mV (see the note
+  "The extracted I path shows an output offset with the LO running").  The
   full-level compression is not modelled yet.  function_tt, function and
   agreement stay on the pending list until a sign-off run meets them.

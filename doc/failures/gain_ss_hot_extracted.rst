@@ -123,4 +123,6 @@ Fix
   at every corner.  The gain bench removes it.  The sum nodes' wiring is
   not mirrored (rf to sum_p 31 fF against 46 fF to sum_n, sum_p to fb_p
   31 fF against 13 fF from sum_n to fb_n, 9 fF from sum_n to ibias with
-  none on sum_p), which is where to look next.
+  none on sum_p), which is where to look next.  The note "The extracted I
+  path shows an output offset with the LO running" records how mirrored
+  wiring removed most of it.
