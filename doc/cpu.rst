@@ -222,8 +222,11 @@ one exponential (fit residual 1.72% of the tone, time constant 34 ns).
 The record shows a slow differential drift from the LO start through all
 four steps, and the refused fit puts the tone's output at 45 mV against
 124 to 140 mV at the other corners.  The last period of each step alone reads 17.5 dB,
-and the 60 ns bench read 16.2 dB, as in the sign-off run, so the gain
-row stays unmet there, now as not measured.
+and the 60 ns bench read 16.2 dB, as in the sign-off run.  That was the
+n-side LO driver losing its pulse (see the note on the gain collapse at
+ss 85 C).  With the driver mended, the fitted bench reads 28.83 dB at ss
+85 C in one run of ``signoff sim signoff/delmix.toml gain --corner ss --at
+temp=85`` on commit 4baac2d, extracted.
 
 At tt and ss a run took 313 to 367 CPU seconds before and takes 174 to
 220 now.  ff was not run.  If ff is alike, the seven CI runs of the bench
