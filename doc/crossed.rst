@@ -10,7 +10,7 @@ the bias, and gain for the whole channel with the vector modulator at mid
 code.  The cancel bench, the vector modulator's own, takes about half an
 hour a run and was not run at these corners.  The status column is the
 sign-off's own verdict of each row at that corner.
-Every figure is from the schematic, on commit 49bb387.
+Every figure is from the schematic, on commit f415aa7.
 
 ss_high_supply: ss transistors, 1.89 V, -40 C, resistors and capacitors high
 ----------------------------------------------------------------------------
@@ -30,59 +30,59 @@ Every bench runs at -40 C.
      - Status
    * - Conversion gain, I path, 1 GHz LO, coherent zero-offset tone
      - at least 22
-     - 29.429
+     - 30.044
      - dB
      - ss_high_supply temp=-40.0
-     - 29.429
-     - 29.429
+     - 30.044
+     - 30.044
      - met on the schematic
    * - DSB noise figure, 100 kHz to 5 MHz, canceller at mid code (.noise estimate on the linear equivalent)
      - at most 15
-     - 12.858
+     - 12.843
      - dB
      - ss_high_supply temp=-40.0
-     - 12.858
-     - 12.858
+     - 12.843
+     - 12.843
      - met on the schematic
    * - DSB noise figure, stretch
      - at most 12
-     - 12.858
+     - 12.843
      - dB
      - ss_high_supply temp=-40.0
-     - 12.858
-     - 12.858
+     - 12.843
+     - 12.843
      - missed on the schematic (stretch)
    * - TIA differential loop phase margin, with mixer and next-stage load
      - at least 55
-     - 63.155
+     - 63.114
      - deg
      - ss_high_supply temp=-40.0
-     - 63.155
-     - 63.155
+     - 63.114
+     - 63.114
      - met on the schematic
    * - TIA common-mode feedback loop phase margin
      - at least 45
-     - 62.306
+     - 57.972
      - deg
      - ss_high_supply temp=-40.0
-     - 62.306
-     - 62.306
+     - 57.972
+     - 57.972
      - met on the schematic
    * - Bias start-up: time until the bias stays within 2% of its designed value, from the start of a 1 us supply ramp, from the end of a 50 us ramp, and from a zero-state start at full supply (worst)
      - at most 2
-     - 1.3847
+     - 1.5488
      - us
      - ss_high_supply temp=-40.0
-     - 1.3847
-     - 1.3847
+     - 1.5488
+     - 1.5488
      - met on the schematic
    * - Power at 1 GHz LO, drivers included
      - at most 40
-     - 20.42
+     - 22.566
      - mW
      - ss_high_supply temp=-40.0
-     - 20.42
-     - 20.42
+     - 22.566
+     - 22.566
      - met on the schematic
 
 ff_low_supply: ff transistors, 1.71 V, 85 C, resistors and capacitors low
@@ -103,59 +103,59 @@ Every bench runs at 85 C.
      - Status
    * - Conversion gain, I path, 1 GHz LO, coherent zero-offset tone
      - at least 22
-     - 27.205
+     - 27.425
      - dB
      - ff_low_supply temp=85.0
-     - 27.205
-     - 27.205
+     - 27.425
+     - 27.425
      - met on the schematic
    * - DSB noise figure, 100 kHz to 5 MHz, canceller at mid code (.noise estimate on the linear equivalent)
      - at most 15
-     - 14.114
+     - 14.111
      - dB
      - ff_low_supply temp=85.0
-     - 14.114
-     - 14.114
+     - 14.111
+     - 14.111
      - met on the schematic
    * - DSB noise figure, stretch
      - at most 12
-     - 14.114
+     - 14.111
      - dB
      - ff_low_supply temp=85.0
-     - 14.114
-     - 14.114
+     - 14.111
+     - 14.111
      - missed on the schematic (stretch)
    * - TIA differential loop phase margin, with mixer and next-stage load
      - at least 55
-     - 57.895
+     - 58.579
      - deg
      - ff_low_supply temp=85.0
-     - 57.895
-     - 57.895
+     - 58.579
+     - 58.579
      - met on the schematic
    * - TIA common-mode feedback loop phase margin
      - at least 45
-     - 65.886
+     - 60.611
      - deg
      - ff_low_supply temp=85.0
-     - 65.886
-     - 65.886
+     - 60.611
+     - 60.611
      - met on the schematic
    * - Bias start-up: time until the bias stays within 2% of its designed value, from the start of a 1 us supply ramp, from the end of a 50 us ramp, and from a zero-state start at full supply (worst)
      - at most 2
-     - 1.5227
+     - 1.6661
      - us
      - ff_low_supply temp=85.0
-     - 1.5227
-     - 1.5227
+     - 1.6661
+     - 1.6661
      - met on the schematic
    * - Power at 1 GHz LO, drivers included
      - at most 40
-     - 33.242
+     - 35.133
      - mW
      - ff_low_supply temp=85.0
-     - 33.242
-     - 33.242
+     - 35.133
+     - 35.133
      - met on the schematic
 
 ss_low_passives: ss transistors, 1.71 V, -40 C, resistors and capacitors low
@@ -176,67 +176,60 @@ Every bench runs at -40 C.
      - Status
    * - Conversion gain, I path, 1 GHz LO, coherent zero-offset tone
      - at least 22
-     - 26.89
+     - 26.937
      - dB
      - ss_low_passives temp=-40.0
-     - 26.89
-     - 26.89
+     - 26.937
+     - 26.937
      - met on the schematic
    * - DSB noise figure, 100 kHz to 5 MHz, canceller at mid code (.noise estimate on the linear equivalent)
      - at most 15
-     -  
+     - 13.796
      - dB
-     -  
-     -  
-     -  
-     - not measured
+     - ss_low_passives temp=-40.0
+     - 13.796
+     - 13.796
+     - met on the schematic
    * - DSB noise figure, stretch
      - at most 12
-     -  
+     - 13.796
      - dB
-     -  
-     -  
-     -  
-     - not measured (stretch)
+     - ss_low_passives temp=-40.0
+     - 13.796
+     - 13.796
+     - missed on the schematic (stretch)
    * - TIA differential loop phase margin, with mixer and next-stage load
      - at least 55
-     - 58.624
+     - 58.559
      - deg
      - ss_low_passives temp=-40.0
-     - 58.624
-     - 58.624
+     - 58.559
+     - 58.559
      - met on the schematic
    * - TIA common-mode feedback loop phase margin
      - at least 45
-     - 60.624
+     - 56.951
      - deg
      - ss_low_passives temp=-40.0
-     - 60.624
-     - 60.624
+     - 56.951
+     - 56.951
      - met on the schematic
    * - Bias start-up: time until the bias stays within 2% of its designed value, from the start of a 1 us supply ramp, from the end of a 50 us ramp, and from a zero-state start at full supply (worst)
      - at most 2
-     - 1.3971
+     - 1.5331
      - us
      - ss_low_passives temp=-40.0
-     - 1.3971
-     - 1.3971
+     - 1.5331
+     - 1.5331
      - met on the schematic
    * - Power at 1 GHz LO, drivers included
      - at most 40
-     - 22.141
+     - 23.879
      - mW
      - ss_low_passives temp=-40.0
-     - 22.141
-     - 22.141
+     - 23.879
+     - 23.879
      - met on the schematic
-
-The sign-off gave these reasons:
-
-::
-
-   row nf, not measured: 1 of 1 runs gave no value: at ss_low_passives temp=-40.0, the post of bench nf exited with 1: nf: virtual ground at 0.068 V, vcm 0.570 V: the operating point is not the running one; see build/crossed/ss_low_passives/spec/nf/ss_low_passives_temp_-40.0/post.log
-   row nf_stretch, not measured: 1 of 1 runs gave no value: at ss_low_passives temp=-40.0, the post of bench nf exited with 1: nf: virtual ground at 0.068 V, vcm 0.570 V: the operating point is not the running one; see build/crossed/ss_low_passives/spec/nf/ss_low_passives_temp_-40.0/post.log
 
 ff_high_passives: ff transistors, 1.89 V, 85 C, resistors and capacitors high
 -----------------------------------------------------------------------------
@@ -256,57 +249,57 @@ Every bench runs at 85 C.
      - Status
    * - Conversion gain, I path, 1 GHz LO, coherent zero-offset tone
      - at least 22
-     - 29.692
+     - 30.369
      - dB
      - ff_high_passives temp=85.0
-     - 29.692
-     - 29.692
+     - 30.369
+     - 30.369
      - met on the schematic
    * - DSB noise figure, 100 kHz to 5 MHz, canceller at mid code (.noise estimate on the linear equivalent)
      - at most 15
-     - 12.857
+     - 12.817
      - dB
      - ff_high_passives temp=85.0
-     - 12.857
-     - 12.857
+     - 12.817
+     - 12.817
      - met on the schematic
    * - DSB noise figure, stretch
      - at most 12
-     - 12.857
+     - 12.817
      - dB
      - ff_high_passives temp=85.0
-     - 12.857
-     - 12.857
+     - 12.817
+     - 12.817
      - missed on the schematic (stretch)
    * - TIA differential loop phase margin, with mixer and next-stage load
      - at least 55
-     - 61.96
+     - 62.056
      - deg
      - ff_high_passives temp=85.0
-     - 61.96
-     - 61.96
+     - 62.056
+     - 62.056
      - met on the schematic
    * - TIA common-mode feedback loop phase margin
      - at least 45
-     - 66.596
+     - 60.61
      - deg
      - ff_high_passives temp=85.0
-     - 66.596
-     - 66.596
+     - 60.61
+     - 60.61
      - met on the schematic
    * - Bias start-up: time until the bias stays within 2% of its designed value, from the start of a 1 us supply ramp, from the end of a 50 us ramp, and from a zero-state start at full supply (worst)
      - at most 2
-     - 1.5823
+     - 1.7241
      - us
      - ff_high_passives temp=85.0
-     - 1.5823
-     - 1.5823
+     - 1.7241
+     - 1.7241
      - met on the schematic
    * - Power at 1 GHz LO, drivers included
      - at most 40
-     - 28.305
+     - 30.436
      - mW
      - ff_high_passives temp=85.0
-     - 28.305
-     - 28.305
+     - 30.436
+     - 30.436
      - met on the schematic

@@ -15,5 +15,9 @@ Cause
   redesign removed at the sign-off's corners.
 
 Fix
-  None yet.  The run is listed in the crossed-corner record and on the
-  pending list.
+  The CMFB amplifier of commit c419961 (a long 8/2 um pair without source
+  resistors and a matched mirror) holds the outputs at vcm at every
+  corner, and with it the nf bench found the running point at all four
+  crossed corners.  At this one it read 13.8 dB (make crossed, schematic,
+  commit f415aa7).  Why the new amplifier removes the low solution was not
+  analysed: the DC equations were not solved for it at this corner.
