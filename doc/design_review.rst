@@ -208,8 +208,9 @@ from a review of the landed channel with a few runs of its cancel decks.
      - Unit tests of the log check and of the sample-wise common-mode
        check; the OTA note (doc/ota.rst) records the operating-point runs.
        At one crossed corner (ss, 1.71 V, -40 C, passives low) the nf
-       bench still found the low solution (doc/crossed.rst), which is on
-       the pending list.
+       bench found the low solution with the CMFB amplifier of commit
+       49bb387, and the running point with that of commit c419961
+       (doc/crossed.rst).
    * - R15
      - Cancel transients were accurate to about 1% of the SI, which moved
        a 30 dB depth by 2.6 dB.
