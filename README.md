@@ -103,7 +103,7 @@ You need ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, P
 
 Every bench feeds rf and rep from 50 ohm sources through 1 nF board capacitors, drives the LO pins with 25% pulses of 40 ps edges through 100 ohm, drives the code pins through 1 kohm, and loads each TIA output pair with 20 kohm across it and 1 pF from each side to ground. No bench guesses an operating point inside rx_path, and a run whose log warns of a guess on a missing node fails. Every transient window checks that each output pair's common mode stays within 50 mV of vcm at every sample.
 
-The cancel bench chooses the code as the channel is meant to be calibrated. Low-level block runs (the SI alone at mid code and at the loading of the code it needs, and the replica alone at three codes in the quadrant that the SI needs) feed the model in delmix/canceller.py, which holds one response per half-axis of the code and a droop fitted to those runs, picks a code and predicts its depth. A full-level run at that code measures the residual, the model corrects the code once, and a final full-level run measures cancel_db. first_cancel_db is the depth at the first code, and model_error_db the difference between the prediction and first_cancel_db. The nine sign-off runs take fixed SI phases that cover every code quadrant, both diagonals and a near-worst rounding, and all runs of one sample share one netlist and seed. The cancel accuracy record (doc/cancel_accuracy.rst) gives the runs, the settings study and the half-axis responses.
+The cancel bench chooses the code as the channel is meant to be calibrated. Low-level block runs (the SI alone at mid code, the replica alone at three codes in the quadrant that the SI needs, and the SI alone again at the code that the fitted replica wants) feed the model in delmix/canceller.py, which holds one response per half-axis of the code and a droop fitted to those runs, picks a code and predicts its depth. A full-level run at that code measures the residual, fitted with a term for its third harmonic, the model corrects the code once, and a final full-level run measures cancel_db. first_cancel_db is the depth at the first code, and model_error_db the difference between the prediction and first_cancel_db. The nine sign-off runs take fixed SI phases that cover every code quadrant, both diagonals and a near-worst rounding, and all runs of one sample share one netlist and seed. The cancel accuracy record (doc/cancel_accuracy.rst) gives the runs, the settings study and the half-axis responses.
 
 The noise figure is a .noise estimate on a linear equivalent of the mixer after Soer et al., "Unified Frequency-Domain Analysis of Switched-Series-RC Passive Mixers and Samplers". ngspice has no periodic noise analysis, so each switch appears as an on-state transistor and each virtual ground as the windowed conductance of its source, with the harmonic folding computed for the on-time and C_BB at 0.15 and 1 GHz.
 
