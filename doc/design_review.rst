@@ -99,11 +99,11 @@ from a review of the landed channel with a few runs of its cancel decks.
        its sign).  On the extracted path at tt -40 C, 30 ns steps read
        28.77 dB against 28.74 dB with 120 ns steps (CPU time of the
        benches, the gain bench on the extracted I path).
-       ``make r8`` at ss -40 C on the schematic, run before the fit with
-       60 ns steps (doc/r8_sweep.rst): the four-phase figure of four runs lay 0.10 dB
-       below to 0.07 dB above the amplitude of a sinusoid fitted to the
-       16-phase sweep, and 0.08 to 0.26 dB above the sweep's highest grid
-       point, whose phase lies 8.7 degrees off the fitted peak.
+       ``make r8`` at ss -40 C on the schematic with the fitted 30 ns
+       steps (doc/r8_sweep.rst, commit d56011c): the four-phase figure of
+       four runs lay 0.02 dB below to 0.02 dB above the amplitude of a
+       sinusoid fitted to the 16-phase sweep (29.43 dB), and 0.01 to
+       0.04 dB above the sweep's highest grid point.
    * - R9
      - Model agreement at the chosen code moves by -4 to +7.7 dB with the
        SI phase, so the 2 dB row passes or fails by chance.

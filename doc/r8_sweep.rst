@@ -10,7 +10,7 @@ on 16 phases, and the four-phase figure must match the peak of that
 sweep within 0.1 dB.  The peak of a 22.5 degree grid can lie up to
 11.25 degrees off the true one, which reads up to 0.17 dB low, so the
 amplitude of a sinusoid fitted to the 16 points is given as well.
-Schematic, ss, 1.71 V, -40 C, commit b41a68c.
+Schematic, ss, 1.71 V, -40 C, commit d56011c.
 
 .. list-table::
    :header-rows: 1
@@ -32,21 +32,21 @@ Schematic, ss, 1.71 V, -40 C, commit b41a68c.
    * - 135
      - negative
    * - 157.5
-     - 11.33
+     - 0.16
    * - 180
-     - 23.36
+     - 21.73
    * - 202.5
-     - 27.02
+     - 26.72
    * - 225
-     - 28.53
+     - 28.86
    * - 247.5
-     - 28.60
+     - 29.41
    * - 270
-     - 27.33
+     - 28.62
    * - 292.5
-     - 24.23
+     - 26.13
    * - 315
-     - 16.65
+     - 20.33
    * - 337.5
      - negative
 
@@ -57,16 +57,16 @@ Schematic, ss, 1.71 V, -40 C, commit b41a68c.
      - Four-phase gain (dB)
      - Against the sweep's peak (dB)
    * - 0
-     - 28.80
-     - +0.20
+     - 29.43
+     - +0.03
    * - 22.5
-     - 28.85
-     - +0.26
+     - 29.45
+     - +0.04
    * - 45
-     - 28.80
-     - +0.21
+     - 29.43
+     - +0.02
    * - 67.5
-     - 28.68
-     - +0.08
+     - 29.41
+     - +0.01
 
-The sweep peaks at 247.5 degrees with 28.60 dB, and a sinusoid fitted to all 16 phases has an amplitude of 28.78 dB and its peak at 238.8 degrees.
+The sweep peaks at 247.5 degrees with 29.41 dB, and a sinusoid fitted to all 16 phases has an amplitude of 29.43 dB and its peak at 245.6 degrees.
