@@ -6,7 +6,7 @@ Written by tools/records.py (make r1); edit that, not this file.
 The unit resistance of the DACs is set from the SI current at tt, so a
 -18 dBm SI must need a code magnitude of 27 or less on each axis at tt
 and at ss 85 C, with the SI at 0 and at 45 degrees from lo0's pulse
-centre.  Every figure is from the schematic, on commit 33ade01, with
+centre.  Every figure is from the schematic, on commit 4baac2d, with
 no mismatch sample.
 
 tt 27 C, SI at 0 degrees
@@ -16,16 +16,16 @@ The cancel bench printed:
 
 ::
 
-   cancel_db = 32.8493
-   first_cancel_db = 27.2984
-   model_error_db = 4.16345
-   predicted_db = 31.4619
+   cancel_db = 33.3609
+   first_cancel_db = 33.3609
+   model_error_db = 3.52506
+   predicted_db = 29.8358
    code_a = -18
    code_b = -1
-   first_code_a = -17
+   first_code_a = -18
    first_code_b = -1
    si_phase_deg = 0
-   cpu_s = 2562.1
+   cpu_s = 1460.61
 
 .. list-table::
    :header-rows: 1
@@ -40,27 +40,27 @@ The cancel bench printed:
      - Status
    * - Model against transistors, cancellation depth
      - at most 2
-     - 4.1635
+     - 3.5251
      - dB
      - tt temp=27.0
-     - 4.1635
-     - 4.1635
+     - 3.5251
+     - 3.5251
      - missed on the schematic
    * - Whole channel on transistors cancels the SI, typical corner
      - at least 24
-     - 32.849
+     - 33.361
      - dB
      - tt temp=27.0
-     - 32.849
-     - 32.849
+     - 33.361
+     - 33.361
      - met on the schematic
    * - Whole channel on transistors cancels the SI, every corner
      - at least 24
-     - 32.849
+     - 33.361
      - dB
      - tt temp=27.0
-     - 32.849
-     - 32.849
+     - 33.361
+     - 33.361
      - met on the schematic
 
 tt 27 C, SI at 45 degrees
@@ -70,16 +70,16 @@ The cancel bench printed:
 
 ::
 
-   cancel_db = 36.9828
-   first_cancel_db = 32.4383
-   model_error_db = 8.40418
-   predicted_db = 40.8425
+   cancel_db = 36.4102
+   first_cancel_db = 34.7639
+   model_error_db = 2.28089
+   predicted_db = 37.0448
    code_a = -19
    code_b = 20
    first_code_a = -18
-   first_code_b = 19
+   first_code_b = 20
    si_phase_deg = 45
-   cpu_s = 2565.16
+   cpu_s = 2030.17
 
 .. list-table::
    :header-rows: 1
@@ -94,27 +94,27 @@ The cancel bench printed:
      - Status
    * - Model against transistors, cancellation depth
      - at most 2
-     - 8.4042
+     - 2.2809
      - dB
      - tt temp=27.0
-     - 8.4042
-     - 8.4042
+     - 2.2809
+     - 2.2809
      - missed on the schematic
    * - Whole channel on transistors cancels the SI, typical corner
      - at least 24
-     - 36.983
+     - 36.41
      - dB
      - tt temp=27.0
-     - 36.983
-     - 36.983
+     - 36.41
+     - 36.41
      - met on the schematic
    * - Whole channel on transistors cancels the SI, every corner
      - at least 24
-     - 36.983
+     - 36.41
      - dB
      - tt temp=27.0
-     - 36.983
-     - 36.983
+     - 36.41
+     - 36.41
      - met on the schematic
 
 ss 85 C, SI at 0 degrees
@@ -124,13 +124,52 @@ The cancel bench printed:
 
 ::
 
-   nothing
+   cancel_db = 40.955
+   first_cancel_db = 30.2629
+   model_error_db = 0.856443
+   predicted_db = 31.1193
+   code_a = -19
+   code_b = -1
+   first_code_a = -18
+   first_code_b = -1
+   si_phase_deg = 0
+   cpu_s = 1973.7
 
-No table was written ([Errno 2] No such file or directory: '/work/main/build/r1/ss_85_0/spec/table.md').  The last lines of the run:
+.. list-table::
+   :header-rows: 1
 
-::
-
-   no earlier run
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Least
+     - Greatest
+     - Status
+   * - Model against transistors, cancellation depth
+     - at most 2
+     - 0.85644
+     - dB
+     - ss temp=85.0
+     - 0.85644
+     - 0.85644
+     - met on the schematic
+   * - Whole channel on transistors cancels the SI, typical corner
+     - at least 24
+     - 40.955
+     - dB
+     - ss temp=85.0
+     - 40.955
+     - 40.955
+     - met on the schematic
+   * - Whole channel on transistors cancels the SI, every corner
+     - at least 24
+     - 40.955
+     - dB
+     - ss temp=85.0
+     - 40.955
+     - 40.955
+     - met on the schematic
 
 ss 85 C, SI at 45 degrees
 -------------------------
@@ -139,10 +178,49 @@ The cancel bench printed:
 
 ::
 
-   nothing
+   cancel_db = 11.566
+   first_cancel_db = 15.2776
+   model_error_db = 8.5907
+   predicted_db = 23.8683
+   code_a = -11
+   code_b = 17
+   first_code_a = -29
+   first_code_b = 25
+   si_phase_deg = 45
+   cpu_s = 1956.5
 
-No table was written ([Errno 2] No such file or directory: '/work/main/build/r1/ss_85_45/spec/table.md').  The last lines of the run:
+.. list-table::
+   :header-rows: 1
 
-::
-
-   no earlier run
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Least
+     - Greatest
+     - Status
+   * - Model against transistors, cancellation depth
+     - at most 2
+     - 8.5907
+     - dB
+     - ss temp=85.0
+     - 8.5907
+     - 8.5907
+     - missed on the schematic
+   * - Whole channel on transistors cancels the SI, typical corner
+     - at least 24
+     - 11.566
+     - dB
+     - ss temp=85.0
+     - 11.566
+     - 11.566
+     - missed on the schematic
+   * - Whole channel on transistors cancels the SI, every corner
+     - at least 24
+     - 11.566
+     - dB
+     - ss temp=85.0
+     - 11.566
+     - 11.566
+     - missed on the schematic
