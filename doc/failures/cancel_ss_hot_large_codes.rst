@@ -14,7 +14,7 @@ Failure
 Cause
   At ss 85 C the SI at 45 degrees needs codes of loading near 42, where
   one replica run has a clipped at 31 and the half-axis model with one
-  droop no longer fits the runs (3.7% against 0.02% to 0.7% at the other
+  droop no longer fits the runs (3.7% against 0.006% to 0.7% at the other
   runs).  The misfit then drives both the first code and the correction.
   Whether the channel can reach the SI there at all within magnitudes of
   27 is not known yet.  The code magnitudes the model chose (29 and 25)
