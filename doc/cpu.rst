@@ -239,49 +239,57 @@ alone.  The bench already saves only the four vectors it reads.
 The CI run
 ----------
 
-A fresh clone of commit 49bb387 ran ``bash .ci/run`` with an empty HOME on
-this machine of eight cores, with one or two other simulations beside it
-for its first 35 minutes.  The table gives ngspice's analysis time summed
-per bench from the sign-off's logs (``python3 -m delmix.cpu
-build/signoff/delmix``), read 77 minutes into the run, when every bench of
-delmix.toml had finished and its planted faults were running.
+A fresh clone of commit 5b48872 ran ``bash .ci/run`` with an empty HOME on
+this machine of eight cores.  For its first 30 minutes four cancel runs and
+up to six short runs of other records shared the cores with it.  The table
+gives ngspice's analysis time summed per bench from the sign-off's logs
+(``python3 -m delmix.cpu build/signoff/delmix``), read after the run.  The
+stability and startup rows include the reruns of the three planted faults.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Runs
-     - CPU seconds in all
-     - Longest run (s)
-   * - cancel (49 transients of 9 runs)
-     - 9
-     - 23,580
-     - 1,051 (one full-level transient)
+     - Transients
+     - Analysis seconds in all
+     - Longest transient (s)
+   * - cancel (9 runs)
+     - 59
+     - 22,685
+     - 896 (a full-level transient)
    * - gain
      - 7
-     - 3,832
-     - 622
+     - 2,870
+     - 485
    * - stability
-     - 6
-     - 136
-     - 45
+     - 18
+     - 518
+     - 118
    * - startup
-     - 6
-     - 131
-     - 23
+     - 12
+     - 201
+     - 30
    * - nf
      - 6
      - 6
      - 2
 
-A cancel run took 2,214 to 3,376 CPU seconds (the bench's own cpu_s):
-five or six low-level transients of about 250 CPU seconds on the extracted
-path and one or two full-level ones of about 1,000.  The benches of
-delmix.toml alone took about 460 CPU-minutes, so CI takes far more than
-its 180 CPU-minutes, and a machine of 2 cores would not finish it within
-120 minutes.  The budget is on the pending list.
+A cancel run took 1,762 to 2,714 CPU seconds by the bench's own cpu_s:
+five low-level transients of 176 to 266 seconds, and one full-level
+transient of 708 to 799 seconds, with a second of 697 to 896 seconds in the
+five runs whose code the correction moved.  The gain bench's runs took 410
+seconds on average here, against 174 to 220 on a quieter machine.  The
+benches' analysis times add to about 440 minutes, more than the run's 405
+CPU-minutes of user time, because ngspice's analysis time read 16% above
+the cancel bench's own CPU seconds (19,547 in all) on the shared cores.
+Either way CI takes far more than its 180 CPU-minutes, and a machine of 2
+cores would not finish it within 120 minutes.  The budget is on the
+pending list.
 
-The whole run (``time make test``) took 82 minutes 45 seconds of wall time
-and 467 CPU-minutes of user time: pytest, the layout, delmix.toml with its
-three planted faults (270 s of wall time), and rx_path.toml with its drc,
-lvs, pex, stability and planted fault (about 4 minutes).
+The whole run (``time make test``) took 77 minutes 54 seconds of wall time
+and 405 CPU-minutes of user time: pytest, the layout, delmix.toml with its
+three planted faults (246 s), and rx_path.toml with its drc, lvs, pex,
+stability and planted fault (about 5 minutes), which ended in SIGNOFF PASS.
+delmix.toml ended in SIGNOFF FAIL only because its pending list still held
+five rows that the run met, which the sign-off refuses.  Those rows were
+then taken off the list, which nothing else that the run reads depends on.

@@ -29,8 +29,11 @@ from a review of the landed channel with a few runs of its cancel decks.
        degrees; the chosen code magnitudes must stay at 27 or less.
        Recorded from the sign-off's own cancel runs (schematic, commit
        77b7533): tt with the SI at 0 degrees chose (-18, -1), ss -40 C at
-       45 degrees chose (-20, 22).  The runs at ss 85 C and tt at 45
-       degrees are not run yet and are on the pending list.
+       45 degrees chose (-20, 22).  ``make r1`` on the schematic (commit
+       4baac2d, doc/r1_codes.rst) ended at (-18, -1) and (-19, 20) at tt
+       and at (-19, -1) at ss 85 C with the SI at 0 degrees, but at ss
+       85 C with the SI at 45 degrees the model chose (-29, 25) and the
+       run ended at 11.6 dB, which is on the pending list.
    * - R2
      - The VM weight droops with abs(a) + abs(b) and a VM node's charge
        adds a code-dependent tail, so weights scaled from single-axis

@@ -44,5 +44,8 @@ Fix
   cf2b78e, same deck).  Mirrored wiring of the two halves later brought it
   to about -1 mV (see the note "The extracted I path shows an output
   offset with the LO running").  The
-  full-level compression is not modelled yet.  function_tt, function and
-  agreement stay on the pending list until a sign-off run meets them.
+  full-level compression is not modelled yet.  In the sign-off run of a
+  fresh clone of commit 5b48872 the cancel bench met function_tt (40.4 dB
+  at tt after a first code of 33.3 dB), function (36.8 dB worst, at ff)
+  and agreement (1.2 dB at tt), while the model still missed the ss run's
+  first code by 25.3 dB.

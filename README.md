@@ -46,21 +46,23 @@ bias: beta multiplier with start-up --> ibias_i, ibias_q, vcm
 
 ## Results
 
-The figures below come from the sign-off run of a fresh clone of commit 49bb387 (`signoff run signoff/delmix.toml`; signoff/rx_path.toml ended in SIGNOFF PASS in the same run), with the extracted rx_path in every whole-channel bench and the vm and bias schematics. Each is the worst over the row's corners and temperatures. The sign-off writes every figure with its corner to build/signoff/delmix/ and spec/table.md, and signoff/pending holds each row that is not met, with its best figure.
+The figures below come from the sign-off run of a fresh clone of commit 5b48872 (`signoff run signoff/delmix.toml` inside `make test`, with an empty HOME), with the extracted rx_path in every whole-channel bench and the vm and bias schematics. Each is the worst over the row's corners and temperatures. The sign-off writes every figure with its corner to build/signoff/delmix/ and spec/table.md, and signoff/pending holds each row that is not met, with its best figure.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Conversion gain, 1 GHz LO, I path, extracted | at least 22 dB | 16.2 dB | ss 85 C | unmet at ss 85 C only (28.2 dB there on the schematic); 27.5 to 28.5 dB at every other corner |
-| Power at 1 GHz LO, drivers included | at most 40 mW | 26.8 mW | tt 27 C | met |
+| Conversion gain, 1 GHz LO, I path, extracted | at least 22 dB | 27.8 dB | ff 85 C | met; 27.8 to 29.7 dB over every corner and temperature |
+| Power at 1 GHz LO, drivers included | at most 40 mW | 28.7 mW | tt 27 C | met |
 | DSB NF, 100 kHz to 5 MHz, mid code | at most 15 dB | 13.7 dB | ff 85 C | met; the 12 dB stretch is missed at every corner |
-| TIA differential loop phase margin, extracted | at least 55 deg | 56.9 deg | ff -40 C | met (commit c419961) |
-| CMFB loop phase margin, extracted | at least 45 deg | 46.7 deg | ff -40 C | met (commit c419961) |
-| Bias start-up | at most 2 us | 1.88 us | ss 85 C | met (commit c419961) |
-| Cancellation of a -18 dBm SI, 0.5 GHz LO, mismatch samples, at the model's code | at least 24 dB | 28.2 dB | ss sample 1 | unmet on 49bb387, where both ff samples failed the running-state check (tt and ss samples 28.2 to 35.1 dB); on commit c419961 ff sample 1 reads 41.8 dB and ff sample 2 passes the check in its first run, the rest not rerun |
-| Whole channel cancels the SI, typical corner | at least 24 dB | 14.2 dB | tt | unmet: the model's first code (-17, 6) measured 19.8 dB and its correction moved to (-30, 16); 32.8 dB on the schematic |
-| Whole channel cancels the SI, every corner | at least 24 dB | 14.2 dB | tt | unmet at tt only (ss 30.2 dB, ff 38.3 dB) |
-| Model against transistors, cancellation depth | within 2 dB | 11.9 dB | tt | unmet: predicted 31.7 dB, measured 19.8 dB at the first code |
+| TIA differential loop phase margin, extracted | at least 55 deg | 56.9 deg | ff -40 C | met |
+| CMFB loop phase margin, extracted | at least 45 deg | 46.7 deg | ff -40 C | met |
+| Bias start-up | at most 2 us | 1.88 us | ss 85 C | met |
+| Cancellation of a -18 dBm SI, 0.5 GHz LO, mismatch samples, at the model's code | at least 24 dB | 34.3 dB | ff sample 1 | met; 34.3 to 40.6 dB over the six samples, so the 27 dB stretch is met too |
+| Whole channel cancels the SI, typical corner | at least 24 dB | 40.4 dB | tt | met; the first code (-19, 3) measured 33.3 dB and the correction moved to (-20, 3) |
+| Whole channel cancels the SI, every corner | at least 24 dB | 36.8 dB | ff | met; tt 40.4 dB, ss 45.3 dB, ff 36.8 dB |
+| Model against transistors, cancellation depth | within 2 dB | 1.2 dB | tt | met at tt, where the row is judged; the model missed the mismatch samples' first codes by 0.02 to 6.9 dB, the ss run's by 25.3 dB and the ff run's by 3.4 dB |
 | Floor in 5 MHz, model | at most -80 dBm | | | not built |
+
+Outside the sign-off, ``make r1`` on the schematic found the cancel bench failing at ss 85 C with the SI at 45 degrees (11.6 dB, doc/r1_codes.rst), which is on the pending list, and ``make crossed`` held every row at the four crossed corners (doc/crossed.rst).
 
 ## Running it
 
