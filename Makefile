@@ -5,7 +5,7 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typical cells test pytest signoff pending r1 r8 crossed cpu clean
+.PHONY: all typical cells test pytest signoff pending r1 r8 crossed crossed-cancel cpu clean
 
 # whole channel at the typical corner, every bench, progress as it runs
 all: typical
@@ -57,6 +57,10 @@ r8: layout
 # crossed corners, recorded in doc/crossed.rst
 crossed: layout
 	$(PYTHON) tools/records.py crossed
+
+# the cancel bench at the crossed corners, recorded in doc/crossed_cancel.rst
+crossed-cancel: layout
+	$(PYTHON) tools/records.py crossed_cancel 4
 
 # CPU seconds of every bench run of the last sign-off
 cpu:

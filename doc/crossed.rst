@@ -7,9 +7,9 @@ The crossed corners take each process with the supply or the passives at
 the end that the sign-off's own corners do not pair with it.  Each block's
 shortest bench runs once at each: stability and nf for rx_path, startup for
 the bias, and gain for the whole channel with the vector modulator at mid
-code.  The cancel bench, the vector modulator's own, takes about half an
-hour a run and was not run at these corners.  The status column is the
-sign-off's own verdict of each row at that corner.
+code.  The cancel bench, the vector modulator's own, takes about 45
+CPU-minutes a run and has a record of its own (make crossed-cancel).  The
+status column is the sign-off's own verdict of each row at that corner.
 Every figure is from the schematic, on commit f415aa7.
 
 ss_high_supply: ss transistors, 1.89 V, -40 C, resistors and capacitors high

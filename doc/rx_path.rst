@@ -191,9 +191,12 @@ The figures below come from the layout of commit 700a4f5, with its
 mirrored wiring, on the extracted layout unless the table says schematic.
 DRC ran in Magic's full rule deck (drc(full)) on build/layout/rx_path.gds,
 and LVS in ``signoff extract signoff/rx_path.toml rx_path``.  The kit's
-KLayout deck and the sign-off's pex rows were not run on this layout.  The
-earlier layout of commit aad4903 passed both DRC decks and read 296,725 um2
-and 10,843 fF in the sign-off's rx_path.area_um2 and rx_path.wiring_fF.
+KLayout deck and the sign-off's pex rows were not run on this layout by
+hand.  The sign-off run of a fresh clone of commit 5b48872, which carries
+this wiring and the CMFB devices of commit c419961, passed drc, lvs and
+pex and read 278,157 um2 and 11,226 fF in rx_path.area_um2 and
+rx_path.wiring_fF.  The earlier layout of commit aad4903 read 296,725 um2
+and 10,843 fF there.
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Runs outside the sign-off whose results are kept in doc/.
 
-Usage: python3 tools/records.py {crossed,r1} [JOBS] [--no-run]
+Usage: python3 tools/records.py {crossed,crossed_cancel,r1} [JOBS] [--no-run]
 
 With --no-run the record is written again from the last runs' folders.
 """
@@ -25,6 +25,9 @@ CROSSED = (
 # the shortest bench of each block: rx_path, the bias, and the whole channel
 # with the vector modulator at mid code
 CROSSED_BENCHES = ("stability", "nf", "startup", "gain")
+
+# SI phase of the cancel runs at the crossed corners, in degrees
+CROSSED_SI_PHASE = 0.0
 
 # R1: corner, temperature, SI phase
 R1 = (("tt", 27, 0.0), ("tt", 27, 45.0), ("ss", 85, 0.0), ("ss", 85, 45.0))
@@ -126,9 +129,9 @@ def crossed(jobs):
              "the end that the sign-off's own corners do not pair with it.  Each block's",
              "shortest bench runs once at each: stability and nf for rx_path, startup for",
              "the bias, and gain for the whole channel with the vector modulator at mid",
-             "code.  The cancel bench, the vector modulator's own, takes about half an",
-             "hour a run and was not run at these corners.  The status column is the",
-             "sign-off's own verdict of each row at that corner.",
+             "code.  The cancel bench, the vector modulator's own, takes about 45",
+             "CPU-minutes a run and has a record of its own (make crossed-cancel).  The",
+             "status column is the sign-off's own verdict of each row at that corner.",
              f"Every figure is from the schematic, on commit "
              f"{commit(output for _, output in results)}.", ""]
     complete = True
@@ -165,7 +168,32 @@ def r1(jobs):
     return "r1_codes.rst", lines, complete
 
 
-RECORDS = {"crossed": crossed, "r1": r1}
+def crossed_cancel(jobs):
+    config = "benches/crossed.toml"
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(
+            lambda item: simulate(config, ("cancel",), item[0], item[2],
+                                  ROOT / "build" / "crossed_cancel" / item[0],
+                                  si_phase=CROSSED_SI_PHASE), CROSSED))
+    lines = ["Cancellation at the crossed corners", "===================================", "",
+             "Written by tools/records.py (make crossed-cancel); edit that, not this file.", "",
+             "The cancel bench, the vector modulator's own, runs once at each crossed",
+             f"corner with the SI at {CROSSED_SI_PHASE:g} degrees and no mismatch sample.  The",
+             "rows cancellation, function and agreement judge its figures there as at",
+             "the sign-off's corners.  Every figure is from the schematic, on commit "
+             f"{commit(output for _, output in results)}.", ""]
+    complete = True
+    for (corner, conditions, temperature), (out, output) in zip(CROSSED, results):
+        section, found = run_section(f"{corner}: {conditions}",
+                                     f"The bench runs at {temperature} C and printed:", out, output)
+        figures = cancel_figures(out)
+        lines += section[:5] + ["::", ""] + ["   " + line for line in figures or ["nothing"]]
+        lines += [""] + section[5:]
+        complete &= found and bool(figures)
+    return "crossed_cancel.rst", lines, complete
+
+
+RECORDS = {"crossed": crossed, "crossed_cancel": crossed_cancel, "r1": r1}
 NO_RUN = False
 
 

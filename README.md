@@ -75,6 +75,7 @@ You need ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, P
 | `make layout` | Draws rx_path (layout/rx_path.tcl) into build/layout/rx_path.gds and extracts it for simulation. |
 | `make picture` | Redraws the layout picture, doc/rx_path.png. |
 | `make crossed` | Runs the short benches at the crossed corners and writes doc/crossed.rst. |
+| `make crossed-cancel` | Runs the cancel bench at the four crossed corners and writes doc/crossed_cancel.rst. |
 | `make r1` | Cancellation at tt and at ss 85 C with the SI at 0 and 45 degrees, written to doc/r1_codes.rst. |
 | `make r8` | The gain against a 16-phase sweep at ss -40 C, written to doc/r8_sweep.rst. |
 | `make cells` | Writes cells/vm.spice and cells/vm_dac.spice from tools/vm_cells.py. |
@@ -111,7 +112,7 @@ The noise figure is a .noise estimate on a linear equivalent of the mixer after 
 
 ## Layout
 
-rx_path is drawn by layout/rx_path.tcl from the kit's device generators and is extracted with capacitance only. Magic writes each finger of a drawn transistor as its own device, so layout/simnetlist.py joins the fingers of each drawn device before the benches simulate the cell. The sign-off's own DRC, LVS and extraction checks run on the GDS. doc/rx_path.rst gives the floorplan, the area and the wiring capacitance.
+rx_path is drawn by layout/rx_path.tcl from the kit's device generators and is extracted with capacitance only. Magic writes each finger of a drawn transistor as its own device, so layout/simnetlist.py joins the fingers of each drawn device before the benches simulate the cell. The sign-off's own DRC, LVS and extraction checks run on the GDS. In the sign-off run of commit 5b48872 the cell measured 278,157 um2 and carried 11.2 pF of extracted wiring capacitance. doc/rx_path.rst gives the floorplan and where the capacitance sits.
 
 ![rx_path layout](doc/rx_path.png)
 
