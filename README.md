@@ -62,7 +62,7 @@ The figures below come from the sign-off run of a fresh clone of commit 5b48872 
 | Model against transistors, cancellation depth | within 2 dB | 1.2 dB | tt | met at tt, where the row is judged; the model missed the mismatch samples' first codes by 0.02 to 6.9 dB, the ss run's by 25.3 dB and the ff run's by 3.4 dB |
 | Floor in 5 MHz, model | at most -80 dBm | | | not built |
 
-Outside the sign-off, ``make r1`` on the schematic found the cancel bench failing at ss 85 C with the SI at 45 degrees (11.6 dB, doc/r1_codes.rst), which is on the pending list, and ``make crossed`` held every row at the four crossed corners (doc/crossed.rst).
+Outside the sign-off, ``make r1`` on the schematic found the cancel bench failing at ss 85 C with the SI at 45 degrees (11.6 dB, doc/r1_codes.rst), which is on the pending list, ``make crossed`` held every row at the four crossed corners (doc/crossed.rst), and ``make crossed-cancel`` ended at 29.6 to 34.6 dB there (doc/crossed_cancel.rst).
 
 ## Running it
 
