@@ -418,6 +418,13 @@ What is rough
   offset was not measured.
 - Supply pins of the devices are 0.5 to 2 um wide and not sized for
   current density, and no antenna check was run.
+- Magic writes the extracted capacitors in a different order from one
+  extraction to the next, and a few values differ in their last digit
+  (57.67566 against 57.67564 fF on out_p to vdd in two fresh clones of
+  commits 5b48872 and 1210b89, which draw the same layout).  The simulated
+  netlist therefore differs in order between runs, and the benches' figures
+  can move by as much as ngspice's tolerances allow.  layout/simnetlist.py
+  does not sort or round them yet.
 
 How you run it
 --------------
