@@ -254,7 +254,6 @@ def same_draw(values, relative=1e-4):
     return worst
 
 
-
 def period_means(time, value, start, stop, period):
     """Mean of a waveform over each whole period from start to stop.
 

@@ -108,6 +108,14 @@ def run_section(title, note, out, output):
         return lines + [""], False
 
 
+def cancel_section(title, note, out, output):
+    """run_section with the cancel bench's printed figures after the note."""
+    section, found = run_section(title, note, out, output)
+    figures = cancel_figures(out)
+    lines = section[:5] + ["::", ""] + ["   " + line for line in figures or ["nothing"]]
+    return lines + [""] + section[5:], found and bool(figures)
+
+
 def cancel_figures(out):
     """The cancel bench's printed figures, as "name = value" lines."""
     logs = sorted((out / "spec" / "cancel").glob("*/command.log"))
@@ -159,12 +167,10 @@ def r1(jobs):
              "no mismatch sample.", ""]
     complete = True
     for (corner, temperature, si_phase), (out, output) in zip(R1, results):
-        section, found = run_section(f"{corner} {temperature} C, SI at {si_phase:g} degrees",
-                                     "The cancel bench printed:", out, output)
-        figures = cancel_figures(out)
-        lines += section[:5] + ["::", ""] + ["   " + line for line in figures or ["nothing"]]
-        lines += [""] + section[5:]
-        complete &= found and bool(figures)
+        section, found = cancel_section(f"{corner} {temperature} C, SI at {si_phase:g} degrees",
+                                        "The cancel bench printed:", out, output)
+        lines += section
+        complete &= found
     return "r1_codes.rst", lines, complete
 
 
@@ -184,12 +190,10 @@ def crossed_cancel(jobs):
              f"{commit(output for _, output in results)}.", ""]
     complete = True
     for (corner, conditions, temperature), (out, output) in zip(CROSSED, results):
-        section, found = run_section(f"{corner}: {conditions}",
-                                     f"The bench runs at {temperature} C and printed:", out, output)
-        figures = cancel_figures(out)
-        lines += section[:5] + ["::", ""] + ["   " + line for line in figures or ["nothing"]]
-        lines += [""] + section[5:]
-        complete &= found and bool(figures)
+        section, found = cancel_section(f"{corner}: {conditions}",
+                                        f"The bench runs at {temperature} C and printed:", out, output)
+        lines += section
+        complete &= found
     return "crossed_cancel.rst", lines, complete
 
 
