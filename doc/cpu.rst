@@ -293,3 +293,10 @@ stability and planted fault (about 5 minutes), which ended in SIGNOFF PASS.
 delmix.toml ended in SIGNOFF FAIL only because its pending list still held
 five rows that the run met, which the sign-off refuses.  Those rows were
 then taken off the list, which nothing else that the run reads depends on.
+
+A second fresh clone, of commit 1210b89, ran ``bash .ci/run`` the same way
+on the same machine without other simulations beside it.  Within its first
+41 minutes it repeated the figures of the first run exactly for gain, nf,
+stability and startup, and to 0.1 dB for the first codes and depths of the
+six mismatch samples.  Its wall and CPU time were not read, because it
+had not finished when this record was written.
