@@ -123,6 +123,93 @@ def tone_fit(time, value, frequency, start, stop, harmonics=()):
     return complex(solution[1], solution[2])
 
 
+
+# time constants that a settling tone fit searches, and its grid
+SETTLING_TAU_RANGE = (2e-9, 200e-9)
+SETTLING_GRID = 41
+# a fit whose basis is this ill-conditioned cannot tell its terms apart
+SETTLING_CONDITION = 1e3
+
+
+def _period_basis(starts, stops, frequency, orders, taus, origin):
+    """Each term of the settling tone model, averaged over each period."""
+    width = stops - starts
+    columns = [np.ones_like(starts)]
+    for order in orders:
+        omega = 2 * math.pi * order * frequency
+        # means of cos(omega t) and -sin(omega t)
+        columns.append((np.sin(omega * stops) - np.sin(omega * starts)) / (omega * width))
+        columns.append((np.cos(omega * stops) - np.cos(omega * starts)) / (omega * width))
+    for tau in taus:
+        columns.append(tau * (np.exp(-(starts - origin) / tau)
+                              - np.exp(-(stops - origin) / tau)) / width)
+    return np.column_stack(columns)
+
+
+def settling_tone_fit(time, value, frequency, start, stop, period, harmonics=(), decays=1):
+    """Complex amplitude of a tone whose record is still settling.
+
+    The waveform is averaged over each whole period (the LO period) from
+    start to stop, so the LO ripple drops out, and the period means are
+    fitted with c + sum_k Re(X_k exp(j 2 pi k f t)) + sum_i d_i
+    exp(-(t - start) / tau_i), every term averaged over the same periods.
+    k runs over 1 and the harmonic orders.  The decays' time constants are
+    searched on a log grid and refined one at a time.  Returns X_1, the
+    time constants and the rms misfit of the period means.
+    """
+    if frequency <= 0:
+        raise MeasureError("the tone frequency must be positive")
+    orders = [1] + [int(order) for order in harmonics]
+    if any(order < 2 for order in orders[1:]) or len(set(orders)) != len(orders):
+        raise MeasureError(f"harmonic orders must be distinct integers above 1, got {harmonics!r}")
+    if decays not in (0, 1, 2):
+        raise MeasureError(f"a settling fit takes 0, 1 or 2 decays, got {decays!r}")
+    centres, means = period_means(time, value, start, stop, period)
+    if not np.all(np.isfinite(means)):
+        raise MeasureError("the record holds non-finite values")
+    starts, stops = centres - period / 2, centres + period / 2
+    terms = 1 + 2 * len(orders) + decays
+    if len(means) < terms + 2:
+        raise MeasureError(f"{len(means)} periods cannot fit {terms} terms")
+
+    def solve(taus):
+        basis = _period_basis(starts, stops, frequency, orders, taus, start)
+        solution, *_ = np.linalg.lstsq(basis, means, rcond=None)
+        return solution, float(np.sum((basis @ solution - means) ** 2)), basis
+
+    taus = []
+    if decays:
+        grid = np.geomspace(*SETTLING_TAU_RANGE, SETTLING_GRID)
+        if decays == 1:
+            candidates = [(tau,) for tau in grid]
+        else:
+            candidates = [(fast, slow) for fast in grid for slow in grid if slow > 1.3 * fast]
+        taus = list(min(candidates, key=lambda pair: solve(pair)[1]))
+        # golden-section refinement of each log time constant in turn
+        ratio = (math.sqrt(5) - 1) / 2
+        step = math.log(grid[1] / grid[0])
+        for _ in range(3):
+            for index in range(len(taus)):
+                def error(logarithm):
+                    trial = list(taus)
+                    trial[index] = math.exp(logarithm)
+                    return solve(trial)[1]
+                low, high = math.log(taus[index]) - step, math.log(taus[index]) + step
+                for _ in range(30):
+                    left, right = high - ratio * (high - low), low + ratio * (high - low)
+                    if error(left) < error(right):
+                        high = right
+                    else:
+                        low = left
+                taus[index] = math.exp((low + high) / 2)
+    solution, residual, basis = solve(taus)
+    # the condition of the basis with its columns scaled to unit length
+    scaled = basis / np.linalg.norm(basis, axis=0)
+    if np.linalg.cond(scaled) > SETTLING_CONDITION:
+        raise MeasureError(f"window {start:g} to {stop:g} s too short to tell the tone "
+                           f"at {frequency:g} Hz from its offset and settling")
+    return complex(solution[1], solution[2]), tuple(taus), math.sqrt(residual / len(means))
+
 # outputs whose common mode strays further from vcm are not in the running state
 COMMON_MODE_LIMIT = 0.05
 

@@ -5,8 +5,11 @@ The cancel bench (``python3 -m delmix.cancel_bench``, run by the sign-off
 once for each corner and mismatch sample) chooses the canceller code in two
 passes on one netlist and seed, and measures the cancellation at full level.
 This note gives the runs that it makes, the simulator settings and fitting
-windows that it uses and why, and the figures it gave.  Every figure below
-comes from the schematic.  No extracted layout was simulated.
+windows that it uses and why, and the figures it gave.  The second study
+below was made on the extracted I path.  It found the bench's low-level
+replica runs and its full-level fits far less accurate than the first
+study, on the schematic, had put them, but its settings are not yet the
+bench's: the sections after it describe the settings that the bench uses.
 
 Runs of one cancel run
 ----------------------
@@ -85,6 +88,165 @@ any sample of the fitted window, or when ibias_i differs by more than 1e-4
 between runs.  The deck guides the operating point with .nodeset only on
 the outputs and the virtual grounds (out_* and xdut.sum_*).
 
+Second study, on the extracted I path
+-------------------------------------
+
+These runs repeat decks of the sign-off run of commit 5b48872 (extracted
+rx_path, 1 nF board couplings) by hand in ngspice, with the sign-off's
+settings file, from its tt, ss -40 C and ff 85 C run folders, with only
+the stop time, reltol, the couplings or the options named changed.  Each
+record is 250 to 500 ns long, so that a fit over 100 to 500 ns with the
+second to fifth harmonics, or over 100 to 300 ns, gives a reference.
+Every fit averages the record over each LO period and fits the period
+means with a DC term, the tone, the harmonics named and the settling
+decays named, whose time constants the fit finds
+(``delmix.measure.settling_tone_fit``; ``tools/settling_study.py RECORD
+START:STOP:HARMONICS:DECAYS`` refits a record).  Errors are the magnitude
+of the complex difference, as a share of the reference.
+
+SI alone at mid code, -38 dBm, reltol 1e-3 against 1e-4 (tt, 500 ns
+each): the references agree within 0.01% (0.11118 against 0.11119 V on
+both outputs), so reltol 1e-3 serves the SI runs.  Their window:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fit of the SI alone
+     - tt, I and Q
+     - ss -40 C, I and Q
+     - ff 85 C, I and Q
+   * - 100 to 200 ns, no decay (the bench)
+     - 0.38%, 0.068%
+     - 1.24%, 0.73%
+     - 0.024%, 0.015%
+   * - 30 to 130 ns, one decay (trial)
+     - 0.087%, 0.040%
+     - 0.074%, 0.14%
+     - 0.034%, 0.030%
+   * - decay time constant found
+     - 15.8 ns, 15.5 ns
+     - 20.5 ns, 20.7 ns
+     - 11.8 ns, 11.9 ns
+
+Replica alone at (-16, 6), -26 dBm, tt, 250 ns runs against a 300 ns run
+at reltol 1e-4 fitted over 100 to 300 ns:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - Time points per ns
+     - 100 to 200 ns, no decay: I, Q
+     - 30 to 130 ns, one decay: I, Q
+   * - reltol 1e-3 (the bench)
+     - 79
+     - 1.2%, 2.6%
+     - 1.5%, 13%
+   * - reltol 1e-3, Gear
+     - 112
+     - 0.40%, 0.49%
+     - 0.64%, 1.2%
+   * - reltol 1e-3, trtol 1
+     - 161
+     - 0.074%, 0.27%
+     - 0.19%, 0.52%
+   * - reltol 1e-3, chgtol 1e-16
+     - 154
+     - 0.16%, 0.47%
+     - 0.20%, 0.34%
+   * - reltol 3e-4
+     - 123
+     - 0.26%, 0.38%
+     - 0.69%, 0.42%
+   * - reltol 2e-4 (trial)
+     - 145
+     - 0.11%, 0.18%
+     - 0.093%, 0.28%
+   * - reltol 1e-4, the reference's own record
+     - 182
+     - 0.087%, 0.25%
+     - 0.12%, 0.40%
+
+At reltol 1e-3 the replica path's period means carry 1e-4 to 3e-4 V (rms)
+of broadband numerical noise on a 96 mV tone, against 3e-5 V or less in the SI
+runs, and a 100 ns fit does not average it out.  From 2e-4 down the
+figures sit within the scatter of the reference itself, so reltol 2e-4
+would serve the replica runs.
+
+Full level, SI and replica together at the first code of that run
+((-19, 3) at tt, SI at 0 degrees; (-14, 24) at ss, SI at 45 degrees),
+500 ns at reltol 1e-4.  With the 1 nF couplings the output still carried
+13% (tt) and 20% (ss) of the residual tone as a slow transient at 96 ns:
+the tones rectify a DC onto the couplings, which settles through 50 ohm in
+about 70 ns.  Fits of the same record then scattered by 5 to 10% of the
+residual with the choice of window, harmonics and decays.  With 100 pF
+couplings (3.2 ohm at 0.5 GHz) the transient settles in about 7 ns and
+the second harmonic, 0.4 mV before, falls to 0.05 mV at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fit of the residual, 100 pF
+     - tt, I and Q (mV)
+     - ss -40 C, I and Q (mV)
+   * - 100 to 500 ns, harmonics 2 to 5 (reference)
+     - 32.33, 32.29
+     - 47.54, 47.80
+   * - 100 to 500 ns, harmonics 2 to 5, one decay
+     - 32.29, 32.29
+     - 47.48, 47.17
+   * - 100 to 300 ns, third harmonic (the bench)
+     - 32.31, 32.33
+     - 47.26, 46.86
+   * - 40 to 240 ns, third harmonic, one decay (trial)
+     - 32.57, 32.34
+     - 47.18, 47.36
+
+The two references of each corner agree within 0.1% at tt and 1.3% at ss,
+and the 40 to 240 ns fit falls within 1% of them, which is 0.09 dB of
+depth.  The figures are magnitudes.  The codes were chosen with 1 nF couplings, so these residuals are
+not depths of the bench.  Full-level runs need reltol 1e-4: on the 1 nF
+record, reltol 2e-4, 3e-4 and 1e-3 moved the fitted residual by 0.7%,
+2.6% and 2.7% on the I output, and 2e-4 saved a fifth of the time points.
+
+The settings of the study put into the bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+SI runs at reltol 1e-3 and replica runs at 2e-4, both 130 ns long and
+fitted over 30 to 130 ns with one decay; full-level runs at 1e-4, 240 ns
+long and fitted over 40 to 240 ns with the third harmonic and one decay;
+100 pF couplings in every run of the bench.  ``signoff sim
+signoff/delmix.toml cancel --corner tt`` with these settings (not
+committed) gave:
+
+* tt, SI at 0 degrees: si_mid 119 CPU s, replica runs 225 to 244 s,
+  si_load 97 s; the model picked (-20, 4) and predicted 46.2 dB; the
+  full-level run measured 37.4 dB, the correction kept the code, and the
+  run took 1,482 CPU s (2,609 s in the sign-off run of 5b48872, which
+  ended at 40.4 dB).  model_error_db was 8.7 dB, against 1.2 dB in that
+  sign-off run, so the agreement row, met there, would fail.
+* The replica runs' fits moved by 0.1 to 1% between windows of 30 to 130,
+  40 to 130, 30 to 120 and 20 to 130 ns, and their replica fits left
+  misfits of 0.18 to 0.50% (0.05 to 0.17% in the sign-off run), so the
+  replica runs' numerical error, 0.1 to 0.3% over 100 to 300 ns in the
+  study, grows on the short window with a decay.
+* In the first mismatch sample the SI alone carries a wobble of about
+  1 mV with a period near 100 ns on its 113 mV tone (fit residual 0.4 mV
+  rms, against under 1 uV in the plain tt run).  The short fit takes it
+  for settling: on the sign-off run's own 1 nF record the fits over 30 to
+  130 ns with a decay and over 100 to 200 ns without differ by 10% on I
+  and 25% on Q.  With the trial settings the model's first code moved from
+  (22, 16) to (25, 17), predicting 27.0 dB; the full-level run measured
+  26.6 dB, and the correction picked (24, 16).  The sample runs were
+  stopped there.
+
+With the model as it stands, whose prediction carries no full-level
+compression, better first-pass runs did not bring the prediction nearer
+the full-level run, and short windows cost accuracy that the first pass
+needs.  The bench keeps its settings until the model carries the
+compression (the Model section of the plan).  The figures of this study
+come from the extracted I path.
+
 Half-axis responses
 -------------------
 
@@ -111,10 +273,10 @@ transient, at reltol 1e-3, before the study below set reltol 1e-4.  Both runs of
 the SI response 0.28% off at reltol 1e-3, so the ratios are known to about
 that.
 
-Simulator settings
-------------------
+Simulator settings, first study
+-------------------------------
 
-The settings were chosen from runs at tt with the SI at 0 degrees and the
+These settings were chosen from runs at tt with the SI at 0 degrees and the
 code at (-18, -1): the SI alone at -38 dBm, and the SI and the replica at
 full level, with the same deck.  Every phasor below is fitted over the
 same window (100 to 200 ns), so that only the simulator settings differ.  The reference is

@@ -236,6 +236,35 @@ above 25 ps would change little, because only 12 of the 25,000 steps of a
 read the Q path's gain into the figure, and the row judges the I path
 alone.  The bench already saves only the four vectors it reads.
 
+Where a cancel run's CPU goes
+-----------------------------
+
+A 20 ns piece of the tt full-level deck of the sign-off run of commit
+5b48872 (extracted rx_path, reltol 1e-4), run by hand with ``rusage all``
+on a quiet core, took 44 CPU s: 2,146 circuit equations, 3,585 accepted
+and 1,214 rejected time points, 3.4 Newton iterations a point, and 70% of
+the time in loading the devices.  The channel holds 323 MOSFETs, 220 of
+them in the vector modulator, of which about 100 form its static code
+decoder.  Each accepted time point costs about 13 ms, at either reltol.
+Time points crowd at the LO edges: 180 a nanosecond at reltol 1e-4, 145 at
+2e-4 and 79 at 1e-3, of which about a quarter sit at the 20 ps cap between
+edges.  Gear integration gave 1,808 rejected points instead of 1,214 and
+took two thirds longer.
+
+So a cancel run's CPU is set by how many nanoseconds it simulates at which
+tolerance: in the sign-off run, five low-level runs of 200 ns at reltol
+1e-3 (about 1,000 s) and one or two full-level runs of 300 ns at 1e-4
+(about 700 s each).  The accuracy study of the cancel bench (cancel
+accuracy note, second study) found that the replica runs need reltol
+2e-4, which adds about 80% to their time points.  Shorter windows with a
+settling decay in the fit and 100 pF couplings cut one cancel run at tt to
+1,482 CPU s, against 2,609 s for the same run in the sign-off of 5b48872,
+but moved its model's prediction 8.7 dB off the transistors and scattered
+the replica fits, so the bench does not use them.  Nine cancel runs at
+that figure would still take about 220 CPU-minutes, past the 180 of the
+whole CI, before the 60 CPU-minutes of analysis that the gain, stability,
+startup and nf benches took in that run.
+
 The CI run
 ----------
 

@@ -197,7 +197,12 @@ from a review of the landed channel with a few runs of its cancel decks.
        over half an offset period, and crossed corners, R1 and R8 as make
        targets outside CI.  The cancel bench still takes far more than its
        10 CPU-minutes a run, because its full-level runs need reltol 1e-4
-       (R15), so the budget is not met.
+       (R15), so the budget is not met.  A profile of the full-level deck
+       puts each time point at about 13 ms (323 MOSFETs, 70% of the time
+       in device loading) and 180 points a nanosecond at the LO edges;
+       shorter windows with a settling fit cut one tt run from 2,609 to
+       1,482 CPU s but cost the model's agreement, so they are recorded
+       and not used (doc/cpu.rst, doc/cancel_accuracy.rst).
      - The CPU record (doc/cpu.rst): CPU of every bench and the wall and
        CPU time of a fresh-clone CI run.
    * - R14
@@ -225,7 +230,13 @@ from a review of the landed channel with a few runs of its cancel decks.
        for the residual's third harmonic, which otherwise leaks in by up to
        1% of the SI.  A whole period would double their CPU.
      - The study at code (-18, -1) at tt (doc/cancel_accuracy.rst):
-       32.33 dB against 32.27 dB with reltol 1e-4 and a 10 ps step.
+       32.33 dB against 32.27 dB with reltol 1e-4 and a 10 ps step.  A
+       second study on the extracted I path found the low-level replica
+       runs 1 to 3% off at reltol 1e-3 and the full-level fits scattered
+       by 5 to 10% of the residual by the 70 ns settling of the 1 nF board
+       couplings; settings that answer both are recorded there, not yet
+       used (design failure note: the cancel bench's runs were off by 1 to
+       10%).
    * - R16
      - With 44 dB of OTA gain the I path's virtual ground was 11.8 ohm and
        the DAC network took about 5% of the signal, a share that moves

@@ -114,6 +114,64 @@ def test_tone_fit_rejects_short_windows_and_bad_input():
         measure.tone_fit(time[::-1], wave, 2.5e6, 100e-9, 200e-9)
 
 
+
+# tone from a record that is still settling
+
+def settling_record(amplitude=0.11, phase=0.7, decay=-0.09, tau=16e-9, second=0.0,
+                    harmonic=0.0, length=120e-9):
+    time = uneven_time(length, int(length / 2e-12))
+    wave = (amplitude * np.cos(2 * math.pi * 2.5e6 * time + phase) + 0.6
+            + decay * np.exp(-time / tau) + second * np.exp(-time / 40e-9)
+            + harmonic * np.cos(2 * math.pi * 5e6 * time - 0.3)
+            + 0.02 * np.cos(2 * math.pi * 0.5e9 * time))
+    return time, wave
+
+
+def test_settling_fit_recovers_the_tone_under_a_decay_and_ripple():
+    time, wave = settling_record()
+    value, taus, rms = measure.settling_tone_fit(time, wave, 2.5e6, 30e-9, 90e-9, 2e-9)
+    assert abs(value) == pytest.approx(0.11, rel=2e-4)
+    assert np.angle(value) == pytest.approx(0.7, abs=2e-4)
+    assert taus[0] == pytest.approx(16e-9, rel=1e-2)
+    assert rms < 1e-5
+    # the plain fit over the same window is fooled by the decay
+    plain = measure.tone_fit(time, wave, 2.5e6, 30e-9, 90e-9)
+    assert abs(plain - 0.11 * np.exp(0.7j)) > 0.01
+
+
+def test_settling_fit_catches_a_factor_of_two_and_the_sign_of_phase():
+    time, wave = settling_record(amplitude=0.055, phase=-0.7, decay=0.05)
+    value, _, _ = measure.settling_tone_fit(time, wave, 2.5e6, 30e-9, 90e-9, 2e-9)
+    assert abs(value) == pytest.approx(0.055, rel=2e-4)
+    assert np.angle(value) == pytest.approx(-0.7, abs=2e-4)
+
+
+def test_settling_fit_takes_two_decays_and_a_harmonic():
+    time, wave = settling_record(amplitude=0.02, decay=-0.01, second=0.004, harmonic=0.001,
+                                 length=300e-9)
+    value, taus, _ = measure.settling_tone_fit(time, wave, 2.5e6, 20e-9, 300e-9, 2e-9,
+                                               harmonics=(2,), decays=2)
+    assert abs(value - 0.02 * np.exp(0.7j)) < 1e-3 * 0.02
+    assert sorted(taus) == pytest.approx([16e-9, 40e-9], rel=2e-2)
+    one, _, _ = measure.settling_tone_fit(time, wave, 2.5e6, 20e-9, 300e-9, 2e-9)
+    assert abs(one - 0.02 * np.exp(0.7j)) > 1e-2 * 0.02
+
+
+def test_settling_fit_refuses_short_windows_and_bad_input():
+    time, wave = settling_record()
+    with pytest.raises(MeasureError):
+        measure.settling_tone_fit(time, wave, 2.5e6, 30e-9, 40e-9, 2e-9)
+    with pytest.raises(MeasureError):
+        measure.settling_tone_fit(time, wave, 2.5e6, 30e-9, 200e-9, 2e-9)
+    with pytest.raises(MeasureError):
+        measure.settling_tone_fit(time, wave, 2.5e6, 30e-9, 90e-9, 2e-9, decays=3)
+    with pytest.raises(MeasureError):
+        measure.settling_tone_fit(time, wave, 2.5e6, 30e-9, 90e-9, 2e-9, harmonics=(1,))
+    garbled = wave.copy()
+    garbled[30000] = np.nan
+    with pytest.raises(MeasureError):
+        measure.settling_tone_fit(time, garbled, 2.5e6, 30e-9, 90e-9, 2e-9)
+
 def test_average_over_window():
     time = np.linspace(0, 4, 401)
     assert measure.average(time, time, 1, 3) == pytest.approx(2.0)

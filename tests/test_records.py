@@ -92,3 +92,35 @@ def test_table_rows_refuse_an_empty_table(tmp_path):
         records.table_rows(table)
     with pytest.raises(OSError):
         records.table_rows(tmp_path / "missing.md")
+
+
+# refits of a cancel run's record over other windows
+
+settling_study = load("settling_study")
+
+
+def test_settling_study_reads_its_windows():
+    start, stop, harmonics, decays = settling_study.parse_window("30:130")
+    assert (start, stop) == pytest.approx((30e-9, 130e-9)) and (harmonics, decays) == ((), 1)
+    start, stop, harmonics, decays = settling_study.parse_window("40:240:2+3:2")
+    assert (start, stop) == pytest.approx((40e-9, 240e-9))
+    assert (harmonics, decays) == ((2, 3), 2)
+    for text in ["30", "30:x", "130:30", "30:130:2:1:5", "30:130:a"]:
+        with pytest.raises(MeasureError):
+            settling_study.parse_window(text)
+
+
+def test_settling_study_refits_a_record(tmp_path):
+    time = np.linspace(0, 150e-9, 150001)
+    tone = 0.1 * np.cos(2 * math.pi * 2.5e6 * time - 0.5) - 0.05 * np.exp(-time / 15e-9)
+    quadrature = 0.1 * np.cos(2 * math.pi * 2.5e6 * time + 1.0)
+    columns = []
+    for value in (0.6 + tone / 2, 0.6 - tone / 2, 0.6 + quadrature / 2, 0.6 - quadrature / 2,
+                  np.full_like(time, 0.6)):
+        columns += [time, value]
+    record = tmp_path / "run.dat"
+    np.savetxt(record, np.column_stack(columns))
+    table = settling_study.measure.read_columns(record, settling_study.COLUMNS)
+    line = settling_study.refit(table, settling_study.parse_window("30:130"))
+    assert line.startswith("I 100.000 mV at -28.65 deg")
+    assert "Q 100.000 mV at 57.30 deg" in line
