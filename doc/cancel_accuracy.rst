@@ -240,10 +240,50 @@ committed) gave:
   26.6 dB, and the correction picked (24, 16).  The sample runs were
   stopped there.
 
-With the model as it stands, whose prediction carries no full-level
-compression, better first-pass runs did not bring the prediction nearer
-the full-level run, and short windows cost accuracy that the first pass
-needs.  The bench keeps its settings until the model carries the
+Full-level compression at tt
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the trial's code (-20, 4) at tt, with the SI at 0 degrees, 100 pF
+couplings, reltol 1e-4 in every run and 300 ns records, the SI alone ran
+at -38 and -30 dBm, the replica alone at -26 and -18 dBm, and both at
+full level.  Each low-level response was scaled to full level and fitted
+over 100 to 300 ns; the full-level run over the same window with the third
+harmonic.  Between its two levels the SI path's gain moved by
+1.2e-4 + 0.2e-4j (I output) and the replica path's by -5.2e-4 + 1.5e-4j.
+A third-order compression, which grows with the square of the amplitude,
+takes those 18.8 times over to full level: 0.2% for the SI path and about
+-1% for the vector modulator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Prediction of the full-level residual
+     - I output: residual, its error (share of the SI)
+     - Q output: residual, its error (share of the SI)
+     - Depth, I and Q
+   * - full-level run
+     - 1.327%
+     - 1.328%
+     - 37.5, 37.5 dB
+   * - low-level SI plus low-level replica, scaled
+     - 1.146%, 1.26%
+     - 1.125%, 1.28%
+     - 38.8, 39.0 dB
+   * - the same with both paths' compression
+     - 1.433%, 0.16%
+     - 1.499%, 0.19%
+     - 36.9, 36.5 dB
+
+The linear sum misses the full-level residual by about 1.3% of the SI,
+nearly all of it the vector modulator's compression, which the two-level
+runs bring to under 0.2%: the depth within 0.6 and 1.0 dB.  The fit from
+40 ns with one decay gave the same figures within 0.1 dB.  This is one
+code at one corner.
+
+The model as it stands carries no full-level compression, about 1% of
+the SI in the vector modulator by the runs above, so better first-pass
+runs did not bring its prediction nearer the full-level run, and short
+windows cost accuracy that the first pass needs.  The bench keeps its settings until the model carries the
 compression (the Model section of the plan).  The figures of this study
 come from the extracted I path.
 

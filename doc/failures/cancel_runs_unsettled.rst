@@ -42,4 +42,6 @@ Fix
   first mismatch sample's SI record threw the short fit by 10 to 25%.  The
   bench keeps its settings until the model carries the full-level
   compression of the SI path and the VM, and the windows stay long enough
-  to average the replica runs' error.
+  to average the replica runs' error.  Runs at two low levels at tt put
+  that compression at about 1% of the SI in the VM, and with it the
+  prediction came within 0.2% of the SI of the full-level run.
