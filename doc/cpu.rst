@@ -329,3 +329,49 @@ on the same machine without other simulations beside it.  Within its first
 stability and startup, and to 0.1 dB for the first codes and depths of the
 six mismatch samples.  Its wall and CPU time were not read, because it
 had not finished when this record was written.
+
+A third fresh clone, of commit 57a6951, ran ``bash .ci/run`` under
+``/usr/bin/time`` with an empty HOME and CI=true on this machine of eight
+logical cores, with no other simulation beside it.  It took 80 minutes 10
+seconds of wall time and 469 CPU-minutes of user time (28,145 s), and both
+configurations ended as the first run's would have without its stale
+pending rows: delmix.toml in SIGNOFF OPEN with the floor row alone open
+and its three planted faults caught (297 s), rx_path.toml in SIGNOFF PASS.
+Every figure of the results table repeated the first run's within 0.03 dB, except that the tt
+cancel run's model predicted 32.0 dB where it had predicted 32.2 dB, so
+model_error_db read 1.32 dB against 1.17 dB.  ngspice's analysis time by
+bench (``python3 -m delmix.cpu build/signoff/delmix``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Transients
+     - Analysis seconds in all
+     - Longest transient (s)
+   * - cancel (9 runs)
+     - 59
+     - 23,591
+     - 980 (a full-level transient)
+   * - gain
+     - 7
+     - 2,210
+     - 360
+   * - stability
+     - 18
+     - 492
+     - 82
+   * - startup
+     - 12
+     - 194
+     - 20
+   * - nf
+     - 6
+     - 5
+     - 1
+
+The cancel runs' own CPU seconds were 2,033 to 3,137 (23,627 in all),
+against 1,762 to 2,714 in the first run: for most of the cancel runs all
+eight logical cores carried an ngspice run, and each time point took
+longer.  So the same commit's CPU time moves by about 15% with the load
+on the machine, and CI stays at more than twice its 180 CPU-minutes.

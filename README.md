@@ -46,7 +46,7 @@ bias: beta multiplier with start-up --> ibias_i, ibias_q, vcm
 
 ## Results
 
-The figures below come from the sign-off run of a fresh clone of commit 5b48872 (`signoff run signoff/delmix.toml` inside `make test`, with an empty HOME), with the extracted rx_path in every whole-channel bench and the vm and bias schematics. Each is the worst over the row's corners and temperatures. The sign-off writes every figure with its corner to build/signoff/delmix/ and spec/table.md, and signoff/pending holds each row that is not met, with its best figure.
+The figures below come from the sign-off run of a fresh clone of commit 57a6951 (`signoff run signoff/delmix.toml` inside `make test`, with an empty HOME), which ended SIGNOFF OPEN with only the floor row open, with the extracted rx_path in every whole-channel bench and the vm and bias schematics. Each is the worst over the row's corners and temperatures. The sign-off writes every figure with its corner to build/signoff/delmix/ and spec/table.md, and signoff/pending holds each row that is not met, with its best figure.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -59,7 +59,7 @@ The figures below come from the sign-off run of a fresh clone of commit 5b48872 
 | Cancellation of a -18 dBm SI, 0.5 GHz LO, mismatch samples, at the model's code | at least 24 dB | 34.3 dB | ff sample 1 | met; 34.3 to 40.6 dB over the six samples, so the 27 dB stretch is met too |
 | Whole channel cancels the SI, typical corner | at least 24 dB | 40.4 dB | tt | met; the first code (-19, 3) measured 33.3 dB and the correction moved to (-20, 3) |
 | Whole channel cancels the SI, every corner | at least 24 dB | 36.8 dB | ff | met; tt 40.4 dB, ss 45.3 dB, ff 36.8 dB |
-| Model against transistors, cancellation depth | within 2 dB | 1.2 dB | tt | met at tt, where the row is judged; the model missed the mismatch samples' first codes by 0.02 to 6.9 dB, the ss run's by 25.3 dB and the ff run's by 3.4 dB |
+| Model against transistors, cancellation depth | within 2 dB | 1.3 dB | tt | met at tt, where the row is judged; the model missed the mismatch samples' first codes by 0.8 to 6.9 dB, the ss run's by 25.3 dB and the ff run's by 3.4 dB, and it carries no full-level compression yet (doc/cancel_accuracy.rst) |
 | Floor in 5 MHz, model | at most -80 dBm | | | not built |
 
 Outside the sign-off, ``make r1`` on the schematic found the cancel bench failing at ss 85 C with the SI at 45 degrees (11.6 dB, doc/r1_codes.rst), which is on the pending list, ``make crossed`` held every row at the four crossed corners (doc/crossed.rst), and ``make crossed-cancel`` ended at 29.6 to 34.6 dB there (doc/crossed_cancel.rst).
@@ -80,6 +80,7 @@ You need ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, P
 | `make r8` | The gain against a 16-phase sweep at ss -40 C, written to doc/r8_sweep.rst. |
 | `make cells` | Writes cells/vm.spice and cells/vm_dac.spice from tools/vm_cells.py. |
 | `make cpu` | CPU seconds of every bench run of the last sign-off. |
+| `python3 tools/settling_study.py RECORD START:STOP[:HARMONICS[:DECAYS]] ...` | Refits one cancel run's record over other windows, with settling decays in the fit, as in the cancel bench's accuracy study. |
 
 ## Cells
 
@@ -112,7 +113,7 @@ The noise figure is a .noise estimate on a linear equivalent of the mixer after 
 
 ## Layout
 
-rx_path is drawn by layout/rx_path.tcl from the kit's device generators and is extracted with capacitance only. Magic writes each finger of a drawn transistor as its own device, so layout/simnetlist.py joins the fingers of each drawn device before the benches simulate the cell. The sign-off's own DRC, LVS and extraction checks run on the GDS. In the sign-off run of commit 5b48872 the cell measured 278,157 um2 and carried 11.2 pF of extracted wiring capacitance. doc/rx_path.rst gives the floorplan and where the capacitance sits.
+rx_path is drawn by layout/rx_path.tcl from the kit's device generators and is extracted with capacitance only. Magic writes each finger of a drawn transistor as its own device, so layout/simnetlist.py joins the fingers of each drawn device before the benches simulate the cell. The sign-off's own DRC, LVS and extraction checks run on the GDS. In the sign-off runs of commits 5b48872 and 57a6951 the cell measured 278,157 um2 and carried 11.2 pF of extracted wiring capacitance. doc/rx_path.rst gives the floorplan and where the capacitance sits.
 
 ![rx_path layout](doc/rx_path.png)
 
