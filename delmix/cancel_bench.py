@@ -116,6 +116,9 @@ rusage time
 .end
 """
 
+# the vectors that each run's record holds, in the order of its wrdata line
+RECORD_COLUMNS = ["out_i_p", "out_i_n", "out_q_p", "out_q_n", "vcm"]
+
 LOG_FAILURES = ("Error", "error:", "Simulation interrupted", "Timestep too small",
                 "non-existent node")
 
@@ -169,8 +172,7 @@ class Bench:
         self.ibias.append(need(params, "ibias_i")[0])
 
         # phasors of both outputs
-        table = measure.read_columns(self.folder / f"{name}.dat",
-                                     ["out_i_p", "out_i_n", "out_q_p", "out_q_n", "vcm"])
+        table = measure.read_columns(self.folder / f"{name}.dat", RECORD_COLUMNS)
         return phasors(table, settings.settle, stop, settings.harmonics(full))
 
 

@@ -88,6 +88,28 @@ def phasor(time, value, frequency, start, periods):
     return 2 * np.trapezoid(window_value * kernel, window_time) / (stop - start)
 
 
+def _tone_orders(frequency, harmonics):
+    """The orders 1 and the harmonics of a tone fit, checked."""
+    if frequency <= 0:
+        raise MeasureError("the tone frequency must be positive")
+    orders = [1] + [int(order) for order in harmonics]
+    if any(order < 2 for order in orders[1:]) or len(set(orders)) != len(orders):
+        raise MeasureError(f"harmonic orders must be distinct integers above 1, got {harmonics!r}")
+    return orders
+
+
+def _golden_log(error, low, high, steps):
+    """Time constant that minimises error(log tau) between two log bounds."""
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(steps):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if error(left) < error(right):
+            high = right
+        else:
+            low = left
+    return math.exp((low + high) / 2)
+
+
 def tone_fit(time, value, frequency, start, stop, harmonics=()):
     """Complex amplitude of the tone at frequency from a part of a period.
 
@@ -97,11 +119,7 @@ def tone_fit(time, value, frequency, start, stop, harmonics=()):
     in harmonics gets a term of its own, so that a distorted tone does not
     leak into X over a window of part of its period.  Returns X.
     """
-    if frequency <= 0:
-        raise MeasureError("the tone frequency must be positive")
-    orders = [1] + [int(order) for order in harmonics]
-    if any(order < 2 for order in orders[1:]) or len(set(orders)) != len(orders):
-        raise MeasureError(f"harmonic orders must be distinct integers above 1, got {harmonics!r}")
+    orders = _tone_orders(frequency, harmonics)
     window_time, window_value = _window(time, value, start, stop)
 
     # project the interpolated waveform on an even 1 ps grid, because a
@@ -157,11 +175,7 @@ def settling_tone_fit(time, value, frequency, start, stop, period, harmonics=(),
     searched on a log grid and refined one at a time.  Returns X_1, the
     time constants and the rms misfit of the period means.
     """
-    if frequency <= 0:
-        raise MeasureError("the tone frequency must be positive")
-    orders = [1] + [int(order) for order in harmonics]
-    if any(order < 2 for order in orders[1:]) or len(set(orders)) != len(orders):
-        raise MeasureError(f"harmonic orders must be distinct integers above 1, got {harmonics!r}")
+    orders = _tone_orders(frequency, harmonics)
     if decays not in (0, 1, 2):
         raise MeasureError(f"a settling fit takes 0, 1 or 2 decays, got {decays!r}")
     centres, means = period_means(time, value, start, stop, period)
@@ -185,8 +199,7 @@ def settling_tone_fit(time, value, frequency, start, stop, period, harmonics=(),
         else:
             candidates = [(fast, slow) for fast in grid for slow in grid if slow > 1.3 * fast]
         taus = list(min(candidates, key=lambda pair: solve(pair)[1]))
-        # golden-section refinement of each log time constant in turn
-        ratio = (math.sqrt(5) - 1) / 2
+        # refine each log time constant in turn
         step = math.log(grid[1] / grid[0])
         for _ in range(3):
             for index in range(len(taus)):
@@ -194,14 +207,8 @@ def settling_tone_fit(time, value, frequency, start, stop, period, harmonics=(),
                     trial = list(taus)
                     trial[index] = math.exp(logarithm)
                     return solve(trial)[1]
-                low, high = math.log(taus[index]) - step, math.log(taus[index]) + step
-                for _ in range(30):
-                    left, right = high - ratio * (high - low), low + ratio * (high - low)
-                    if error(left) < error(right):
-                        high = right
-                    else:
-                        low = left
-                taus[index] = math.exp((low + high) / 2)
+                centre = math.log(taus[index])
+                taus[index] = _golden_log(error, centre - step, centre + step, 30)
     solution, residual, basis = solve(taus)
     # the condition of the basis with its columns scaled to unit length
     scaled = basis / np.linalg.norm(basis, axis=0)
@@ -209,6 +216,7 @@ def settling_tone_fit(time, value, frequency, start, stop, period, harmonics=(),
         raise MeasureError(f"window {start:g} to {stop:g} s too short to tell the tone "
                            f"at {frequency:g} Hz from its offset and settling")
     return complex(solution[1], solution[2]), tuple(taus), math.sqrt(residual / len(means))
+
 
 # outputs whose common mode strays further from vcm are not in the running state
 COMMON_MODE_LIMIT = 0.05
@@ -395,15 +403,8 @@ def tail_fit(segments):
     best = int(np.argmin(errors))
     if best in (0, len(grid) - 1):
         raise MeasureError(f"no settling time constant within {low:g} to {high:g} s")
-    a, b = math.log(grid[best - 1]), math.log(grid[best + 1])
-    ratio = (math.sqrt(5) - 1) / 2
-    for _ in range(40):
-        c, d = b - ratio * (b - a), a + ratio * (b - a)
-        if solve(math.exp(c))[1] < solve(math.exp(d))[1]:
-            b = d
-        else:
-            a = c
-    tau = math.exp((a + b) / 2)
+    tau = _golden_log(lambda logarithm: solve(math.exp(logarithm))[1],
+                      math.log(grid[best - 1]), math.log(grid[best + 1]), 40)
     levels, residual = solve(tau)
     count = sum(len(centres) for _, centres, _ in segments)
     return np.array(levels), tau, math.sqrt(residual / count)

@@ -120,7 +120,7 @@ def test_settling_study_refits_a_record(tmp_path):
         columns += [time, value]
     record = tmp_path / "run.dat"
     np.savetxt(record, np.column_stack(columns))
-    table = settling_study.measure.read_columns(record, settling_study.COLUMNS)
+    table = settling_study.measure.read_columns(record, settling_study.RECORD_COLUMNS)
     line = settling_study.refit(table, settling_study.parse_window("30:130"))
     assert line.startswith("I 100.000 mV at -28.65 deg")
     assert "Q 100.000 mV at 57.30 deg" in line

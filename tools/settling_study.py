@@ -19,11 +19,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from delmix import measure  # noqa: E402
+from delmix.cancel_bench import LO_HZ, OFFSET_HZ, RECORD_COLUMNS  # noqa: E402
 from delmix.measure import MeasureError  # noqa: E402
-
-OFFSET_HZ = 2.5e6
-LO_PERIOD = 2e-9
-COLUMNS = ["out_i_p", "out_i_n", "out_q_p", "out_q_n", "vcm"]
 
 
 def parse_window(text):
@@ -49,7 +46,7 @@ def refit(table, window):
     for path_name in ("i", "q"):
         differential = table[f"out_{path_name}_p"] - table[f"out_{path_name}_n"]
         value, taus, rms = measure.settling_tone_fit(table["scale"], differential, OFFSET_HZ,
-                                                     start, stop, LO_PERIOD, harmonics, decays)
+                                                     start, stop, 1 / LO_HZ, harmonics, decays)
         angle = math.degrees(math.atan2(value.imag, value.real))
         constants = " ".join(f"{tau * 1e9:.1f}" for tau in taus) or "none"
         line.append(f"{path_name.upper()} {abs(value) * 1e3:.3f} mV at {angle:.2f} deg, "
@@ -63,7 +60,7 @@ def main(argv):
         return 2
     try:
         windows = [parse_window(text) for text in argv[2:]]
-        table = measure.read_columns(argv[1], COLUMNS)
+        table = measure.read_columns(argv[1], RECORD_COLUMNS)
         for text, window in zip(argv[2:], windows):
             print(f"{text}: {refit(table, window)}")
     except MeasureError as error:
