@@ -375,3 +375,9 @@ against 1,762 to 2,714 in the first run: for most of the cancel runs all
 eight logical cores carried an ngspice run, and each time point took
 longer.  So the same commit's CPU time moves by about 15% with the load
 on the machine, and CI stays at more than twice its 180 CPU-minutes.
+
+A fourth fresh clone, of commit f78878a, ran the same way with nothing
+beside it: 72 minutes 2 seconds of wall time and 427 CPU-minutes of user
+time (25,645 s).  delmix.toml ended in SIGNOFF OPEN with the floor row
+alone open and rx_path.toml in SIGNOFF PASS; every cancel run followed the
+codes of the run of 57a6951, and model_error_db read 1.11 dB at tt.
