@@ -18,7 +18,9 @@ ROOT = Path(__file__).resolve().parent.parent
 LO_HZ = 0.5e9
 OFFSET_HZ = 2.5e6
 SI_DBM = -18.0
-REPLICA_DBM = -6.0
+# replica level by carrier band: lowest LO of the band, available power
+REPLICA_BANDS = ((0.15e9, -6.0), (0.3e9, -6.0), (0.7e9, -6.0))
+CARRIER_RANGE = (0.15e9, 1.0e9)
 # first-pass runs sit this far below full level, so the TIAs stay linear
 LOW_DB = 20.0
 MID_CODE = (16, 16)
@@ -123,14 +125,28 @@ LOG_FAILURES = ("Error", "error:", "Simulation interrupted", "Timestep too small
                 "non-existent node")
 
 
+def replica_dbm(lo_hz):
+    """Replica level of the band that holds this carrier."""
+    low, high = CARRIER_RANGE
+    if not low <= lo_hz <= high:
+        raise MeasureError(f"carrier {lo_hz:g} Hz is outside {low:g} to {high:g} Hz")
+    level = None
+    for start, dbm in REPLICA_BANDS:
+        if lo_hz >= start:
+            level = dbm
+    return level
+
+
 def available_to_amplitude(dbm):
     """EMF amplitude of a 50 ohm source of this available power."""
     return math.sqrt(8 * 50 * 10 ** (dbm / 10) * 1e-3)
 
 
 class Bench:
-    def __init__(self, folder, header, netlist, si_phase, settings=SETTINGS):
+    def __init__(self, folder, header, netlist, si_phase, settings=SETTINGS, lo_hz=LO_HZ):
         self.folder = Path(folder)
+        self.lo_hz = lo_hz
+        self.replica_dbm = replica_dbm(lo_hz)
         self.header = header
         self.netlist = netlist
         self.si_phase = si_phase
@@ -144,7 +160,7 @@ class Bench:
         stop = settings.settle + settings.window(full)
         deck = DECK.format(
             name=name, header=self.header, netlist=self.netlist, root=ROOT,
-            period=1 / LO_HZ, a=a, b=b, frequency=LO_HZ + OFFSET_HZ,
+            period=1 / self.lo_hz, a=a, b=b, frequency=self.lo_hz + OFFSET_HZ,
             si_amplitude=0 if si_dbm is None else available_to_amplitude(si_dbm),
             rep_amplitude=0 if replica_dbm is None else available_to_amplitude(replica_dbm),
             si_phase=self.si_phase, stop=stop, reltol=settings.tolerance(full),
@@ -194,21 +210,21 @@ def phasors(table, start, stop, harmonics=()):
 
 
 def si_phase_for(corner, seed):
-    override = os.environ.get("DELMIX_SI_PHASE")
+    override = os.environ.get("SIGNOFF_SI_PHASE")
     if override:
         return float(override)
     try:
         return SI_PHASES[(corner, seed)]
     except KeyError as error:
         raise MeasureError(
-            f"no SI phase for corner {corner!r} sample {seed!r}; set DELMIX_SI_PHASE") from error
+            f"no SI phase for corner {corner!r} sample {seed!r}; give --at si_phase=DEGREES") from error
 
 
 def first_pass(bench):
     """Block runs at low level and the model fitted to them."""
     low = 10 ** (LOW_DB / 20)
     si_low_dbm = SI_DBM - LOW_DB
-    replica_low_dbm = REPLICA_DBM - LOW_DB
+    replica_low_dbm = bench.replica_dbm - LOW_DB
 
     # SI alone at mid code, then the quadrant from the nominal table
     si = canceller.SiResponse()
@@ -252,7 +268,8 @@ def cancel(bench):
     print(f"cancel: model picks {first}, predicting {predicted:.1f} dB", file=sys.stderr)
 
     # second pass, SI and replica together at full level
-    measured = bench.run("full_1", first, si_dbm=SI_DBM, replica_dbm=REPLICA_DBM, full=True)
+    measured = bench.run("full_1", first, si_dbm=SI_DBM, replica_dbm=bench.replica_dbm,
+                         full=True)
     first_depth = canceller.depth_db(si.at(first), measured)
     print(f"cancel: {first} measures {first_depth:.1f} dB", file=sys.stderr)
 
@@ -262,7 +279,7 @@ def cancel(bench):
     if final == first:
         remainder = measured
     else:
-        remainder = bench.run("full_2", final, si_dbm=SI_DBM, replica_dbm=REPLICA_DBM,
+        remainder = bench.run("full_2", final, si_dbm=SI_DBM, replica_dbm=bench.replica_dbm,
                               full=True)
     depth = canceller.depth_db(si.at(final), remainder)
     print(f"cancel: {final} measures {depth:.1f} dB", file=sys.stderr)
@@ -272,7 +289,8 @@ def cancel(bench):
             "model_error_db": abs(predicted - first_depth), "predicted_db": predicted,
             "code_a": final[0], "code_b": final[1],
             "first_code_a": first[0], "first_code_b": first[1],
-            "si_phase_deg": bench.si_phase, "cpu_s": bench.cpu_seconds}
+            "si_phase_deg": bench.si_phase, "lo_ghz": bench.lo_hz / 1e9,
+            "replica_dbm": bench.replica_dbm, "cpu_s": bench.cpu_seconds}
 
 
 def main():
@@ -282,9 +300,10 @@ def main():
         netlist = os.environ["SIGNOFF_NETLIST"]
         corner = os.environ.get("SIGNOFF_CORNER", "")
         seed = os.environ.get("SIGNOFF_SEED", "")
-        bench = Bench(folder, header, netlist, si_phase_for(corner, seed))
+        lo_hz = float(os.environ.get("SIGNOFF_FLO", LO_HZ))
+        bench = Bench(folder, header, netlist, si_phase_for(corner, seed), lo_hz=lo_hz)
         figures = cancel(bench)
-    except (KeyError, MeasureError, canceller.CodeError) as error:
+    except (KeyError, ValueError, MeasureError, canceller.CodeError) as error:
         print(f"cancel: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -6,7 +6,6 @@ Usage: python3 tools/records.py {crossed,crossed_cancel,r1} [JOBS] [--no-run]
 With --no-run the record is written again from the last runs' folders.
 """
 
-import os
 import subprocess
 import sys
 import time
@@ -54,15 +53,14 @@ def simulate(config, benches, corner, temperature, out, si_phase=None):
     command = ["signoff", "sim", config, *benches, "--corner", corner,
                "--at", f"temp={temperature}", "--samples", "0", "--schematic",
                "--out", str(out.relative_to(ROOT)), "-j", "1"]
-    environment = dict(os.environ)
     label = f"{corner} {temperature} C"
     if si_phase is not None:
-        environment["DELMIX_SI_PHASE"] = f"{si_phase:g}"
+        command += ["--at", f"si_phase={si_phase:g}"]
         label += f", SI {si_phase:g} degrees"
     started_on = commit()
     print(f"records: {label} started: {' '.join(command)}", flush=True)
     started = time.monotonic()
-    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     output = f"commit {started_on}\n" + result.stdout + result.stderr
     out.mkdir(parents=True, exist_ok=True)
     (out / "sim.txt").write_text(output)
