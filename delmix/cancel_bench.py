@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from delmix import canceller, measure
+from delmix import measure, model
 from delmix.measure import MeasureError
 from delmix.post import need, read_params
 
@@ -24,6 +24,9 @@ CARRIER_RANGE = (0.15e9, 1.0e9)
 # first-pass runs sit this far below full level, so the TIAs stay linear
 LOW_DB = 20.0
 MID_CODE = (16, 16)
+# The VM's compression is taken from the replica alone at this magnitude on
+# each axis, small enough that the TIAs stay linear at full level.
+COMPRESSION_STEPS = 2
 
 # SI phase of each run against the replica, in degrees, spread so that the
 # chosen codes fall in every quadrant and on both diagonals; 11.8 degrees
@@ -55,6 +58,16 @@ class Settings:
     def window(self, full):
         return self.full_window if full else self.low_window
 
+    def level_step(self, frequency, period):
+        """Step time and full-level window of a two-level run.
+
+        The step falls on a whole period of the tone, so the added source
+        starts at zero, and the window on whole LO periods after it.
+        """
+        step = math.ceil((self.settle + self.low_window) * frequency) / frequency
+        start = math.ceil((step + self.settle) / period) * period
+        return step, start, start + self.full_window
+
     def harmonics(self, full):
         return self.full_harmonics if full else ()
 
@@ -68,12 +81,12 @@ SETTINGS = Settings()
 # Nominal responses per step at tt, full level, from the low-level replica
 # runs at (16, 8), (8, 16), (-16, -8) and (-8, -16).  They only pick the
 # quadrant of the first pass, which the runs then check.
-NOMINAL = canceller.ReplicaResponse(
+NOMINAL = model.ReplicaResponse(
     u={1: np.array([0.07775 - 0.03230j, 0.03230 + 0.07786j]),
        -1: np.array([-0.07620 + 0.03468j, -0.03463 - 0.07613j])},
     v={1: np.array([-0.03260 - 0.07201j, 0.07199 - 0.03250j]),
        -1: np.array([0.03623 + 0.08050j, -0.08046 + 0.03633j])},
-    droop=canceller.DROOP_START)
+    droop=model.DROOP_START)
 
 DECK = """* delmix cancellation run {name}
 .include {header}
@@ -88,8 +101,9 @@ xlo lo0 lo90 lo180 lo270 lo_phases period={period}
 * SI and replica tones from 50 ohm sources, code pins
 vsi si_source 0 sin(0 {si_amplitude} {frequency} 0 0 {si_phase})
 vrep rep_source 0 sin(0 {rep_amplitude} {frequency} 0 0 0)
+vrep_step rep_drive rep_source sin(0 {step_amplitude} {frequency} {step_delay} 0 0)
 xrf si_source rf board_port
-xrep rep_source rep board_port
+xrep rep_drive rep board_port
 xcode a_sign a4 a3 a2 a1 a0 b_sign b4 b3 b2 b1 b0 code_pins a={a} b={b}
 
 * device under test
@@ -155,41 +169,68 @@ class Bench:
         self.cpu_seconds = 0.0
 
     def run(self, name, code, si_dbm=None, replica_dbm=None, full=False):
-        a, b = canceller.check_code(code)
         settings = self.settings
         stop = settings.settle + settings.window(full)
+        table = self.simulate(name, code, stop, settings.tolerance(full), si_dbm, replica_dbm)
+        return phasors(table, settings.settle, stop, settings.harmonics(full))
+
+    def two_level(self, name, code, replica_dbm):
+        """The replica alone, LOW_DB below replica_dbm and then at it, in one run.
+
+        Returns the phasors of both levels, the low one scaled to full level.
+        """
+        settings = self.settings
+        frequency = self.lo_hz + OFFSET_HZ
+        step, start, stop = settings.level_step(frequency, 1 / self.lo_hz)
+        low_dbm = replica_dbm - LOW_DB
+        added = available_to_amplitude(replica_dbm) - available_to_amplitude(low_dbm)
+        table = self.simulate(name, code, stop, settings.low_reltol, replica_dbm=low_dbm,
+                              step=(added, step))
+        low = phasors(table, settings.settle, settings.settle + settings.low_window)
+        full = phasors(table, start, stop, settings.full_harmonics)
+        return low * 10 ** (LOW_DB / 20), full
+
+    def simulate(self, name, code, stop, tolerance, si_dbm=None, replica_dbm=None,
+                 step=(0.0, 0.0)):
+        a, b = model.check_code(code)
+        settings = self.settings
         deck = DECK.format(
             name=name, header=self.header, netlist=self.netlist, root=ROOT,
             period=1 / self.lo_hz, a=a, b=b, frequency=self.lo_hz + OFFSET_HZ,
             si_amplitude=0 if si_dbm is None else available_to_amplitude(si_dbm),
             rep_amplitude=0 if replica_dbm is None else available_to_amplitude(replica_dbm),
-            si_phase=self.si_phase, stop=stop, reltol=settings.tolerance(full),
+            step_amplitude=step[0], step_delay=step[1],
+            si_phase=self.si_phase, stop=stop, reltol=tolerance,
             max_step=settings.max_step)
         path = self.folder / f"{name}.sp"
         path.write_text(deck)
         print(f"cancel: {name} at code ({a}, {b})", file=sys.stderr, flush=True)
 
-        # run and time
-        before = os.times()
-        with open(self.folder / f"{name}.log", "w") as log:
-            result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder,
-                                    stdout=log, stderr=subprocess.STDOUT)
-        after = os.times()
-        seconds = (after.children_user + after.children_system
-                   - before.children_user - before.children_system)
+        seconds = run_ngspice(self.folder, name)
         self.cpu_seconds += seconds
         print(f"cancel: {name} took {seconds:.0f} CPU s", file=sys.stderr, flush=True)
-
-        # refuse failed or misguided runs
-        if result.returncode != 0:
-            raise MeasureError(f"ngspice failed on {name} (exit {result.returncode})")
-        check_log((self.folder / f"{name}.log").read_text(errors="replace"), name)
         params = read_params(self.folder / f"{name}.params")
         self.ibias.append(need(params, "ibias_i")[0])
 
-        # phasors of both outputs
-        table = measure.read_columns(self.folder / f"{name}.dat", RECORD_COLUMNS)
-        return phasors(table, settings.settle, stop, settings.harmonics(full))
+        return measure.read_columns(self.folder / f"{name}.dat", RECORD_COLUMNS)
+
+
+def run_ngspice(folder, name):
+    """Run name.sp in folder in batch and return its CPU seconds.
+
+    A run that exits non-zero or whose log reports a failure raises.
+    """
+    folder = Path(folder)
+    before = os.times()
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT)
+    after = os.times()
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice failed on {name} (exit {result.returncode})")
+    check_log((folder / f"{name}.log").read_text(errors="replace"), name)
+    return (after.children_user + after.children_system
+            - before.children_user - before.children_system)
 
 
 def check_log(text, name):
@@ -227,66 +268,99 @@ def first_pass(bench):
     replica_low_dbm = bench.replica_dbm - LOW_DB
 
     # SI alone at mid code, then the quadrant from the nominal table
-    si = canceller.SiResponse()
-    si.loads[canceller.loading(MID_CODE)] = bench.run("si_mid", MID_CODE, si_dbm=si_low_dbm) * low
-    guess, _ = canceller.choose_code(si, NOMINAL)
+    si = model.SiResponse()
+    si.loads[model.loading(MID_CODE)] = bench.run("si_mid", MID_CODE, si_dbm=si_low_dbm) * low
+    guess, _ = model.choose_code(si, NOMINAL)
     print(f"cancel: nominal table points to {guess}", file=sys.stderr)
 
     # replica alone in that quadrant
     runs = {}
-    for code in canceller.replica_codes(guess):
+    for code in model.replica_codes(guess):
         runs[code] = bench.run(f"replica_{code[0]}_{code[1]}", code, replica_dbm=replica_low_dbm)
-    replica, misfit = canceller.fit_replica(runs, scale=low)
+    replica, misfit = model.fit_replica(runs, scale=low)
     print(f"cancel: replica fit misfit {misfit:.2e}, droop k {replica.droop:.4f}",
           file=sys.stderr)
 
     # one further replica run when the SI wants the neighbouring quadrant
-    quadrant = (canceller.sign(guess[0]), canceller.sign(guess[1]))
-    _, (free_a, free_b) = canceller.solve(si, replica, quadrant)
+    quadrant = (model.sign(guess[0]), model.sign(guess[1]))
+    _, (free_a, free_b) = model.solve(si, replica, quadrant)
     if min(free_a, free_b) < -0.5:
         if free_a < free_b:
             code = (-quadrant[0] * max(8, round(-free_a)), quadrant[1] * max(0, round(free_b)))
         else:
             code = (quadrant[0] * max(0, round(free_a)), -quadrant[1] * max(8, round(-free_b)))
-        code = tuple(int(np.clip(value, -canceller.CODE_LIMIT, canceller.CODE_LIMIT))
+        code = tuple(int(np.clip(value, -model.CODE_LIMIT, model.CODE_LIMIT))
                      for value in code)
         print(f"cancel: the SI leaves the quadrant of {guess}", file=sys.stderr)
         runs[code] = bench.run(f"replica_{code[0]}_{code[1]}", code, replica_dbm=replica_low_dbm)
-        replica, misfit = canceller.fit_replica(runs, scale=low)
+        replica, misfit = model.fit_replica(runs, scale=low)
         print(f"cancel: replica fit misfit {misfit:.2e}", file=sys.stderr)
 
+    model.write_code_table(bench.folder / "replica_runs.txt",
+                           {code: value * low for code, value in runs.items()})
+
     # SI alone at the code that the fitted replica wants
-    code, _ = canceller.choose_code(si, replica)
-    if canceller.loading(code) not in si.loads:
-        si.loads[canceller.loading(code)] = bench.run("si_load", code, si_dbm=si_low_dbm) * low
-    return si, replica
+    code, _ = model.choose_code(si, replica)
+    if model.loading(code) not in si.loads:
+        si.loads[model.loading(code)] = bench.run("si_load", code, si_dbm=si_low_dbm) * low
+
+    # VM compression, replica alone at a small code of that quadrant
+    small = (model.sign(code[0]) * COMPRESSION_STEPS, model.sign(code[1]) * COMPRESSION_STEPS)
+    gain = model.compression(*bench.two_level("compression", small, bench.replica_dbm), 1.0)
+    print(f"cancel: VM gain at full level over low level at {small}: {gain.real:.5f} "
+          f"{gain.imag:+.5f}j, {model.compression_db(gain):+.3f} dB", file=sys.stderr)
+    return si, replica, Compression(small, gain)
+
+
+@dataclass(frozen=True)
+class Compression:
+    code: tuple
+    gain: complex
+
+    def at(self, replica, code):
+        return model.carried_compression(self.gain, replica, self.code, code)
+
+
+def predict(si, replica, compression):
+    """The model's code and depth, the VM compressed as at that code."""
+    linear_code, linear_depth = model.choose_code(si, replica)
+    gain = compression.at(replica, linear_code)
+    compressed = replica.scaled(gain)
+    code, depth = model.choose_code(si, compressed)
+    return code, depth, compressed, gain, linear_depth
 
 
 def cancel(bench):
-    si, replica = first_pass(bench)
-    first, predicted = canceller.choose_code(si, replica)
-    print(f"cancel: model picks {first}, predicting {predicted:.1f} dB", file=sys.stderr)
+    si, replica, compression = first_pass(bench)
+    first, predicted, replica, gain, linear = predict(si, replica, compression)
+    print(f"cancel: model picks {first}, predicting {predicted:.1f} dB with the VM "
+          f"compressed by {model.compression_db(gain):+.3f} dB ({linear:.1f} dB linear)",
+          file=sys.stderr)
 
     # second pass, SI and replica together at full level
     measured = bench.run("full_1", first, si_dbm=SI_DBM, replica_dbm=bench.replica_dbm,
                          full=True)
-    first_depth = canceller.depth_db(si.at(first), measured)
+    first_depth = model.depth_db(si.at(first), measured)
     print(f"cancel: {first} measures {first_depth:.1f} dB", file=sys.stderr)
 
     # one correction from the measured residual, then the final run
-    final, expected = canceller.correct_code(first, measured, si, replica)
+    final, expected = model.correct_code(first, measured, si, replica)
     print(f"cancel: correction picks {final}, predicting {expected:.1f} dB", file=sys.stderr)
     if final == first:
         remainder = measured
     else:
         remainder = bench.run("full_2", final, si_dbm=SI_DBM, replica_dbm=bench.replica_dbm,
                               full=True)
-    depth = canceller.depth_db(si.at(final), remainder)
+    depth = model.depth_db(si.at(final), remainder)
     print(f"cancel: {final} measures {depth:.1f} dB", file=sys.stderr)
 
     measure.same_draw(bench.ibias)
     return {"cancel_db": depth, "first_cancel_db": first_depth,
             "model_error_db": abs(predicted - first_depth), "predicted_db": predicted,
+            "linear_predicted_db": linear,
+            "quantization_limit_db": model.quantization_limit_db(math.hypot(*final)),
+            "compression_db": model.compression_db(compression.gain),
+            "code_compression_db": model.compression_db(gain),
             "code_a": final[0], "code_b": final[1],
             "first_code_a": first[0], "first_code_b": first[1],
             "si_phase_deg": bench.si_phase, "lo_ghz": bench.lo_hz / 1e9,
@@ -303,7 +377,7 @@ def main():
         lo_hz = float(os.environ.get("SIGNOFF_FLO", LO_HZ))
         bench = Bench(folder, header, netlist, si_phase_for(corner, seed), lo_hz=lo_hz)
         figures = cancel(bench)
-    except (KeyError, ValueError, MeasureError, canceller.CodeError) as error:
+    except (KeyError, ValueError, MeasureError, model.CodeError) as error:
         print(f"cancel: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
