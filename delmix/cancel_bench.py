@@ -233,6 +233,16 @@ def run_ngspice(folder, name):
             - before.children_user - before.children_system)
 
 
+def write_figures(label, figures):
+    """Print figures as "name = value", or refuse them all if one is not finite."""
+    unreadable = [name for name, value in figures.items() if not math.isfinite(value)]
+    if unreadable:
+        print(f"{label}: {', '.join(unreadable)} not finite", file=sys.stderr)
+        return 1
+    print("\n".join(f"{name} = {value:.6g}" for name, value in figures.items()))
+    return 0
+
+
 def check_log(text, name):
     for marker in LOG_FAILURES:
         if marker in text:
@@ -380,9 +390,7 @@ def main():
     except (KeyError, ValueError, MeasureError, model.CodeError) as error:
         print(f"cancel: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return write_figures("cancel", figures)
 
 
 if __name__ == "__main__":

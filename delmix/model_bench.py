@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from delmix import model, post
-from delmix.cancel_bench import run_ngspice
+from delmix.cancel_bench import run_ngspice, write_figures
 from delmix.measure import MeasureError, read_complex_columns
 from delmix.post import need, read_params
 
@@ -176,12 +176,7 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
     results["cpu_s"] = seconds
-    for name, value in results.items():
-        if not math.isfinite(value):
-            print(f"model: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return write_figures("model", results)
 
 
 if __name__ == "__main__":

@@ -623,3 +623,15 @@ def test_noise_deck_refuses_a_deck_without_title_or_control():
         model_bench.noise_deck("h", "n", ".include x\n.control\n.endc\n")
     with pytest.raises(MeasureError, match="control"):
         model_bench.noise_deck("h", "n", "* title\n.include x\n.end\n")
+
+
+@pytest.mark.parametrize("figures", [{"floor_dbm": float("nan"), "nf_db": 13.2},
+                                     {"nf_db": 13.2, "floor_dbm": float("inf")}])
+def test_a_figure_that_is_not_finite_fails_the_bench(figures, capsys):
+    assert cancel_bench.write_figures("model", figures) == 1
+    assert "floor_dbm" in capsys.readouterr().err
+
+
+def test_finite_figures_print_as_name_and_value(capsys):
+    assert cancel_bench.write_figures("model", {"floor_dbm": -87.36, "nf_db": 13.239}) == 0
+    assert capsys.readouterr().out.splitlines() == ["floor_dbm = -87.36", "nf_db = 13.239"]
