@@ -25,8 +25,11 @@ CARRIER_RANGE = (0.15e9, 1.0e9)
 LOW_DB = 20.0
 MID_CODE = (16, 16)
 # The VM's compression is taken from the replica alone at this magnitude on
-# each axis, small enough that the TIAs stay linear at full level.
+# each axis, small enough that the TIAs stay linear at full level, and at a
+# lower level this far below it.  Its response 20 dB down was too small to
+# fit within a percent at reltol 1e-3.
 COMPRESSION_STEPS = 2
+COMPRESSION_LOW_DB = 6.0
 
 # SI phase of each run against the replica, in degrees, spread so that the
 # chosen codes fall in every quadrant and on both diagonals; 11.8 degrees
@@ -174,21 +177,21 @@ class Bench:
         table = self.simulate(name, code, stop, settings.tolerance(full), si_dbm, replica_dbm)
         return phasors(table, settings.settle, stop, settings.harmonics(full))
 
-    def two_level(self, name, code, replica_dbm):
-        """The replica alone, LOW_DB below replica_dbm and then at it, in one run.
+    def two_level(self, name, code, replica_dbm, below_db):
+        """The replica alone, below_db under replica_dbm and then at it, in one run.
 
         Returns the phasors of both levels, the low one scaled to full level.
         """
         settings = self.settings
         frequency = self.lo_hz + OFFSET_HZ
         step, start, stop = settings.level_step(frequency, 1 / self.lo_hz)
-        low_dbm = replica_dbm - LOW_DB
+        low_dbm = replica_dbm - below_db
         added = available_to_amplitude(replica_dbm) - available_to_amplitude(low_dbm)
         table = self.simulate(name, code, stop, settings.low_reltol, replica_dbm=low_dbm,
                               step=(added, step))
         low = phasors(table, settings.settle, settings.settle + settings.low_window)
         full = phasors(table, start, stop, settings.full_harmonics)
-        return low * 10 ** (LOW_DB / 20), full
+        return low * 10 ** (below_db / 20), full
 
     def simulate(self, name, code, stop, tolerance, si_dbm=None, replica_dbm=None,
                  step=(0.0, 0.0)):
@@ -316,8 +319,9 @@ def first_pass(bench):
 
     # VM compression, replica alone at a small code of that quadrant
     small = (model.sign(code[0]) * COMPRESSION_STEPS, model.sign(code[1]) * COMPRESSION_STEPS)
-    gain = model.compression(*bench.two_level("compression", small, bench.replica_dbm), 1.0)
-    print(f"cancel: VM gain at full level over low level at {small}: {gain.real:.5f} "
+    levels = bench.two_level("compression", small, bench.replica_dbm, COMPRESSION_LOW_DB)
+    gain = model.full_level_compression(model.compression(*levels, 1.0), COMPRESSION_LOW_DB)
+    print(f"cancel: VM gain at full level at {small}: {gain.real:.5f} "
           f"{gain.imag:+.5f}j, {model.compression_db(gain):+.3f} dB", file=sys.stderr)
     return si, replica, Compression(small, gain)
 
@@ -331,21 +335,17 @@ class Compression:
         return model.carried_compression(self.gain, replica, self.code, code)
 
 
-def predict(si, replica, compression):
-    """The model's code and depth, the VM compressed as at that code."""
-    linear_code, linear_depth = model.choose_code(si, replica)
-    gain = compression.at(replica, linear_code)
-    compressed = replica.scaled(gain)
-    code, depth = model.choose_code(si, compressed)
-    return code, depth, compressed, gain, linear_depth
-
-
 def cancel(bench):
     si, replica, compression = first_pass(bench)
-    first, predicted, replica, gain, linear = predict(si, replica, compression)
-    print(f"cancel: model picks {first}, predicting {predicted:.1f} dB with the VM "
-          f"compressed by {model.compression_db(gain):+.3f} dB ({linear:.1f} dB linear)",
-          file=sys.stderr)
+    first, predicted = model.choose_code(si, replica)
+
+    # Judge the agreement on the linear prediction and print the compressed one
+    # beside it.  Carrying the measured compression moved the prediction away
+    # from the transistors at tt (channel model note, Distortion).
+    gain = compression.at(replica, first)
+    compressed = model.depth_db(si.at(first), si.at(first) + replica.scaled(gain).at(first))
+    print(f"cancel: model picks {first}, predicting {predicted:.1f} dB, or {compressed:.1f} dB "
+          f"with the VM compressed by {model.compression_db(gain):+.3f} dB", file=sys.stderr)
 
     # second pass, SI and replica together at full level
     measured = bench.run("full_1", first, si_dbm=SI_DBM, replica_dbm=bench.replica_dbm,
@@ -367,7 +367,7 @@ def cancel(bench):
     measure.same_draw(bench.ibias)
     return {"cancel_db": depth, "first_cancel_db": first_depth,
             "model_error_db": abs(predicted - first_depth), "predicted_db": predicted,
-            "linear_predicted_db": linear,
+            "compressed_predicted_db": compressed,
             "quantization_limit_db": model.quantization_limit_db(math.hypot(*final)),
             "compression_db": model.compression_db(compression.gain),
             "code_compression_db": model.compression_db(gain),

@@ -377,6 +377,17 @@ def compression(low, full, scale):
     return complex(np.vdot(low, full) / np.vdot(low, low))
 
 
+def full_level_compression(gain, below_db):
+    """Full-level gain from the gain between full level and below_db under it.
+
+    A third-order compression grows with the square of the amplitude, so
+    the lower level keeps 10^(-below_db / 10) of it.
+    """
+    if below_db <= 0:
+        raise ValueError(f"the lower level must lie below full level, got {below_db} dB")
+    return 1 + (complex(gain) - 1) / (1 - 10 ** (-below_db / 10))
+
+
 def compression_db(gain):
     return 20 * math.log10(abs(gain))
 

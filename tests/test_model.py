@@ -237,6 +237,16 @@ def test_compression_recovers_a_known_gain(gain):
     assert model.compression_db(gain) == pytest.approx(20 * math.log10(abs(gain)))
 
 
+@pytest.mark.parametrize("below_db, share", [(6.0, 1 - 10 ** -0.6), (20.0, 0.99)])
+def test_full_level_compression_of_a_third_order_term(below_db, share):
+    # 1% at full level leaves share of it between the two levels
+    between = 1 - 0.01 * share
+    assert model.full_level_compression(between, below_db) == pytest.approx(0.99)
+    assert model.full_level_compression(1 + 0.002j * share, below_db) == pytest.approx(1 + 0.002j)
+    with pytest.raises(ValueError):
+        model.full_level_compression(0.99, 0.0)
+
+
 def test_compression_weights_the_larger_output():
     low = np.array([1.0, 0.01])
     full = np.array([0.98, 0.0102])
@@ -531,10 +541,10 @@ class SyntheticBench(cancel_bench.Bench):
 @pytest.mark.parametrize("gain", [0.97 * np.exp(0.02j), 1.01 * np.exp(-0.01j)])
 def test_two_level_run_measures_the_compression(gain):
     bench = SyntheticBench(gain)
-    low, full = bench.two_level("compression", (2, -2), -6.0)
+    low, full = bench.two_level("compression", (2, -2), -6.0, 6.0)
     assert model.compression(low, full, 1.0) == pytest.approx(gain, abs=2e-4)
     name, code, stop, tolerance, replica_dbm, (added, delay) = bench.runs[0]
-    assert replica_dbm == pytest.approx(-6.0 - cancel_bench.LOW_DB)
+    assert replica_dbm == pytest.approx(-12.0)
     # the step lands on a whole tone period, the full-level window after it
     frequency = bench.lo_hz + cancel_bench.OFFSET_HZ
     assert delay * frequency == pytest.approx(round(delay * frequency), abs=1e-9)
