@@ -194,7 +194,50 @@ def rounding_depth_db(ideal):
     return 20 * math.log10(abs(ideal) / error)
 
 
-# Code tables
+# Distortion
+
+def compression(low, full, scale):
+    """Complex gain of a full-level response over a low-level one.
+
+    low and full are the (I, Q) phasors of one code at two levels and
+    scale the ratio of the levels.  The two outputs are averaged,
+    weighted by their size.
+    """
+    low = _vector(low, "low-level response") * scale
+    full = _vector(full, "full-level response")
+    if np.any(low == 0):
+        raise CodeError("the low-level response is zero on one output")
+    return complex(np.vdot(low, full) / np.vdot(low, low))
+
+
+def full_level_compression(gain, below_db):
+    """Full-level gain from the gain between full level and below_db under it.
+
+    A third-order compression grows with the square of the amplitude, so
+    the lower level keeps 10^(-below_db / 10) of it.
+    """
+    if below_db <= 0:
+        raise ValueError(f"the lower level must lie below full level, got {below_db} dB")
+    return 1 + (complex(gain) - 1) / (1 - 10 ** (-below_db / 10))
+
+
+def compression_db(gain):
+    return 20 * math.log10(abs(gain))
+
+
+def carried_compression(gain, replica, measured_code, code):
+    """The VM's compression at code, from its gain measured at another code.
+
+    The compression grows with the square of the VM nodes' swing, and
+    the droop g(|a| + |b|) is that swing's share at each loading, so the
+    measured departure from 1 is scaled by |g(code) / g(measured_code)|^2.
+    A VM node of constant load has no droop and needs no scaling.
+    """
+    ratio = abs(replica.g(loading(code)) / replica.g(loading(measured_code)))
+    return 1 + (complex(gain) - 1) * ratio ** 2
+
+
+# Codes and the canceller's choice
 
 CODE_LIMIT = 31
 HALVES = (1, -1)
@@ -359,49 +402,6 @@ class ReplicaResponse:
         if b:
             total = total + abs(b) * self.v[sign(b)]
         return self.g(abs(a) + abs(b)) * total
-
-
-# Distortion
-
-def compression(low, full, scale):
-    """Complex gain of a full-level response over a low-level one.
-
-    low and full are the (I, Q) phasors of one code at two levels and
-    scale the ratio of the levels.  The two outputs are averaged,
-    weighted by their size.
-    """
-    low = _vector(low, "low-level response") * scale
-    full = _vector(full, "full-level response")
-    if np.any(low == 0):
-        raise CodeError("the low-level response is zero on one output")
-    return complex(np.vdot(low, full) / np.vdot(low, low))
-
-
-def full_level_compression(gain, below_db):
-    """Full-level gain from the gain between full level and below_db under it.
-
-    A third-order compression grows with the square of the amplitude, so
-    the lower level keeps 10^(-below_db / 10) of it.
-    """
-    if below_db <= 0:
-        raise ValueError(f"the lower level must lie below full level, got {below_db} dB")
-    return 1 + (complex(gain) - 1) / (1 - 10 ** (-below_db / 10))
-
-
-def compression_db(gain):
-    return 20 * math.log10(abs(gain))
-
-
-def carried_compression(gain, replica, measured_code, code):
-    """The VM's compression at code, from its gain measured at another code.
-
-    The compression grows with the square of the VM nodes' swing, and
-    the droop g(|a| + |b|) is that swing's share at each loading, so the
-    measured departure from 1 is scaled by |g(code) / g(measured_code)|^2.
-    A VM node of constant load has no droop and needs no scaling.
-    """
-    ratio = abs(replica.g(loading(code)) / replica.g(loading(measured_code)))
-    return 1 + (complex(gain) - 1) * ratio ** 2
 
 
 def _half_axes(codes):

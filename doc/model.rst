@@ -1,0 +1,242 @@
+Channel model
+=============
+
+The model of the channel is delmix/model.py.  It holds the conversion
+gain, the noise floor with the LO phase noise that the SI keeps, the code
+quantization, the compression of the vector modulator (VM) and the
+canceller's code choice, as one set of equations whose parameters come
+from block runs at the same corner and mismatch sample.  Two benches use
+it.  The model bench (``python3 -m delmix.model_bench``) runs the
+operating-point, AC and noise analyses that the gain, noise and floor
+need, and prints the floor row's figure.  The cancel bench fits the
+canceller's half-axis responses and the VM's compression from its own
+transients, and takes its code choice and predicted depth from the model.
+
+Gain
+----
+
+The mixer works in current mode.  A source of EMF V_s drives the RF
+current through the source, the conducting switch and the virtual ground
+that the mixer transforms to rf::
+
+   I_RF = V_s / (R_s + R_sw + gamma R_B),   gamma = 2 / pi^2
+
+The I path takes 0.45 I_RF (the fundamental of the difference of two
+opposite 25% pulse trains, halved by the product) into 2 R_F, so the gain
+from the available voltage V_s / 2 to the differential I output is::
+
+   G = 0.45 x 2 R_F x W(x) / (R_s + R_sw + gamma R_B)
+
+At low carriers the on-time is no longer short against (R_s + R_sw) C, and
+C_BB takes the charge of an exponential window rather than a current.
+W(x) is the window's fundamental over that of a current-mode switch, with
+theta = 2 pi x 0.25::
+
+   x = T_on / ((R_s + R_sw) C_node)
+   W(x) = | (exp(-j theta) - exp(-x)) / (x - j theta) | / | (exp(-j theta) - 1) / (-j theta) |
+
+Noise and floor
+---------------
+
+The noise figure F is the nf bench's estimate on the linear equivalent
+(the deck benches/nf.sp, run by the model bench behind the corner's header
+and the extracted netlist), the worse of the 0.15 and 1 GHz LO.  The
+input-referred floor in B = 5 MHz is the thermal floor plus the phase
+noise that the SI keeps::
+
+   floor = k T_0 B F + P_SI x S,   T_0 = 290 K,  P_SI = -18 dBm
+
+The residual tone is excluded.  The canceller removes the SI's tone but
+none of its phase noise, because the replica passes the receiver's own LO
+and carries none, so S applies to the whole SI at any depth.
+
+LO phase noise
+--------------
+
+The LO phase noise is L(f) = A / f^2, falling at 20 dB per decade, with A
+set so that it integrates to -38 dBc from f_low to B.  With a shared LO an
+SI delayed by tau keeps the share 4 sin^2(pi f tau) of it at offset f, and
+with separate LOs it keeps all of it::
+
+   S = integral from f_low to B of 4 sin^2(pi f tau) A / f^2 df
+
+Most of the -38 dBc sits near f_low, where a 115 ns delay decorrelates
+almost nothing, so f_low decides the delayed floor.  The model states it
+once, f_low = 300 Hz, which reproduces the shared-clock row of the
+co-integrated transmitter and shared-LO phase-noise paper (Section III,
+Table III: 115 ns delay, -18 dBm SI, 27 dB cancellation, 3.3 dB over a
+-88.5 dBm floor in 12 MHz).  The model gives 3.25 dB there.  A lower edge
+of 200 Hz gives 2.4 dB and one of 400 Hz 4.0 dB, and from 100 kHz a
+115 ns SI keeps -7.3 dB of the phase noise and the delmix floor would read
+-63 dBm.  With f_low = 300 Hz and B = 5 MHz a 115 ns SI keeps -70.5 dBc,
+which is -88.5 dBm.  The floor is printed for a short SI path (no delay)
+and for a 115 ns one, and floor_dbm is the worse.
+
+Code quantization
+-----------------
+
+The canceller's weight is a + jb with sign and five bits on each axis.
+An ideal complex code of magnitude M rounds with an error of at most half
+a step on each axis, 0.707 in all, so the depth at the worst SI phase is::
+
+   D_q = 20 log10(M / 0.707)
+
+This is 27.1 dB at M = 16 and 29.9 dB at M = 22.  The depth at any code
+comes from the half-axis responses of the replica, which the cancel bench
+fits from its low-level runs (one complex response per code step for each
+half-axis and output, with a complex droop g(s) = 1 / (1 + k s) in the
+loading s = \|a\| + \|b\|), and from the SI response by loading::
+
+   R(a, b) = g(|a| + |b|) (|a| u(sign a) + |b| v(sign b))
+   depth(a, b) = min over I and Q of 20 log10(|SI| / |SI(s) + R(a, b)|)
+
+A code table (codes with their I and Q responses, as the bench writes
+replica_runs.txt) is refused with an error that names a wrong length, a
+non-number, a code beyond 31 or unequal I and Q entries.
+
+Distortion
+----------
+
+The first pass runs 20 dB below full level, so the TIAs stay linear.  At
+full level the VM compresses, about 1% at tt by the cancel accuracy
+record.  The cancel bench measures it in one added transient: the replica
+alone at a code of magnitude 2 on each axis of the chosen quadrant, small
+enough that the TIAs stay linear at full level.  The replica sits 6 dB
+below full level for 200 ns and then steps to full level on a whole
+period of the tone.  The first level is fitted over 100 to 200 ns, the
+second over 200 ns after a further 100 ns of settling.  A third-order
+compression grows with the square of the amplitude, so the ratio of the
+two, scaled by their levels, holds 1 - 10^(-0.6) of the full-level
+compression::
+
+   C_measured = 1 + (ratio - 1) / (1 - 10^(-0.6))
+
+The compression grows with the square of the VM nodes' swing, and g(s) is
+that swing's share at each loading, so the model carries it to a code c
+as::
+
+   C(c) = 1 + (C_measured - 1) |g(c) / g(measured code)|^2
+
+With a VM node of constant load, g is 1 and the measured compression
+applies at every code.  The bench prints C_measured (compression_db),
+C at the first code (code_compression_db) and the depth that the model
+predicts at the first code with the replica scaled by it
+(compressed_predicted_db).  The agreement row is judged on the linear
+prediction (predicted_db), because the compressed one moved away from the
+transistors in the run below.  The SI path's compression is not carried.
+
+Parameters
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt value
+     - Source
+   * - R_s
+     - 50 ohm
+     - board source
+   * - R_sw
+     - 8.85 ohm
+     - model bench, AC at 1 kHz into rf with lo_p held high: v(rf) - v(sum_p)
+   * - R_F
+     - 1998 ohm
+     - model bench, the same run: differential output over the current
+   * - R_B
+     - 1.79 ohm
+     - model bench, the same run: differential virtual ground over the current
+   * - C_node
+     - 40.6 pF at 1 GHz
+     - model bench, AC at the carrier: the virtual ground's reactance (C_BB,
+       the pair and the wiring)
+   * - F
+     - 13.24 dB
+     - model bench, noise runs of the nf bench's linear equivalent
+   * - L(f)
+     - -38 dBc, 300 Hz to 5 MHz, 1/f^2
+     - stated in the model
+   * - P_SI, tau
+     - -18 dBm; 0 and 115 ns
+     - specification and the phase-noise paper
+   * - u, v, k
+     - per run
+     - cancel bench, replica alone at three or four codes at low level
+   * - SI by loading
+     - per run
+     - cancel bench, SI alone at mid code and at the code the fit wants
+   * - C_measured
+     - per run
+     - cancel bench, the two-level replica run
+
+Model bench
+-----------
+
+You run it with ``signoff sim signoff/delmix.toml model --corner CORNER``.
+It writes two decks in its run folder, both beginning with the sign-off's
+header and netlist, so that the extracted rx_path wins over the schematic
+that cells/delmix.spice includes.  The block deck holds the bias and the
+I path with its next-stage load and the LO stopped in lo_p, and makes an
+operating point (checked for the running state) and AC runs at 1 kHz,
+0.15 GHz and 1 GHz.  The noise deck is benches/nf.sp with its includes
+made absolute.  The bench exits non-zero when ngspice fails, its log
+reports an error, an operating point is not the running one, or a figure
+cannot be read.
+
+The figures below come from commit 658d135 with
+``signoff sim signoff/delmix.toml model --corner CORNER``, on the
+extracted I path with the vm and bias schematics.  The gain is the
+model's, at 1 GHz and at 0.15 GHz.  The NF is the nf bench's deck at the
+corner's own temperature.  CPU is the bench's own count for both decks,
+with other simulations sharing the cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - floor_dbm (115 ns SI)
+     - -87.37
+     - -87.36
+     - -87.26
+   * - floor, short SI path
+     - -93.75
+     - -93.71
+     - -93.32
+   * - NF (dB)
+     - 13.24
+     - 13.27
+     - 13.67
+   * - model gain, 1 GHz (dB)
+     - 29.20
+     - 30.03
+     - 28.12
+   * - model gain, 0.15 GHz (dB)
+     - 26.56
+     - 27.63
+     - 25.27
+   * - R_sw, R_F, R_B (ohm)
+     - 8.85, 1998, 1.79
+     - 9.21, 2204, 1.78
+     - 8.34, 1765, 3.16
+   * - OTA gain (dB)
+     - 60.9
+     - 61.8
+     - 55.0
+   * - C_node at 1 GHz (pF)
+     - 40.6
+     - 42.9
+     - 37.8
+   * - CPU (s)
+     - 3.9
+     - 7.5
+     - 5.1
+
+The floor row (at most -80 dBm) is met at every corner with about 7 dB to
+spare, set by the 115 ns path.  The gain bench read 28.41 dB at tt 27 C
+(cpu record, f2d1c84), so the model reads 0.8 dB high there.  It leaves out
+the LO edges, the Q path's switches on rf and the share of the signal that
+the DAC slices take.  The quantization limit that the bench prints is the
+analytic one at magnitude 16, the smallest that the replica level allows.
