@@ -84,8 +84,8 @@ def noise_deck(header, netlist, text=None):
     body = []
     for line in lines[1:]:
         match = INCLUDE.match(line)
-        if match and not os.path.isabs(match.group(2)):
-            line = match.group(1) + str((NF_DECK.parent / match.group(2)).resolve())
+        if match and not os.path.isabs(match.group(2).strip('"')):
+            line = match.group(1) + str((NF_DECK.parent / match.group(2).strip('"')).resolve())
         body.append(line)
     head = ["* delmix model noise of the linear equivalent", f".include {header}",
             f".include {netlist}"]

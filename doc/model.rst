@@ -240,3 +240,108 @@ spare, set by the 115 ns path.  The gain bench read 28.41 dB at tt 27 C
 the LO edges, the Q path's switches on rf and the share of the signal that
 the DAC slices take.  The quantization limit that the bench prints is the
 analytic one at magnitude 16, the smallest that the replica level allows.
+
+Cancel bench at tt
+------------------
+
+The cancel bench ran with ``signoff sim signoff/delmix.toml cancel --corner
+tt --samples 0`` (SI at 0 degrees, 0.5 GHz LO) on the extracted I path with
+the vm and bias schematics.  The first run carried the compression into
+the prediction and took its reference 20 dB below full level.  The second
+is the bench as committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 658d135
+     - 34f511e
+   * - Replica fit misfit, droop k
+     - 1.6e-3, 0.060 + 0.033j
+     - RUN2_FIT
+   * - First code, predicted_db (linear)
+     - (-19, 3), 32.22 dB
+     - RUN2_FIRST
+   * - compressed_predicted_db
+     - 30.68 dB (the row's figure in this run)
+     - RUN2_COMPRESSED
+   * - first_cancel_db
+     - 33.34 dB
+     - RUN2_FIRSTDB
+   * - model_error_db
+     - 2.66 dB, missed (1.12 dB on the linear prediction)
+     - RUN2_ERROR
+   * - Final code, cancel_db
+     - (-20, 3), 40.42 dB
+     - RUN2_FINAL
+   * - quantization_limit_db
+     - 29.13 dB
+     - RUN2_QUANT
+   * - compression_db, code_compression_db
+     - -0.099 dB, -0.026 dB
+     - RUN2_COMP
+   * - cpu_s
+     - 2,412 (compression run 403)
+     - RUN2_CPU
+
+The compression run's reference at 20 dB below full level was too small
+to fit (design failure note: carried VM compression moves the prediction
+away from the transistors), and the first pass's error at the first code
+differed between the outputs: the linear model put I at 32.2 dB and Q at
+37.5 dB against 33.6 and 33.3 dB measured.  A common gain on the replica
+cannot remove both, so the agreement stays on the linear prediction.
+
+Planted fault
+-------------
+
+The fault vcm_divider_tap ties the middle resistor of the bias cell's vcm
+divider to vdd instead of the top resistor's tap, so vcm sits at vdd/2.
+It is caught by the agreement row.  With the fault at tt the cancel run on
+658d135 measured the VM's gain at (-2, 2) as 0.851 (-1.40 dB), its first
+code (-16, 2) measured 17.6 dB, and the full-level residual there implies a
+replica gain of 0.838 on both outputs, about 16% of compression that the
+low-level first pass cannot see.  On 34f511e the same fault gave
+RUN_FAULT.
+
+No circuit slip that was tried moves the floor row past -80 dBm.  With
+the 115 ns path the floor passes -80 dBm only when F exceeds about 26 dB,
+13 dB above the design.  The model bench on scratch copies gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slip (cells/bias.spice)
+     - Corner
+     - NF (dB)
+     - floor_dbm
+   * - core resistor ten times long (l = 156)
+     - tt
+     - 17.3
+     - -86.0
+   * - I-path bias mirror a tenth as wide (w = 1.6)
+     - tt
+     - 20.3
+     - -84.5
+   * - I-path bias mirror with its source on the core resistor
+     - tt
+     - 18.7
+     - -85.4
+   * - vcm divider tap on vdd (the planted fault)
+     - tt, ss
+     - 14.7, 17.3
+     - -87.0, -86.0
+
+The fault therefore costs one cancel run at tt in CI, about 40 CPU-minutes
+on this machine.
+
+Not run
+-------
+
+The model bench ran at the three corners' own temperatures only, which is
+where the floor row is judged.  The cancel bench with the compression run
+ran at tt on the nominal sample only.  ss, ff, the mismatch samples, the
+other carriers and the eight-phase record were not run with it, so the
+compression and the agreement there are not known.  The model's gain was
+compared with the gain bench at tt 27 C only, from the CPU record.  The
+planted fault was not run at ss or ff, where the agreement row is not
+judged.

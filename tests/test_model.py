@@ -628,6 +628,11 @@ def test_noise_deck_puts_the_header_and_netlist_first():
     assert "noise v(out_i_p,out_i_n)" in deck
 
 
+def test_noise_deck_resolves_a_quoted_include():
+    deck = model_bench.noise_deck("h", "n", '* title\n.include "board.spice"\n.control\n.endc\n')
+    assert f".include {model_bench.ROOT / 'benches' / 'board.spice'}" in deck.splitlines()
+
+
 def test_noise_deck_refuses_a_deck_without_title_or_control():
     with pytest.raises(MeasureError, match="title"):
         model_bench.noise_deck("h", "n", ".include x\n.control\n.endc\n")
