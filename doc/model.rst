@@ -183,9 +183,10 @@ made absolute.  The bench exits non-zero when ngspice fails, its log
 reports an error, an operating point is not the running one, or a figure
 cannot be read.
 
-The figures below come from commit 658d135 with
+The figures below come from commit 6869097 with
 ``signoff sim signoff/delmix.toml model --corner CORNER``, on the
-extracted I path with the vm and bias schematics.  The gain is the
+extracted I path with the vm and bias schematics.  Commit 658d135 gave
+the same figures.  The gain is the
 model's, at 1 GHz and at 0.15 GHz.  The NF is the nf bench's deck at the
 corner's own temperature.  CPU is the bench's own count for both decks,
 with other simulations sharing the cores.
@@ -230,9 +231,9 @@ with other simulations sharing the cores.
      - 42.9
      - 37.8
    * - CPU (s)
-     - 3.9
-     - 7.5
-     - 5.1
+     - 3.4
+     - 5.4
+     - 3.4
 
 The floor row (at most -80 dBm) is met at every corner with about 7 dB to
 spare, set by the 115 ns path.  The gain bench read 28.41 dB at tt 27 C
@@ -258,50 +259,68 @@ is the bench as committed.
      - 34f511e
    * - Replica fit misfit, droop k
      - 1.6e-3, 0.060 + 0.033j
-     - RUN2_FIT
+     - 1.6e-3, 0.060 + 0.033j
    * - First code, predicted_db (linear)
      - (-19, 3), 32.22 dB
-     - RUN2_FIRST
+     - (-19, 3), 32.22 dB
    * - compressed_predicted_db
      - 30.68 dB (the row's figure in this run)
-     - RUN2_COMPRESSED
+     - 29.89 dB
    * - first_cancel_db
      - 33.34 dB
-     - RUN2_FIRSTDB
+     - 33.34 dB
    * - model_error_db
      - 2.66 dB, missed (1.12 dB on the linear prediction)
-     - RUN2_ERROR
+     - 1.12 dB, met
    * - Final code, cancel_db
      - (-20, 3), 40.42 dB
-     - RUN2_FINAL
+     - (-20, 3), 40.42 dB
    * - quantization_limit_db
      - 29.13 dB
-     - RUN2_QUANT
+     - 29.13 dB
    * - compression_db, code_compression_db
      - -0.099 dB, -0.026 dB
-     - RUN2_COMP
+     - -0.350 dB, -0.090 dB
    * - cpu_s
      - 2,412 (compression run 403)
-     - RUN2_CPU
+     - 2,407 (compression run 430)
 
-The compression run's reference at 20 dB below full level was too small
-to fit (design failure note: carried VM compression moves the prediction
-away from the transistors), and the first pass's error at the first code
-differed between the outputs: the linear model put I at 32.2 dB and Q at
-37.5 dB against 33.6 and 33.3 dB measured.  A common gain on the replica
-cannot remove both, so the agreement stays on the linear prediction.
+Both runs chose the same codes from identical first-pass runs, so only
+the compression run and the prediction that the row takes differ.  The
+rows function_tt, function and agreement are met at tt in the
+second run.  The first pass's error at the first code differs between the
+outputs: the linear model put I at 32.2 dB and Q at 37.5 dB against 33.6
+and 33.3 dB measured.  A common gain on the replica cannot remove both,
+and any compression lowers the I output's predicted depth further, so
+the agreement stays on the linear prediction.  The compression run's
+reference, in the first 200 ns of the run, has not settled on the I
+output either (design failure note: carried VM compression moves the
+prediction away from the transistors).  The compression at the small
+code, -0.35 dB, carried to (-19, 3) gives -0.09 dB, about 1%, which is
+the size that the cancel accuracy record found there.
 
 Planted fault
 -------------
 
 The fault vcm_divider_tap ties the middle resistor of the bias cell's vcm
 divider to vdd instead of the top resistor's tap, so vcm sits at vdd/2.
-It is caught by the agreement row.  With the fault at tt the cancel run on
-658d135 measured the VM's gain at (-2, 2) as 0.851 (-1.40 dB), its first
-code (-16, 2) measured 17.6 dB, and the full-level residual there implies a
-replica gain of 0.838 on both outputs, about 16% of compression that the
-low-level first pass cannot see.  On 34f511e the same fault gave
-RUN_FAULT.
+It is aimed at the agreement row.  With the fault at tt a cancel run on
+658d135, stopped after its first full-level run, measured the VM's gain
+at (-2, 2) as 0.851 (-1.40 dB), and its first code (-16, 2) measured
+17.6 dB.  The full-level residual there implies a replica gain of 0.838
+on both outputs, about 16% of compression that the low-level first pass
+cannot see.
+
+On 34f511e, with ``signoff sim signoff/delmix.toml cancel --corner tt
+--samples 0`` on a scratch copy with the patch applied, the model picked
+(-15, 2) and predicted 32.13 dB, the full-level run measured 15.78 dB, and
+model_error_db read 16.35 dB against the 2 dB of the row.  The correction
+still reached 30.43 dB at (-20, 2), so the cancel bench's other rows are
+met.  The compression run read -1.91 dB at (-2, 2), and the prediction
+with it carried, 23.33 dB, lay nearer the transistors than the linear
+one.  The unpatched design met the row at 1.12 dB in the run above.  The
+model bench's NF with the fault, 17.3 dB at ss, shows that the nf row
+would catch it there too.
 
 No circuit slip that was tried moves the floor row past -80 dBm.  With
 the 115 ns path the floor passes -80 dBm only when F exceeds about 26 dB,

@@ -22,13 +22,18 @@ Cause
   (29.7 dB at 0.99).
 
 Fix
-  The compression run takes its reference 6 dB below full level, where the
-  small code's output is half its full-level swing, and scales the
-  difference by the third-order law to full level.  The agreement row is
-  judged on the linear prediction, as before, and the prediction with the
-  compression carried is printed beside it as compressed_predicted_db.
+  The agreement row is judged on the linear prediction, as before, and the
+  prediction with the compression carried is printed beside it as
+  compressed_predicted_db.  The compression run takes its reference 6 dB
+  below full level, where the small code's output is half its full-level
+  swing, and scales the difference by the third-order law to full level.
 
 Not fixed
-  The prediction does not carry the compression, which the plan asks for,
-  until the first pass's error on each output is understood.  It was seen
-  on one run at one corner.
+  The reference still sits in the first 200 ns of the run.  In the run of
+  34f511e its fit on the I output moved by up to 8% between windows of 60
+  to 200, 100 to 200 and 140 to 200 ns, against 0.5% on the Q output and
+  0.3% for the full-level part, so a slow start transient on the I output
+  remains in it.  The printed compression is not yet a measurement to
+  rely on, and the prediction does not carry it, which the plan asks for,
+  until the reference settles and the first pass's error on each output is
+  understood.  It was seen at tt on the nominal sample only.
