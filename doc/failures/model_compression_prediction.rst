@@ -32,8 +32,13 @@ Not fixed
   The reference still sits in the first 200 ns of the run.  In the run of
   34f511e its fit on the I output moved by up to 8% between windows of 60
   to 200, 100 to 200 and 140 to 200 ns, against 0.5% on the Q output and
-  0.3% for the full-level part, so a slow start transient on the I output
-  remains in it.  The printed compression is not yet a measurement to
-  rely on, and the prediction does not carry it, which the plan asks for,
-  until the reference settles and the first pass's error on each output is
-  understood.  It was seen at tt on the nominal sample only.
+  0.3% for the full-level part.  A longer settling does not cure it: the
+  same deck run by hand in ngspice with the reference held from 0 to
+  400 ns gave fits over 100 ns windows from 100 to 400 ns that moved by up
+  to 6% on the Q output and 5% on the I output.  Each window is a quarter
+  of the offset period, and a slow wobble of a few millivolts on the small
+  code's output stays in it.  The printed compression is not yet a
+  measurement to rely on.  The prediction does not carry it, as the Model
+  section of the plan asks, until the reference is taken over a longer
+  window and the first pass's error on each output is understood.  It was
+  seen at tt on the nominal sample only.
