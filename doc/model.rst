@@ -237,7 +237,7 @@ with other simulations sharing the cores.
 
 The floor row (at most -80 dBm) is met at every corner with about 7 dB to
 spare, set by the 115 ns path.  The gain bench read 28.41 dB at tt 27 C
-(cpu record, f2d1c84), so the model reads 0.8 dB high there.  It leaves out
+(the CPU record of the benches, f2d1c84), so the model reads 0.8 dB high there.  It leaves out
 the LO edges, the Q path's switches on rf and the share of the signal that
 the DAC slices take.  The quantization limit that the bench prints is the
 analytic one at magnitude 16, the smallest that the replica level allows.
