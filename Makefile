@@ -5,7 +5,8 @@ PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all typical cells test pytest signoff pending r1 r8 crossed crossed-cancel cpu clean
+.PHONY: all typical cells test pytest signoff pending r8 r9 carriers corners-cancel crossed \
+  crossed-cancel reference cpu clean
 
 # whole channel at the typical corner, every bench, progress as it runs
 all: typical
@@ -46,10 +47,6 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# R1: chosen code magnitudes at tt and ss 85 C, SI at 0 and 45 degrees
-r1: layout
-	$(PYTHON) tools/records.py r1
-
 # R8: four-phase gain against a 16-phase sweep at ss -40 C
 r8: layout
 	$(PYTHON) tools/r8_sweep.py
@@ -62,9 +59,31 @@ crossed: layout
 crossed-cancel: layout
 	$(PYTHON) tools/records.py crossed_cancel 4
 
-# CPU seconds of every bench run of the last sign-off
+# the extracted I path, drawn once for the cancel records so that a record
+# started beside a running one leaves its netlist alone
+build/layout/rx_path.sim.spice:
+	$(MAKE) layout
+
+# R9: cancellation at eight SI phases at tt, 0.5 GHz
+r9: build/layout/rx_path.sim.spice
+	$(PYTHON) tools/records.py r9 3
+
+# the canceller at 0.15 and 1 GHz at the diagonal SI phases
+carriers: build/layout/rx_path.sim.spice
+	$(PYTHON) tools/records.py carriers 3
+
+# the canceller at slow hot and fast cold
+corners-cancel: build/layout/rx_path.sim.spice
+	$(PYTHON) tools/records.py corners_cancel 3
+
+# this machine's speed, from one fixed transient
+reference:
+	$(PYTHON) -m delmix.cpu --reference benches/reference.sp build/reference
+
+# ngspice counts and CPU seconds of every bench run of the last sign-off
+RUN ?= build/signoff/delmix
 cpu:
-	$(PYTHON) -m delmix.cpu build/signoff/delmix
+	$(PYTHON) -m delmix.cpu $(RUN)
 
 clean:
 	rm -rf build spec

@@ -40,6 +40,6 @@ tran 5p $&stop 0 10p
 let idd = -i(vdd)
 wrdata gain.dat v(out_i_p) v(out_i_n) idd v(xdut.vcm)
 echo "flo=$&flo vs=$&vs step=$&step settle=$&settle phase0=$&phase0 supply=$&supply" > gain.params
-rusage time
+rusage accept rejected totiter time
 .endc
 .end

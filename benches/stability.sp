@@ -62,6 +62,6 @@ foreach state 0 1
     wrdata stability_s{$state}_m{$mode}_i.dat i(vprobe_p) i(vprobe_n)
   end
 end
-rusage time
+rusage accept rejected totiter time
 .endc
 .end

@@ -64,6 +64,6 @@ alterparam ic_level = $&supply
 reset
 tran 2n 6u uic
 wrdata startup_4.dat v(xdut.xbias.rs) v(out_i_p) v(out_i_n) v(out_q_p) v(out_q_n)
-rusage time
+rusage accept rejected totiter time
 .endc
 .end

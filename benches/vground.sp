@@ -40,6 +40,6 @@ foreach run 0 1
   ac lin 3 1k 2.5meg
   wrdata vground_{$run}.dat v(out_i_p) v(out_i_n) v(sum_i_p) v(sum_i_n)
 end
-rusage time
+rusage accept rejected totiter time
 .endc
 .end

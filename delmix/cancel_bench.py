@@ -113,7 +113,7 @@ tran 10p {stop} 0 {max_step}
 let ibias_i = v(xdut.ibias_i)[0]
 echo "ibias_i=$&ibias_i" > {name}.params
 wrdata {name}.dat v(out_i_p) v(out_i_n) v(out_q_p) v(out_q_n) v(xdut.vcm)
-rusage time
+rusage accept rejected totiter time
 .endc
 .end
 """

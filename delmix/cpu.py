@@ -1,50 +1,108 @@
-"""CPU seconds of every bench run, read from the sign-off's ngspice logs.
-
-Usage: python3 -m delmix.cpu BUILD_FOLDER
-Each ngspice run ends with 'Total analysis time (seconds) = N' (the decks
-call rusage time).  A log without that line is listed as unread.
-"""
+"""CPU counts of the bench runs"""
 
 import re
 import sys
 from collections import defaultdict
+from dataclasses import dataclass
 from pathlib import Path
 
-TIME = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)", re.MULTILINE)
+# lines that rusage accept rejected totiter time prints
+FIELDS = {
+    "accepted": "Accepted timepoints",
+    "rejected": "Rejected timepoints",
+    "iterations": "Total iterations",
+    "seconds": "Total analysis time (seconds)",
+}
+NUMBER = r"([-+0-9.eE]+)\s*$"
+# benches without a transient, whose decks print the analysis time alone
+TIME_ONLY = ("nf",)
 
 
-def bench_times(folder):
-    """Map bench -> list of (run, seconds or None) from every ngspice log."""
-    times = defaultdict(list)
-    for log in sorted(Path(folder).glob("**/spec/*/*/*.log")):
-        if log.name in ("post.log", "command.log"):
+class CountError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Counts:
+    accepted: int = 0
+    rejected: int = 0
+    iterations: int = 0
+    seconds: float = 0.0
+
+    def __add__(self, other):
+        return Counts(self.accepted + other.accepted, self.rejected + other.rejected,
+                      self.iterations + other.iterations, self.seconds + other.seconds)
+
+
+def read_counts(text, name="log", time_only=False):
+    """The last rusage counts of an ngspice log."""
+    values = {}
+    for field, label in FIELDS.items():
+        found = re.findall(rf"^{re.escape(label)} = {NUMBER}", text, re.MULTILINE)
+        if not found and time_only and field != "seconds":
             continue
+        if not found:
+            raise CountError(f"{name}: no '{label}' line")
+        try:
+            number = float(found[-1])
+        except ValueError as error:
+            raise CountError(f"{name}: '{label} = {found[-1]}' is not a number") from error
+        if number < 0:
+            raise CountError(f"{name}: '{label}' is negative")
+        values[field] = number if field == "seconds" else int(number)
+        if field != "seconds" and number != values[field]:
+            raise CountError(f"{name}: '{label}' is not a whole number")
+    return Counts(**values)
+
+
+def ngspice_logs(folder):
+    """The ngspice logs of a sign-off run folder, without the sign-off's own."""
+    for log in sorted(Path(folder).glob("**/spec/*/*/*.log")):
+        if log.name not in ("post.log", "command.log"):
+            yield log
+
+
+def run_counts(folder):
+    """Map bench -> [(run folder/log, Counts)]; a log without counts raises CountError."""
+    counts = defaultdict(list)
+    for log in ngspice_logs(folder):
         bench = log.parent.parent.name
-        run = f"{log.parent.name}/{log.stem}"
-        found = TIME.findall(log.read_text(errors="replace"))
-        times[bench].append((run, float(found[-1]) if found else None))
-    return times
+        text = log.read_text(errors="replace")
+        counts[bench].append((f"{log.parent.name}/{log.stem}",
+                              read_counts(text, log, time_only=bench in TIME_ONLY)))
+    return dict(counts)
+
+
+def totals(counts):
+    """Map (bench, corner) -> (number of runs, summed Counts, longest run in seconds)."""
+    sums = {}
+    for bench, runs in counts.items():
+        for run, run_total in runs:
+            key = (bench, run.split("/")[0])
+            number, total, longest = sums.get(key, (0, Counts(), 0.0))
+            sums[key] = (number + 1, total + run_total, max(longest, run_total.seconds))
+    return sums
 
 
 def main(argv):
     if len(argv) != 2:
-        print("usage: python3 -m delmix.cpu BUILD_FOLDER", file=sys.stderr)
+        print("usage: python3 -m delmix.cpu RUN_FOLDER", file=sys.stderr)
         return 2
-    times = bench_times(argv[1])
-    if not times:
-        print(f"no ngspice logs under {argv[1]}", file=sys.stderr)
+    print(f"cpu: reading the ngspice logs under {argv[1]}", file=sys.stderr)
+    try:
+        counts = run_counts(argv[1])
+    except CountError as error:
+        print(f"cpu: {error}", file=sys.stderr)
         return 1
-    unread = 0
-    print("| Bench | Runs | CPU seconds, total | Longest run (s) |")
-    print("|---|---|---|---|")
-    for bench, runs in sorted(times.items()):
-        read = [seconds for _, seconds in runs if seconds is not None]
-        unread += len(runs) - len(read)
-        longest = max(read) if read else float("nan")
-        print(f"| {bench} | {len(runs)} | {sum(read):.0f} | {longest:.0f} |")
-    if unread:
-        print(f"{unread} logs had no analysis time", file=sys.stderr)
+    if not counts:
+        print(f"cpu: no ngspice logs under {argv[1]}", file=sys.stderr)
         return 1
+    print("| Bench | Corner | Runs | Accepted time points | Rejected time points "
+          "| Newton iterations | CPU seconds | Longest run (s) |")
+    print("|---|---|---|---|---|---|---|---|")
+    for (bench, corner), (number, total, longest) in sorted(totals(counts).items()):
+        print(f"| {bench} | {corner} | {number} | {total.accepted} | {total.rejected} "
+              f"| {total.iterations} | {total.seconds:.0f} | {longest:.0f} |")
     return 0
 
 

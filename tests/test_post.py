@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from delmix import cpu, measure, post
+from delmix import measure, post
 from delmix.measure import MeasureError
 
 
@@ -222,27 +222,6 @@ def test_startup_fails_a_missing_run(tmp_path):
     (tmp_path / "startup_3.dat").unlink()
     with pytest.raises(MeasureError):
         post.startup(tmp_path)
-
-
-# CPU record
-
-def test_cpu_reads_every_log(tmp_path):
-    run = tmp_path / "spec" / "gain" / "tt"
-    run.mkdir(parents=True)
-    (run / "run.log").write_text("x\nTotal analysis time (seconds) = 12.5\n")
-    (run / "post.log").write_text("gain_db = 20\n")
-    other = tmp_path / "spec" / "gain" / "ss"
-    other.mkdir()
-    (other / "run.log").write_text("Total analysis time (seconds) = 30\n")
-    times = cpu.bench_times(tmp_path)
-    assert sorted(seconds for _, seconds in times["gain"]) == [12.5, 30.0]
-
-
-def test_cpu_lists_an_unreadable_log(tmp_path):
-    run = tmp_path / "spec" / "nf" / "tt"
-    run.mkdir(parents=True)
-    (run / "run.log").write_text("no time here\n")
-    assert cpu.main(["cpu", str(tmp_path)]) == 1
 
 
 # noise figure from the two LO frequencies

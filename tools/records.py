@@ -10,9 +10,13 @@ import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from delmix import cpu  # noqa: E402
 
 # crossed corners: corner, conditions, temperature
 CROSSED = (
@@ -43,20 +47,20 @@ def commit(outputs=()):
     return result.stdout.strip() or "unknown"
 
 
-def simulate(config, benches, corner, temperature, out, si_phase=None):
-    """One signoff sim call; returns its run folder and its output."""
+def simulate(config, benches, corner, out, conditions, schematic=True):
+    """One signoff sim call at these --at conditions; returns its run folder and output."""
     if NO_RUN:
         try:
             return out, (out / "sim.txt").read_text()
         except OSError:
             return out, "no earlier run"
-    command = ["signoff", "sim", config, *benches, "--corner", corner,
-               "--at", f"temp={temperature}", "--samples", "0", "--schematic",
+    command = ["signoff", "sim", config, *benches, "--corner", corner, "--samples", "0",
                "--out", str(out.relative_to(ROOT)), "-j", "1"]
-    label = f"{corner} {temperature} C"
-    if si_phase is not None:
-        command += ["--at", f"si_phase={si_phase:g}"]
-        label += f", SI {si_phase:g} degrees"
+    for name, value in conditions.items():
+        command += ["--at", f"{name}={value:g}"]
+    if schematic:
+        command.append("--schematic")
+    label = f"{out.name} ({corner})"
     started_on = commit()
     print(f"records: {label} started: {' '.join(command)}", flush=True)
     started = time.monotonic()
@@ -127,8 +131,9 @@ def crossed(jobs):
     config = "benches/crossed.toml"
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(
-            lambda item: simulate(config, CROSSED_BENCHES, item[0], item[2],
-                                  ROOT / "build" / "crossed" / item[0]), CROSSED))
+            lambda item: simulate(config, CROSSED_BENCHES, item[0],
+                                  ROOT / "build" / "crossed" / item[0],
+                                  {"temp": item[2]}), CROSSED))
     lines = ["Crossed corners", "===============", "",
              "Written by tools/records.py (make crossed); edit that, not this file.", "",
              "The crossed corners take each process with the supply or the passives at",
@@ -176,9 +181,9 @@ def crossed_cancel(jobs):
     config = "benches/crossed.toml"
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(
-            lambda item: simulate(config, ("cancel",), item[0], item[2],
+            lambda item: simulate(config, ("cancel",), item[0],
                                   ROOT / "build" / "crossed_cancel" / item[0],
-                                  si_phase=CROSSED_SI_PHASE), CROSSED))
+                                  {"temp": item[2], "si_phase": CROSSED_SI_PHASE}), CROSSED))
     lines = ["Cancellation at the crossed corners", "===================================", "",
              "Written by tools/records.py (make crossed-cancel); edit that, not this file.", "",
              "The cancel bench, the vector modulator's own, runs once at each crossed",
@@ -195,14 +200,231 @@ def crossed_cancel(jobs):
     return "crossed_cancel.rst", lines, complete
 
 
-RECORDS = {"crossed": crossed, "crossed_cancel": crossed_cancel, "r1": r1}
+@dataclass(frozen=True)
+class CancelRun:
+    corner: str
+    temperature: float
+    vdd: float
+    flo: float
+    si_phase: float
+
+    @property
+    def name(self):
+        return (f"{self.corner}_{self.temperature:g}C_{self.flo / 1e9:g}GHz_"
+                f"{self.si_phase:g}deg")
+
+    def conditions(self):
+        return {"temp": self.temperature, "vdd": self.vdd, "flo": self.flo,
+                "si_phase": self.si_phase}
+
+
+DIAGONALS = (45.0, 135.0, 225.0, 315.0)
+R9 = tuple(CancelRun("tt", 27, 1.8, 0.5e9, phase) for phase in range(0, 360, 45))
+CARRIERS = tuple(CancelRun("tt", 27, 1.8, flo, phase)
+                 for flo in (1e9, 0.15e9) for phase in DIAGONALS)
+CORNERS_CANCEL = (
+    CancelRun("ss", 85, 1.71, 0.5e9, 45.0), CancelRun("ss", 85, 1.71, 0.5e9, 225.0),
+    CancelRun("ff", -40, 1.89, 0.5e9, 45.0), CancelRun("ff", -40, 1.89, 0.5e9, 225.0),
+    CancelRun("ss", -40, 1.71, 0.15e9, 45.0), CancelRun("ss", 85, 1.71, 0.15e9, 45.0),
+)
+
+
+def run_cancel(folder, runs, jobs):
+    """Each cancel run on the extracted I path, in its own folder; folder -> output."""
+    chosen = [run for run in runs if ONLY in run.name]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(
+            lambda run: simulate("signoff/delmix.toml", ("cancel",), run.corner,
+                                 ROOT / "build" / folder / run.name, run.conditions(),
+                                 schematic=False), chosen))
+    return {out.name: output for out, output in results}
+
+
+# the cancel bench's figures in a record, in this order
+FIGURES = ("cancel_db", "first_cancel_db", "predicted_db", "model_error_db",
+           "first_code_a", "first_code_b", "code_a", "code_b", "cpu_s")
+# a first code that misses its prediction by more than this is listed
+MODEL_ERROR_DB = 2.0
+# lines of the bench's log that show why a prediction missed
+CAUSES = ("replica fit misfit", "droop k", "leaves the quadrant", "beyond", "outside",
+          "no code", "cancel: ")
+
+
+def cancel_log(out):
+    """The cancel bench's own log in a run folder, or None."""
+    logs = sorted((out / "spec" / "cancel").glob("*/command.log"))
+    return logs[0] if logs else None
+
+
+def read_figures(out):
+    """The bench's printed figures as name -> text; empty when it printed none."""
+    log = cancel_log(out)
+    if log is None:
+        return {}
+    figures = {}
+    for line in log.read_text(errors="replace").splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and name.strip() in FIGURES:
+            try:
+                float(value)
+            except ValueError:
+                continue
+            figures[name.strip()] = value.strip()
+    return figures if all(name in figures for name in FIGURES) else {}
+
+
+def causes(out):
+    """Lines of the bench's log that name a replica misfit, droop or code range."""
+    log = cancel_log(out)
+    if log is None:
+        return []
+    return [line.strip() for line in log.read_text(errors="replace").splitlines()
+            if any(cause in line for cause in CAUSES[:-1])]
+
+
+def sub_run_rows(out):
+    """One row of ngspice counts per transient of a cancel run."""
+    rows = []
+    for run, counts in cpu.run_counts(out).get("cancel", []):
+        rows.append([run.split("/")[-1], f"{counts.accepted}", f"{counts.rejected}",
+                     f"{counts.iterations}", f"{counts.seconds:.0f}"])
+    return rows
+
+
+def cancel_summary(runs, outputs, folder):
+    """One table row per run: the bench's figures, or why there are none."""
+    header = ["Corner", "Temperature (C)", "Supply (V)", "Carrier (GHz)", "SI phase (degrees)",
+              "cancel_db", "first_cancel_db", "predicted_db", "model_error_db",
+              "First code", "Final code", "cpu_s", "Accepted time points"]
+    rows = [header]
+    for run in runs:
+        out = ROOT / "build" / folder / run.name
+        start = [run.corner, f"{run.temperature:g}", f"{run.vdd:g}", f"{run.flo / 1e9:g}",
+                 f"{run.si_phase:g}"]
+        figures = read_figures(out) if run.name in outputs else {}
+        if not figures:
+            rows.append(start + ["did not finish"] + [""] * (len(header) - 6))
+            continue
+        try:
+            accepted = f"{sum(counts.accepted for _, counts in cpu.run_counts(out)['cancel'])}"
+        except (cpu.CountError, KeyError):
+            accepted = "unread"
+        rows.append(start + [figures[name] for name in FIGURES[:4]] + [
+            f"({figures['first_code_a']}, {figures['first_code_b']})",
+            f"({figures['code_a']}, {figures['code_b']})", figures["cpu_s"], accepted])
+    return rows
+
+
+def cancel_run_section(run, out, output):
+    """The record of one cancel run: its commit, figures, causes, counts and sign-off rows."""
+    title = (f"{run.corner} {run.temperature:g} C {run.vdd:g} V, {run.flo / 1e9:g} GHz, "
+             f"SI at {run.si_phase:g} degrees")
+    lines = [title, "-" * len(title), ""]
+    figures = read_figures(out)
+    if not figures:
+        lines += ["This run did not finish or printed no figures.  The last lines of its",
+                  "output:", "", "::", ""]
+        lines += ["   " + line for line in (output or "no output").splitlines()[-12:]]
+        return lines + [""], False
+    lines += [f"Run on commit {commit([output])} with the extracted I path "
+              f"(build/{out.relative_to(ROOT / 'build')}).", ""]
+    if float(figures["model_error_db"]) > MODEL_ERROR_DB:
+        found = causes(out)
+        lines += [f"The first code missed its prediction by {figures['model_error_db']} dB.  "
+                  "The bench's log shows:" if found else
+                  f"The first code missed its prediction by {figures['model_error_db']} dB, "
+                  "and the bench's log names no cause.", ""]
+        if found:
+            lines += ["::", ""] + ["   " + line for line in found] + [""]
+    try:
+        counts = sub_run_rows(out)
+    except cpu.CountError as error:
+        counts = []
+        lines += [f"The ngspice counts could not be read ({error}).", ""]
+    if counts:
+        lines += list_table([["Transient", "Accepted time points", "Rejected time points",
+                              "Newton iterations", "Analysis time (s)"]] + counts) + [""]
+    section, found = run_section("Sign-off rows", "The sign-off judged the run's rows:",
+                                 out, output)
+    return lines + section[3:], found
+
+
+INTROS = {
+    "r9": ("Cancellation at eight SI phases",
+           "The cancel bench runs at tt (1.8 V, 27 C) at 0.5 GHz with the SI at eight",
+           "phases 45 degrees apart, so that the chosen codes fall on both axes, on",
+           "both diagonals and in every quadrant.  The model's first code must agree",
+           "with its prediction within 2 dB at every phase, and a miss is listed",
+           "with what the bench's log shows of its cause.  These runs are of the",
+           "vector modulator with its off slices left open, before the tap dump that",
+           "the canceller's requirements over carrier and corners call for."),
+    "carriers": ("The canceller at 0.15 and 1 GHz",
+                 "The cancel bench runs at tt (1.8 V, 27 C) at both ends of the carrier",
+                 "range with the SI at the four diagonal phases, each carrier with its",
+                 "band's replica level.  Cancellation must reach 24 dB and the first code",
+                 "must agree with its prediction within 2 dB, as at 0.5 GHz."),
+    "corners_cancel": ("The canceller at slow hot and fast cold",
+                       "The cancel bench runs at slow hot (ss, 1.71 V, 85 C) and fast cold",
+                       "(ff, 1.89 V, -40 C) at 0.5 GHz with the SI at 45 and 225 degrees, and",
+                       "in the 0.15 GHz band at ss 1.71 V at -40 C and at 85 C with the SI at",
+                       "45 degrees.  Slow hot needs the largest code and fast cold the",
+                       "smallest, so these runs bound the code range of the replica level."),
+}
+COMMON_INTRO = ("Every run uses the extracted I path and no mismatch sample, and its section",
+                "names the commit that it ran on.  The figures are as the bench printed",
+                "them, and the counts are ngspice's own, read from each transient's log.")
+
+
+def cancel_record(folder, name, runs, jobs):
+    outputs = run_cancel(folder, runs, jobs)
+    intro = INTROS[folder]
+    lines = [intro[0], "=" * len(intro[0]), "",
+             f"Written by tools/records.py (make {folder.replace('_', '-')}); edit that, "
+             "not this file.", ""] + list(intro[1:] + COMMON_INTRO) + [""]
+    lines += list_table(cancel_summary(runs, outputs, folder)) + [""]
+    complete = True
+    for run in runs:
+        out = ROOT / "build" / folder / run.name
+        if run.name not in outputs:
+            complete = False
+            continue
+        section, found = cancel_run_section(run, out, outputs[run.name])
+        lines += section
+        complete &= found
+    missing = [run.name for run in runs if run.name not in outputs or not read_figures(
+        ROOT / "build" / folder / run.name)]
+    if missing:
+        lines += ["Runs that did not finish", "------------------------", "",
+                  "These runs have no figures: " + ", ".join(missing) + ".", ""]
+    return name, lines, complete and not missing
+
+
+def r9(jobs):
+    return cancel_record("r9", "r9_phases.rst", R9, jobs)
+
+
+def carriers(jobs):
+    return cancel_record("carriers", "carriers.rst", CARRIERS, jobs)
+
+
+def corners_cancel(jobs):
+    return cancel_record("corners_cancel", "corners_cancel.rst", CORNERS_CANCEL, jobs)
+
+
+RECORDS = {"crossed": crossed, "crossed_cancel": crossed_cancel, "r9": r9,
+           "carriers": carriers, "corners_cancel": corners_cancel}
+ONLY = ""
 NO_RUN = False
 
 
 def main(argv):
-    global NO_RUN
+    global NO_RUN, ONLY
     NO_RUN = "--no-run" in argv
     argv = [item for item in argv if item != "--no-run"]
+    if "--only" in argv:
+        index = argv.index("--only")
+        ONLY = argv[index + 1]
+        del argv[index:index + 2]
     if len(argv) not in (2, 3) or argv[1] not in RECORDS:
         print(f"usage: python3 tools/records.py {{{','.join(RECORDS)}}} [JOBS] [--no-run]",
               file=sys.stderr)
