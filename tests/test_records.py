@@ -2,6 +2,7 @@
 
 import importlib.util
 import math
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -124,3 +125,71 @@ def test_settling_study_refits_a_record(tmp_path):
     line = settling_study.refit(table, settling_study.parse_window("30:130"))
     assert line.startswith("I 100.000 mV at -28.65 deg")
     assert "Q 100.000 mV at 57.30 deg" in line
+
+
+# cancel records written from run folders
+
+CANCEL_CASES = ROOT / "tests" / "cases" / "records"
+DONE = records.CancelRun("tt", 27, 1.8, 0.5e9, 45.0)
+GARBLED = records.CancelRun("tt", 27, 1.8, 0.5e9, 90.0)
+MISSING = records.CancelRun("tt", 27, 1.8, 0.5e9, 135.0)
+
+
+def outputs(*runs):
+    return {run.name: (CANCEL_CASES / run.name / "sim.txt").read_text()
+            if (CANCEL_CASES / run.name / "sim.txt").exists() else "no earlier run"
+            for run in runs}
+
+
+def test_cancel_run_names_its_conditions():
+    assert DONE.name == "tt_27C_0.5GHz_45deg"
+    assert DONE.conditions() == {"temp": 27, "vdd": 1.8, "flo": 0.5e9, "si_phase": 45.0}
+    assert len(records.R9) == 8 and len(records.CARRIERS) == 8
+    assert {run.si_phase for run in records.CARRIERS} == set(records.DIAGONALS)
+
+
+def test_cancel_figures_of_a_finished_run():
+    figures = records.read_figures(CANCEL_CASES / DONE.name)
+    assert figures["cancel_db"] == "31.2" and figures["predicted_db"] == "34.7"
+    assert (figures["first_code_a"], figures["code_b"]) == ("21", "19")
+    rows = records.cancel_summary([DONE], outputs(DONE), CANCEL_CASES)
+    assert rows[1] == ["tt", "27", "1.8", "0.5", "45", "31.2", "31.2", "34.7", "3.5",
+                       "(21, 19)", "(21, 19)", "1110", "101000"]
+
+
+def test_cancel_section_lists_a_miss_with_its_causes():
+    lines, complete = records.cancel_lines("r9", [DONE], outputs(DONE), CANCEL_CASES)
+    text = "\n".join(lines)
+    assert complete
+    assert "Run on commit abc1234 with the extracted I path" in text
+    assert "missed its prediction by 3.5 dB" in text
+    assert "   cancel: replica fit misfit 3.70e-02, droop k 0.0410" in text
+    assert "   * - full_1\n     - 60000\n     - 5000\n     - 210000\n     - 800" in text
+    assert text.index("* - si_mid") < text.index("* - replica_16_8") < text.index("* - full_1")
+    assert "   * - all\n     - 101000\n     - 5310\n     - 352000\n     - 1111" in text
+    assert "did not finish" not in text
+
+
+@pytest.mark.parametrize("run", [GARBLED, MISSING])
+def test_cancel_record_without_figures_did_not_finish(run):
+    rows = records.cancel_summary([run, DONE], outputs(run, DONE), CANCEL_CASES)
+    assert rows[1][5] == "did not finish" and rows[2][5] == "31.2"
+    lines, complete = records.cancel_lines("r9", [DONE, run], outputs(DONE, run), CANCEL_CASES)
+    assert not complete
+    assert f"These runs printed no figures: {run.name}." in lines
+
+
+def test_cancel_record_without_its_run_did_not_finish():
+    lines, complete = records.cancel_lines("carriers", [DONE, MISSING], outputs(DONE),
+                                           CANCEL_CASES)
+    assert not complete
+    assert f"These runs printed no figures: {MISSING.name}." in lines
+
+
+def test_cancel_record_with_an_unread_count_is_not_complete(tmp_path):
+    shutil.copytree(CANCEL_CASES / DONE.name, tmp_path / DONE.name)
+    for log in (tmp_path / DONE.name).glob("spec/cancel/*/full_1.log"):
+        log.write_text("Accepted timepoints = 60000\n")
+    lines, complete = records.cancel_lines("r9", [DONE], outputs(DONE), tmp_path)
+    assert not complete
+    assert any("could not be read" in line for line in lines)

@@ -32,10 +32,6 @@ CROSSED_BENCHES = ("stability", "nf", "startup", "gain")
 # SI phase of the cancel runs at the crossed corners, in degrees
 CROSSED_SI_PHASE = 0.0
 
-# R1: corner, temperature, SI phase
-R1 = (("tt", 27, 0.0), ("tt", 27, 45.0), ("ss", 85, 0.0), ("ss", 85, 45.0))
-
-
 def commit(outputs=()):
     """The commit that the runs were made on, or else the one checked out."""
     for output in outputs:
@@ -120,11 +116,17 @@ def cancel_section(title, note, out, output):
 
 def cancel_figures(out):
     """The cancel bench's printed figures, as "name = value" lines."""
-    logs = sorted((out / "spec" / "cancel").glob("*/command.log"))
-    if not logs:
+    log = cancel_log(out)
+    if log is None:
         return []
-    return [line.strip() for line in logs[0].read_text(errors="replace").splitlines()
+    return [line.strip() for line in log.read_text(errors="replace").splitlines()
             if " = " in line]
+
+
+def cancel_log(out):
+    """The cancel bench's own log in a run folder, or None."""
+    logs = sorted((out / "spec" / "cancel").glob("*/command.log"))
+    return logs[0] if logs else None
 
 
 def crossed(jobs):
@@ -152,29 +154,6 @@ def crossed(jobs):
         lines += section
         complete &= found
     return "crossed.rst", lines, complete
-
-
-def r1(jobs):
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = list(pool.map(
-            lambda item: simulate("signoff/delmix.toml", ("cancel",), item[0], item[1],
-                                  ROOT / "build" / "r1" / f"{item[0]}_{item[1]}_{item[2]:g}",
-                                  si_phase=item[2]), R1))
-    lines = ["Chosen codes at two SI phases", "=============================", "",
-             "Written by tools/records.py (make r1); edit that, not this file.", "",
-             "The unit resistance of the DACs is set from the SI current at tt, so a",
-             "-18 dBm SI must need a code magnitude of 27 or less on each axis at tt",
-             "and at ss 85 C, with the SI at 0 and at 45 degrees from lo0's pulse",
-             "centre.  Every figure is from the schematic, on commit "
-             f"{commit(output for _, output in results)}, with",
-             "no mismatch sample.", ""]
-    complete = True
-    for (corner, temperature, si_phase), (out, output) in zip(R1, results):
-        section, found = cancel_section(f"{corner} {temperature} C, SI at {si_phase:g} degrees",
-                                        "The cancel bench printed:", out, output)
-        lines += section
-        complete &= found
-    return "r1_codes.rst", lines, complete
 
 
 def crossed_cancel(jobs):
@@ -229,14 +208,13 @@ CORNERS_CANCEL = (
 )
 
 
-def run_cancel(folder, runs, jobs):
-    """Each cancel run on the extracted I path, in its own folder; folder -> output."""
+def run_cancel(base, runs, jobs):
+    """Each cancel run on the extracted I path in its own folder under base; name -> output."""
     chosen = [run for run in runs if ONLY in run.name]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(
             lambda run: simulate("signoff/delmix.toml", ("cancel",), run.corner,
-                                 ROOT / "build" / folder / run.name, run.conditions(),
-                                 schematic=False), chosen))
+                                 base / run.name, run.conditions(), schematic=False), chosen))
     return {out.name: output for out, output in results}
 
 
@@ -245,15 +223,8 @@ FIGURES = ("cancel_db", "first_cancel_db", "predicted_db", "model_error_db",
            "first_code_a", "first_code_b", "code_a", "code_b", "cpu_s")
 # a first code that misses its prediction by more than this is listed
 MODEL_ERROR_DB = 2.0
-# lines of the bench's log that show why a prediction missed
-CAUSES = ("replica fit misfit", "droop k", "leaves the quadrant", "beyond", "outside",
-          "no code", "cancel: ")
-
-
-def cancel_log(out):
-    """The cancel bench's own log in a run folder, or None."""
-    logs = sorted((out / "spec" / "cancel").glob("*/command.log"))
-    return logs[0] if logs else None
+# words in the bench's log that show why a prediction missed
+CAUSES = ("misfit", "droop", "leaves the quadrant", "exceeds", "outside", "no code")
 
 
 def read_figures(out):
@@ -279,26 +250,35 @@ def causes(out):
     if log is None:
         return []
     return [line.strip() for line in log.read_text(errors="replace").splitlines()
-            if any(cause in line for cause in CAUSES[:-1])]
+            if any(cause in line for cause in CAUSES)]
 
 
 def sub_run_rows(out):
-    """One row of ngspice counts per transient of a cancel run."""
+    """ngspice counts of each transient of a cancel run in the order run, and their sum."""
+    runs = dict(cpu.run_counts(out).get("cancel", []))
+    if not runs:
+        raise cpu.CountError(f"no transient logs in {out}")
+    log = cancel_log(out)
+    log = log.read_text(errors="replace") if log else ""
+    order = sorted(runs, key=lambda run: log.find(f"cancel: {run.split('/')[-1]} at code"))
     rows = []
-    for run, counts in cpu.run_counts(out).get("cancel", []):
+    for run in order:
+        counts = runs[run]
         rows.append([run.split("/")[-1], f"{counts.accepted}", f"{counts.rejected}",
                      f"{counts.iterations}", f"{counts.seconds:.0f}"])
-    return rows
+    total = sum(runs.values(), cpu.Counts())
+    return rows + [["all", f"{total.accepted}", f"{total.rejected}", f"{total.iterations}",
+                    f"{total.seconds:.0f}"]]
 
 
-def cancel_summary(runs, outputs, folder):
+def cancel_summary(runs, outputs, base):
     """One table row per run: the bench's figures, or why there are none."""
     header = ["Corner", "Temperature (C)", "Supply (V)", "Carrier (GHz)", "SI phase (degrees)",
               "cancel_db", "first_cancel_db", "predicted_db", "model_error_db",
               "First code", "Final code", "cpu_s", "Accepted time points"]
     rows = [header]
     for run in runs:
-        out = ROOT / "build" / folder / run.name
+        out = base / run.name
         start = [run.corner, f"{run.temperature:g}", f"{run.vdd:g}", f"{run.flo / 1e9:g}",
                  f"{run.si_phase:g}"]
         figures = read_figures(out) if run.name in outputs else {}
@@ -306,8 +286,8 @@ def cancel_summary(runs, outputs, folder):
             rows.append(start + ["did not finish"] + [""] * (len(header) - 6))
             continue
         try:
-            accepted = f"{sum(counts.accepted for _, counts in cpu.run_counts(out)['cancel'])}"
-        except (cpu.CountError, KeyError):
+            accepted = sub_run_rows(out)[-1][1]
+        except cpu.CountError:
             accepted = "unread"
         rows.append(start + [figures[name] for name in FIGURES[:4]] + [
             f"({figures['first_code_a']}, {figures['first_code_b']})",
@@ -316,37 +296,40 @@ def cancel_summary(runs, outputs, folder):
 
 
 def cancel_run_section(run, out, output):
-    """The record of one cancel run: its commit, figures, causes, counts and sign-off rows."""
+    """cancel_section of one record run, with its commit, miss, causes and counts."""
     title = (f"{run.corner} {run.temperature:g} C {run.vdd:g} V, {run.flo / 1e9:g} GHz, "
              f"SI at {run.si_phase:g} degrees")
-    lines = [title, "-" * len(title), ""]
     figures = read_figures(out)
     if not figures:
-        lines += ["This run did not finish or printed no figures.  The last lines of its",
-                  "output:", "", "::", ""]
-        lines += ["   " + line for line in (output or "no output").splitlines()[-12:]]
-        return lines + [""], False
-    lines += [f"Run on commit {commit([output])} with the extracted I path "
-              f"(build/{out.relative_to(ROOT / 'build')}).", ""]
+        return run_section(title, "This run did not finish or printed no figures.", out,
+                           output)[0], False
+    folder = out.relative_to(ROOT) if out.is_relative_to(ROOT) else out
+    note = (f"Run on commit {commit([output])} with the extracted I path ({folder}).  "
+            "The bench printed:")
+    section, found = cancel_section(title, note, out, output)
+
+    # list a miss of the prediction with its causes
+    lines = []
     if float(figures["model_error_db"]) > MODEL_ERROR_DB:
-        found = causes(out)
-        lines += [f"The first code missed its prediction by {figures['model_error_db']} dB.  "
-                  "The bench's log shows:" if found else
-                  f"The first code missed its prediction by {figures['model_error_db']} dB, "
-                  "and the bench's log names no cause.", ""]
-        if found:
-            lines += ["::", ""] + ["   " + line for line in found] + [""]
+        found_causes = causes(out)
+        miss = f"The first code missed its prediction by {figures['model_error_db']} dB"
+        if found_causes:
+            lines += [f"{miss}.  The bench's log shows:", "", "::", ""]
+            lines += ["   " + line for line in found_causes]
+        else:
+            lines.append(f"{miss}, and the bench's log names no cause.")
+        lines.append("")
+
+    # ngspice counts of each transient
     try:
-        counts = sub_run_rows(out)
-    except cpu.CountError as error:
-        counts = []
-        lines += [f"The ngspice counts could not be read ({error}).", ""]
-    if counts:
+        rows = sub_run_rows(out)
         lines += list_table([["Transient", "Accepted time points", "Rejected time points",
-                              "Newton iterations", "Analysis time (s)"]] + counts) + [""]
-    section, found = run_section("Sign-off rows", "The sign-off judged the run's rows:",
-                                 out, output)
-    return lines + section[3:], found
+                              "Newton iterations", "Analysis time (s)"]] + rows) + [""]
+    except cpu.CountError as error:
+        lines += [f"The ngspice counts could not be read ({error}).", ""]
+        found = False
+    end = section.index("::") + 3 + len(cancel_figures(out))
+    return section[:end] + lines + section[end:], found
 
 
 INTROS = {
@@ -376,27 +359,29 @@ COMMON_INTRO = ("Every run uses the extracted I path and no mismatch sample, and
 
 
 def cancel_record(folder, name, runs, jobs):
-    outputs = run_cancel(folder, runs, jobs)
+    base = ROOT / "build" / folder
+    return name, *cancel_lines(folder, runs, run_cancel(base, runs, jobs), base)
+
+
+def cancel_lines(folder, runs, outputs, base):
+    """A record's lines from its runs' folders under base, and whether every run finished."""
     intro = INTROS[folder]
     lines = [intro[0], "=" * len(intro[0]), "",
              f"Written by tools/records.py (make {folder.replace('_', '-')}); edit that, "
              "not this file.", ""] + list(intro[1:] + COMMON_INTRO) + [""]
-    lines += list_table(cancel_summary(runs, outputs, folder)) + [""]
+    lines += list_table(cancel_summary(runs, outputs, base)) + [""]
     complete = True
     for run in runs:
-        out = ROOT / "build" / folder / run.name
-        if run.name not in outputs:
-            complete = False
-            continue
-        section, found = cancel_run_section(run, out, outputs[run.name])
-        lines += section
-        complete &= found
-    missing = [run.name for run in runs if run.name not in outputs or not read_figures(
-        ROOT / "build" / folder / run.name)]
+        if run.name in outputs:
+            section, found = cancel_run_section(run, base / run.name, outputs[run.name])
+            lines += section
+            complete &= found
+    missing = [run.name for run in runs
+               if run.name not in outputs or not read_figures(base / run.name)]
     if missing:
         lines += ["Runs that did not finish", "------------------------", "",
-                  "These runs have no figures: " + ", ".join(missing) + ".", ""]
-    return name, lines, complete and not missing
+                  "These runs printed no figures: " + ", ".join(missing) + ".", ""]
+    return lines, complete and not missing
 
 
 def r9(jobs):
