@@ -1,6 +1,9 @@
 """CPU counts of the bench runs"""
 
+import os
 import re
+import shutil
+import subprocess
 import sys
 from collections import defaultdict
 from dataclasses import dataclass
@@ -84,9 +87,42 @@ def totals(counts):
     return sums
 
 
+def reference(deck, folder):
+    """Run the fixed reference deck once; its Counts and the CPU seconds ngspice used."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(deck, folder / "reference.sp")
+    print(f"cpu: running {deck} in {folder}", file=sys.stderr, flush=True)
+    before = os.times()
+    with open(folder / "reference.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "reference.sp"], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+    after = os.times()
+    if result.returncode != 0:
+        raise CountError(f"ngspice failed on {deck} (exit {result.returncode})")
+    seconds = (after.children_user + after.children_system
+               - before.children_user - before.children_system)
+    counts = read_counts((folder / "reference.log").read_text(errors="replace"), deck)
+    if counts.accepted == 0:
+        raise CountError(f"{deck} accepted no time points")
+    return counts, seconds
+
+
 def main(argv):
+    if len(argv) == 4 and argv[1] == "--reference":
+        try:
+            counts, seconds = reference(argv[2], argv[3])
+        except (CountError, OSError) as error:
+            print(f"cpu: {error}", file=sys.stderr)
+            return 1
+        print(f"reference: {seconds:.1f} CPU s, {counts.accepted} accepted and "
+              f"{counts.rejected} rejected time points, {counts.iterations} Newton "
+              f"iterations, {counts.seconds:.1f} s of analysis, "
+              f"{1e3 * counts.seconds / counts.accepted:.3f} ms an accepted point")
+        return 0
     if len(argv) != 2:
-        print("usage: python3 -m delmix.cpu RUN_FOLDER", file=sys.stderr)
+        print("usage: python3 -m delmix.cpu RUN_FOLDER\n"
+              "       python3 -m delmix.cpu --reference DECK FOLDER", file=sys.stderr)
         return 2
     print(f"cpu: reading the ngspice logs under {argv[1]}", file=sys.stderr)
     try:

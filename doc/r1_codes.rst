@@ -1,7 +1,9 @@
 Chosen codes at two SI phases
 =============================
 
-Written by tools/records.py (make r1); edit that, not this file.
+Written by tools/records.py (make r1) on commit 4baac2d.  That target was
+replaced by make corners-cancel (doc/corners_cancel.rst), and this record
+is kept as it was written because other documents cite it.
 
 The unit resistance of the DACs is set from the SI current at tt, so a
 -18 dBm SI must need a code magnitude of 27 or less on each axis at tt

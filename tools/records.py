@@ -1,11 +1,7 @@
 #!/usr/bin/env python3
-"""Runs outside the sign-off whose results are kept in doc/.
+"""Records of runs outside the sign-off"""
 
-Usage: python3 tools/records.py {crossed,crossed_cancel,r1} [JOBS] [--no-run]
-
-With --no-run the record is written again from the last runs' folders.
-"""
-
+import argparse
 import subprocess
 import sys
 import time
@@ -404,18 +400,16 @@ NO_RUN = False
 
 def main(argv):
     global NO_RUN, ONLY
-    NO_RUN = "--no-run" in argv
-    argv = [item for item in argv if item != "--no-run"]
-    if "--only" in argv:
-        index = argv.index("--only")
-        ONLY = argv[index + 1]
-        del argv[index:index + 2]
-    if len(argv) not in (2, 3) or argv[1] not in RECORDS:
-        print(f"usage: python3 tools/records.py {{{','.join(RECORDS)}}} [JOBS] [--no-run]",
-              file=sys.stderr)
-        return 2
-    jobs = int(argv[2]) if len(argv) == 3 else 2
-    name, lines, complete = RECORDS[argv[1]](jobs)
+    parser = argparse.ArgumentParser(prog="tools/records.py")
+    parser.add_argument("record", choices=RECORDS)
+    parser.add_argument("jobs", nargs="?", type=int, default=2)
+    parser.add_argument("--no-run", action="store_true",
+                        help="write the record again from the last runs' folders")
+    parser.add_argument("--only", default="",
+                        help="run only the cancel runs whose folder name holds this text")
+    arguments = parser.parse_args(argv[1:])
+    NO_RUN, ONLY = arguments.no_run, arguments.only
+    name, lines, complete = RECORDS[arguments.record](arguments.jobs)
     record = ROOT / "doc" / name
     record.write_text("\n".join(lines))
     print(f"records: wrote {record.relative_to(ROOT)}")

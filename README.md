@@ -76,10 +76,13 @@ You need ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, P
 | `make picture` | Redraws the layout picture, doc/rx_path.png. |
 | `make crossed` | Runs the short benches at the crossed corners and writes doc/crossed.rst. |
 | `make crossed-cancel` | Runs the cancel bench at the four crossed corners and writes doc/crossed_cancel.rst. |
-| `make r1` | Cancellation at tt and at ss 85 C with the SI at 0 and 45 degrees, written to doc/r1_codes.rst. |
+| `make r9` | Cancellation at tt, 0.5 GHz, with the SI at eight phases 45 degrees apart, on the extracted I path, written to doc/r9_phases.rst. |
+| `make carriers` | Cancellation at tt at 0.15 and 1 GHz with the SI at the four diagonal phases, written to doc/carriers.rst. |
+| `make corners-cancel` | Cancellation at slow hot and fast cold at 0.5 GHz and in the 0.15 GHz band at ss, written to doc/corners_cancel.rst. |
 | `make r8` | The gain against a 16-phase sweep at ss -40 C, written to doc/r8_sweep.rst. |
 | `make cells` | Writes cells/vm.spice and cells/vm_dac.spice from tools/vm_cells.py. |
-| `make cpu` | CPU seconds of every bench run of the last sign-off. |
+| `make cpu` | ngspice's accepted and rejected time points, Newton iterations and analysis seconds, summed per bench and corner from the last sign-off (or from `RUN=FOLDER`). |
+| `make reference` | Times the fixed reference transient, benches/reference.sp, which gives this machine's speed beside any CPU figure. |
 | `python3 tools/settling_study.py RECORD START:STOP[:HARMONICS[:DECAYS]] ...` | Refits one cancel run's record over other windows, with settling decays in the fit, as in the cancel bench's accuracy study. |
 
 ## Cells
