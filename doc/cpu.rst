@@ -1,15 +1,42 @@
 CPU time of the benches
 =======================
 
-CI runs every bench of both configurations at every corner, so the CPU
-time of the benches sets whether a machine of 2 cores can finish CI within
-its 120 minutes.  The plan gives CI 180 CPU-minutes in all.  Each ngspice
-run ends with ``rusage time``, so its log holds the analysis time of the
-run, and ``make cpu`` sums them per bench from the last sign-off's logs.
-The cancel bench also prints its own CPU seconds (cpu_s).
+CI runs every bench of both configurations at every corner, and it must
+finish within 120 minutes on a machine of 2 cores.  CPU seconds of the same
+run differ about 6.5 times between the project's machines, so the budget is
+kept in ngspice's own counts, which do not depend on the machine: accepted
+time points, rejected time points and Newton iterations.  Seconds are given
+beside them, each with the reference run of its machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Budget
+   * - cancel
+     - About 90,000 accepted time points a run, which is about 20
+       CPU-minutes at the 13 ms a point of the slower machine, so that
+       the nine runs of CI fit two cores in five rounds
+   * - model
+     - At most 5% of CI, with no whole-channel transient
+
+Every transient deck ends with ``rusage accept rejected totiter time``, so
+its log holds the three counts and the analysis time.  ``make cpu`` sums
+them per bench and corner from a sign-off run folder (build/signoff/delmix,
+or another with ``make cpu RUN=FOLDER``) and fails on a log that it cannot
+read.  The nf bench has no transient, and its log gives the analysis time
+alone.  The cancel bench also prints its own CPU seconds (cpu_s).
+
+REFERENCE_AND_COUNTS
+
+Earlier runs in seconds
+-----------------------
+
+The runs below were made before the decks printed their counts, so they
+give CPU seconds alone, from machines whose reference run was not taken.
 
 Single runs
------------
+~~~~~~~~~~~
 
 These runs were made with ``signoff sim`` while other simulations shared
 the eight cores, so they read high against an idle core.
@@ -59,7 +86,7 @@ gain by 0.15 dB, and device bypass, KLU and a looser vntol saved nothing,
 so none of them is used.
 
 The gain bench on the extracted I path
---------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The gain bench now steps its tone every 30 ns, fits each step's settling
 tail with one exponential, and caps ngspice's time step at 10 ps.  Before,
@@ -237,7 +264,7 @@ read the Q path's gain into the figure, and the row judges the I path
 alone.  The bench already saves only the four vectors it reads.
 
 Where a cancel run's CPU goes
------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A 20 ns piece of the tt full-level deck of the sign-off run of commit
 5b48872 (extracted rx_path, reltol 1e-4), run by hand with ``rusage all``
@@ -266,7 +293,7 @@ whole CI, before the 60 CPU-minutes of analysis that the gain, stability,
 startup and nf benches took in that run.
 
 The CI run
-----------
+~~~~~~~~~~
 
 A fresh clone of commit 5b48872 ran ``bash .ci/run`` with an empty HOME on
 this machine of eight cores.  For its first 30 minutes four cancel runs and

@@ -162,7 +162,7 @@ def test_cancel_section_lists_a_miss_with_its_causes():
     text = "\n".join(lines)
     assert complete
     assert "Run on commit abc1234 with the extracted I path" in text
-    assert "missed its prediction by 3.5 dB" in text
+    assert "measured 31.2 dB against a prediction of 34.7 dB, a miss of 3.5 dB" in text
     assert "   cancel: replica fit misfit 3.70e-02, droop k 0.0410" in text
     assert "   * - full_1\n     - 60000\n     - 5000\n     - 210000\n     - 800" in text
     assert text.index("* - si_mid") < text.index("* - replica_16_8") < text.index("* - full_1")

@@ -308,7 +308,8 @@ def cancel_run_section(run, out, output):
     lines = []
     if float(figures["model_error_db"]) > MODEL_ERROR_DB:
         found_causes = causes(out)
-        miss = f"The first code missed its prediction by {figures['model_error_db']} dB"
+        miss = (f"The first code measured {figures['first_cancel_db']} dB against a prediction "
+                f"of {figures['predicted_db']} dB, a miss of {figures['model_error_db']} dB")
         if found_causes:
             lines += [f"{miss}.  The bench's log shows:", "", "::", ""]
             lines += ["   " + line for line in found_causes]
@@ -316,7 +317,7 @@ def cancel_run_section(run, out, output):
             lines.append(f"{miss}, and the bench's log names no cause.")
         lines.append("")
 
-    # ngspice counts of each transient
+    # add the ngspice counts of each transient
     try:
         rows = sub_run_rows(out)
         lines += list_table([["Transient", "Accepted time points", "Rejected time points",
@@ -349,9 +350,11 @@ INTROS = {
                        "45 degrees.  Slow hot needs the largest code and fast cold the",
                        "smallest, so these runs bound the code range of the replica level."),
 }
-COMMON_INTRO = ("Every run uses the extracted I path and no mismatch sample, and its section",
-                "names the commit that it ran on.  The figures are as the bench printed",
-                "them, and the counts are ngspice's own, read from each transient's log.")
+COMMON_INTRO = ("Every run uses the extracted I path with the vector modulator and the bias",
+                "from their schematics, which the sign-off's status column calls \"on the",
+                "schematic\", and no mismatch sample.  Each section names the commit that",
+                "its run started on.  The figures are as the bench printed them, and the",
+                "counts are ngspice's own, read from each transient's log.")
 
 
 def cancel_record(folder, name, runs, jobs):
