@@ -291,10 +291,14 @@ def cancel_summary(runs, outputs, base):
     return rows
 
 
+def run_title(run):
+    return (f"{run.corner} {run.temperature:g} C {run.vdd:g} V, {run.flo / 1e9:g} GHz, "
+            f"SI at {run.si_phase:g} degrees")
+
+
 def cancel_run_section(run, out, output):
     """cancel_section of one record run, with its commit, miss, causes and counts."""
-    title = (f"{run.corner} {run.temperature:g} C {run.vdd:g} V, {run.flo / 1e9:g} GHz, "
-             f"SI at {run.si_phase:g} degrees")
+    title = run_title(run)
     figures = read_figures(out)
     if not figures:
         return run_section(title, "This run did not finish or printed no figures.", out,
@@ -369,6 +373,14 @@ def cancel_lines(folder, runs, outputs, base):
              f"Written by tools/records.py (make {folder.replace('_', '-')}); edit that, "
              "not this file.", ""] + list(intro[1:] + COMMON_INTRO) + [""]
     lines += list_table(cancel_summary(runs, outputs, base)) + [""]
+    misses = [run for run in runs if run.name in outputs and float(
+        read_figures(base / run.name).get("model_error_db", 0)) > MODEL_ERROR_DB]
+    if misses:
+        lines += [f"The first code missed its prediction by more than {MODEL_ERROR_DB:g} dB "
+                  f"in {len(misses)} of {len(runs)} runs:", ""]
+        lines += [f"* {run_title(run)} "
+                  f"({read_figures(base / run.name)['model_error_db']} dB)" for run in misses]
+        lines.append("")
     complete = True
     for run in runs:
         if run.name in outputs:
