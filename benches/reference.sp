@@ -1,11 +1,19 @@
 * delmix reference transient
+
+* Keep this deck exactly as it is.  Its CPU seconds per accepted time point
+* give the speed of the machine beside every CPU record, so any change makes
+* the earlier reference figures incomparable.  It uses ngspice's built-in
+* BSIM4 defaults, not the kit, so that it needs no .lib call.
 .model nch nmos level=54 version=4.8
 .model pch pmos level=54 version=4.8
+
 .subckt inverter in out vdd
 mn out in 0 0 nch w=1u l=0.15u ad=0.3p as=0.3p pd=2.6u ps=2.6u
 mp out in vdd vdd pch w=2u l=0.15u ad=0.6p as=0.6p pd=4.6u ps=4.6u
 cload out 0 5f
 .ends
+
+* 31-stage ring oscillator
 vdd vdd 0 1.8
 x0 n0 n1 vdd inverter
 x1 n1 n2 vdd inverter
@@ -39,9 +47,12 @@ x28 n28 n29 vdd inverter
 x29 n29 n30 vdd inverter
 x30 n30 n0 vdd inverter
 .ic v(n0)=0
+
+* run and count
+.save v(n0)
 .control
 set num_threads=1
-tran 1p 2n 0 5p
+tran 1p 200n 0 5p
 rusage accept rejected totiter time
 .endc
 .end
