@@ -27,7 +27,232 @@ or another with ``make cpu RUN=FOLDER``) and fails on a log that it cannot
 read.  The nf bench has no transient, and its log gives the analysis time
 alone.  The cancel bench also prints its own CPU seconds (cpu_s).
 
-REFERENCE_AND_COUNTS
+This machine's speed
+--------------------
+
+``make reference`` runs benches/reference.sp, a 31-stage ring oscillator
+of ngspice's built-in BSIM4 devices over 200 ns with a 5 ps maximum step,
+and prints its CPU seconds and counts.  The deck needs no kit, and it must
+stay as it is, so that its seconds per accepted time point compare
+machines.  On commit 746bde2 it took 14.8 CPU s on this machine of eight
+cores, with two cancel runs and other simulations beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Accepted time points
+     - Rejected time points
+     - Newton iterations
+     - Analysis time (s)
+     - Per accepted point (ms)
+   * - 40,010
+     - 0
+     - 120,659
+     - 14.9
+     - 0.373
+
+The bench runs below were made within the same half hour.
+
+A cancel run in counts
+----------------------
+
+``make r9`` on commit 67e44c8 ran the cancel bench eight times at tt,
+0.5 GHz, on the extracted I path, three at a time (the record of
+cancellation at eight SI phases).  The run with the SI at 0 degrees made
+every kind of transient that the bench has:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transient
+     - Accepted time points
+     - Rejected time points
+     - Newton iterations
+     - Analysis time (s)
+   * - ``si_mid``, low level
+     - 15,598
+     - 2,793
+     - 66,589
+     - 157
+   * - ``replica_-16_6``, low level
+     - 15,948
+     - 2,771
+     - 67,306
+     - 172
+   * - ``replica_-6_16``, low level
+     - 15,937
+     - 2,774
+     - 67,257
+     - 169
+   * - ``replica_-13_1``, low level
+     - 15,964
+     - 2,786
+     - 67,386
+     - 177
+   * - ``si_load``, low level
+     - 15,598
+     - 2,793
+     - 66,599
+     - 221
+   * - ``full_1``, full level
+     - 54,305
+     - 18,549
+     - 251,718
+     - 697
+   * - ``full_2``, full level
+     - 54,238
+     - 18,585
+     - 251,761
+     - 671
+   * - whole run
+     - 187,588
+     - 51,051
+     - 838,616
+     - 2,265
+
+Every low-level transient of the eight runs took 15,598 to 15,968
+accepted time points (200 ns at reltol 1e-3, about 78 a nanosecond) and
+131 to 243 s, and every full-level one 54,233 to 54,644 (300 ns at reltol
+1e-4, about 181 a nanosecond) and 567 to 794 s.  A point thus costs 8 to
+15 ms here, 22 to 41 reference points.  The counts hardly move between
+runs, while the seconds move by up to 85% with the load on the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - SI phase (degrees)
+     - Transients, low and full level
+     - Accepted time points
+     - Newton iterations
+     - Analysis time (s)
+   * - 0
+     - 5 and 2
+     - 187,588
+     - 838,616
+     - 2,265
+   * - 45
+     - 5 and 1
+     - 133,222
+     - 586,267
+     - 1,638
+   * - 90
+     - 5 and 2
+     - 187,905
+     - 837,213
+     - 1,991
+   * - 135
+     - 5 and 1
+     - 133,316
+     - 585,758
+     - 1,520
+   * - 180
+     - 6 and 2
+     - 203,674
+     - 906,877
+     - 2,283
+   * - 225
+     - 4 and 1
+     - 117,803
+     - 520,239
+     - 1,420
+   * - 270
+     - 5 and 1
+     - 133,685
+     - 587,131
+     - 1,499
+   * - 315
+     - 4 and 1
+     - 117,836
+     - 520,219
+     - 1,243
+
+A cancel run therefore takes 117,803 to 203,674 accepted time points
+against the budget of about 90,000, 1.3 to 2.3 times too many.  One
+full-level transient alone takes 60% of the budget, which leaves room for
+two of the four to six low-level ones.  The budget is unmet and stays on
+the pending list (r13_ci_cpu).
+
+The other benches in counts
+---------------------------
+
+``signoff sim signoff/delmix.toml gain nf stability startup vground
+--corner tt --samples 0 -j 1 --out build/cpu/tt`` on commit be36e11 ran
+every other bench at tt with the extracted I path, and ``make cpu
+RUN=build/cpu/tt`` summed the counts.  The short benches run at -40 C and
+85 C at every corner in CI, and vground at 27 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Run
+     - Accepted time points
+     - Rejected time points
+     - Newton iterations
+     - Analysis time (s)
+   * - gain
+     - tt 27 C
+     - 17,683
+     - 2,076
+     - 74,198
+     - 110
+   * - gain
+     - tt -40 C
+     - 18,202
+     - 2,595
+     - 79,494
+     - 175
+   * - gain
+     - tt 85 C
+     - 18,021
+     - 1,175
+     - 72,983
+     - 138
+   * - stability
+     - tt -40 C
+     - no transient
+     - 
+     - 7,254
+     - 11
+   * - stability
+     - tt 85 C
+     - no transient
+     - 
+     - 4,692
+     - 7
+   * - startup
+     - tt -40 C
+     - 3,044
+     - 8
+     - 6,422
+     - 6
+   * - startup
+     - tt 85 C
+     - 3,043
+     - 7
+     - 6,443
+     - 8
+   * - vground
+     - tt 27 C
+     - no transient
+     - 
+     - 5,754
+     - 6
+   * - nf
+     - tt -40 C and 85 C
+     - no transient
+     - 
+     - not printed
+     - 0
+
+The startup and vground decks reset the circuit between their runs, and
+ngspice starts its counts again at a reset, so their rows give the last
+of the four start-ups and the last AC run alone.  The nf deck prints the
+analysis time alone, which reads 0 s.  A gain run takes about 18,000
+points, a fifth of a cancel run's budget, and the other benches are far
+below it.  Nine cancel runs at their measured counts (about 1.4 million
+points) are about nine tenths of the points of CI.  The model bench is not
+built yet, and its share of at most 5% of CI is still to be shown.
 
 Earlier runs in seconds
 -----------------------

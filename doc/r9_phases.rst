@@ -174,37 +174,37 @@ Run on commit 67e44c8 with the extracted I path (build/r9/tt_27C_0.5GHz_0deg).  
      - Rejected time points
      - Newton iterations
      - Analysis time (s)
-   * - si_mid
+   * - ``si_mid``
      - 15598
      - 2793
      - 66589
      - 157
-   * - replica_-16_6
+   * - ``replica_-16_6``
      - 15948
      - 2771
      - 67306
      - 172
-   * - replica_-6_16
+   * - ``replica_-6_16``
      - 15937
      - 2774
      - 67257
      - 169
-   * - replica_-13_1
+   * - ``replica_-13_1``
      - 15964
      - 2786
      - 67386
      - 177
-   * - si_load
+   * - ``si_load``
      - 15598
      - 2793
      - 66599
      - 221
-   * - full_1
+   * - ``full_1``
      - 54305
      - 18549
      - 251718
      - 697
-   * - full_2
+   * - ``full_2``
      - 54238
      - 18585
      - 251761
@@ -285,32 +285,32 @@ The first code measured 40.2377 dB against a prediction of 31.7718 dB, a miss of
      - Rejected time points
      - Newton iterations
      - Analysis time (s)
-   * - si_mid
+   * - ``si_mid``
      - 15598
      - 2793
      - 66613
      - 163
-   * - replica_-31_10
+   * - ``replica_-31_10``
      - 15932
      - 2763
      - 67233
      - 173
-   * - replica_-10_31
+   * - ``replica_-10_31``
      - 15930
      - 2747
      - 67100
      - 190
-   * - replica_-15_18
+   * - ``replica_-15_18``
      - 15931
      - 2757
      - 67233
      - 189
-   * - si_load
+   * - ``si_load``
      - 15598
      - 2793
      - 66632
      - 243
-   * - full_1
+   * - ``full_1``
      - 54233
      - 18538
      - 251456
@@ -391,37 +391,37 @@ The first code measured 34.0527 dB against a prediction of 29.5861 dB, a miss of
      - Rejected time points
      - Newton iterations
      - Analysis time (s)
-   * - si_mid
+   * - ``si_mid``
      - 15598
      - 2793
      - 66608
      - 146
-   * - replica_18_6
+   * - ``replica_18_6``
      - 15935
      - 2769
      - 67315
      - 148
-   * - replica_6_18
+   * - ``replica_6_18``
      - 15956
      - 2767
      - 67329
      - 179
-   * - replica_1_15
+   * - ``replica_1_15``
      - 15950
      - 2781
      - 67326
      - 147
-   * - si_load
+   * - ``si_load``
      - 15598
      - 2793
      - 66606
      - 167
-   * - full_1
+   * - ``full_1``
      - 54392
      - 18168
      - 250873
      - 637
-   * - full_2
+   * - ``full_2``
      - 54476
      - 18187
      - 251156
@@ -502,32 +502,32 @@ The first code measured 39.1711 dB against a prediction of 31.3214 dB, a miss of
      - Rejected time points
      - Newton iterations
      - Analysis time (s)
-   * - si_mid
+   * - ``si_mid``
      - 15598
      - 2793
      - 66614
      - 170
-   * - replica_30_10
+   * - ``replica_30_10``
      - 15919
      - 2759
      - 67164
      - 155
-   * - replica_10_30
+   * - ``replica_10_30``
      - 15951
      - 2750
      - 67247
      - 188
-   * - replica_16_16
+   * - ``replica_16_16``
      - 15927
      - 2764
      - 67173
      - 182
-   * - si_load
+   * - ``si_load``
      - 15598
      - 2793
      - 66745
      - 142
-   * - full_1
+   * - ``full_1``
      - 54323
      - 18317
      - 250815
@@ -602,42 +602,42 @@ Run on commit 1a3647a with the extracted I path (build/r9/tt_27C_0.5GHz_180deg).
      - Rejected time points
      - Newton iterations
      - Analysis time (s)
-   * - si_mid
+   * - ``si_mid``
      - 15598
      - 2793
      - 66583
      - 167
-   * - replica_15_5
+   * - ``replica_15_5``
      - 15926
      - 2760
      - 67207
      - 164
-   * - replica_5_15
+   * - ``replica_5_15``
      - 15943
      - 2770
      - 67286
      - 155
-   * - replica_12_0
+   * - ``replica_12_0``
      - 15968
      - 2762
      - 67328
      - 150
-   * - replica_17_-8
+   * - ``replica_17_-8``
      - 15937
      - 2776
      - 67294
      - 131
-   * - si_load
+   * - ``si_load``
      - 15598
      - 2793
      - 66619
      - 161
-   * - full_1
+   * - ``full_1``
      - 54331
      - 18739
      - 252320
      - 749
-   * - full_2
+   * - ``full_2``
      - 54373
      - 18644
      - 252240
@@ -718,27 +718,27 @@ The first code measured 43.433 dB against a prediction of 31.3368 dB, a miss of 
      - Rejected time points
      - Newton iterations
      - Analysis time (s)
-   * - si_mid
+   * - ``si_mid``
      - 15598
      - 2793
      - 66577
      - 157
-   * - replica_26_-8
+   * - ``replica_26_-8``
      - 15924
      - 2760
      - 67193
      - 154
-   * - replica_8_-26
+   * - ``replica_8_-26``
      - 15935
      - 2763
      - 67195
      - 133
-   * - replica_13_-13
+   * - ``replica_13_-13``
      - 15944
      - 2781
      - 67329
      - 182
-   * - full_1
+   * - ``full_1``
      - 54402
      - 18500
      - 251945
@@ -819,32 +819,32 @@ The first code measured 39.8901 dB against a prediction of 29.7768 dB, a miss of
      - Rejected time points
      - Newton iterations
      - Analysis time (s)
-   * - si_mid
+   * - ``si_mid``
      - 15598
      - 2793
      - 66557
      - 189
-   * - replica_-15_-5
+   * - ``replica_-15_-5``
      - 15935
      - 2768
      - 67259
      - 169
-   * - replica_-5_-15
+   * - ``replica_-5_-15``
      - 15949
      - 2769
      - 67286
      - 192
-   * - replica_-1_-11
+   * - ``replica_-1_-11``
      - 15961
      - 2779
      - 67333
      - 186
-   * - si_load
+   * - ``si_load``
      - 15598
      - 2793
      - 66632
      - 167
-   * - full_1
+   * - ``full_1``
      - 54644
      - 18341
      - 252064
@@ -925,27 +925,27 @@ The first code measured 45.2074 dB against a prediction of 42.5736 dB, a miss of
      - Rejected time points
      - Newton iterations
      - Analysis time (s)
-   * - si_mid
+   * - ``si_mid``
      - 15598
      - 2793
      - 66581
      - 177
-   * - replica_-27_-9
+   * - ``replica_-27_-9``
      - 15931
      - 2758
      - 67157
      - 180
-   * - replica_-9_-27
+   * - ``replica_-9_-27``
      - 15932
      - 2752
      - 67156
      - 160
-   * - replica_-15_-13
+   * - ``replica_-15_-13``
      - 15948
      - 2776
      - 67297
      - 159
-   * - full_1
+   * - ``full_1``
      - 54427
      - 18491
      - 252028

@@ -164,8 +164,9 @@ def test_cancel_section_lists_a_miss_with_its_causes():
     assert "Run on commit abc1234 with the extracted I path" in text
     assert "measured 31.2 dB against a prediction of 34.7 dB, a miss of 3.5 dB" in text
     assert "   cancel: replica fit misfit 3.70e-02, droop k 0.0410" in text
-    assert "   * - full_1\n     - 60000\n     - 5000\n     - 210000\n     - 800" in text
-    assert text.index("* - si_mid") < text.index("* - replica_16_8") < text.index("* - full_1")
+    assert "   * - ``full_1``\n     - 60000\n     - 5000\n     - 210000\n     - 800" in text
+    order = [text.index(f"* - ``{name}``") for name in ("si_mid", "replica_16_8", "full_1")]
+    assert order == sorted(order)
     assert "   * - all\n     - 101000\n     - 5310\n     - 352000\n     - 1111" in text
     assert "did not finish" not in text
     assert ("more than 2 dB in 1 of 1 runs:\n\n* tt 27 C 1.8 V, 0.5 GHz, SI at 45 degrees "

@@ -260,7 +260,7 @@ def sub_run_rows(out):
     rows = []
     for run in order:
         counts = runs[run]
-        rows.append([run.split("/")[-1], f"{counts.accepted}", f"{counts.rejected}",
+        rows.append([f"``{run.split('/')[-1]}``", f"{counts.accepted}", f"{counts.rejected}",
                      f"{counts.iterations}", f"{counts.seconds:.0f}"])
     total = sum(runs.values(), cpu.Counts())
     return rows + [["all", f"{total.accepted}", f"{total.rejected}", f"{total.iterations}",
