@@ -173,20 +173,21 @@ def test_cancel_section_lists_a_miss_with_its_causes():
             "(3.5 dB)\n" in text)
 
 
-@pytest.mark.parametrize("run", [GARBLED, MISSING])
-def test_cancel_record_without_figures_did_not_finish(run):
+@pytest.mark.parametrize("run, reason", [(GARBLED, "its log ends before the figures"),
+                                         (MISSING, "no run folder")])
+def test_cancel_record_without_figures_did_not_finish(run, reason):
     rows = records.cancel_summary([run, DONE], outputs(run, DONE), CANCEL_CASES)
     assert rows[1][5] == "did not finish" and rows[2][5] == "31.2"
     lines, complete = records.cancel_lines("r9", [DONE, run], outputs(DONE, run), CANCEL_CASES)
     assert not complete
-    assert f"These runs printed no figures: {run.name}." in lines
+    assert f"* {records.run_title(run)} ({reason})" in lines
 
 
 def test_cancel_record_without_its_run_did_not_finish():
     lines, complete = records.cancel_lines("carriers", [DONE, MISSING], outputs(DONE),
                                            CANCEL_CASES)
     assert not complete
-    assert f"These runs printed no figures: {MISSING.name}." in lines
+    assert f"* {records.run_title(MISSING)} (no run folder)" in lines
 
 
 def test_cancel_record_with_an_unread_count_is_not_complete(tmp_path):

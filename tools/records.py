@@ -383,16 +383,26 @@ def cancel_lines(folder, runs, outputs, base):
         lines.append("")
     complete = True
     for run in runs:
-        if run.name in outputs:
+        if run.name in outputs and (base / run.name).exists():
             section, found = cancel_run_section(run, base / run.name, outputs[run.name])
             lines += section
             complete &= found
-    missing = [run.name for run in runs
+    missing = [run for run in runs
                if run.name not in outputs or not read_figures(base / run.name)]
     if missing:
         lines += ["Runs that did not finish", "------------------------", "",
-                  "These runs printed no figures: " + ", ".join(missing) + ".", ""]
+                  "These runs printed no figures:", ""]
+        lines += [f"* {run_title(run)} ({missing_reason(base / run.name)})" for run in missing]
+        lines.append("")
     return lines, complete and not missing
+
+
+def missing_reason(out):
+    if not out.exists():
+        return "no run folder"
+    if cancel_log(out) is None:
+        return "the bench never started"
+    return "its log ends before the figures"
 
 
 def r9(jobs):
