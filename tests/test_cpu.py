@@ -1,6 +1,7 @@
 """Tests of the ngspice counts"""
 
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -50,3 +51,39 @@ def test_command_fails_on_a_garbled_log(tmp_path, capsys):
 
 def test_command_fails_without_logs(tmp_path):
     assert cpu.main(["cpu", str(tmp_path)]) == 1
+
+
+
+def fake_ngspice(log_text, returncode=0):
+    """Stands in for ngspice, writing this text as its log."""
+    def run(command, cwd, stdout, stderr):
+        stdout.write(log_text)
+        return subprocess.CompletedProcess(command, returncode)
+    return run
+
+
+def test_reference_counts_a_fixed_deck(tmp_path, monkeypatch, capsys):
+    log = (CASES / "run/spec/gain/tt/gain.log").read_text()
+    monkeypatch.setattr(cpu.subprocess, "run", fake_ngspice(log))
+    counts, seconds = cpu.reference(CASES / "tiny.sp", tmp_path)
+    assert counts == cpu.Counts(40012, 311, 131207, 181.5) and seconds >= 0
+    assert (tmp_path / "reference.sp").read_text() == (CASES / "tiny.sp").read_text()
+    assert cpu.main(["cpu", "--reference", str(CASES / "tiny.sp"), str(tmp_path)]) == 0
+    assert "4.536 ms an accepted point" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("log, returncode", [
+    ("Accepted timepoints = 40012\n", 0),
+    ("Accepted timepoints = 0\n\nRejected timepoints = 0\n\nTotal iterations = 0\n\n"
+     "Total analysis time (seconds) = 0\n", 0),
+    ("", 1),
+])
+def test_reference_fails_without_counts(tmp_path, monkeypatch, log, returncode):
+    monkeypatch.setattr(cpu.subprocess, "run", fake_ngspice(log, returncode))
+    with pytest.raises(cpu.CountError):
+        cpu.reference(CASES / "tiny.sp", tmp_path)
+    assert cpu.main(["cpu", "--reference", str(CASES / "tiny.sp"), str(tmp_path)]) == 1
+
+
+def test_reference_needs_its_deck(tmp_path):
+    assert cpu.main(["cpu", "--reference", str(CASES / "missing.sp"), str(tmp_path)]) == 1

@@ -122,4 +122,4 @@ rx_path is drawn by layout/rx_path.tcl from the kit's device generators and is e
 
 ## Records
 
-The measurement, code-choice and netlist code is in delmix/ and layout/, with its tests in tests/. Design failures met so far, with their causes and fixes, are in doc/failures/. The design review of the plan is in doc/design_review.rst, the CPU time of every bench in doc/cpu.rst, and the crossed-corner, R1 and R8 runs in doc/crossed.rst, doc/r1_codes.rst and doc/r8_sweep.rst.
+The measurement, code-choice and netlist code is in delmix/ and layout/, with its tests in tests/. Design failures met so far, with their causes and fixes, are in doc/failures/. The design review of the plan is in doc/design_review.rst, the CPU time of every bench in doc/cpu.rst, and the crossed-corner, R1 and R8 runs in doc/crossed.rst, doc/r1_codes.rst and doc/r8_sweep.rst. The cancel bench's records over SI phase, carrier and corner are doc/r9_phases.rst, doc/carriers.rst and doc/corners_cancel.rst.
