@@ -133,6 +133,7 @@ CANCEL_CASES = ROOT / "tests" / "cases" / "records"
 DONE = records.CancelRun("tt", 27, 1.8, 0.5e9, 45.0)
 GARBLED = records.CancelRun("tt", 27, 1.8, 0.5e9, 90.0)
 MISSING = records.CancelRun("tt", 27, 1.8, 0.5e9, 135.0)
+FAILED = records.CancelRun("tt", 27, 1.8, 0.5e9, 180.0)
 
 
 def outputs(*runs):
@@ -173,21 +174,26 @@ def test_cancel_section_lists_a_miss_with_its_causes():
             "(3.5 dB)\n" in text)
 
 
-@pytest.mark.parametrize("run, reason", [(GARBLED, "its log ends before the figures"),
-                                         (MISSING, "no run folder")])
-def test_cancel_record_without_figures_did_not_finish(run, reason):
+@pytest.mark.parametrize("run, state, reason", [
+    (GARBLED, "did not finish", "its log ends before the figures"),
+    (MISSING, "did not finish", "no run folder"),
+    (FAILED, "failed", "cancel: no code within +-31 on the known half-axes"),
+])
+def test_cancel_record_without_figures_is_no_pass(run, state, reason):
     rows = records.cancel_summary([run, DONE], outputs(run, DONE), CANCEL_CASES)
-    assert rows[1][5] == "did not finish" and rows[2][5] == "31.2"
+    assert rows[1][5] == state and rows[2][5] == "31.2"
     lines, complete = records.cancel_lines("r9", [DONE, run], outputs(DONE, run), CANCEL_CASES)
     assert not complete
-    assert f"* {records.run_title(run)} ({reason})" in lines
+    assert f"* {records.run_title(run)}: {state} ({reason})" in lines
+    if run is FAILED:
+        assert "   cancel: replica fit misfit 5.11e-02, droop k 0.5306+0.1825j" in "\n".join(lines)
 
 
 def test_cancel_record_without_its_run_did_not_finish():
     lines, complete = records.cancel_lines("carriers", [DONE, MISSING], outputs(DONE),
                                            CANCEL_CASES)
     assert not complete
-    assert f"* {records.run_title(MISSING)} (no run folder)" in lines
+    assert f"* {records.run_title(MISSING)}: did not finish (no run folder)" in lines
 
 
 def test_cancel_record_with_an_unread_count_is_not_complete(tmp_path):

@@ -2,6 +2,7 @@
 """Records of runs outside the sign-off"""
 
 import argparse
+import re
 import subprocess
 import sys
 import time
@@ -279,7 +280,8 @@ def cancel_summary(runs, outputs, base):
                  f"{run.si_phase:g}"]
         figures = read_figures(out) if run.name in outputs else {}
         if not figures:
-            rows.append(start + ["did not finish"] + [""] * (len(header) - 6))
+            state, _ = run_state(out, outputs.get(run.name, ""))
+            rows.append(start + [state] + [""] * (len(header) - 6))
             continue
         try:
             accepted = sub_run_rows(out)[-1][1]
@@ -301,8 +303,13 @@ def cancel_run_section(run, out, output):
     title = run_title(run)
     figures = read_figures(out)
     if not figures:
-        return run_section(title, "This run did not finish or printed no figures.", out,
-                           output)[0], False
+        state, reason = run_state(out, output)
+        note = f"This run {'failed' if state == 'failed' else 'did not finish'} ({reason})."
+        found_causes = causes(out)
+        if found_causes:
+            note += "  The bench's log shows:\n\n::\n\n" + "\n".join(
+                "   " + line for line in found_causes) + "\n"
+        return run_section(title, note, out, output)[0], False
     folder = out.relative_to(ROOT) if out.is_relative_to(ROOT) else out
     note = (f"Run on commit {commit([output])} with the extracted I path ({folder}).  "
             "The bench printed:")
@@ -346,7 +353,9 @@ INTROS = {
                  "The cancel bench runs at tt (1.8 V, 27 C) at both ends of the carrier",
                  "range with the SI at the four diagonal phases, each carrier with its",
                  "band's replica level.  Cancellation must reach 24 dB and the first code",
-                 "must agree with its prediction within 2 dB, as at 0.5 GHz."),
+                 "must agree with its prediction within 2 dB, as at 0.5 GHz.  These runs",
+                 "are of the vector modulator with its off slices left open, before the",
+                 "tap dump, and only part of them was made."),
     "corners_cancel": ("The canceller at slow hot and fast cold",
                        "The cancel bench runs at slow hot (ss, 1.71 V, 85 C) and fast cold",
                        "(ff, 1.89 V, -40 C) at 0.5 GHz with the SI at 45 and 225 degrees, and",
@@ -390,19 +399,26 @@ def cancel_lines(folder, runs, outputs, base):
     missing = [run for run in runs
                if run.name not in outputs or not read_figures(base / run.name)]
     if missing:
-        lines += ["Runs that did not finish", "------------------------", "",
-                  "These runs printed no figures:", ""]
-        lines += [f"* {run_title(run)} ({missing_reason(base / run.name)})" for run in missing]
+        lines += ["Runs without figures", "--------------------", ""]
+        for run in missing:
+            state, reason = run_state(base / run.name, outputs.get(run.name, ""))
+            lines.append(f"* {run_title(run)}: {state} ({reason})")
         lines.append("")
     return lines, complete and not missing
 
 
-def missing_reason(out):
+def run_state(out, output):
+    """Whether a run finished, failed or did not finish, and why."""
+    if read_figures(out):
+        return "finished", "figures printed"
+    failure = re.search(r"exited with \d+: (.*?)(; see |$)", output, re.MULTILINE)
+    if failure:
+        return "failed", failure.group(1)
     if not out.exists():
-        return "no run folder"
+        return "did not finish", "no run folder"
     if cancel_log(out) is None:
-        return "the bench never started"
-    return "its log ends before the figures"
+        return "did not finish", "the bench never started"
+    return "did not finish", "its log ends before the figures"
 
 
 def r9(jobs):
