@@ -100,8 +100,8 @@ def reference(deck, folder):
     after = os.times()
     if result.returncode != 0:
         raise CountError(f"ngspice failed on {deck} (exit {result.returncode})")
-    seconds = (after.children_user + after.children_system
-               - before.children_user - before.children_system)
+    seconds = max(0.0, after.children_user + after.children_system
+                  - before.children_user - before.children_system)
     counts = read_counts((folder / "reference.log").read_text(errors="replace"), deck)
     if counts.accepted == 0:
         raise CountError(f"{deck} accepted no time points")
