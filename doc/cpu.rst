@@ -166,8 +166,13 @@ runs, while the seconds move by up to 85% with the load on the machine.
      - 520,219
      - 1,243
 
-A cancel run therefore takes 117,803 to 203,674 accepted time points
-against the budget of about 90,000, 1.3 to 2.3 times too many.  One
+At 1 GHz the LO edges come twice as often.  The run with the SI at 45
+degrees (``tools/records.py carriers``, commit be36e11) took 21,596 points in each of
+its five low-level transients and 83,906 and 83,967 in its two full-level
+ones, 275,853 in all.
+
+A cancel run at 0.5 GHz therefore takes 117,803 to 203,674 accepted time
+points against the budget of about 90,000, 1.3 to 2.3 times too many.  One
 full-level transient alone takes 60% of the budget, which leaves room for
 two of the four to six low-level ones.  The budget is unmet and stays on
 the pending list (r13_ci_cpu).
