@@ -136,7 +136,7 @@ counts are ngspice's own, read from each transient's log.
      -  
      -  
 
-The first code missed its prediction by more than 2 dB in 3 of 8 runs:
+The first code missed its prediction by more than 2 dB in 3 of the 3 runs that printed figures:
 
 * tt 27 C 1.8 V, 1 GHz, SI at 45 degrees (12.3407 dB)
 * tt 27 C 1.8 V, 1 GHz, SI at 135 degrees (16.4168 dB)

@@ -137,7 +137,7 @@ counts are ngspice's own, read from each transient's log.
      - 1232.83
      - 117836
 
-The first code missed its prediction by more than 2 dB in 6 of 8 runs:
+The first code missed its prediction by more than 2 dB in 6 of the 8 runs that printed figures:
 
 * tt 27 C 1.8 V, 0.5 GHz, SI at 45 degrees (8.46589 dB)
 * tt 27 C 1.8 V, 0.5 GHz, SI at 90 degrees (4.46669 dB)

@@ -170,7 +170,7 @@ def test_cancel_section_lists_a_miss_with_its_causes():
     assert order == sorted(order)
     assert "   * - all\n     - 101000\n     - 5310\n     - 352000\n     - 1111" in text
     assert "did not finish" not in text
-    assert ("more than 2 dB in 1 of 1 runs:\n\n* tt 27 C 1.8 V, 0.5 GHz, SI at 45 degrees "
+    assert ("more than 2 dB in 1 of the 1 runs that printed figures:\n\n* tt 27 C 1.8 V, 0.5 GHz, SI at 45 degrees "
             "(3.5 dB)\n" in text)
 
 

@@ -382,11 +382,12 @@ def cancel_lines(folder, runs, outputs, base):
              f"Written by tools/records.py (make {folder.replace('_', '-')}); edit that, "
              "not this file.", ""] + list(intro[1:] + COMMON_INTRO) + [""]
     lines += list_table(cancel_summary(runs, outputs, base)) + [""]
-    misses = [run for run in runs if run.name in outputs and float(
-        read_figures(base / run.name).get("model_error_db", 0)) > MODEL_ERROR_DB]
+    finished = [run for run in runs if run.name in outputs and read_figures(base / run.name)]
+    misses = [run for run in finished if float(
+        read_figures(base / run.name)["model_error_db"]) > MODEL_ERROR_DB]
     if misses:
         lines += [f"The first code missed its prediction by more than {MODEL_ERROR_DB:g} dB "
-                  f"in {len(misses)} of {len(runs)} runs:", ""]
+                  f"in {len(misses)} of the {len(finished)} runs that printed figures:", ""]
         lines += [f"* {run_title(run)} "
                   f"({read_figures(base / run.name)['model_error_db']} dB)" for run in misses]
         lines.append("")
