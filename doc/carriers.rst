@@ -8,7 +8,7 @@ range with the SI at the four diagonal phases, each carrier with its
 band's replica level.  Cancellation must reach 24 dB and the first code
 must agree with its prediction within 2 dB, as at 0.5 GHz.  These runs
 are of the vector modulator with its off slices left open, before the
-tap dump, and only part of them was made.
+tap dump.
 Every run uses the extracted I path with the vector modulator and the bias
 from their schematics, which the sign-off's status column calls "on the
 schematic", and no mismatch sample.  Each section names the commit that
@@ -101,46 +101,47 @@ counts are ngspice's own, read from each transient's log.
      - 1.8
      - 0.15
      - 135
-     - did not finish
-     -  
-     -  
-     -  
-     -  
-     -  
-     -  
-     -  
+     - 43.8903
+     - 31.2467
+     - 32.7225
+     - 1.47581
+     - (24, 23)
+     - (25, 23)
+     - 774.38
+     - 112239
    * - tt
      - 27
      - 1.8
      - 0.15
      - 225
-     - did not finish
-     -  
-     -  
-     -  
-     -  
-     -  
-     -  
-     -  
+     - 35.6511
+     - 35.6511
+     - 34.3929
+     - 1.25827
+     - (15, -14)
+     - (15, -14)
+     - 494.49
+     - 85689
    * - tt
      - 27
      - 1.8
      - 0.15
      - 315
-     - did not finish
-     -  
-     -  
-     -  
-     -  
-     -  
-     -  
-     -  
+     - 37.9113
+     - 24.9002
+     - 32.1614
+     - 7.26117
+     - (-19, -13)
+     - (-17, -13)
+     - 616.56
+     - 100892
 
-The first code missed its prediction by more than 2 dB in 3 of the 3 runs that printed figures:
+The first code missed its prediction by more than 2 dB in 4 of the 6 runs that printed figures:
 
 * tt 27 C 1.8 V, 1 GHz, SI at 45 degrees (12.3407 dB)
 * tt 27 C 1.8 V, 1 GHz, SI at 135 degrees (16.4168 dB)
 * tt 27 C 1.8 V, 0.15 GHz, SI at 45 degrees (2.52888 dB)
+* tt 27 C 1.8 V, 0.15 GHz, SI at 315 degrees (7.26117 dB)
 
 tt 27 C 1.8 V, 1 GHz, SI at 45 degrees
 --------------------------------------
@@ -528,46 +529,316 @@ The first code measured 39.1289 dB against a prediction of 36.6 dB, a miss of 2.
 tt 27 C 1.8 V, 0.15 GHz, SI at 135 degrees
 ------------------------------------------
 
-This run did not finish (its log ends before the figures).  The bench's log shows:
+Run on commit 4ec847a with the extracted I path (build/carriers/tt_27C_0.15GHz_135deg).  The bench printed:
 
 ::
 
-   cancel: replica fit misfit 6.20e-04, droop k 0.0197+0.0045j
+   cancel_db = 43.8903
+   first_cancel_db = 31.2467
+   model_error_db = 1.47581
+   predicted_db = 32.7225
+   code_a = 25
+   code_b = 23
+   first_code_a = 24
+   first_code_b = 23
+   si_phase_deg = 135
+   lo_ghz = 0.15
+   replica_dbm = -6
+   cpu_s = 774.38
 
+.. list-table::
+   :header-rows: 1
 
-No table was written ([Errno 2] No such file or directory: '/work/wt-cancel/build/carriers/tt_27C_0.15GHz_135deg/spec/table.md').  The last lines of the run:
+   * - Transient
+     - Accepted time points
+     - Rejected time points
+     - Newton iterations
+     - Analysis time (s)
+   * - ``si_mid``
+     - 11757
+     - 871
+     - 41502
+     - 99
+   * - ``replica_27_9``
+     - 11757
+     - 839
+     - 41373
+     - 103
+   * - ``replica_9_27``
+     - 11757
+     - 839
+     - 41374
+     - 74
+   * - ``replica_9_19``
+     - 11757
+     - 839
+     - 41414
+     - 69
+   * - ``si_load``
+     - 11757
+     - 849
+     - 41487
+     - 73
+   * - ``full_1``
+     - 26747
+     - 5482
+     - 106673
+     - 216
+   * - ``full_2``
+     - 26707
+     - 5483
+     - 106541
+     - 134
+   * - all
+     - 112239
+     - 15202
+     - 420364
+     - 769
 
-::
+.. list-table::
+   :header-rows: 1
 
-   no earlier run
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Least
+     - Greatest
+     - Status
+   * - Model against transistors, cancellation depth
+     - at most 2
+     - 1.4758
+     - dB
+     - tt flo=150000000.0 si_phase=135.0 temp=27.0 vdd=1.8
+     - 1.4758
+     - 1.4758
+     - met on the schematic
+   * - Whole channel on transistors cancels the SI, typical corner
+     - at least 24
+     - 43.89
+     - dB
+     - tt flo=150000000.0 si_phase=135.0 temp=27.0 vdd=1.8
+     - 43.89
+     - 43.89
+     - met on the schematic
+   * - Whole channel on transistors cancels the SI, every corner
+     - at least 24
+     - 43.89
+     - dB
+     - tt flo=150000000.0 si_phase=135.0 temp=27.0 vdd=1.8
+     - 43.89
+     - 43.89
+     - met on the schematic
 
 tt 27 C 1.8 V, 0.15 GHz, SI at 225 degrees
 ------------------------------------------
 
-This run did not finish (its log ends before the figures).
-
-No table was written ([Errno 2] No such file or directory: '/work/wt-cancel/build/carriers/tt_27C_0.15GHz_225deg/spec/table.md').  The last lines of the run:
+Run on commit 6b4211e with the extracted I path (build/carriers/tt_27C_0.15GHz_225deg).  The bench printed:
 
 ::
 
-   no earlier run
+   cancel_db = 35.6511
+   first_cancel_db = 35.6511
+   model_error_db = 1.25827
+   predicted_db = 34.3929
+   code_a = 15
+   code_b = -14
+   first_code_a = 15
+   first_code_b = -14
+   si_phase_deg = 225
+   lo_ghz = 0.15
+   replica_dbm = -6
+   cpu_s = 494.49
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transient
+     - Accepted time points
+     - Rejected time points
+     - Newton iterations
+     - Analysis time (s)
+   * - ``si_mid``
+     - 11757
+     - 893
+     - 41576
+     - 72
+   * - ``replica_22_-8``
+     - 11757
+     - 837
+     - 41361
+     - 53
+   * - ``replica_8_-22``
+     - 11757
+     - 841
+     - 41382
+     - 45
+   * - ``replica_15_-7``
+     - 11757
+     - 837
+     - 41365
+     - 56
+   * - ``si_load``
+     - 11757
+     - 893
+     - 41575
+     - 60
+   * - ``full_1``
+     - 26904
+     - 5521
+     - 107523
+     - 202
+   * - all
+     - 85689
+     - 9822
+     - 314782
+     - 488
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Least
+     - Greatest
+     - Status
+   * - Model against transistors, cancellation depth
+     - at most 2
+     - 1.2583
+     - dB
+     - tt flo=150000000.0 si_phase=225.0 temp=27.0 vdd=1.8
+     - 1.2583
+     - 1.2583
+     - met on the schematic
+   * - Whole channel on transistors cancels the SI, typical corner
+     - at least 24
+     - 35.651
+     - dB
+     - tt flo=150000000.0 si_phase=225.0 temp=27.0 vdd=1.8
+     - 35.651
+     - 35.651
+     - met on the schematic
+   * - Whole channel on transistors cancels the SI, every corner
+     - at least 24
+     - 35.651
+     - dB
+     - tt flo=150000000.0 si_phase=225.0 temp=27.0 vdd=1.8
+     - 35.651
+     - 35.651
+     - met on the schematic
 
 tt 27 C 1.8 V, 0.15 GHz, SI at 315 degrees
 ------------------------------------------
 
-This run did not finish (its log ends before the figures).
-
-No table was written ([Errno 2] No such file or directory: '/work/wt-cancel/build/carriers/tt_27C_0.15GHz_315deg/spec/table.md').  The last lines of the run:
+Run on commit 6b4211e with the extracted I path (build/carriers/tt_27C_0.15GHz_315deg).  The bench printed:
 
 ::
 
-   no earlier run
+   cancel_db = 37.9113
+   first_cancel_db = 24.9002
+   model_error_db = 7.26117
+   predicted_db = 32.1614
+   code_a = -17
+   code_b = -13
+   first_code_a = -19
+   first_code_b = -13
+   si_phase_deg = 315
+   lo_ghz = 0.15
+   replica_dbm = -6
+   cpu_s = 616.56
+
+The first code measured 24.9002 dB against a prediction of 32.1614 dB, a miss of 7.26117 dB.  The bench's log shows:
+
+::
+
+   cancel: replica fit misfit 5.45e-04, droop k 0.0217+0.0044j
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transient
+     - Accepted time points
+     - Rejected time points
+     - Newton iterations
+     - Analysis time (s)
+   * - ``si_mid``
+     - 11757
+     - 893
+     - 41569
+     - 64
+   * - ``replica_-22_-8``
+     - 11757
+     - 839
+     - 41374
+     - 54
+   * - ``replica_-8_-22``
+     - 11757
+     - 841
+     - 41377
+     - 49
+   * - ``replica_-7_-15``
+     - 11757
+     - 839
+     - 41377
+     - 50
+   * - ``full_1``
+     - 26917
+     - 5453
+     - 107376
+     - 170
+   * - ``full_2``
+     - 26947
+     - 5483
+     - 107612
+     - 223
+   * - all
+     - 100892
+     - 14348
+     - 380685
+     - 610
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Least
+     - Greatest
+     - Status
+   * - Model against transistors, cancellation depth
+     - at most 2
+     - 7.2612
+     - dB
+     - tt flo=150000000.0 si_phase=315.0 temp=27.0 vdd=1.8
+     - 7.2612
+     - 7.2612
+     - missed on the schematic
+   * - Whole channel on transistors cancels the SI, typical corner
+     - at least 24
+     - 37.911
+     - dB
+     - tt flo=150000000.0 si_phase=315.0 temp=27.0 vdd=1.8
+     - 37.911
+     - 37.911
+     - met on the schematic
+   * - Whole channel on transistors cancels the SI, every corner
+     - at least 24
+     - 37.911
+     - dB
+     - tt flo=150000000.0 si_phase=315.0 temp=27.0 vdd=1.8
+     - 37.911
+     - 37.911
+     - met on the schematic
 
 Runs without figures
 --------------------
 
 * tt 27 C 1.8 V, 1 GHz, SI at 225 degrees: failed (cancel: no code within +-31 on the known half-axes)
 * tt 27 C 1.8 V, 1 GHz, SI at 315 degrees: did not finish (no run folder)
-* tt 27 C 1.8 V, 0.15 GHz, SI at 135 degrees: did not finish (its log ends before the figures)
-* tt 27 C 1.8 V, 0.15 GHz, SI at 225 degrees: did not finish (its log ends before the figures)
-* tt 27 C 1.8 V, 0.15 GHz, SI at 315 degrees: did not finish (its log ends before the figures)

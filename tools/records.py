@@ -355,7 +355,7 @@ INTROS = {
                  "band's replica level.  Cancellation must reach 24 dB and the first code",
                  "must agree with its prediction within 2 dB, as at 0.5 GHz.  These runs",
                  "are of the vector modulator with its off slices left open, before the",
-                 "tap dump, and only part of them was made."),
+                 "tap dump."),
     "corners_cancel": ("The canceller at slow hot and fast cold",
                        "The cancel bench runs at slow hot (ss, 1.71 V, 85 C) and fast cold",
                        "(ff, 1.89 V, -40 C) at 0.5 GHz with the SI at 45 and 225 degrees, and",
