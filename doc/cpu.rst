@@ -169,7 +169,10 @@ runs, while the seconds move by up to 85% with the load on the machine.
 At 1 GHz the LO edges come twice as often.  The run with the SI at 45
 degrees (``tools/records.py carriers``, commit be36e11) took 21,596 points in each of
 its five low-level transients and 83,906 and 83,967 in its two full-level
-ones, 275,853 in all.
+ones, 275,853 in all.  At 0.15 GHz the four runs of the same record
+(commits 4ec847a and 6b4211e) took 11,757 points in each low-level
+transient and 26,707 to 26,793 in each full-level one, 85,578 to 112,239
+in all, so only there does a run come near the budget.
 
 A cancel run at 0.5 GHz therefore takes 117,803 to 203,674 accepted time
 points against the budget of about 90,000, 1.3 to 2.3 times too many.  One
