@@ -1,18 +1,19 @@
 #!/usr/bin/env python3
-"""Runs outside the sign-off whose results are kept in doc/.
+"""Records of runs outside the sign-off"""
 
-Usage: python3 tools/records.py {crossed,crossed_cancel,r1} [JOBS] [--no-run]
-
-With --no-run the record is written again from the last runs' folders.
-"""
-
+import argparse
+import re
 import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from delmix import cpu  # noqa: E402
 
 # crossed corners: corner, conditions, temperature
 CROSSED = (
@@ -28,10 +29,6 @@ CROSSED_BENCHES = ("stability", "nf", "startup", "gain")
 # SI phase of the cancel runs at the crossed corners, in degrees
 CROSSED_SI_PHASE = 0.0
 
-# R1: corner, temperature, SI phase
-R1 = (("tt", 27, 0.0), ("tt", 27, 45.0), ("ss", 85, 0.0), ("ss", 85, 45.0))
-
-
 def commit(outputs=()):
     """The commit that the runs were made on, or else the one checked out."""
     for output in outputs:
@@ -43,20 +40,20 @@ def commit(outputs=()):
     return result.stdout.strip() or "unknown"
 
 
-def simulate(config, benches, corner, temperature, out, si_phase=None):
-    """One signoff sim call; returns its run folder and its output."""
+def simulate(config, benches, corner, out, conditions, schematic=True):
+    """One signoff sim call at these --at conditions; returns its run folder and output."""
     if NO_RUN:
         try:
             return out, (out / "sim.txt").read_text()
         except OSError:
             return out, "no earlier run"
-    command = ["signoff", "sim", config, *benches, "--corner", corner,
-               "--at", f"temp={temperature}", "--samples", "0", "--schematic",
+    command = ["signoff", "sim", config, *benches, "--corner", corner, "--samples", "0",
                "--out", str(out.relative_to(ROOT)), "-j", "1"]
-    label = f"{corner} {temperature} C"
-    if si_phase is not None:
-        command += ["--at", f"si_phase={si_phase:g}"]
-        label += f", SI {si_phase:g} degrees"
+    for name, value in conditions.items():
+        command += ["--at", f"{name}={value:g}"]
+    if schematic:
+        command.append("--schematic")
+    label = f"{out.name} ({corner})"
     started_on = commit()
     print(f"records: {label} started: {' '.join(command)}", flush=True)
     started = time.monotonic()
@@ -116,19 +113,26 @@ def cancel_section(title, note, out, output):
 
 def cancel_figures(out):
     """The cancel bench's printed figures, as "name = value" lines."""
-    logs = sorted((out / "spec" / "cancel").glob("*/command.log"))
-    if not logs:
+    log = cancel_log(out)
+    if log is None:
         return []
-    return [line.strip() for line in logs[0].read_text(errors="replace").splitlines()
+    return [line.strip() for line in log.read_text(errors="replace").splitlines()
             if " = " in line]
+
+
+def cancel_log(out):
+    """The cancel bench's own log in a run folder, or None."""
+    logs = sorted((out / "spec" / "cancel").glob("*/command.log"))
+    return logs[0] if logs else None
 
 
 def crossed(jobs):
     config = "benches/crossed.toml"
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(
-            lambda item: simulate(config, CROSSED_BENCHES, item[0], item[2],
-                                  ROOT / "build" / "crossed" / item[0]), CROSSED))
+            lambda item: simulate(config, CROSSED_BENCHES, item[0],
+                                  ROOT / "build" / "crossed" / item[0],
+                                  {"temp": item[2]}), CROSSED))
     lines = ["Crossed corners", "===============", "",
              "Written by tools/records.py (make crossed); edit that, not this file.", "",
              "The crossed corners take each process with the supply or the passives at",
@@ -149,36 +153,13 @@ def crossed(jobs):
     return "crossed.rst", lines, complete
 
 
-def r1(jobs):
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = list(pool.map(
-            lambda item: simulate("signoff/delmix.toml", ("cancel",), item[0], item[1],
-                                  ROOT / "build" / "r1" / f"{item[0]}_{item[1]}_{item[2]:g}",
-                                  si_phase=item[2]), R1))
-    lines = ["Chosen codes at two SI phases", "=============================", "",
-             "Written by tools/records.py (make r1); edit that, not this file.", "",
-             "The unit resistance of the DACs is set from the SI current at tt, so a",
-             "-18 dBm SI must need a code magnitude of 27 or less on each axis at tt",
-             "and at ss 85 C, with the SI at 0 and at 45 degrees from lo0's pulse",
-             "centre.  Every figure is from the schematic, on commit "
-             f"{commit(output for _, output in results)}, with",
-             "no mismatch sample.", ""]
-    complete = True
-    for (corner, temperature, si_phase), (out, output) in zip(R1, results):
-        section, found = cancel_section(f"{corner} {temperature} C, SI at {si_phase:g} degrees",
-                                        "The cancel bench printed:", out, output)
-        lines += section
-        complete &= found
-    return "r1_codes.rst", lines, complete
-
-
 def crossed_cancel(jobs):
     config = "benches/crossed.toml"
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(
-            lambda item: simulate(config, ("cancel",), item[0], item[2],
+            lambda item: simulate(config, ("cancel",), item[0],
                                   ROOT / "build" / "crossed_cancel" / item[0],
-                                  si_phase=CROSSED_SI_PHASE), CROSSED))
+                                  {"temp": item[2], "si_phase": CROSSED_SI_PHASE}), CROSSED))
     lines = ["Cancellation at the crossed corners", "===================================", "",
              "Written by tools/records.py (make crossed-cancel); edit that, not this file.", "",
              "The cancel bench, the vector modulator's own, runs once at each crossed",
@@ -195,20 +176,282 @@ def crossed_cancel(jobs):
     return "crossed_cancel.rst", lines, complete
 
 
-RECORDS = {"crossed": crossed, "crossed_cancel": crossed_cancel, "r1": r1}
+@dataclass(frozen=True)
+class CancelRun:
+    corner: str
+    temperature: float
+    vdd: float
+    flo: float
+    si_phase: float
+
+    @property
+    def name(self):
+        return (f"{self.corner}_{self.temperature:g}C_{self.flo / 1e9:g}GHz_"
+                f"{self.si_phase:g}deg")
+
+    def conditions(self):
+        return {"temp": self.temperature, "vdd": self.vdd, "flo": self.flo,
+                "si_phase": self.si_phase}
+
+
+DIAGONALS = (45.0, 135.0, 225.0, 315.0)
+R9 = tuple(CancelRun("tt", 27, 1.8, 0.5e9, phase) for phase in range(0, 360, 45))
+CARRIERS = tuple(CancelRun("tt", 27, 1.8, flo, phase)
+                 for flo in (1e9, 0.15e9) for phase in DIAGONALS)
+CORNERS_CANCEL = (
+    CancelRun("ss", 85, 1.71, 0.5e9, 45.0), CancelRun("ss", 85, 1.71, 0.5e9, 225.0),
+    CancelRun("ff", -40, 1.89, 0.5e9, 45.0), CancelRun("ff", -40, 1.89, 0.5e9, 225.0),
+    CancelRun("ss", -40, 1.71, 0.15e9, 45.0), CancelRun("ss", 85, 1.71, 0.15e9, 45.0),
+)
+
+
+def run_cancel(base, runs, jobs):
+    """Each cancel run on the extracted I path in its own folder under base; name -> output."""
+    chosen = [run for run in runs if ONLY in run.name]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(
+            lambda run: simulate("signoff/delmix.toml", ("cancel",), run.corner,
+                                 base / run.name, run.conditions(), schematic=False), chosen))
+    return {out.name: output for out, output in results}
+
+
+# the cancel bench's figures in a record, in this order
+FIGURES = ("cancel_db", "first_cancel_db", "predicted_db", "model_error_db",
+           "first_code_a", "first_code_b", "code_a", "code_b", "cpu_s")
+# a first code that misses its prediction by more than this is listed
+MODEL_ERROR_DB = 2.0
+# words in the bench's log that show why a prediction missed
+CAUSES = ("misfit", "droop", "leaves the quadrant", "exceeds", "outside", "no code")
+
+
+def read_figures(out):
+    """The bench's printed figures as name -> text; empty when it printed none."""
+    log = cancel_log(out)
+    if log is None:
+        return {}
+    figures = {}
+    for line in log.read_text(errors="replace").splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and name.strip() in FIGURES:
+            try:
+                float(value)
+            except ValueError:
+                continue
+            figures[name.strip()] = value.strip()
+    return figures if all(name in figures for name in FIGURES) else {}
+
+
+def causes(out):
+    """Lines of the bench's log that name a replica misfit, droop or code range."""
+    log = cancel_log(out)
+    if log is None:
+        return []
+    return [line.strip() for line in log.read_text(errors="replace").splitlines()
+            if any(cause in line for cause in CAUSES)]
+
+
+def sub_run_rows(out):
+    """ngspice counts of each transient of a cancel run in the order run, and their sum."""
+    runs = dict(cpu.run_counts(out).get("cancel", []))
+    if not runs:
+        raise cpu.CountError(f"no transient logs in {out}")
+    log = cancel_log(out)
+    log = log.read_text(errors="replace") if log else ""
+    order = sorted(runs, key=lambda run: log.find(f"cancel: {run.split('/')[-1]} at code"))
+    rows = []
+    for run in order:
+        counts = runs[run]
+        rows.append([f"``{run.split('/')[-1]}``", f"{counts.accepted}", f"{counts.rejected}",
+                     f"{counts.iterations}", f"{counts.seconds:.0f}"])
+    total = sum(runs.values(), cpu.Counts())
+    return rows + [["all", f"{total.accepted}", f"{total.rejected}", f"{total.iterations}",
+                    f"{total.seconds:.0f}"]]
+
+
+def cancel_summary(runs, outputs, base):
+    """One table row per run: the bench's figures, or why there are none."""
+    header = ["Corner", "Temperature (C)", "Supply (V)", "Carrier (GHz)", "SI phase (degrees)",
+              "cancel_db", "first_cancel_db", "predicted_db", "model_error_db",
+              "First code", "Final code", "cpu_s", "Accepted time points"]
+    rows = [header]
+    for run in runs:
+        out = base / run.name
+        start = [run.corner, f"{run.temperature:g}", f"{run.vdd:g}", f"{run.flo / 1e9:g}",
+                 f"{run.si_phase:g}"]
+        figures = read_figures(out) if run.name in outputs else {}
+        if not figures:
+            state, _ = run_state(out, outputs.get(run.name, ""))
+            rows.append(start + [state] + [""] * (len(header) - 6))
+            continue
+        try:
+            accepted = sub_run_rows(out)[-1][1]
+        except cpu.CountError:
+            accepted = "unread"
+        rows.append(start + [figures[name] for name in FIGURES[:4]] + [
+            f"({figures['first_code_a']}, {figures['first_code_b']})",
+            f"({figures['code_a']}, {figures['code_b']})", figures["cpu_s"], accepted])
+    return rows
+
+
+def run_title(run):
+    return (f"{run.corner} {run.temperature:g} C {run.vdd:g} V, {run.flo / 1e9:g} GHz, "
+            f"SI at {run.si_phase:g} degrees")
+
+
+def cancel_run_section(run, out, output):
+    """cancel_section of one record run, with its commit, miss, causes and counts."""
+    title = run_title(run)
+    figures = read_figures(out)
+    if not figures:
+        state, reason = run_state(out, output)
+        note = f"This run {'failed' if state == 'failed' else 'did not finish'} ({reason})."
+        found_causes = causes(out)
+        if found_causes:
+            note += "  The bench's log shows:\n\n::\n\n" + "\n".join(
+                "   " + line for line in found_causes) + "\n"
+        return run_section(title, note, out, output)[0], False
+    folder = out.relative_to(ROOT) if out.is_relative_to(ROOT) else out
+    note = (f"Run on commit {commit([output])} with the extracted I path ({folder}).  "
+            "The bench printed:")
+    section, found = cancel_section(title, note, out, output)
+
+    # list a miss of the prediction with its causes
+    lines = []
+    if float(figures["model_error_db"]) > MODEL_ERROR_DB:
+        found_causes = causes(out)
+        miss = (f"The first code measured {figures['first_cancel_db']} dB against a prediction "
+                f"of {figures['predicted_db']} dB, a miss of {figures['model_error_db']} dB")
+        if found_causes:
+            lines += [f"{miss}.  The bench's log shows:", "", "::", ""]
+            lines += ["   " + line for line in found_causes]
+        else:
+            lines.append(f"{miss}, and the bench's log names no cause.")
+        lines.append("")
+
+    # add the ngspice counts of each transient
+    try:
+        rows = sub_run_rows(out)
+        lines += list_table([["Transient", "Accepted time points", "Rejected time points",
+                              "Newton iterations", "Analysis time (s)"]] + rows) + [""]
+    except cpu.CountError as error:
+        lines += [f"The ngspice counts could not be read ({error}).", ""]
+        found = False
+    end = section.index("::") + 3 + len(cancel_figures(out))
+    return section[:end] + lines + section[end:], found
+
+
+INTROS = {
+    "r9": ("Cancellation at eight SI phases",
+           "The cancel bench runs at tt (1.8 V, 27 C) at 0.5 GHz with the SI at eight",
+           "phases 45 degrees apart, so that the chosen codes fall on both axes, on",
+           "both diagonals and in every quadrant.  The model's first code must agree",
+           "with its prediction within 2 dB at every phase, and a miss is listed",
+           "with what the bench's log shows of its cause.  These runs are of the",
+           "vector modulator with its off slices left open, before the tap dump that",
+           "the canceller's requirements over carrier and corners call for."),
+    "carriers": ("The canceller at 0.15 and 1 GHz",
+                 "The cancel bench runs at tt (1.8 V, 27 C) at both ends of the carrier",
+                 "range with the SI at the four diagonal phases, each carrier with its",
+                 "band's replica level.  Cancellation must reach 24 dB and the first code",
+                 "must agree with its prediction within 2 dB, as at 0.5 GHz.  These runs",
+                 "are of the vector modulator with its off slices left open, before the",
+                 "tap dump."),
+    "corners_cancel": ("The canceller at slow hot and fast cold",
+                       "The cancel bench runs at slow hot (ss, 1.71 V, 85 C) and fast cold",
+                       "(ff, 1.89 V, -40 C) at 0.5 GHz with the SI at 45 and 225 degrees, and",
+                       "in the 0.15 GHz band at ss 1.71 V at -40 C and at 85 C with the SI at",
+                       "45 degrees.  Slow hot needs the largest code and fast cold the",
+                       "smallest, so these runs bound the code range of the replica level."),
+}
+COMMON_INTRO = ("Every run uses the extracted I path with the vector modulator and the bias",
+                "from their schematics, which the sign-off's status column calls \"on the",
+                "schematic\", and no mismatch sample.  Each section names the commit that",
+                "its run started on.  The figures are as the bench printed them, and the",
+                "counts are ngspice's own, read from each transient's log.")
+
+
+def cancel_record(folder, name, runs, jobs):
+    base = ROOT / "build" / folder
+    return name, *cancel_lines(folder, runs, run_cancel(base, runs, jobs), base)
+
+
+def cancel_lines(folder, runs, outputs, base):
+    """A record's lines from its runs' folders under base, and whether every run finished."""
+    intro = INTROS[folder]
+    lines = [intro[0], "=" * len(intro[0]), "",
+             f"Written by tools/records.py (make {folder.replace('_', '-')}); edit that, "
+             "not this file.", ""] + list(intro[1:] + COMMON_INTRO) + [""]
+    lines += list_table(cancel_summary(runs, outputs, base)) + [""]
+    finished = [run for run in runs if run.name in outputs and read_figures(base / run.name)]
+    misses = [run for run in finished if float(
+        read_figures(base / run.name)["model_error_db"]) > MODEL_ERROR_DB]
+    if misses:
+        lines += [f"The first code missed its prediction by more than {MODEL_ERROR_DB:g} dB "
+                  f"in {len(misses)} of the {len(finished)} runs that printed figures:", ""]
+        lines += [f"* {run_title(run)} "
+                  f"({read_figures(base / run.name)['model_error_db']} dB)" for run in misses]
+        lines.append("")
+    complete = True
+    for run in runs:
+        if run.name in outputs and (base / run.name).exists():
+            section, found = cancel_run_section(run, base / run.name, outputs[run.name])
+            lines += section
+            complete &= found
+    missing = [run for run in runs
+               if run.name not in outputs or not read_figures(base / run.name)]
+    if missing:
+        lines += ["Runs without figures", "--------------------", ""]
+        for run in missing:
+            state, reason = run_state(base / run.name, outputs.get(run.name, ""))
+            lines.append(f"* {run_title(run)}: {state} ({reason})")
+        lines.append("")
+    return lines, complete and not missing
+
+
+def run_state(out, output):
+    """Whether a run finished, failed or did not finish, and why."""
+    if read_figures(out):
+        return "finished", "figures printed"
+    failure = re.search(r"exited with \d+: (.*?)(; see |$)", output, re.MULTILINE)
+    if failure:
+        return "failed", failure.group(1)
+    if not out.exists():
+        return "did not finish", "no run folder"
+    if cancel_log(out) is None:
+        return "did not finish", "the bench never started"
+    return "did not finish", "its log ends before the figures"
+
+
+def r9(jobs):
+    return cancel_record("r9", "r9_phases.rst", R9, jobs)
+
+
+def carriers(jobs):
+    return cancel_record("carriers", "carriers.rst", CARRIERS, jobs)
+
+
+def corners_cancel(jobs):
+    return cancel_record("corners_cancel", "corners_cancel.rst", CORNERS_CANCEL, jobs)
+
+
+RECORDS = {"crossed": crossed, "crossed_cancel": crossed_cancel, "r9": r9,
+           "carriers": carriers, "corners_cancel": corners_cancel}
+ONLY = ""
 NO_RUN = False
 
 
 def main(argv):
-    global NO_RUN
-    NO_RUN = "--no-run" in argv
-    argv = [item for item in argv if item != "--no-run"]
-    if len(argv) not in (2, 3) or argv[1] not in RECORDS:
-        print(f"usage: python3 tools/records.py {{{','.join(RECORDS)}}} [JOBS] [--no-run]",
-              file=sys.stderr)
-        return 2
-    jobs = int(argv[2]) if len(argv) == 3 else 2
-    name, lines, complete = RECORDS[argv[1]](jobs)
+    global NO_RUN, ONLY
+    parser = argparse.ArgumentParser(prog="tools/records.py")
+    parser.add_argument("record", choices=RECORDS)
+    parser.add_argument("jobs", nargs="?", type=int, default=2)
+    parser.add_argument("--no-run", action="store_true",
+                        help="write the record again from the last runs' folders")
+    parser.add_argument("--only", default="",
+                        help="run only the cancel runs whose folder name holds this text")
+    arguments = parser.parse_args(argv[1:])
+    NO_RUN, ONLY = arguments.no_run, arguments.only
+    name, lines, complete = RECORDS[arguments.record](arguments.jobs)
     record = ROOT / "doc" / name
     record.write_text("\n".join(lines))
     print(f"records: wrote {record.relative_to(ROOT)}")

@@ -76,10 +76,13 @@ You need ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, P
 | `make picture` | Redraws the layout picture, doc/rx_path.png. |
 | `make crossed` | Runs the short benches at the crossed corners and writes doc/crossed.rst. |
 | `make crossed-cancel` | Runs the cancel bench at the four crossed corners and writes doc/crossed_cancel.rst. |
-| `make r1` | Cancellation at tt and at ss 85 C with the SI at 0 and 45 degrees, written to doc/r1_codes.rst. |
+| `make r9` | Cancellation at tt, 0.5 GHz, with the SI at eight phases 45 degrees apart, on the extracted I path, written to doc/r9_phases.rst. |
+| `make carriers` | Cancellation at tt at 0.15 and 1 GHz with the SI at the four diagonal phases, written to doc/carriers.rst. |
+| `make corners-cancel` | Cancellation at slow hot and fast cold at 0.5 GHz and in the 0.15 GHz band at ss, written to doc/corners_cancel.rst. |
 | `make r8` | The gain against a 16-phase sweep at ss -40 C, written to doc/r8_sweep.rst. |
 | `make cells` | Writes cells/vm.spice and cells/vm_dac.spice from tools/vm_cells.py. |
-| `make cpu` | CPU seconds of every bench run of the last sign-off. |
+| `make cpu` | ngspice's accepted and rejected time points, Newton iterations and analysis seconds, summed per bench and corner from the last sign-off (or from `RUN=FOLDER`). |
+| `make reference` | Times the fixed reference transient, benches/reference.sp, which gives this machine's speed beside any CPU figure. |
 | `python3 tools/settling_study.py RECORD START:STOP[:HARMONICS[:DECAYS]] ...` | Refits one cancel run's record over other windows, with settling decays in the fit, as in the cancel bench's accuracy study. |
 
 ## Cells
@@ -119,4 +122,4 @@ rx_path is drawn by layout/rx_path.tcl from the kit's device generators and is e
 
 ## Records
 
-The measurement, code-choice and netlist code is in delmix/ and layout/, with its tests in tests/. Design failures met so far, with their causes and fixes, are in doc/failures/. The design review of the plan is in doc/design_review.rst, the CPU time of every bench in doc/cpu.rst, and the crossed-corner, R1 and R8 runs in doc/crossed.rst, doc/r1_codes.rst and doc/r8_sweep.rst.
+The measurement, code-choice and netlist code is in delmix/ and layout/, with its tests in tests/. Design failures met so far, with their causes and fixes, are in doc/failures/. The design review of the plan is in doc/design_review.rst, the CPU time of every bench in doc/cpu.rst, and the crossed-corner, R1 and R8 runs in doc/crossed.rst, doc/r1_codes.rst and doc/r8_sweep.rst. The cancel bench's records over SI phase, carrier and corner are doc/r9_phases.rst, doc/carriers.rst and doc/corners_cancel.rst.
