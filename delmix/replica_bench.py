@@ -78,6 +78,14 @@ def fit_quadrant(bench, quadrant):
     return figures
 
 
+def single(bench, code):
+    """Weight per step at one code, from a low-level run."""
+    low = 10 ** (LOW_DB / 20)
+    response = bench.run(f"replica_{code[0]}_{code[1]}", code,
+                         replica_dbm=bench.replica_dbm - LOW_DB) * low
+    return {"step_mv": 1e3 * weight_per_step(response, code)}
+
+
 def levels(bench, code, drop):
     """Weight per step at the band's level and drop dB below it."""
     strong = weight_per_step(bench.run("replica_strong", code, replica_dbm=bench.replica_dbm), code)
@@ -102,18 +110,21 @@ def main():
         quadrant = environment_code("SIGNOFF_QUADRANT")
         code_a = environment_code("SIGNOFF_CODE_A")
         code_b = environment_code("SIGNOFF_CODE_B")
-        drop = float(os.environ.get("SIGNOFF_DROP", 10.0))
+        drop = os.environ.get("SIGNOFF_DROP")
         si = os.environ.get("SIGNOFF_SI", "0") not in ("0", "0.0")
-        settings = LEVEL_SETTINGS if code_a is not None else SETTINGS
+        settings = LEVEL_SETTINGS if drop is not None else SETTINGS
         bench = Bench(folder, header, netlist, 0.0, settings=settings, lo_hz=lo_hz)
         if si:
             figures = si_alone(bench)
         elif quadrant is not None:
             figures = fit_quadrant(bench, quadrant)
+        elif code_a is not None and code_b is not None and drop is not None:
+            figures = levels(bench, (code_a, code_b), float(drop))
         elif code_a is not None and code_b is not None:
-            figures = levels(bench, (code_a, code_b), drop)
+            figures = single(bench, (code_a, code_b))
         else:
-            raise MeasureError("give --at quadrant=N, --at code_a=A --at code_b=B, or --at si=1")
+            raise MeasureError("give --at quadrant=N, --at code_a=A --at code_b=B [--at drop=DB], "
+                               "or --at si=1")
         figures["replica_dbm"] = bench.replica_dbm
         figures["cpu_s"] = bench.cpu_seconds
     except (KeyError, ValueError, MeasureError, canceller.CodeError) as error:

@@ -12,11 +12,13 @@ CELLS = Path(__file__).resolve().parent.parent / "cells"
 NOTE = "* Written by tools/vm_cells.py; edit that and run make cells."
 
 # unit resistor with heads at tt
-UNIT_KOHM = 3.3
+UNIT_KOHM = 5.1
 UNIT_W = 0.69
-UNIT_L = 6.0
+UNIT_L = 10.0
 # slice and dump switch width per unit of slice weight, Ron about 3% of the slice
-SWITCH_W = 12.0
+SWITCH_W = 8.0
+# hold capacitor on each VM node, half of it in each of the node's two DACs
+HOLD_CAPS = 14
 # VM switch of each phase, fingers of this width with a driver each
 VM_SWITCH_W = 100
 VM_SWITCH_FINGERS = 2
@@ -54,6 +56,10 @@ def vm_dac():
              "* is shared between slices. A slice that is off goes to the dump node, so every",
              "* code leaves the VM node the same load.",
              ""]
+    lines += ["* hold the VM nodes between their LO pulses, about 25 pF a DAC"]
+    for half in ("p", "n"):
+        lines.append(f"XChold_{half} vm_{half} vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m={HOLD_CAPS}")
+    lines.append("")
     for half, straight, crossed in (("p", "sum_p", "sum_n"), ("n", "sum_n", "sum_p")):
         for bit in range(5):
             units = 2 ** bit
