@@ -1,0 +1,26 @@
+The replica weight droops with the code
+=======================================
+
+Failure
+  At 1 GHz the replica's response per step fell as slices were added, so
+  the half-axis model could not describe the VM and the canceller found no
+  code at some SI phases.  The replica alone at tt, 1 GHz, 20 dB below its
+  -6 dBm level, on the extracted I path (replica bench of
+  benches/records.toml, the VM cells of commit f3d1d1e) gave 103.3 mV a
+  step at (11, 5), 80.0 at (18, 6), 78.1 at (6, 18) and 59.2 at (24, 14),
+  referred to full level.  The half-axis fit of those four runs missed by
+  2.37% with a droop abs(k) of 0.071.
+
+Cause
+  A slice that was off was left open at its sum end, so each VM node was
+  loaded only by the slices that were on.  The node's voltage, and with it
+  the current of every slice, therefore fell as the code grew.
+
+Fix
+  Every slice has a third switch from its tap to a dump node, on while the
+  slice is off (the complement of its code bit), so every code leaves each
+  VM node the same load of all 62 units.  The dump node is fed from vcm
+  through a res_high_po filter and decoupled by about 100 pF of
+  cap_mim_m3_1 beside the VM, so it sits at the DC level of the virtual
+  grounds and no code moves the TIA's output offset.  The figures of the
+  VM as built are in the replica weights record (R2 over carrier).
