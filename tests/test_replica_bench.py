@@ -79,3 +79,28 @@ def test_records_read_command_figures(tmp_path):
     assert records.command_figures(tmp_path, "replica") == {"misfit_pct": 0.125,
                                                             "step_apos_mv": 52.3}
     assert records.command_figures(tmp_path / "missing", "replica") == {}
+
+
+@pytest.mark.parametrize("cold, hot", [(14.2, 15.3), (15.3, 14.2)])
+def test_nf_rows_judge_the_worse_temperature(cold, hot):
+    records = load("vm_records")
+    row, found = records.nf_row((19, 19), "ff", {-40.0: cold, 85.0: hot})
+    assert found and row[-1] == "missed"
+    row, found = records.nf_row((19, 19), "ff", {-40.0: cold - 1, 85.0: hot - 1})
+    assert found and row[-1] == "met"
+
+
+def test_nf_rows_fail_a_missing_temperature():
+    records = load("vm_records")
+    row, found = records.nf_row((16, 16), "tt", {-40.0: 13.0})
+    assert not found and row[-1] == "not measured"
+
+
+def test_fit_rows_mark_a_run_without_figures():
+    records = load("vm_records")
+    rows, complete = records.fit_rows([((1e9, 1), ({"misfit_pct": 0.2, "replica_dbm": -6},
+                                                   "abc1234")),
+                                       ((0.15e9, 1), ({}, "not run"))])
+    assert not complete
+    assert rows[1][3] == "0.200" and rows[1][-2] == "met"
+    assert rows[2][-2] == "not measured"

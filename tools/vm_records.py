@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 """Vector modulator records
 
-Usage: python3 tools/vm_records.py {r2,r22,nf} [JOBS] [--no-run]
+Usage: python3 tools/vm_records.py {r2,r22,nf} [JOBS] [A,B ...] [--no-run | --keep]
 
-With --no-run the record is written again from the last runs' folders.
+With --no-run the record is written again from the last runs' folders, and
+with --keep only the runs that have no folder yet are made.  Each row names
+the commit that its run was made on.
 """
 
 import subprocess
@@ -16,6 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from delmix.cancel_bench import REPLICA_BANDS, replica_dbm  # noqa: E402
+from delmix.replica_bench import QUADRANT_CODES  # noqa: E402
 
 CONFIG = "benches/records.toml"
 CARRIERS = (0.15e9, 0.5e9, 1e9)
@@ -36,6 +39,7 @@ NF_CODES = ((16, 16), (19, 19), (27, 0))
 NF_CORNERS = ("tt", "ss", "ff")
 NF_LIMIT_DB = 15
 NO_RUN = False
+KEEP = False
 
 
 def commit(tree=ROOT):
@@ -46,7 +50,7 @@ def commit(tree=ROOT):
 
 def simulate(bench, corner, settings, out, tree=ROOT):
     """One signoff sim call on the extracted I path; returns its output."""
-    if NO_RUN:
+    if NO_RUN or (KEEP and (out / "sim.txt").exists()):
         try:
             return (out / "sim.txt").read_text()
         except OSError:
@@ -65,6 +69,14 @@ def simulate(bench, corner, settings, out, tree=ROOT):
     print(f"vm records: {label} finished after {time.monotonic() - started:.0f} s "
           f"(exit {result.returncode})", flush=True)
     return output
+
+
+def run_commit(out):
+    try:
+        first = (out / "sim.txt").read_text().splitlines()[0]
+    except (OSError, IndexError):
+        return "not run"
+    return first.split()[1] if first.startswith("commit ") else "unknown"
 
 
 def command_figures(out, bench):
@@ -119,7 +131,7 @@ def verdict(value, limit, below=True):
 def before_tree():
     """The current tree with the VM cells of the commit before the dump."""
     tree = ROOT / "build" / "r2_before" / "tree"
-    if NO_RUN:
+    if NO_RUN or (KEEP and tree.exists()):
         return tree
     subprocess.run(["rm", "-rf", str(tree)], check=True)
     tree.mkdir(parents=True)
@@ -136,21 +148,23 @@ def before_tree():
 
 def fit_rows(results):
     rows = [["Carrier (GHz)", "Quadrant", "Level (dBm)", "Misfit (%)", "abs(k)",
-             "a+ (mV)", "a- (mV)", "b+ (mV)", "b- (mV)", "Misfit target"]]
+             "a+ (mV)", "a- (mV)", "b+ (mV)", "b- (mV)", "Each code (mV)", "Misfit target",
+             "Commit"]]
     complete = True
-    for (carrier, quadrant), figures in results:
+    for (carrier, quadrant), (figures, made_on) in results:
         misfit = figures.get("misfit_pct")
         complete &= misfit is not None
         rows.append([f"{carrier / 1e9:g}", str(quadrant), number(figures, "replica_dbm", 1),
                      number(figures, "misfit_pct", 3), number(figures, "droop_abs", 4),
                      *(number(figures, f"step_{axis}_mv", 2) if f"step_{axis}_mv" in figures
                        else "" for axis in ("apos", "aneg", "bpos", "bneg")),
-                     verdict(misfit, MISFIT_TARGET_PCT)])
+                     ", ".join(number(figures, f"step_{a}_{b}_mv", 1) for a, b in QUADRANT_CODES),
+                     verdict(misfit, MISFIT_TARGET_PCT), made_on])
     return rows, complete
 
 
 def r2(jobs):
-    runs = [(carrier, quadrant) for carrier in CARRIERS for quadrant in QUADRANTS]
+    runs = [(carrier, quadrant) for quadrant in QUADRANTS for carrier in CARRIERS]
     tree = before_tree()
     before_runs = [(carrier, BEFORE_QUADRANT) for carrier in CARRIERS]
 
@@ -158,13 +172,13 @@ def r2(jobs):
         carrier, quadrant = item
         out = ROOT / "build" / "r2" / f"{carrier / 1e9:g}_q{quadrant}"
         simulate("replica", "tt", {"flo": carrier, "quadrant": quadrant}, out)
-        return item, command_figures(out, "replica")
+        return item, (command_figures(out, "replica"), run_commit(out))
 
     def before(item):
         carrier, quadrant = item
         out = tree / "build" / "r2" / f"{carrier / 1e9:g}_q{quadrant}"
         simulate("replica", "tt", {"flo": carrier, "quadrant": quadrant}, out, tree)
-        return item, command_figures(out, "replica")
+        return item, (command_figures(out, "replica"), run_commit(out))
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         after_results = list(pool.map(after, runs))
@@ -180,15 +194,16 @@ def r2(jobs):
              "(one complex response per step for each half-axis, and a droop",
              "1/(1 + k s) in the loading s), and the misfit is the norm of what the fit",
              "leaves over the norm of the responses.  A step is given as the magnitude of",
-             "the (I, Q) response per step at the band's level.  The target for the misfit",
+             "the (I, Q) response per step at the band's level, for each half-axis from the",
+             "fit (without droop) and for each code as measured, in the order above.  The",
+             "target for the misfit",
              f"is {MISFIT_TARGET_PCT}%.  Every run simulates the extracted I path with no mismatch",
              "sample (replica bench of benches/records.toml).", "",
-             "With the dump", "-------------", "",
-             f"Commit {commit()}.", ""]
+             "With the dump", "-------------", ""]
     lines += list_table(after_rows)
     lines += ["Before the dump", "---------------", "",
-              f"The VM cells of commit {BEFORE}, in the tree of commit {commit()}, with the",
-              f"same replica bench and quadrant {BEFORE_QUADRANT} only.", ""]
+              f"The VM cells of commit {BEFORE}, with the same replica bench and quadrant",
+              f"{BEFORE_QUADRANT} only.", ""]
     lines += list_table(before_rows)
     return "r2_weights.rst", lines, after_complete and before_complete
 
@@ -257,12 +272,10 @@ def nf(jobs, extra_codes=()):
         results = list(pool.map(noise, runs))
     rows = [["Code", "Corner", "-40 C (dB)", "85 C (dB)", f"At most {NF_LIMIT_DB} dB"]]
     complete = True
-    for ((a, b), corner), values in results:
-        cold, hot = values.get(-40.0), values.get(85.0)
-        complete &= cold is not None and hot is not None
-        worst = None if cold is None or hot is None else max(cold, hot)
-        rows.append([f"({a}, {b})", corner, "missing" if cold is None else f"{cold:.2f}",
-                     "missing" if hot is None else f"{hot:.2f}", verdict(worst, NF_LIMIT_DB)])
+    for (code, corner), values in results:
+        row, found = nf_row(code, corner, values)
+        rows.append(row)
+        complete &= found
     lines = ["Noise figure at canceller codes", "===============================", "",
              "Written by tools/vm_records.py (make nf-codes); edit that, not this file.", "",
              "The nf bench's linear equivalent, with every off slice on the dump node, runs at",
@@ -274,18 +287,28 @@ def nf(jobs, extra_codes=()):
     return "nf_codes.rst", lines, complete
 
 
+def nf_row(code, corner, values):
+    """A table row of one code and corner, judged on the worse temperature."""
+    cold, hot = values.get(-40.0), values.get(85.0)
+    worst = None if cold is None or hot is None else max(cold, hot)
+    row = [f"({code[0]}, {code[1]})", corner, "missing" if cold is None else f"{cold:.2f}",
+           "missing" if hot is None else f"{hot:.2f}", verdict(worst, NF_LIMIT_DB)]
+    return row, worst is not None
+
+
 RECORDS = {"r2": r2, "r22": r22, "nf": nf}
 
 
 def main(argv):
-    global NO_RUN
+    global NO_RUN, KEEP
     NO_RUN = "--no-run" in argv
-    argv = [item for item in argv if item != "--no-run"]
+    KEEP = "--keep" in argv
+    argv = [item for item in argv if item not in ("--no-run", "--keep")]
     codes = [item for item in argv[2:] if "," in item]
     argv = [item for item in argv if "," not in item]
     if len(argv) not in (2, 3) or argv[1] not in RECORDS:
         print(f"usage: python3 tools/vm_records.py {{{','.join(RECORDS)}}} [JOBS] [A,B ...] "
-              "[--no-run]", file=sys.stderr)
+              "[--no-run | --keep]", file=sys.stderr)
         return 2
     jobs = int(argv[2]) if len(argv) == 3 else 3
     if argv[1] == "nf":
