@@ -22,8 +22,8 @@ HOLD_CAPS = 14
 # VM switch of each phase, fingers of this width with a driver each
 VM_SWITCH_W = 100
 VM_SWITCH_FINGERS = 2
-# dump node: filter from vcm and decoupling, about 14 kohm and 100 pF
-DUMP_FILTER_L = 30
+# dump node: filter from vcm and decoupling, about 200 kohm and 100 pF
+DUMP_FILTER_L = 430
 DUMP_CAPS = 56
 
 
@@ -87,8 +87,10 @@ def vm_dump():
     lines = ["* Quiet node for the off slices of the vector modulator", NOTE,
              ".subckt vm_dump vss vcm dump",
              "",
-             "* The off slices carry milliamperes at the carrier, so the node has its own",
-             "* decoupling. No DC current flows in the filter, so the node sits at vcm.",
+             "* The off slices carry the carrier's ripple, so the node has its own decoupling.",
+             "* No DC current flows in the filter, so the node sits at vcm. The filter is long",
+             "* because vcm comes from a 30 kohm divider: the virtual grounds charge the node",
+             "* through the slices at start-up, and a short filter held vcm low for 4 us.",
              f"XRfilter vcm dump vss sky130_fd_pr__res_high_po w={UNIT_W:g} l={DUMP_FILTER_L:g}",
              f"XCdecouple dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m={DUMP_CAPS}",
              ".ends vm_dump"]

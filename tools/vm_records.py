@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT))
 
 from delmix.cancel_bench import REPLICA_BANDS, replica_dbm  # noqa: E402
 from delmix.replica_bench import QUADRANT_CODES  # noqa: E402
+from tools.records import list_table  # noqa: E402
 
 CONFIG = "benches/records.toml"
 CARRIERS = (0.15e9, 0.5e9, 1e9)
@@ -109,14 +110,6 @@ def deck_figures(output, bench, name):
     return values
 
 
-def list_table(rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in rows:
-        for index, cell in enumerate(row):
-            lines.append(f"   {'* -' if index == 0 else '  -'} {cell if cell != '' else ' '}")
-    return lines + [""]
-
-
 def number(figures, name, digits=3):
     value = figures.get(name)
     return "missing" if value is None else f"{value:.{digits}f}"
@@ -200,11 +193,11 @@ def r2(jobs):
              f"is {MISFIT_TARGET_PCT}%.  Every run simulates the extracted I path with no mismatch",
              "sample (replica bench of benches/records.toml).", "",
              "With the dump", "-------------", ""]
-    lines += list_table(after_rows)
+    lines += list_table(after_rows) + [""]
     lines += ["Before the dump", "---------------", "",
               f"The VM cells of commit {BEFORE}, with the same replica bench and quadrant",
               f"{BEFORE_QUADRANT} only.", ""]
-    lines += list_table(before_rows)
+    lines += list_table(before_rows) + [""]
     return "r2_weights.rst", lines, after_complete and before_complete
 
 
@@ -254,7 +247,7 @@ def r22(jobs):
              "band's level (swing bench, a 30 ns transient at the same code).  The bands start",
              "at " + ", ".join(f"{start / 1e9:g} GHz" for start in carriers) + ".  Every run simulates",
              f"the extracted I path with no mismatch sample, on commit {commit()}.", ""]
-    lines += list_table(rows)
+    lines += list_table(rows) + [""]
     return "r22_levels.rst", lines, complete
 
 
@@ -283,7 +276,7 @@ def nf(jobs, extra_codes=()):
              "at tt, ss and ff, each at -40 and 85 C.  The figure is the DSB noise figure from",
              "100 kHz to 5 MHz, the worse of the 0.15 and 1 GHz LO, a .noise estimate.  Every",
              f"run simulates the extracted I path, on commit {commit()}.", ""]
-    lines += list_table(rows)
+    lines += list_table(rows) + [""]
     return "nf_codes.rst", lines, complete
 
 
