@@ -133,7 +133,7 @@ XSn4_dump tap_n4 off4 dump vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 ad=37.12
 * The off slices carry the carrier's ripple, so the node has its own decoupling.
 * No DC current flows in the filter, so the node sits at vcm. The filter is long
 * because vcm comes from a 30 kohm divider: the virtual grounds charge the node
-* through the slices at start-up, and a short filter held vcm low for 4 us.
-XRfilter vcm dump vss sky130_fd_pr__res_high_po w=0.69 l=430
+* through the slices at start-up, and a shorter filter held vcm low meanwhile.
+XRfilter vcm dump vss sky130_fd_pr__res_high_po w=0.35 l=2000
 XCdecouple dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56
 .ends vm_dump

@@ -22,8 +22,9 @@ HOLD_CAPS = 14
 # VM switch of each phase, fingers of this width with a driver each
 VM_SWITCH_W = 100
 VM_SWITCH_FINGERS = 2
-# dump node: filter from vcm and decoupling, about 200 kohm and 100 pF
-DUMP_FILTER_L = 430
+# dump node: filter from vcm and decoupling, about 2 Mohm and 100 pF
+DUMP_FILTER_W = 0.35
+DUMP_FILTER_L = 2000
 DUMP_CAPS = 56
 
 
@@ -90,8 +91,9 @@ def vm_dump():
              "* The off slices carry the carrier's ripple, so the node has its own decoupling.",
              "* No DC current flows in the filter, so the node sits at vcm. The filter is long",
              "* because vcm comes from a 30 kohm divider: the virtual grounds charge the node",
-             "* through the slices at start-up, and a short filter held vcm low for 4 us.",
-             f"XRfilter vcm dump vss sky130_fd_pr__res_high_po w={UNIT_W:g} l={DUMP_FILTER_L:g}",
+             "* through the slices at start-up, and a shorter filter held vcm low meanwhile.",
+             f"XRfilter vcm dump vss sky130_fd_pr__res_high_po w={DUMP_FILTER_W:g} "
+             f"l={DUMP_FILTER_L:g}",
              f"XCdecouple dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m={DUMP_CAPS}",
              ".ends vm_dump"]
     return lines
