@@ -6,9 +6,10 @@
 * is shared between slices. A slice that is off goes to the dump node, so every
 * code leaves the VM node the same load.
 
-* hold the VM nodes between their LO pulses, about 25 pF a DAC
-XChold_p vm_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=14
-XChold_n vm_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=14
+* hold the VM nodes between their LO pulses, about 12.5 pF a DAC
+* The TIAs charge these at start-up through the slices, which is what bounds them.
+XChold_p vm_p vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=7
+XChold_n vm_n vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=7
 
 * slice 1 of the p half
 * unit about 5.1 kohm with heads at tt
@@ -130,10 +131,11 @@ XSn4_dump tap_n4 off4 dump vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 ad=37.12
 * Written by tools/vm_cells.py; edit that and run make cells.
 .subckt vm_dump vss vcm dump
 
-* The off slices carry the carrier's ripple, so the node has its own decoupling.
+* The off slices carry the ripple of the held VM nodes, so the node has its own
+* decoupling.
 * No DC current flows in the filter, so the node sits at vcm. The filter is long
 * because vcm comes from a 30 kohm divider: the virtual grounds charge the node
 * through the slices at start-up, and a shorter filter held vcm low meanwhile.
 XRfilter vcm dump vss sky130_fd_pr__res_high_po w=0.35 l=2000
-XCdecouple dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=56
+XCdecouple dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6
 .ends vm_dump

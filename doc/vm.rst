@@ -31,12 +31,12 @@ the noise that the DACs add at the virtual grounds (see the design failure
 note on the VM dump's noise).
 
 The dump node is fed from vcm through a res_high_po filter of about
-200 kohm and decoupled by about 100 pF of cap_mim_m3_1 beside the VM.  No DC
+2 Mohm and decoupled by about 100 pF of cap_mim_m3_1 beside the VM.  No DC
 current flows in the filter, so the node sits at the DC level of the
 virtual grounds and no code changes the TIA's output offset.  The filter is
 long because vcm comes from a divider of about 30 kohm: at start-up the
 virtual grounds charge the dump through the slices, and vcm supplies at
-most 3 uA (see the design failure note on the dump at start-up).  The sum of
+most 0.3 uA (see the design failure note on the dump at start-up).  The sum of
 the four VM nodes' baseband voltages is zero, so the dump carries only the
 ripple of the off slices.
 
@@ -65,8 +65,8 @@ ripple of the off slices.
      - about 50 pF
    * - Dump filter
      - res_high_po
-     - 0.69 by 430 um
-     - about 200 kohm
+     - 0.35 by 2000 um
+     - about 2 Mohm
    * - Dump decoupling
      - cap_mim_m3_1
      - 56 of 30 by 30 um

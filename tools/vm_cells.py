@@ -18,14 +18,14 @@ UNIT_L = 10.0
 # slice and dump switch width per unit of slice weight, Ron about 3% of the slice
 SWITCH_W = 8.0
 # hold capacitor on each VM node, half of it in each of the node's two DACs
-HOLD_CAPS = 14
+HOLD_CAPS = 7
 # VM switch of each phase, fingers of this width with a driver each
 VM_SWITCH_W = 100
 VM_SWITCH_FINGERS = 2
-# dump node: filter from vcm and decoupling, about 2 Mohm and 100 pF
+# dump node: filter from vcm and decoupling, about 2 Mohm and 11 pF
 DUMP_FILTER_W = 0.35
 DUMP_FILTER_L = 2000
-DUMP_CAPS = 56
+DUMP_CAPS = 6
 
 
 def fet(name, model, drain, gate, source, body, width, length=0.15):
@@ -57,7 +57,8 @@ def vm_dac():
              "* is shared between slices. A slice that is off goes to the dump node, so every",
              "* code leaves the VM node the same load.",
              ""]
-    lines += ["* hold the VM nodes between their LO pulses, about 25 pF a DAC"]
+    lines += ["* hold the VM nodes between their LO pulses, about 12.5 pF a DAC",
+              "* The TIAs charge these at start-up through the slices, which is what bounds them."]
     for half in ("p", "n"):
         lines.append(f"XChold_{half} vm_{half} vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m={HOLD_CAPS}")
     lines.append("")
@@ -88,7 +89,8 @@ def vm_dump():
     lines = ["* Quiet node for the off slices of the vector modulator", NOTE,
              ".subckt vm_dump vss vcm dump",
              "",
-             "* The off slices carry the carrier's ripple, so the node has its own decoupling.",
+             "* The off slices carry the ripple of the held VM nodes, so the node has its own",
+             "* decoupling.",
              "* No DC current flows in the filter, so the node sits at vcm. The filter is long",
              "* because vcm comes from a 30 kohm divider: the virtual grounds charge the node",
              "* through the slices at start-up, and a shorter filter held vcm low meanwhile.",

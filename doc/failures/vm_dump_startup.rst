@@ -15,9 +15,19 @@ Cause
   vcm and the TIA outputs that follow it rose with a time constant of
   microseconds.
 
+  A filter of about 200 kohm (res_high_po 0.69 by 430 um, commit ba731c5)
+  brought tt 27 C to 1.66 us, but ss read 2.35 us at -40 C and 2.01 us at
+  85 C.  Up to 3 uA still flowed from vcm into the uncharged dump, which
+  held vcm, and the TIA outputs that follow it, about 85 mV low until the
+  TIAs had charged the dump through the slices.  A dump decoupling of 11 pF
+  gave 2.23 us at ss -40 C, and leaving out the hold capacitors as well
+  gave 2.00 us, so the capacitance was not the cause.  The VM cells of
+  commit f3d1d1e gave 1.71 us there.
+
 Fix
-  The filter is now about 200 kohm (res_high_po 0.69 by 430 um).  The
-  virtual grounds, which the TIAs drive, charge the dump and the hold
-  capacitors through the slices, and vcm supplies at most 3 uA.  At code
-  (0, 0), where no slice reaches a virtual ground, the filter alone sets the
-  node.  The startup bench then read 1.66 us at tt 27 C (commit ba731c5).
+  The filter is now about 2 Mohm (res_high_po 0.35 by 2000 um), so vcm
+  supplies at most 0.3 uA.  The virtual grounds, which the TIAs drive,
+  charge the dump and the hold capacitors through the slices.  At code
+  (0, 0), where no slice reaches a virtual ground, the filter alone sets
+  the node.  With a filter of 2 Mohm the startup bench read 1.75 us at ss
+  -40 C (a scratch run of commit ba731c5 with the longer filter).
