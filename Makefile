@@ -78,6 +78,7 @@ r2: layout
 r22: layout
 	$(PYTHON) tools/vm_records.py r22 3
 
-# NF at canceller codes over corners, doc/nf_codes.rst
+# NF at canceller codes over corners, doc/nf_codes.rst; the largest code that a cancel run picked
+NF_CODES ?= -9,19
 nf-codes: layout
 	$(PYTHON) tools/vm_records.py nf 3 $(NF_CODES)

@@ -22,7 +22,7 @@ left open when off, as in the first cut, made the node's voltage fall as
 slices were added, and the weight per step fell with the code (see the
 design failure note on the replica weight droop).
 
-Each VM node is held between its LO pulses by about 50 pF of
+Each VM node is held between its LO pulses by about 25 pF of
 cap_mim_m3_1, half in each of its two DACs.  A held node carries the
 downconverted replica at nearly its peak, where a resistive node carries
 it for a quarter of the period only, so the replica needs about a quarter
@@ -31,14 +31,17 @@ the noise that the DACs add at the virtual grounds (see the design failure
 note on the VM dump's noise).
 
 The dump node is fed from vcm through a res_high_po filter of about
-2 Mohm and decoupled by about 100 pF of cap_mim_m3_1 beside the VM.  No DC
+2 Mohm and decoupled by about 11 pF of cap_mim_m3_1 beside the VM.  No DC
 current flows in the filter, so the node sits at the DC level of the
-virtual grounds and no code changes the TIA's output offset.  The filter is
+virtual grounds and no code changes the TIA's output offset.  Because the
+VM nodes are held, the off slices carry little of the carrier, and the sum
+of the four VM nodes' baseband voltages is zero, so a small decoupling is
+enough.  The TIAs charge the hold and dump capacitors through the slices at
+start-up, which bounds both: with 50 pF on each VM node and 100 pF on the
+dump, the startup bench read 2.08 us at ss 85 C.  The filter is
 long because vcm comes from a divider of about 30 kohm: at start-up the
 virtual grounds charge the dump through the slices, and vcm supplies at
-most 0.3 uA (see the design failure note on the dump at start-up).  The sum of
-the four VM nodes' baseband voltages is zero, so the dump carries only the
-ripple of the off slices.
+most 0.3 uA (see the design failure note on the dump at start-up).
 
 .. list-table::
    :header-rows: 1
@@ -61,16 +64,16 @@ ripple of the off slices.
      - about 3% of the slice
    * - Hold capacitor, each VM node
      - cap_mim_m3_1
-     - 2 x 14 of 30 by 30 um
-     - about 50 pF
+     - 2 x 7 of 30 by 30 um
+     - about 25 pF
    * - Dump filter
      - res_high_po
      - 0.35 by 2000 um
      - about 2 Mohm
    * - Dump decoupling
      - cap_mim_m3_1
-     - 56 of 30 by 30 um
-     - about 100 pF
+     - 6 of 30 by 30 um
+     - about 11 pF
 
 Replica level
 -------------
@@ -81,3 +84,63 @@ needs a code magnitude near 20 at tt, at most 27 at slow hot and at least
 16 at fast cold.  The magnitude is the SI response at mid code over the
 weight per step, both from low-level runs of the replica bench (benches/records.toml)
 on the extracted I path with no mismatch sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Carrier (GHz)
+     - Corner
+     - SI at mid code (mV)
+     - Weight per step at -6 dBm (mV)
+     - Code magnitude
+   * - 0.5
+     - tt 27 C
+     - 1533.5
+     - 77.05
+     - 19.9
+   * - 0.5
+     - ss 85 C
+     - 1598.5
+     - 80.79
+     - 19.8
+   * - 0.5
+     - ff -40 C
+     - 1410.6
+     - 71.53
+     - 19.7
+   * - 0.15
+     - tt 27 C
+     - 1519.0
+     - 78.25
+     - 19.4
+   * - 1
+     - tt 27 C
+     - 1492.1
+     - see the R2 record
+     -
+
+The responses are the magnitude of the (I, Q) output phasor referred to
+full level, and the weight per step is taken at (18, 6).  They come from
+the VM with 50 pF on each node and 100 pF on the dump (commit e7fa6f1, and
+1a5ce84 for ss 85 C and ff -40 C, which holds the same cells), the tt SI at
+0.5 GHz from the first pass of the cancel run at commit 1a5ce84.  Each was
+run with ``signoff sim benches/records.toml replica --corner CORNER --at
+temp=T --samples 0 --at flo=F`` and ``--at si=1`` or ``--at code_a=18
+--at code_b=6``.  With the hold cut to 25 pF a node the weight at tt,
+0.5 GHz read 76.06 mV, a magnitude of 20.2.  The magnitude moves less than
+0.3 over corners.  A held VM node sees the replica's 50 ohm source as about
+200 ohm against a load of about 82 ohm, so the replica current, like the
+SI current, is set mostly by its source and hardly by the res_high_po
+slices.  Every band therefore keeps -6 dBm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band (GHz)
+     - Replica level (dBm, available)
+   * - 0.15 to 0.3
+     - -6
+   * - 0.3 to 0.7
+     - -6
+   * - 0.7 to 1
+     - -6

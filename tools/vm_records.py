@@ -272,8 +272,8 @@ def nf(jobs, extra_codes=()):
     lines = ["Noise figure at canceller codes", "===============================", "",
              "Written by tools/vm_records.py (make nf-codes); edit that, not this file.", "",
              "The nf bench's linear equivalent, with every off slice on the dump node, runs at",
-             "mid code, at (19, 19), at (27, 0) and at the largest code that a record picked,",
-             "at tt, ss and ff, each at -40 and 85 C.  The figure is the DSB noise figure from",
+             "mid code, at (19, 19), at (27, 0) and at each code given in NF_CODES (the largest",
+             "that a cancel run picked), at tt, ss and ff, each at -40 and 85 C.  The figure is the DSB noise figure from",
              "100 kHz to 5 MHz, the worse of the 0.15 and 1 GHz LO, a .noise estimate.  Every",
              f"run simulates the extracted I path, on commit {commit()}.", ""]
     lines += list_table(rows) + [""]

@@ -20,11 +20,12 @@ Cause
   the conductance that a given replica current needs is large.
 
 Fix
-  Each VM node is held between its LO pulses by about 50 pF of
-  cap_mim_m3_1, half in each of its two DACs.  The node then carries the
+  Each VM node is held between its LO pulses by cap_mim_m3_1 (50 pF at
+  first, 25 pF since the start-up fix), half in each of its two DACs.  The node then carries the
   downconverted replica at nearly its peak, so the same replica current
   needs a quarter of the conductance for the same node swing.  The unit
   rose to about 5.1 kohm (0.69 by 10 um) and the code magnitude stays
   near 20.  The nf bench at mid code then read 12.87 to 13.00 dB at tt,
   12.93 to 13.00 dB at ss and 13.12 to 13.39 dB at ff (commit e7fa6f1).
-  The full table is in the noise record at canceller codes.
+  The noise record at canceller codes gives the figures of the VM as
+  built.

@@ -30,4 +30,12 @@ Fix
   charge the dump and the hold capacitors through the slices.  At code
   (0, 0), where no slice reaches a virtual ground, the filter alone sets
   the node.  With a filter of 2 Mohm the startup bench read 1.75 us at ss
-  -40 C (a scratch run of commit ba731c5 with the longer filter).
+  -40 C but 2.08 us at ss 85 C (commit 6f60a68), where the outputs rose
+  about 0.1 us later than with the VM cells of commit f3d1d1e (1.88 us),
+  because the TIAs had to charge 200 pF of hold and 100 pF of dump
+  capacitance through the slices.  The hold capacitors were cut to about
+  25 pF a node and the dump decoupling to about 11 pF, which gave 1.97 us
+  at ss 85 C in a scratch run.  The weight per step at tt, 0.5 GHz fell
+  only from 77.05 to 76.06 mV, because a node of about 82 ohm with 25 pF
+  still holds over the 2 ns period.  The held nodes carry little of the
+  carrier, so the dump needs no more.
