@@ -215,6 +215,7 @@ def r22(jobs):
         swing = simulate("swing", "ss", {"flo": carrier, "temp": temperature,
                                          "rep_dbm": replica_dbm(carrier)}, swing_out)
         figures = command_figures(out, "replica")
+        figures["commit"] = run_commit(out)
         figures.update({f"{name}": value for name, value in
                         ((name, next(iter(deck_figures(swing, "swing", name).values()), None))
                          for name in ("swing_mv", "dump_offset_mv")) if value is not None})
@@ -244,9 +245,11 @@ def r22(jobs):
              f"once {LEVEL_DROP_DB} dB below, at ss (1.71 V) at -40 and 85 C.  Both runs take reltol 1e-4.",
              f"The weight per step must agree within {LEVEL_TARGET_PCT}% between the two levels, and",
              f"each VM node may swing at most {SWING_LIMIT_MV} mV peak about the dump node at the",
-             "band's level (swing bench, a 30 ns transient at the same code).  The bands start",
+             "band's level (swing bench, 100 ns with the replica 10 MHz off the LO, at the",
+             "same code).  The bands start",
              "at " + ", ".join(f"{start / 1e9:g} GHz" for start in carriers) + ".  Every run simulates",
-             f"the extracted I path with no mismatch sample, on commit {commit()}.", ""]
+             "the extracted I path with no mismatch sample, on commit "
+             f"{made_on((item, (None, figures.get('commit'))) for item, figures in results)}.", ""]
     lines += list_table(rows) + [""]
     return "r22_levels.rst", lines, complete
 
@@ -259,13 +262,13 @@ def nf(jobs, extra_codes=()):
         (a, b), corner = item
         out = ROOT / "build" / "nf_codes" / f"{a}_{b}_{corner}"
         output = simulate("nf", corner, {"code_a": a, "code_b": b}, out)
-        return item, deck_figures(output, "nf", "nf_db")
+        return item, (deck_figures(output, "nf", "nf_db"), run_commit(out))
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(noise, runs))
     rows = [["Code", "Corner", "-40 C (dB)", "85 C (dB)", f"At most {NF_LIMIT_DB} dB"]]
     complete = True
-    for (code, corner), values in results:
+    for (code, corner), (values, _) in results:
         row, found = nf_row(code, corner, values)
         rows.append(row)
         complete &= found
@@ -275,9 +278,15 @@ def nf(jobs, extra_codes=()):
              "mid code, at (19, 19), at (27, 0) and at each code given in NF_CODES (the largest",
              "that a cancel run picked), at tt, ss and ff, each at -40 and 85 C.  The figure is the DSB noise figure from",
              "100 kHz to 5 MHz, the worse of the 0.15 and 1 GHz LO, a .noise estimate.  Every",
-             f"run simulates the extracted I path, on commit {commit()}.", ""]
+             f"run simulates the extracted I path, on commit {made_on(results)}.", ""]
     lines += list_table(rows) + [""]
     return "nf_codes.rst", lines, complete
+
+
+def made_on(results):
+    """The commits that a record's runs were made on, in words."""
+    commits = sorted({made for _, (_, made) in results if made not in (None, "not run")})
+    return ", ".join(commits) if commits else "none (no run was made)"
 
 
 def nf_row(code, corner, values):
