@@ -25,8 +25,8 @@ design failure note on the replica weight droop).
 Each VM node is held between its LO pulses by about 25 pF of
 cap_mim_m3_1, half in each of its two DACs.  A held node carries the
 downconverted replica at nearly its peak, where a resistive node carries
-it for a quarter of the period only, so the replica needs about a quarter
-of the slice conductance for the same node swing.  That conductance sets
+it for a quarter of the period only, so the replica needs about a third of
+the slice conductance for the same node swing.  That conductance sets
 the noise that the DACs add at the virtual grounds (see the design failure
 note on the VM dump's noise).
 
@@ -144,3 +144,36 @@ slices.  Every band therefore keeps -6 dBm.
      - -6
    * - 0.7 to 1
      - -6
+
+VM node swing
+-------------
+
+The swing bench (benches/vm_swing.sp in benches/records.toml) drives the
+replica alone at its band's level, 10 MHz off the LO so that its 100 ns
+window holds a whole beat, and prints the largest excursion of i_vm_p and
+q_vm_n from the dump node's average.  At ss -40 C (1.71 V), where the VM
+switches have the least overdrive, on commit 4fa1de8 with ``signoff sim
+benches/records.toml swing --corner ss --at temp=-40 --samples 0 --at
+flo=F --at rep_dbm=-6``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Carrier (GHz)
+     - Peak swing (mV)
+     - Dump less virtual ground, average (mV)
+   * - 0.15
+     - 145.7
+     - -3.6
+   * - 0.5
+     - 104.1
+     - -3.8
+   * - 1
+     - 91.2
+     - -4.9
+
+Every node stays within the 200 mV that leaves the VM switches their
+overdrive.  The node swings most at 0.15 GHz, where the hold decays most
+between pulses.  The dump sits 4 to 5 mV below sum_i_p in these windows,
+the same at every VM node, so its current reaches both ends of each TIA
+alike and the CMFB takes it up.
