@@ -10,7 +10,7 @@ each VM node may swing at most 200 mV peak about the dump node at the
 band's level (swing bench, 100 ns with the replica 10 MHz off the LO, at the
 same code).  The bands start
 at 0.15 GHz, 0.3 GHz, 0.7 GHz.  Every run simulates
-the extracted I path with no mismatch sample, on commit none (no run was made).
+the extracted I path with no mismatch sample, on commit 1c51dee, bf3d7a6.
 
 .. list-table::
    :header-rows: 1
@@ -26,22 +26,22 @@ the extracted I path with no mismatch sample, on commit none (no run was made).
      - Verdict
    * - 0.15
      - -40
-     - missing
-     - missing
-     - missing
-     - missing
-     - missing
-     - missing
-     - not measured
+     - -6.0
+     - 83.159
+     - 83.649
+     - -0.586
+     - 146
+     - -3.62
+     - missed
    * - 0.15
      - 85
-     - missing
-     - missing
-     - missing
-     - missing
-     - missing
-     - missing
-     - not measured
+     - -6.0
+     - 82.310
+     - 82.745
+     - -0.526
+     - 144
+     - -4.49
+     - missed
    * - 0.5
      - -40
      - missing

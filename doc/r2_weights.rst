@@ -35,28 +35,28 @@ With the dump
      - Commit
    * - 0.15
      - 1
-     - missing
-     - missing
-     - missing
+     - -6.0
+     - 0.184
+     - 0.0023
+     - 78.92
      -  
+     - 70.60
      -  
-     -  
-     -  
-     - missing, missing, missing, missing
-     - not measured
-     - not run
+     - 75.2, 68.8, 75.6, 72.4
+     - met
+     - bf3d7a6
    * - 0.5
      - 1
-     - missing
-     - missing
-     - missing
+     - -6.0
+     - 0.612
+     - 0.0008
+     - 77.47
      -  
+     - 77.69
      -  
-     -  
-     -  
-     - missing, missing, missing, missing
-     - not measured
-     - not run
+     - 76.1, 76.3, 77.1, 75.5
+     - missed
+     - 1c51dee
    * - 1
      - 1
      - missing

@@ -177,3 +177,77 @@ overdrive.  The node swings most at 0.15 GHz, where the hold decays most
 between pulses.  The dump sits 4 to 5 mV below sum_i_p in these windows,
 the same at every VM node, so its current reaches both ends of each TIA
 alike and the CMFB takes it up.
+
+Cancellation at 0.5 GHz
+-----------------------
+
+The cancel bench ran at each sign-off corner with its own CI SI phase, no
+mismatch sample and the extracted I path, with ``signoff sim
+signoff/delmix.toml cancel --corner CORNER --samples 0``.  The runs at
+commit 1a5ce84 had 50 pF on each VM node, 100 pF on the dump and a filter
+of about 14 kohm; the tt run was repeated on the VM as built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Commit
+     - SI phase (degrees)
+     - First code
+     - Final code
+     - Predicted (dB)
+     - first_cancel_db
+     - cancel_db
+     - model_error_db
+     - CPU (s)
+   * - tt
+     - 1a5ce84
+     - 0
+     - (-20, 5)
+     - (-20, 5)
+     - 32.77
+     - 35.21
+     - 35.21
+     - 2.44
+     - 2177
+   * - ss
+     - 1a5ce84
+     - 45
+     - (-9, 19)
+     - (-9, 19)
+     - 35.57
+     - 31.70
+     - 31.70
+     - 3.87
+     - 2185
+   * - ff
+     - 1a5ce84
+     - 90
+     - (4, 19)
+     - (4, 20)
+     - 32.47
+     - 31.44
+     - 32.05
+     - 1.03
+     - 2801
+   * - tt
+     - 4fa1de8
+     - 0
+     - (-21, 4)
+     - (-20, 4)
+     - 26.64
+     - 26.89
+     - 36.87
+     - 0.25
+     - 2250
+
+Every run met cancel_db of 24 dB, and the stretch of 27 dB.  model_error_db
+at tt missed 2 dB at commit 1a5ce84 and met it on the VM as built (see the
+design failure note on the model's agreement with the held VM).  The ss and
+ff runs were not repeated on the VM as built.  With the VM as built, on the
+extracted I path at tt 27 C, the gain bench read 28.76 dB and 33.9 mW
+(commit 1a5ce84, whose hold and dump sizes do not enter that run's
+operating point), and the stability bench 65.3 degrees and 49.7 degrees of
+CMFB margin (commit 1a5ce84).  The startup bench read 1.62 to 1.84 us at tt,
+1.74 to 1.97 us at ss and 1.42 to 1.53 us at ff, at -40 and 85 C (commit
+4fa1de8).

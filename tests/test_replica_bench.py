@@ -104,3 +104,10 @@ def test_fit_rows_mark_a_run_without_figures():
     assert not complete
     assert rows[1][3] == "0.200" and rows[1][-2] == "met"
     assert rows[2][-2] == "not measured"
+
+
+def test_records_read_deck_figures_between_commas():
+    records = load("vm_records")
+    output = (CASES / "nf_codes_sim.txt").read_text()
+    assert records.deck_figures(output, "swing", "swing_mv") == {-40.0: 145.68}
+    assert records.deck_figures(output, "swing", "dump_offset_mv") == {-40.0: -3.6181}

@@ -103,7 +103,7 @@ def deck_figures(output, bench, name):
         head, _, tail = line.partition(": ")
         temperature = next((item.split("=")[1] for item in head.split() if item.startswith("temp=")),
                            "")
-        for item in tail.split():
+        for item in tail.replace(",", " ").split():
             key, _, value = item.partition("=")
             if key == name:
                 values[float(temperature) if temperature else None] = float(value)
