@@ -244,10 +244,9 @@ of about 14 kohm; the tt run was repeated on the VM as built.
 Every run met cancel_db of 24 dB, and the stretch of 27 dB.  model_error_db
 at tt missed 2 dB at commit 1a5ce84 and met it on the VM as built (see the
 design failure note on the model's agreement with the held VM).  The ss and
-ff runs were not repeated on the VM as built.  With the VM as built, on the
-extracted I path at tt 27 C, the gain bench read 28.76 dB and 33.9 mW
-(commit 1a5ce84, whose hold and dump sizes do not enter that run's
-operating point), and the stability bench 65.3 degrees and 49.7 degrees of
-CMFB margin (commit 1a5ce84).  The startup bench read 1.62 to 1.84 us at tt,
+ff runs were not repeated on the VM as built.  On the extracted I path at tt 27 C, the gain bench read 28.76 dB and 33.9 mW and
+the stability bench 65.3 degrees and 49.7 degrees of CMFB margin, both at
+commit 1a5ce84 (50 pF hold, 100 pF dump) and not repeated on the VM as
+built.  The startup bench read 1.62 to 1.84 us at tt,
 1.74 to 1.97 us at ss and 1.42 to 1.53 us at ff, at -40 and 85 C (commit
 4fa1de8).

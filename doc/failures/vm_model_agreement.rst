@@ -22,7 +22,10 @@ Cause
   The model carries no full-level compression yet.
 
 Fix
-  Not fixed.  The code choice and the model are outside the VM, and a
+  Not fixed.  The tt run on the VM as built (commit 4fa1de8, 25 pF a node)
+  predicted 26.64 dB at (-21, 4) and measured 26.89 dB there, 0.25 dB
+  apart, and ended at 36.87 dB at (-20, 4), so the row is met there, but
+  the cause above was not found.  The code choice and the model are outside the VM, and a
   full-level term needs the compression runs that the plan gives the model.
   The VM's own linearity at its level is recorded in the replica level
   record (R22).
