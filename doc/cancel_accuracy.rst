@@ -18,7 +18,7 @@ The first pass is made 20 dB below full level, where the TIAs stay linear.
 The SI alone at mid code points, through a nominal table of replica
 responses, to the code that the SI needs.  The nominal table only picks the
 quadrant and the loading of the replica runs.  Three replica runs in that
-quadrant feed the model in ``delmix/canceller.py``.  When the model's
+quadrant fed the model, then in ``delmix/canceller.py`` and now in ``delmix/model.py``.  When the model's
 solution leaves the quadrant, one more replica run is made in the
 neighbouring quadrant and the model is fitted again.  The SI alone is then
 run at the code that the fitted model wants, and the model picks the first

@@ -40,9 +40,9 @@ bias: beta multiplier with start-up --> ibias_i, ibias_q, vcm
 
 | Block | Schematic | Layout | DRC | LVS | Model |
 |---|---|---|---|---|---|
-| rx_path (switches, drivers, TIA) | done | drawn in Magic, extracted into every whole-channel bench | clean | match | not built |
-| vm, vm_dac | done | not drawn | | | not built |
-| bias | done | not drawn | | | not built |
+| rx_path (switches, drivers, TIA) | done | drawn in Magic, extracted into every whole-channel bench | clean | match | gain and noise in delmix/model.py |
+| vm, vm_dac | done, with the off slices dumped and the VM nodes held | not drawn | | | code choice, quantization and compression in delmix/model.py |
+| bias | done | not drawn | | | |
 
 ## Results
 
@@ -60,9 +60,9 @@ The figures below come from the sign-off run of a fresh clone of commit 57a6951 
 | Whole channel cancels the SI, typical corner | at least 24 dB | 40.4 dB | tt | met; the first code (-19, 3) measured 33.3 dB and the correction moved to (-20, 3) |
 | Whole channel cancels the SI, every corner | at least 24 dB | 36.8 dB | ff | met; tt 40.4 dB, ss 45.3 dB, ff 36.8 dB |
 | Model against transistors, cancellation depth | within 2 dB | 1.3 dB | tt | met at tt, where the row is judged; the model missed the mismatch samples' first codes by 0.8 to 6.9 dB, the ss run's by 25.3 dB and the ff run's by 3.4 dB, and it carries no full-level compression yet (doc/cancel_accuracy.rst) |
-| Floor in 5 MHz, model | at most -80 dBm | | | not built |
+| Floor in 5 MHz, model | at most -80 dBm | -87.3 dBm | ff | met in `signoff sim signoff/delmix.toml model --corner tt,ss,ff` on commit e8db7b0 (model, with the extracted I path's block runs); the 115 ns SI path sets it, the short path reads -93.6 to -94.1 dBm |
 
-Outside the sign-off, ``make r1`` on the schematic found the cancel bench failing at ss 85 C with the SI at 45 degrees (11.6 dB, doc/r1_codes.rst), which is on the pending list, ``make crossed`` held every row at the four crossed corners (doc/crossed.rst), and ``make crossed-cancel`` ended at 29.6 to 34.6 dB there (doc/crossed_cancel.rst).
+These figures are of the vector modulator before its off slices were dumped and its nodes held (doc/vm.rst). Outside the sign-off, ``make crossed`` held every row at the four crossed corners (doc/crossed.rst), and ``make crossed-cancel`` ended at 29.6 to 34.6 dB there (doc/crossed_cancel.rst).
 
 ## Running it
 
@@ -82,6 +82,9 @@ You need ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, P
 | `make r8` | The gain against a 16-phase sweep at ss -40 C, written to doc/r8_sweep.rst. |
 | `make cells` | Writes cells/vm.spice and cells/vm_dac.spice from tools/vm_cells.py. |
 | `make cpu` | ngspice's accepted and rejected time points, Newton iterations and analysis seconds, summed per bench and corner from the last sign-off (or from `RUN=FOLDER`). |
+| `make r2` | Replica weights against the half-axis model at 0.15, 0.5 and 1 GHz in each quadrant at tt, written to doc/r2_weights.rst. |
+| `make r22` | The VM's linearity at each band's replica level and 10 dB below at ss -40 C and 85 C, written to doc/r22_levels.rst. |
+| `make nf-codes` | NF at mid code and at the largest canceller codes at every corner, written to doc/nf_codes.rst. |
 | `make reference` | Times the fixed reference transient, benches/reference.sp, which gives this machine's speed beside any CPU figure. |
 | `python3 tools/settling_study.py RECORD START:STOP[:HARMONICS[:DECAYS]] ...` | Refits one cancel run's record over other windows, with settling decays in the fit, as in the cancel bench's accuracy study. |
 
@@ -93,8 +96,8 @@ You need ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, P
 | rx_path | cells/rx_path.spice | Two mixer switches with their LO drivers, one TIA with R_F (2 kohm), C_F (6 pF) and C_BB (28.8 pF a side) | doc/rx_path.rst |
 | ota | cells/ota.spice | Two-stage Miller OTA with continuous-time CMFB | doc/ota.rst |
 | lo_driver | cells/lo_driver.spice | Tapered inverter chain from an LO pin to a switch gate | |
-| vm | cells/vm.spice | Four VM switches with drivers, the code-bit inverters and four vm_dac | |
-| vm_dac | cells/vm_dac.spice | Five binary res_high_po slices per side with per-slice sign steering | |
+| vm | cells/vm.spice | Four VM switches with drivers, the code-bit inverters, the dump node and four vm_dac | doc/vm.rst |
+| vm_dac | cells/vm_dac.spice | Five binary res_high_po slices per side with per-slice sign steering and a dump switch each, and the VM node hold capacitors | doc/vm.rst |
 | bias | cells/bias.spice | Beta multiplier with start-up, the TIA bias currents and vcm | |
 
 ## Testbenches
@@ -106,11 +109,12 @@ You need ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, P
 | stability | deck, rx_path and bias with every load | pm_deg and cm_pm_deg from double-injection probes between out and fb, the least over the LO stopped with every switch open and stopped in one phase |
 | startup | deck, whole channel with the LO stopped | settle_us, the worst of four starts |
 | vground | deck, rx_path and the VM DACs, AC | ota_gain_db and the I path's transimpedance at mid code and at (0, 0) |
-| cancel | command, whole channel | cancel_db, first_cancel_db, model_error_db and the codes |
+| cancel | command, whole channel | cancel_db, first_cancel_db, model_error_db, the codes, the quantization limit and the VM's compression |
+| model | command, operating point, AC and noise runs of the blocks, and the model | floor_dbm (the worse of a short and a 115 ns SI path), and the model's gain and NF |
 
 Every bench feeds rf and rep from 50 ohm sources through 1 nF board capacitors, drives the LO pins with 25% pulses of 40 ps edges through 100 ohm, drives the code pins through 1 kohm, and loads each TIA output pair with 20 kohm across it and 1 pF from each side to ground. No bench guesses an operating point inside rx_path, and a run whose log warns of a guess on a missing node fails. Every transient window checks that each output pair's common mode stays within 50 mV of vcm at every sample.
 
-The cancel bench chooses the code as the channel is meant to be calibrated. Low-level block runs (the SI alone at mid code, the replica alone at three codes in the quadrant that the SI needs, and the SI alone again at the code that the fitted replica wants) feed the model in delmix/canceller.py, which holds one response per half-axis of the code and a droop fitted to those runs, picks a code and predicts its depth. A full-level run at that code measures the residual, fitted with a term for its third harmonic, the model corrects the code once, and a final full-level run measures cancel_db. first_cancel_db is the depth at the first code, and model_error_db the difference between the prediction and first_cancel_db. The nine sign-off runs take fixed SI phases that cover every code quadrant, both diagonals and a near-worst rounding, and all runs of one sample share one netlist and seed. The cancel accuracy record (doc/cancel_accuracy.rst) gives the runs, the settings study and the half-axis responses.
+The cancel bench chooses the code as the channel is meant to be calibrated. Low-level block runs (the SI alone at mid code, the replica alone at three codes in the quadrant that the SI needs, and the SI alone again at the code that the fitted replica wants) feed the channel model in delmix/model.py, which holds one response per half-axis of the code and a droop fitted to those runs, picks a code and predicts its depth. One more run, the replica alone at a small code stepped from 6 dB below its level to its level, gives the VM's compression, which the bench prints beside the quantization limit of its code. A full-level run at that code measures the residual, fitted with a term for its third harmonic, the model corrects the code once, and a final full-level run measures cancel_db. first_cancel_db is the depth at the first code, and model_error_db the difference between the prediction and first_cancel_db. The nine sign-off runs take fixed SI phases that cover every code quadrant, both diagonals and a near-worst rounding, and all runs of one sample share one netlist and seed. The cancel accuracy record (doc/cancel_accuracy.rst) gives the runs, the settings study and the half-axis responses.
 
 The noise figure is a .noise estimate on a linear equivalent of the mixer after Soer et al., "Unified Frequency-Domain Analysis of Switched-Series-RC Passive Mixers and Samplers". ngspice has no periodic noise analysis, so each switch appears as an on-state transistor and each virtual ground as the windowed conductance of its source, with the harmonic folding computed for the on-time and C_BB at 0.15 and 1 GHz.
 
