@@ -259,8 +259,10 @@ of the four start-ups and the last AC run alone.  The nf deck prints the
 analysis time alone, which reads 0 s.  A gain run takes about 18,000
 points, a fifth of a cancel run's budget, and the other benches are far
 below it.  Nine cancel runs at their measured counts (about 1.4 million
-points) are about nine tenths of the points of CI.  The model bench is not
-built yet, and its share of at most 5% of CI is still to be shown.
+points) are about nine tenths of the points of CI.  The model bench runs
+no transient.  ``signoff sim signoff/delmix.toml model --corner tt,ss,ff``
+on commit e8db7b0 printed 5.5, 6.6 and 5.5 CPU s (its own cpu_s), against
+some 25,000 CPU s of CI, so it takes well under its 5%.
 
 Earlier runs in seconds
 -----------------------
