@@ -10,7 +10,6 @@ the commit that its run was made on.
 
 import subprocess
 import sys
-import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -19,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 
 from delmix.cancel_bench import REPLICA_BANDS, replica_dbm  # noqa: E402
 from delmix.replica_bench import QUADRANT_CODES  # noqa: E402
+from tools import records  # noqa: E402
 from tools.records import list_table  # noqa: E402
 
 CONFIG = "benches/records.toml"
@@ -43,33 +43,11 @@ NO_RUN = False
 KEEP = False
 
 
-def commit(tree=ROOT):
-    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=tree,
-                            capture_output=True, text=True)
-    return result.stdout.strip() or "unknown"
-
-
 def simulate(bench, corner, settings, out, tree=ROOT):
     """One signoff sim call on the extracted I path; returns its output."""
-    if NO_RUN or (KEEP and (out / "sim.txt").exists()):
-        try:
-            return (out / "sim.txt").read_text()
-        except OSError:
-            return "no earlier run"
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
-               "--out", str(out), "-j", "1"]
-    for name, value in settings.items():
-        command += ["--at", f"{name}={value:g}"]
-    label = f"{bench} {corner} " + " ".join(f"{name}={value:g}" for name, value in settings.items())
-    print(f"vm records: {label} started", flush=True)
-    started = time.monotonic()
-    result = subprocess.run(command, cwd=tree, capture_output=True, text=True)
-    output = f"commit {commit(tree)}\n" + result.stdout + result.stderr
-    out.mkdir(parents=True, exist_ok=True)
-    (out / "sim.txt").write_text(output)
-    print(f"vm records: {label} finished after {time.monotonic() - started:.0f} s "
-          f"(exit {result.returncode})", flush=True)
-    return output
+    records.NO_RUN = NO_RUN
+    return records.simulate(CONFIG, (bench,), corner, out, settings, schematic=False,
+                            tree=tree, reuse=KEEP)[1]
 
 
 def run_commit(out):
@@ -315,13 +293,8 @@ def main(argv):
     jobs = int(argv[2]) if len(argv) == 3 else 3
     if argv[1] == "nf":
         extra = [tuple(int(value) for value in code.split(",")) for code in codes]
-        name, lines, complete = nf(jobs, extra)
-    else:
-        name, lines, complete = RECORDS[argv[1]](jobs)
-    record = ROOT / "doc" / name
-    record.write_text("\n".join(lines))
-    print(f"vm records: wrote {record.relative_to(ROOT)}")
-    return 0 if complete else 1
+        return records.write_record(*nf(jobs, extra), label="vm records")
+    return records.write_record(*RECORDS[argv[1]](jobs), label="vm records")
 
 
 if __name__ == "__main__":
