@@ -81,16 +81,15 @@ class Settings:
 # from the convergence study in the cancel accuracy note
 SETTINGS = Settings()
 
-# Nominal responses per step at tt, 0.5 GHz, full level, from the low-level
-# replica run at (18, 6), with b's response taken as -j times a's and each
-# negative half-axis as the negative of its positive one.  They only pick
-# the quadrant of the first pass, which the runs then check.
+# Nominal responses per step at tt, full level, from the low-level replica
+# runs at (16, 8), (8, 16), (-16, -8) and (-8, -16).  They only pick the
+# quadrant of the first pass, which the runs then check.
 NOMINAL = model.ReplicaResponse(
-    u={1: np.array([0.04390 - 0.03245j, 0.03209 + 0.04390j]),
-       -1: np.array([-0.04390 + 0.03245j, -0.03209 - 0.04390j])},
-    v={1: np.array([-0.03245 - 0.04390j, 0.04390 - 0.03209j]),
-       -1: np.array([0.03245 + 0.04390j, -0.04390 + 0.03209j])},
-    droop=0.0)
+    u={1: np.array([0.07775 - 0.03230j, 0.03230 + 0.07786j]),
+       -1: np.array([-0.07620 + 0.03468j, -0.03463 - 0.07613j])},
+    v={1: np.array([-0.03260 - 0.07201j, 0.07199 - 0.03250j]),
+       -1: np.array([0.03623 + 0.08050j, -0.08046 + 0.03633j])},
+    droop=model.DROOP_START)
 
 DECK = """* delmix cancellation run {name}
 .include {header}

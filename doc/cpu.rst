@@ -261,7 +261,7 @@ points, a fifth of a cancel run's budget, and the other benches are far
 below it.  Nine cancel runs at their measured counts (about 1.4 million
 points) are about nine tenths of the points of CI.  The model bench runs
 no transient.  ``signoff sim signoff/delmix.toml model --corner tt,ss,ff``
-on commit e8db7b0 printed 5.5, 6.6 and 5.5 CPU s (its own cpu_s), against
+on commit 6869097 printed 3.4, 5.4 and 3.4 CPU s (its own cpu_s), against
 some 25,000 CPU s of CI, so it takes well under its 5%.
 
 Earlier runs in seconds

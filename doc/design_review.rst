@@ -259,54 +259,53 @@ plan for the model and the CPU budget.
    * - R17
      - At tt and 1 GHz the canceller ended at 17.4 dB with the SI at 45
        degrees and found no code within 31 at 137 and 225 degrees.  Each
-       VM node was loaded only by its on slices, so the weight drooped
-       and saturated with the code (fits 1.6 to 5.1% off, droop k up to
-       0.53), more as the carrier rose.
+       VM node is loaded only by its on slices, so the weight droops and
+       saturates with the code (fits 1.6 to 5.1% off, droop k up to
+       0.53), more as the carrier rises.
      - high
-     - Every off slice is switched at its tap to a dump node held at
-       vcm through about 2 Mohm and decoupled, so every code leaves the
-       VM node the same load, and each VM node carries about 25 pF of
-       hold capacitance, so it delivers the replica near its peak at
-       every carrier (the VM note, doc/vm.rst).
-     - ``make r2`` (doc/r2_weights.rst): quadrant 1 at tt fits within
-       0.18% at 0.15 GHz and 0.61% at 0.5 GHz, against 2.37% at 1 GHz
-       before the change; 1 GHz and the other quadrants are not run yet.
-       ``make carriers`` (doc/carriers.rst) was run on the VM before the
-       change only.  Both are on the pending list.
+     - Not fixed in the circuit.  A VM with every off slice switched at
+       its tap to a dump node at vcm (about 2 Mohm filter, 11 pF) and
+       about 25 pF of hold capacitance on each VM node (merge commit
+       e8db7b0) fitted quadrant 1 at tt within 0.18% at 0.15 GHz and
+       0.61% at 0.5 GHz, against 2.37% at 1 GHz before.  It was taken out
+       again, because the sign-off run on it missed the agreement row at
+       tt (design failure note: the model misses the full-level depth
+       with the held VM).
+     - ``make carriers`` (doc/carriers.rst), on the VM as it stands: 1
+       GHz fails at every SI phase run.  On the pending list.
    * - R18
      - At ss, 1.71 V, 85 C and 0.5 GHz the model asked for (-29, 25)
        with the SI at 45 degrees and the run ended at 11.6 dB, because
        the code was centred near 27 at tt.
      - high
      - The replica level is an operating condition per carrier band
-       (REPLICA_BANDS in the cancel bench).  With the held VM the code
-       magnitude at the worst phase is about 20 at tt at -6 dBm in every
-       band.
-     - Cells of commit 1a5ce84 at 0.5 GHz: magnitude 19.9 at tt, 19.8 at
-       ss 85 C and 19.7 at ff -40 C (doc/vm.rst).  ``make
-       corners-cancel`` (doc/corners_cancel.rst) is written and not run
-       yet, which is on the pending list.
+       (REPLICA_BANDS in the cancel bench), -6 dBm in every band so far.
+       With the held VM the worst-phase magnitude was about 20 at tt, ss
+       85 C and ff -40 C (commit 1a5ce84), which the VM in the circuit
+       does not have.
+     - ``make corners-cancel`` (doc/corners_cancel.rst), written and not
+       run yet; on the pending list.
    * - R19
      - With every DAC at 31 the NF read 16.1 to 16.7 dB on the extracted
        I path.
      - medium
      - The NF at the largest code that any record picks is held to 15 dB.
-     - ``make nf-codes`` (doc/nf_codes.rst, commit 4fa1de8, extracted I
-       path): at most 13.99 dB at (19, 19) at ff, 12.80 dB at (-9, 19),
-       the largest code picked.
+     - With the held VM (commit 4fa1de8) the nf bench read at most 13.99
+       dB at (19, 19) at ff.  The VM in the circuit is not yet recorded
+       at those codes; on the pending list with the VM.
    * - R20
      - The model's first code missed its prediction by 2.4 to 25 dB in
        seven of the nine runs of a sign-off, and the row passed on the
        nominal tt run alone.
      - high
-     - A VM close to linear removes the fitted droop.  model_error_db of
-       every sign-off run is recorded, and the eight-phase record lists
-       each miss beyond 2 dB.
-     - ``make r9`` (doc/r9_phases.rst) on the VM before the change: six
-       of eight phases beyond 2 dB (2.63 to 12.10 dB), every run 34.0 to
-       45.2 dB.  On the dumped VM the tt run read 0.25 dB (commit
-       4fa1de8).  The eight-phase record on the dumped VM is on the
-       pending list.
+     - model_error_db of every cancel run is recorded, and the
+       eight-phase record lists each miss beyond 2 dB.  A VM close to
+       linear was expected to remove the misses, and did not.
+     - ``make r9`` (doc/r9_phases.rst): six of eight phases beyond 2 dB
+       (2.63 to 12.10 dB), every run 34.0 to 45.2 dB.  The sign-off run
+       of the held VM (commit 9ccb178) read 4.21 dB at tt and 0.13 to
+       9.01 dB over its other runs, although every replica fit was within
+       0.4%.  On the pending list.
    * - R21
      - CPU seconds of one commit's CI differed 6.5 times between two
        machines.
@@ -320,21 +319,21 @@ plan for the model and the CPU budget.
      - A raised replica level would leave the VM switches almost no
        overdrive at ss 1.71 V.
      - high
-     - The held VM needs no raised level: -6 dBm in every band, each VM
-       node at most 146 mV peak at ss -40 C.
-     - ``make r22`` (doc/r22_levels.rst): the weight per step moved
+     - The held VM needed no raised level (-6 dBm, each VM node at most
+       146 mV peak at ss -40 C), but its weight per step still moved
        0.59% at -40 C and 0.53% at 85 C between -6 and -16 dBm at
-       0.15 GHz, against 0.25%.  This and the untried 0.5 and 1 GHz
-       runs are on the pending list.
+       0.15 GHz, against 0.25% (design failure note on the VM's
+       compression at the low carrier).
+     - On the pending list with the VM.
    * - R23
      - A dumped VM node raises the DAC admittance at each virtual ground
        and the NF by about 0.8 dB.
      - medium
-     - The hold capacitors let a higher unit resistance (about 5.1 kohm)
-       carry the same weight, which lowers that admittance.
-     - ``make nf-codes``: 12.99 to 13.39 dB at mid code (13.2 to 13.7 dB
-       before).  A resistive VM node with a 3.3 kohm unit read 15.05 dB
-       and was dropped (design failure note on the dump's noise).
+     - Confirmed: a resistive dumped node with a 3.3 kohm unit read
+       15.05 dB at mid code.  Hold capacitors let a 5.1 kohm unit carry
+       the same weight, and the NF fell to 12.99 to 13.39 dB at mid code
+       (design failure note on the VM dump's noise).
+     - On the pending list with the VM.
    * - R24
      - Over 0.1 to 5 MHz the 115 ns SI path keeps enough phase noise to
        put the floor at -63 dBm.
@@ -353,12 +352,12 @@ plan for the model and the CPU budget.
      - The model bench runs operating-point, AC and noise analyses only,
        and the cancel bench prints the quantization limit of its code and
        the VM's compression from one added transient.
-     - Model bench about 5 CPU s a corner; the cancel bench's printed
+     - Model bench 3 to 6 CPU s a corner; the cancel bench's printed
        figures in the sign-off.  The compression is not yet carried in
        the prediction, which is on the pending list.
    * - R26
      - Nine cancel runs on two slow cores exceed CI's 120 minutes.
      - high
      - A cancel run is budgeted at about 90,000 accepted time points.
-     - The CPU record: 117,803 to 203,674 points a run at 0.5 GHz on the
-       VM before the change; on the pending list.
+     - The CPU record: 117,803 to 203,674 points a run at 0.5 GHz; on
+       the pending list.

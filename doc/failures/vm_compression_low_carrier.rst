@@ -3,7 +3,7 @@ The VM compresses beyond its budget at 0.15 GHz at ss
 
 Failure
   The replica alone at (2, 0) at ss -40 C (1.71 V), 0.15 GHz, on the
-  extracted I path (replica bench of benches/records.toml with ``--at
+  extracted I path (replica bench of benches/records.toml as of commit e8db7b0 with ``--at
   drop=10``, reltol 1e-4, commit bf3d7a6, which holds the cells of commit
   4fa1de8) gave 83.16 mV a step at the band's -6 dBm and 83.65 mV at
   -16 dBm.  The weight per step therefore falls 0.59% at the band's level,
@@ -23,3 +23,8 @@ Fix
   driver, which adds driver power at 1 GHz) or a longer hold at the lowest
   carrier; neither was tried.  The model should carry the VM's compression
   at 0.15 GHz in the meantime.
+
+  This fix was made in the VM of merge commit e8db7b0, which was taken out
+  of the circuit again because the model missed its depth at tt (see the
+  note on the model and the held VM).  The VM in the circuit is still the
+  one of commit f3d1d1e.

@@ -27,5 +27,10 @@ Fix
   rose to about 5.1 kohm (0.69 by 10 um) and the code magnitude stays
   near 20.  The nf bench at mid code then read 12.87 to 13.00 dB at tt,
   12.93 to 13.00 dB at ss and 13.12 to 13.39 dB at ff (commit e7fa6f1).
-  The noise record at canceller codes gives the figures of the VM as
-  built.
+  With 25 pF a node (commit 4fa1de8) the nf bench read at most 13.39 dB
+  at mid code and 13.99 dB at (19, 19), at ff.
+
+  This fix was made in the VM of merge commit e8db7b0, which was taken out
+  of the circuit again because the model missed its depth at tt (see the
+  note on the model and the held VM).  The VM in the circuit is still the
+  one of commit f3d1d1e.

@@ -39,3 +39,8 @@ Fix
   only from 77.05 to 76.06 mV, because a node of about 82 ohm with 25 pF
   still holds over the 2 ns period.  The held nodes carry little of the
   carrier, so the dump needs no more.
+
+  This fix was made in the VM of merge commit e8db7b0, which was taken out
+  of the circuit again because the model missed its depth at tt (see the
+  note on the model and the held VM).  The VM in the circuit is still the
+  one of commit f3d1d1e.

@@ -21,11 +21,82 @@ Cause
   full-level term of the receive path on Q (a schematic rx_path) as well.
   The model carries no full-level compression yet.
 
+  The sign-off run of a fresh clone of commit 9ccb178 (the held VM merged
+  with the channel model, extracted I path) was stopped before its ff run
+  and its planted faults finished.  Every other cancel run met 24 dB and
+  every replica fit was within 0.36%, but the model's first code missed:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Run
+       - First code
+       - predicted_db
+       - first_cancel_db
+       - model_error_db
+       - cancel_db
+     * - tt
+       - (-20, 4)
+       - 32.65
+       - 36.86
+       - 4.21
+       - 36.86
+     * - tt sample 1
+       - (17, 11)
+       - 36.16
+       - 36.86
+       - 0.70
+       - 36.86
+     * - tt sample 2
+       - (-4, -20)
+       - 36.03
+       - 35.90
+       - 0.13
+       - 35.90
+     * - ss
+       - (-10, 18)
+       - 35.60
+       - 32.62
+       - 2.98
+       - 32.62
+     * - ss sample 1
+       - (20, -6)
+       - 36.92
+       - 34.67
+       - 2.26
+       - 34.67
+     * - ss sample 2
+       - (-18, -10)
+       - 29.63
+       - 38.64
+       - 9.01
+       - 38.64
+     * - ff sample 1
+       - (12, -16)
+       - 28.86
+       - 30.89
+       - 2.02
+       - 31.55
+     * - ff sample 2
+       - (-19, 7)
+       - 37.16
+       - 34.34
+       - 2.82
+       - 34.34
+
+  The gain, nf, stability, startup and model benches of the same run met
+  their rows at every corner (gain 27.74 dB at ff 85 C, NF 13.39 dB,
+  phase margins 60.7 and 46.6 degrees, start-up 1.97 us at ss 85 C, power
+  33.9 mW at tt).  The misses go both ways at depths of 29 to 39 dB, where
+  1% of the SI moves the depth by several dB, which points at the accuracy
+  of the first pass (low-level runs at reltol 1e-3, 1 to 3% off in the
+  cancel accuracy note's second study) more than at the VM.
+
 Fix
-  Not fixed.  The tt run on the VM as built (commit 4fa1de8, 25 pF a node)
-  predicted 26.64 dB at (-21, 4) and measured 26.89 dB there, 0.25 dB
-  apart, and ended at 36.87 dB at (-20, 4), so the row is met there, but
-  the cause above was not found.  The code choice and the model are outside the VM, and a
-  full-level term needs the compression runs that the plan gives the model.
-  The VM's own linearity at its level is recorded in the replica level
-  record (R22).
+  Not fixed.  The agreement row, met on the VM without the dump (1.12 dB at
+  tt), would fail, so the dump and the hold capacitors were taken out of
+  the circuit again.  Their cells, benches and records stay in the history
+  of merge commit e8db7b0 and can be brought back with it.  Before the VM
+  is changed again, the first pass must predict within 2 dB on this kind of
+  VM, for example with the replica runs at reltol 2e-4 as that study found,
+  within the CPU budget.

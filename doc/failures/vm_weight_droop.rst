@@ -20,7 +20,14 @@ Fix
   Every slice has a third switch from its tap to a dump node, on while the
   slice is off (the complement of its code bit), so every code leaves each
   VM node the same load of all 62 units.  The dump node is fed from vcm
-  through a res_high_po filter and decoupled by about 100 pF of
-  cap_mim_m3_1 beside the VM, so it sits at the DC level of the virtual
-  grounds and no code moves the TIA's output offset.  The figures of the
-  VM as built are in the replica weights record (R2 over carrier).
+  through a res_high_po filter and decoupled by cap_mim_m3_1 beside the
+  VM (about 100 pF at first, 11 pF in the end, see the note on the dump at
+  start-up), so it sits at the DC level of the virtual grounds and no code
+  moves the TIA's output offset.  In quadrant 1 at tt the replica fits
+  then missed by 0.18% at 0.15 GHz and 0.61% at 0.5 GHz (commits bf3d7a6
+  and 1c51dee, extracted I path); 1 GHz was not run.
+
+  This fix was made in the VM of merge commit e8db7b0, which was taken out
+  of the circuit again because the model missed its depth at tt (see the
+  note on the model and the held VM).  The VM in the circuit is still the
+  one of commit f3d1d1e.

@@ -41,7 +41,7 @@ bias: beta multiplier with start-up --> ibias_i, ibias_q, vcm
 | Block | Schematic | Layout | DRC | LVS | Model |
 |---|---|---|---|---|---|
 | rx_path (switches, drivers, TIA) | done | drawn in Magic, extracted into every whole-channel bench | clean | match | gain and noise in delmix/model.py |
-| vm, vm_dac | done, with the off slices dumped and the VM nodes held | not drawn | | | code choice, quantization and compression in delmix/model.py |
+| vm, vm_dac | done | not drawn | | | code choice, quantization and compression in delmix/model.py |
 | bias | done | not drawn | | | |
 
 ## Results
@@ -60,9 +60,9 @@ The figures below come from the sign-off run of a fresh clone of commit 57a6951 
 | Whole channel cancels the SI, typical corner | at least 24 dB | 40.4 dB | tt | met; the first code (-19, 3) measured 33.3 dB and the correction moved to (-20, 3) |
 | Whole channel cancels the SI, every corner | at least 24 dB | 36.8 dB | ff | met; tt 40.4 dB, ss 45.3 dB, ff 36.8 dB |
 | Model against transistors, cancellation depth | within 2 dB | 1.3 dB | tt | met at tt, where the row is judged; the model missed the mismatch samples' first codes by 0.8 to 6.9 dB, the ss run's by 25.3 dB and the ff run's by 3.4 dB, and it carries no full-level compression yet (doc/cancel_accuracy.rst) |
-| Floor in 5 MHz, model | at most -80 dBm | -87.3 dBm | ff | met in `signoff sim signoff/delmix.toml model --corner tt,ss,ff` on commit e8db7b0 (model, with the extracted I path's block runs); the 115 ns SI path sets it, the short path reads -93.6 to -94.1 dBm |
+| Floor in 5 MHz, model | at most -80 dBm | -87.3 dBm | ff | met in `signoff sim signoff/delmix.toml model --corner tt,ss,ff` on commit 6869097 (model, with the extracted I path's block runs); the 115 ns SI path sets it, the short path reads -93.3 to -93.8 dBm |
 
-These figures are of the vector modulator before its off slices were dumped and its nodes held (doc/vm.rst). Outside the sign-off, ``make crossed`` held every row at the four crossed corners (doc/crossed.rst), and ``make crossed-cancel`` ended at 29.6 to 34.6 dB there (doc/crossed_cancel.rst).
+Outside the sign-off, ``make crossed`` held every row at the four crossed corners (doc/crossed.rst), and ``make crossed-cancel`` ended at 29.6 to 34.6 dB there (doc/crossed_cancel.rst).
 
 ## Running it
 
@@ -82,9 +82,6 @@ You need ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, P
 | `make r8` | The gain against a 16-phase sweep at ss -40 C, written to doc/r8_sweep.rst. |
 | `make cells` | Writes cells/vm.spice and cells/vm_dac.spice from tools/vm_cells.py. |
 | `make cpu` | ngspice's accepted and rejected time points, Newton iterations and analysis seconds, summed per bench and corner from the last sign-off (or from `RUN=FOLDER`). |
-| `make r2` | Replica weights against the half-axis model at 0.15, 0.5 and 1 GHz in each quadrant at tt, written to doc/r2_weights.rst. |
-| `make r22` | The VM's linearity at each band's replica level and 10 dB below at ss -40 C and 85 C, written to doc/r22_levels.rst. |
-| `make nf-codes` | NF at mid code and at the largest canceller codes at every corner, written to doc/nf_codes.rst. |
 | `make reference` | Times the fixed reference transient, benches/reference.sp, which gives this machine's speed beside any CPU figure. |
 | `python3 tools/settling_study.py RECORD START:STOP[:HARMONICS[:DECAYS]] ...` | Refits one cancel run's record over other windows, with settling decays in the fit, as in the cancel bench's accuracy study. |
 
@@ -96,8 +93,8 @@ You need ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, P
 | rx_path | cells/rx_path.spice | Two mixer switches with their LO drivers, one TIA with R_F (2 kohm), C_F (6 pF) and C_BB (28.8 pF a side) | doc/rx_path.rst |
 | ota | cells/ota.spice | Two-stage Miller OTA with continuous-time CMFB | doc/ota.rst |
 | lo_driver | cells/lo_driver.spice | Tapered inverter chain from an LO pin to a switch gate | |
-| vm | cells/vm.spice | Four VM switches with drivers, the code-bit inverters, the dump node and four vm_dac | doc/vm.rst |
-| vm_dac | cells/vm_dac.spice | Five binary res_high_po slices per side with per-slice sign steering and a dump switch each, and the VM node hold capacitors | doc/vm.rst |
+| vm | cells/vm.spice | Four VM switches with drivers, the code-bit inverters and four vm_dac | |
+| vm_dac | cells/vm_dac.spice | Five binary res_high_po slices per side with per-slice sign steering | |
 | bias | cells/bias.spice | Beta multiplier with start-up, the TIA bias currents and vcm | |
 
 ## Testbenches
