@@ -25,7 +25,10 @@ Fix
   start-up), so it sits at the DC level of the virtual grounds and no code
   moves the TIA's output offset.  In quadrant 1 at tt the replica fits
   then missed by 0.18% at 0.15 GHz and 0.61% at 0.5 GHz (commits bf3d7a6
-  and 1c51dee, extracted I path); 1 GHz was not run.
+  and 1c51dee, extracted I path).  At 1 GHz three of the four codes were
+  run before the run was stopped ((18, 6), (6, 18) and (11, 5), replica
+  bench on commit 5fa48a3 at reltol 1e-3), and their fit missed by 0.03%
+  with a droop abs(k) of 0.0012, against 2.37% and 0.071 before.
 
   This fix was made in the VM of merge commit e8db7b0, which was taken out
   of the circuit again because the model missed its depth at tt (see the
