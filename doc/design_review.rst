@@ -266,8 +266,9 @@ plan for the model and the CPU budget.
      - Not fixed in the circuit.  A VM with every off slice switched at
        its tap to a dump node at vcm (about 2 Mohm filter, 11 pF) and
        about 25 pF of hold capacitance on each VM node (merge commit
-       e8db7b0) fitted quadrant 1 at tt within 0.18% at 0.15 GHz and
-       0.61% at 0.5 GHz, against 2.37% at 1 GHz before.  It was taken out
+       e8db7b0) fitted quadrant 1 at tt within 0.18% at 0.15 GHz,
+       0.61% at 0.5 GHz and 0.03% at 1 GHz (three codes), against 2.37%
+       at 1 GHz before.  It was taken out
        again, because the sign-off run on it missed the agreement row at
        tt (design failure note: the model misses the full-level depth
        with the held VM).
