@@ -18,7 +18,7 @@ FIELDS = {
 }
 NUMBER = r"([-+0-9.eE]+)\s*$"
 # benches without a transient, whose decks print the analysis time alone
-TIME_ONLY = ("nf",)
+TIME_ONLY = ("nf", "model")
 
 
 class CountError(ValueError):

@@ -643,3 +643,64 @@ beside it: 72 minutes 2 seconds of wall time and 427 CPU-minutes of user
 time (25,645 s).  delmix.toml ended in SIGNOFF OPEN with the floor row
 alone open and rx_path.toml in SIGNOFF PASS; every cancel run followed the
 codes of the run of 57a6951, and model_error_db read 1.11 dB at tt.
+
+The CI run of commit 3b75e83
+----------------------------
+
+A fresh clone of commit 3b75e83 ran ``bash .ci/run`` with an empty HOME and
+CI=true on this machine of eight cores, with nothing else beside it.  Its
+delmix.toml spec check met every row and took 2,821 s of wall time.  Its
+four planted faults and rx_path.toml were still running when this record
+was written, so the run's whole wall and CPU time are not given here.  The
+counts below are ``make cpu RUN=...`` on a copy of that run's spec folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Accepted time points
+     - Rejected time points
+     - Newton iterations
+     - Analysis time (s)
+   * - cancel (9 runs, 68 transients)
+     - 9
+     - 1,837,391
+     - 465,031
+     - 8,229,948
+     - 15,166
+   * - gain
+     - 7
+     - 124,951
+     - 13,204
+     - 524,996
+     - 858
+   * - stability
+     - 6
+     - 0
+     - 0
+     - 65,592
+     - 68
+   * - startup (last start-up of each run)
+     - 6
+     - 18,255
+     - 40
+     - 38,611
+     - 53
+   * - model
+     - 3
+     - 0
+     - 0
+     - 0
+     - 7
+   * - nf
+     - 6
+     - 0
+     - 0
+     - 0
+     - 1
+
+A cancel run took 171,585 to 229,727 accepted time points, about twice the
+budget of 90,000, and 1,322 to 1,975 CPU s by its own cpu_s.  The added
+compression transient takes 39,164 to 40,519 points of each.  The model bench
+took under 0.05% of the analysis time.

@@ -18,11 +18,12 @@ def test_counts_of_one_log():
 
 def test_counts_sum_per_bench_and_corner():
     counts = cpu.run_counts(CASES / "run")
-    assert sorted(counts) == ["gain", "nf"]
+    assert sorted(counts) == ["gain", "model", "nf"]
     totals = cpu.totals(counts)
     assert totals[("gain", "tt")] == (1, cpu.Counts(40012, 311, 131207, 181.5), 181.5)
     assert totals[("gain", "ss_-40")] == (1, cpu.Counts(52000, 17, 160000, 240.25), 240.25)
     assert totals[("nf", "tt")] == (1, cpu.Counts(seconds=3.5), 3.5)
+    assert totals[("model", "tt")] == (1, cpu.Counts(seconds=1.25), 1.25)
 
 
 def test_counts_add():
