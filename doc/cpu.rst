@@ -652,9 +652,9 @@ CI=true on this machine of eight cores, with nothing else beside it.  Its
 delmix.toml spec check met every row and took 2,821 s of wall time, its
 four planted faults were caught in 2,081 s (vcm_divider_tap put the tt
 model_error_db at 16.35 dB), and delmix.toml ended in SIGNOFF PASS about
-80 minutes after the start.  rx_path.toml was still running when this
-record was written, so the run's whole wall and CPU time are not given
-here.  The
+80 minutes after the start.  rx_path.toml ended in SIGNOFF PASS, and
+.ci/run exited 0 after 1 hour 24 minutes 59 seconds of wall time and
+19,388 CPU s (323 CPU-minutes) of user time.  The
 counts below are ``make cpu RUN=...`` on a copy of that run's spec folder.
 
 .. list-table::
