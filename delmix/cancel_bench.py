@@ -44,10 +44,12 @@ SI_PHASES = {
 @dataclass(frozen=True)
 class Settings:
     # The full-level residual is a few percent of the SI, so its runs need
-    # reltol 1e-4.  The low-level runs see the SI or the replica alone, where
-    # reltol 1e-3 is within 0.3% at half the CPU.
+    # reltol 1e-4.  The SI alone is within 0.01% at reltol 1e-3, but the
+    # replica path carries numerical noise there that moves its fit by 1 to
+    # 3%, so the replica runs take 2e-4.
     reltol: float = 1e-4
     low_reltol: float = 1e-3
+    replica_reltol: float = 2e-4
     max_step: float = 20e-12
     settle: float = 100e-9
     # Every run is fitted over a whole number of LO periods, so the LO ripple
@@ -81,15 +83,16 @@ class Settings:
 # from the convergence study in the cancel accuracy note
 SETTINGS = Settings()
 
-# Nominal responses per step at tt, full level, from the low-level replica
-# runs at (16, 8), (8, 16), (-16, -8) and (-8, -16).  They only pick the
-# quadrant of the first pass, which the runs then check.
+# Nominal responses per step at tt, 0.5 GHz, full level, from the low-level
+# replica run at (18, 6), with b's response taken as -j times a's and each
+# negative half-axis as the negative of its positive one.  They only pick
+# the quadrant of the first pass, which the runs then check.
 NOMINAL = model.ReplicaResponse(
-    u={1: np.array([0.07775 - 0.03230j, 0.03230 + 0.07786j]),
-       -1: np.array([-0.07620 + 0.03468j, -0.03463 - 0.07613j])},
-    v={1: np.array([-0.03260 - 0.07201j, 0.07199 - 0.03250j]),
-       -1: np.array([0.03623 + 0.08050j, -0.08046 + 0.03633j])},
-    droop=model.DROOP_START)
+    u={1: np.array([0.04390 - 0.03245j, 0.03209 + 0.04390j]),
+       -1: np.array([-0.04390 + 0.03245j, -0.03209 - 0.04390j])},
+    v={1: np.array([-0.03245 - 0.04390j, 0.04390 - 0.03209j]),
+       -1: np.array([0.03245 + 0.04390j, -0.04390 + 0.03209j])},
+    droop=0.0)
 
 DECK = """* delmix cancellation run {name}
 .include {header}
@@ -171,10 +174,12 @@ class Bench:
         self.ibias = []
         self.cpu_seconds = 0.0
 
-    def run(self, name, code, si_dbm=None, replica_dbm=None, full=False):
+    def run(self, name, code, si_dbm=None, replica_dbm=None, full=False, tolerance=None):
         settings = self.settings
         stop = settings.settle + settings.window(full)
-        table = self.simulate(name, code, stop, settings.tolerance(full), si_dbm, replica_dbm)
+        if tolerance is None:
+            tolerance = settings.tolerance(full)
+        table = self.simulate(name, code, stop, tolerance, si_dbm, replica_dbm)
         return phasors(table, settings.settle, stop, settings.harmonics(full))
 
     def two_level(self, name, code, replica_dbm, below_db):
@@ -187,7 +192,7 @@ class Bench:
         step, start, stop = settings.level_step(frequency, 1 / self.lo_hz)
         low_dbm = replica_dbm - below_db
         added = available_to_amplitude(replica_dbm) - available_to_amplitude(low_dbm)
-        table = self.simulate(name, code, stop, settings.low_reltol, replica_dbm=low_dbm,
+        table = self.simulate(name, code, stop, settings.replica_reltol, replica_dbm=low_dbm,
                               step=(added, step))
         low = phasors(table, settings.settle, settings.settle + settings.low_window)
         full = phasors(table, start, stop, settings.full_harmonics)
@@ -289,7 +294,8 @@ def first_pass(bench):
     # replica alone in that quadrant
     runs = {}
     for code in model.replica_codes(guess):
-        runs[code] = bench.run(f"replica_{code[0]}_{code[1]}", code, replica_dbm=replica_low_dbm)
+        runs[code] = bench.run(f"replica_{code[0]}_{code[1]}", code, replica_dbm=replica_low_dbm,
+                               tolerance=bench.settings.replica_reltol)
     replica, misfit = model.fit_replica(runs, scale=low)
     print(f"cancel: replica fit misfit {misfit:.2e}, droop k {replica.droop:.4f}",
           file=sys.stderr)
@@ -305,7 +311,8 @@ def first_pass(bench):
         code = tuple(int(np.clip(value, -model.CODE_LIMIT, model.CODE_LIMIT))
                      for value in code)
         print(f"cancel: the SI leaves the quadrant of {guess}", file=sys.stderr)
-        runs[code] = bench.run(f"replica_{code[0]}_{code[1]}", code, replica_dbm=replica_low_dbm)
+        runs[code] = bench.run(f"replica_{code[0]}_{code[1]}", code, replica_dbm=replica_low_dbm,
+                               tolerance=bench.settings.replica_reltol)
         replica, misfit = model.fit_replica(runs, scale=low)
         print(f"cancel: replica fit misfit {misfit:.2e}", file=sys.stderr)
 
