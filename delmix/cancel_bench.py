@@ -291,9 +291,17 @@ def first_pass(bench):
     guess, _ = model.choose_code(si, NOMINAL)
     print(f"cancel: nominal table points to {guess}", file=sys.stderr)
 
-    # replica alone in that quadrant
-    runs = {}
-    for code in model.replica_codes(guess):
+    # VM compression, replica alone at a small code of that quadrant
+    small = (model.sign(guess[0]) * COMPRESSION_STEPS, model.sign(guess[1]) * COMPRESSION_STEPS)
+    lower, upper = bench.two_level("compression", small, bench.replica_dbm, COMPRESSION_LOW_DB)
+    gain = model.full_level_compression(model.compression(lower, upper, 1.0), COMPRESSION_LOW_DB)
+    print(f"cancel: VM gain at full level at {small}: {gain.real:.5f} "
+          f"{gain.imag:+.5f}j, {model.compression_db(gain):+.3f} dB", file=sys.stderr)
+
+    # replica alone at two codes of the guessed loading; the small code's
+    # lower level, less its share of the compression, gives the droop
+    runs = {small: model.small_signal(lower, gain, COMPRESSION_LOW_DB) / low}
+    for code in model.replica_codes(guess)[:2]:
         runs[code] = bench.run(f"replica_{code[0]}_{code[1]}", code, replica_dbm=replica_low_dbm,
                                tolerance=bench.settings.replica_reltol)
     replica, misfit = model.fit_replica(runs, scale=low)
@@ -319,17 +327,11 @@ def first_pass(bench):
     model.write_code_table(bench.folder / "replica_runs.txt",
                            {code: value * low for code, value in runs.items()})
 
-    # SI alone at the code that the fitted replica wants
-    code, _ = model.choose_code(si, replica)
+    # SI alone at the code that the fitted replica wants at full level
+    code, _ = model.choose_code(si, Compression(small, gain).full_level(si, replica))
     if model.loading(code) not in si.loads:
         si.loads[model.loading(code)] = bench.run("si_load", code, si_dbm=si_low_dbm) * low
 
-    # VM compression, replica alone at a small code of that quadrant
-    small = (model.sign(code[0]) * COMPRESSION_STEPS, model.sign(code[1]) * COMPRESSION_STEPS)
-    levels = bench.two_level("compression", small, bench.replica_dbm, COMPRESSION_LOW_DB)
-    gain = model.full_level_compression(model.compression(*levels, 1.0), COMPRESSION_LOW_DB)
-    print(f"cancel: VM gain at full level at {small}: {gain.real:.5f} "
-          f"{gain.imag:+.5f}j, {model.compression_db(gain):+.3f} dB", file=sys.stderr)
     return si, replica, Compression(small, gain)
 
 
@@ -341,18 +343,22 @@ class Compression:
     def at(self, replica, code):
         return model.carried_compression(self.gain, replica, self.code, code)
 
+    def full_level(self, si, replica):
+        """The replica at full level, compressed as at the code that it would pick."""
+        code, _ = model.choose_code(si, replica)
+        return replica.scaled(self.at(replica, code))
+
 
 def cancel(bench):
     si, replica, compression = first_pass(bench)
-    first, predicted = model.choose_code(si, replica)
 
-    # Judge the agreement on the linear prediction and print the compressed one
-    # beside it.  Carrying the measured compression moved the prediction away
-    # from the transistors at tt (channel model note, Distortion).
+    # the model's replica carries the VM's full-level compression
+    full_level = compression.full_level(si, replica)
+    first, predicted = model.choose_code(si, full_level)
+    linear = model.depth_db(si.at(first), si.at(first) + replica.at(first))
     gain = compression.at(replica, first)
-    compressed = model.depth_db(si.at(first), si.at(first) + replica.scaled(gain).at(first))
-    print(f"cancel: model picks {first}, predicting {predicted:.1f} dB, or {compressed:.1f} dB "
-          f"with the VM compressed by {model.compression_db(gain):+.3f} dB", file=sys.stderr)
+    print(f"cancel: model picks {first}, predicting {predicted:.1f} dB with the VM compressed "
+          f"by {model.compression_db(gain):+.3f} dB, {linear:.1f} dB without", file=sys.stderr)
 
     # second pass, SI and replica together at full level
     measured = bench.run("full_1", first, si_dbm=SI_DBM, replica_dbm=bench.replica_dbm,
@@ -361,7 +367,7 @@ def cancel(bench):
     print(f"cancel: {first} measures {first_depth:.1f} dB", file=sys.stderr)
 
     # one correction from the measured residual, then the final run
-    final, expected = model.correct_code(first, measured, si, replica)
+    final, expected = model.correct_code(first, measured, si, full_level)
     print(f"cancel: correction picks {final}, predicting {expected:.1f} dB", file=sys.stderr)
     if final == first:
         remainder = measured
@@ -374,7 +380,7 @@ def cancel(bench):
     measure.same_draw(bench.ibias)
     return {"cancel_db": depth, "first_cancel_db": first_depth,
             "model_error_db": abs(predicted - first_depth), "predicted_db": predicted,
-            "compressed_predicted_db": compressed,
+            "linear_predicted_db": linear,
             "quantization_limit_db": model.quantization_limit_db(math.hypot(*final)),
             "compression_db": model.compression_db(compression.gain),
             "code_compression_db": model.compression_db(gain),
