@@ -44,12 +44,11 @@ SI_PHASES = {
 @dataclass(frozen=True)
 class Settings:
     # The full-level residual is a few percent of the SI, so its runs need
-    # reltol 1e-4.  The SI alone is within 0.01% at reltol 1e-3, but the
-    # replica path carries numerical noise there that moves its fit by 1 to
-    # 3%, so the replica runs take 2e-4.
+    # reltol 1e-4.  At reltol 1e-3 the low-level fits move by 1 to 3%, so the
+    # runs that the model takes its responses from take 2e-4.
     reltol: float = 1e-4
     low_reltol: float = 1e-3
-    replica_reltol: float = 2e-4
+    block_reltol: float = 2e-4
     max_step: float = 20e-12
     settle: float = 100e-9
     # Every run is fitted over a whole number of LO periods, so the LO ripple
@@ -192,7 +191,7 @@ class Bench:
         step, start, stop = settings.level_step(frequency, 1 / self.lo_hz)
         low_dbm = replica_dbm - below_db
         added = available_to_amplitude(replica_dbm) - available_to_amplitude(low_dbm)
-        table = self.simulate(name, code, stop, settings.replica_reltol, replica_dbm=low_dbm,
+        table = self.simulate(name, code, stop, settings.block_reltol, replica_dbm=low_dbm,
                               step=(added, step))
         low = phasors(table, settings.settle, settings.settle + settings.low_window)
         full = phasors(table, start, stop, settings.full_harmonics)
@@ -286,9 +285,10 @@ def first_pass(bench):
     replica_low_dbm = bench.replica_dbm - LOW_DB
 
     # SI alone at mid code, then the quadrant from the nominal table
-    si = model.SiResponse()
-    si.loads[model.loading(MID_CODE)] = bench.run("si_mid", MID_CODE, si_dbm=si_low_dbm) * low
-    guess, _ = model.choose_code(si, NOMINAL)
+    guessed = model.SiResponse()
+    guessed.loads[model.loading(MID_CODE)] = bench.run("si_mid", MID_CODE,
+                                                        si_dbm=si_low_dbm) * low
+    guess, _ = model.choose_code(guessed, NOMINAL)
     print(f"cancel: nominal table points to {guess}", file=sys.stderr)
 
     # VM compression, replica alone at a small code of that quadrant
@@ -303,14 +303,14 @@ def first_pass(bench):
     runs = {small: model.small_signal(lower, gain, COMPRESSION_LOW_DB) / low}
     for code in model.replica_codes(guess)[:2]:
         runs[code] = bench.run(f"replica_{code[0]}_{code[1]}", code, replica_dbm=replica_low_dbm,
-                               tolerance=bench.settings.replica_reltol)
+                               tolerance=bench.settings.block_reltol)
     replica, misfit = model.fit_replica(runs, scale=low)
     print(f"cancel: replica fit misfit {misfit:.2e}, droop k {replica.droop:.4f}",
           file=sys.stderr)
 
     # one further replica run when the SI wants the neighbouring quadrant
     quadrant = (model.sign(guess[0]), model.sign(guess[1]))
-    _, (free_a, free_b) = model.solve(si, replica, quadrant)
+    _, (free_a, free_b) = model.solve(guessed, replica, quadrant)
     if min(free_a, free_b) < -0.5:
         if free_a < free_b:
             code = (-quadrant[0] * max(8, round(-free_a)), quadrant[1] * max(0, round(free_b)))
@@ -320,17 +320,21 @@ def first_pass(bench):
                      for value in code)
         print(f"cancel: the SI leaves the quadrant of {guess}", file=sys.stderr)
         runs[code] = bench.run(f"replica_{code[0]}_{code[1]}", code, replica_dbm=replica_low_dbm,
-                               tolerance=bench.settings.replica_reltol)
+                               tolerance=bench.settings.block_reltol)
         replica, misfit = model.fit_replica(runs, scale=low)
         print(f"cancel: replica fit misfit {misfit:.2e}", file=sys.stderr)
 
     model.write_code_table(bench.folder / "replica_runs.txt",
                            {code: value * low for code, value in runs.items()})
 
-    # SI alone at the code that the fitted replica wants at full level
-    code, _ = model.choose_code(si, Compression(small, gain).full_level(si, replica))
-    if model.loading(code) not in si.loads:
-        si.loads[model.loading(code)] = bench.run("si_load", code, si_dbm=si_low_dbm) * low
+    # SI alone at the code that the fitted replica wants at full level.  The
+    # model takes the SI from this run alone: at reltol 1e-3 the SI runs
+    # were 1% off, enough to move a 37 dB prediction by several dB, so
+    # si_mid, at 1e-3, only points to the quadrant.
+    code, _ = model.choose_code(guessed, Compression(small, gain).full_level(guessed, replica))
+    si = model.SiResponse()
+    si.loads[model.loading(code)] = bench.run("si_load", code, si_dbm=si_low_dbm,
+                                              tolerance=bench.settings.block_reltol) * low
 
     return si, replica, Compression(small, gain)
 

@@ -64,7 +64,8 @@ def fit_quadrant(bench, quadrant):
     for a, b in QUADRANT_CODES:
         code = (signs[0] * a, signs[1] * b)
         runs[code] = bench.run(f"replica_{code[0]}_{code[1]}", code,
-                               replica_dbm=bench.replica_dbm - LOW_DB)
+                               replica_dbm=bench.replica_dbm - LOW_DB,
+                               tolerance=bench.settings.block_reltol)
         print(f"replica: {code} gives {weight_per_step(runs[code] * low, code) * 1e3:.3f} mV a step",
               file=sys.stderr, flush=True)
 
