@@ -287,6 +287,67 @@ windows cost accuracy that the first pass needs.  The bench keeps its settings u
 compression (the Model section of the plan).  The figures of this study
 come from the extracted I path.
 
+Third study, with the held VM
+-----------------------------
+
+With every off slice dumped and the VM nodes held, the sign-off run of
+commit 9ccb178 missed the agreement row at tt by 4.21 dB.  Two cancel runs
+of the same deck at tt (``signoff sim signoff/delmix.toml cancel --corner
+tt --samples 2``, commits ec2628c and d434cbc, extracted I path) chose the
+same first code, (-20, 4), but their linear predictions lay 7.5 dB apart
+(40.9 and 33.3 dB), although their replica fits left 0.05 and 0.03%.  The
+SI alone at mid code, the same deck in both, differed by 0.6% on each
+output.  The two runs extracted two builds of the layout, which a KLayout
+comparison finds identical, but Magic's extractions of them give coupling
+capacitances between internal nets that differ, some by tens of
+femtofarads, so the two runs simulated slightly different netlists.  The
+si_mid deck of each run was
+repeated by hand at tighter reltol, with a 20 ps maximum step and the fit
+of the bench (100 to 200 ns, no decay):
+
+.. list-table::
+   :header-rows: 1
+
+   * - si_mid, tt
+     - I output (V)
+     - Q output (V)
+     - Off the first extraction at 1e-4 (I, Q)
+   * - first extraction, reltol 1e-3 (the bench)
+     - 0.10206 - 0.04094j
+     - 0.04299 + 0.10087j
+     - 1.31%, 1.15%
+   * - second extraction, reltol 1e-3 (the bench)
+     - 0.10151 - 0.04127j
+     - 0.04344 + 0.10124j
+     - 0.83%, 1.39%
+   * - first extraction, reltol 2e-4
+     - 0.10120 - 0.04220j
+     - 0.04188 + 0.10168j
+     - 0.08%, 0.12%
+   * - second extraction, reltol 2e-4
+     - 0.10134 - 0.04201j
+     - 0.04202 + 0.10178j
+     - 0.14%, 0.20%
+   * - first extraction, reltol 1e-4
+     - 0.10128 - 0.04215j
+     - 0.04195 + 0.10157j
+     - reference
+   * - second extraction, reltol 1e-4
+     - 0.10132 - 0.04210j
+     - 0.04200 + 0.10165j
+     - 0.06%, 0.09%
+
+With the held VM the SI runs at reltol 1e-3 are about 1% off, where the
+first study found 0.01% on the VM with open slices.  Since the residual at
+37 dB is 1.4% of the SI, that error alone moves the prediction by several
+dB and makes the agreement row a draw.  The two extractions differ by
+less than 0.1%, and reltol 2e-4 brings each run within 0.2% at about twice
+the CPU.  A bench that took the model's SI from one run at 2e-4 at the
+chosen code, with si_mid at 1e-3 only pointing to the quadrant (commit
+227b8a5), predicted the tt depth within 0.7 dB, but it is not the bench of
+the circuit (design failure note: the model misses the full-level depth
+with the held VM).
+
 Half-axis responses
 -------------------
 

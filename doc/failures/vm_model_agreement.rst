@@ -92,11 +92,99 @@ Cause
   of the first pass (low-level runs at reltol 1e-3, 1 to 3% off in the
   cancel accuracy note's second study) more than at the VM.
 
+Later attempts
+  Three further cancel runs of each sign-off corner and sample
+  (``signoff sim signoff/delmix.toml cancel``, tt with two samples, ss and
+  ff, extracted I path) tried tighter first passes.  At commit ec2628c the
+  replica runs took reltol 2e-4.  At d434cbc the model also carried the
+  VM's compression from the two-level run, whose lower level replaced the
+  third replica run.  At 227b8a5 the model took the SI from one run at
+  reltol 2e-4 at the chosen code, and si_mid, still at 1e-3, only pointed
+  to the quadrant.  The full-level runs measured the same depths within
+  0.03 dB in every attempt, so only the predictions moved.  Each cell gives
+  the linear prediction, then the one with the compression carried.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Run
+       - First code
+       - first_cancel_db
+       - ec2628c
+       - d434cbc
+       - 227b8a5
+     * - tt
+       - (-20, 4)
+       - 36.83
+       - 40.87, 38.74
+       - 33.32, 32.29
+       - 37.5, 35.8
+     * - tt sample 1
+       - (17, 11)
+       - 36.89
+       - 38.74, 37.05
+       - 39.03, 38.31
+       - 37.4, 36.8
+     * - tt sample 2
+       - (-4, -20)
+       - 35.87
+       - 35.60, 37.73
+       - 31.59, 32.41
+       - 36.3, 38.4
+     * - ss
+       - (-10, 18)
+       - 32.62
+       - 38.03, 34.71
+       - 38.28, 36.34
+       - 39.8, 37.7
+     * - ff
+       - (3, 20)
+       - 36.99
+       - 34.66, 33.98
+       - 35.05, 34.34
+       - 36.4, 35.5
+
+  With the SI at 1e-3 (the first two attempts) the replica fits left 0.004
+  to 0.15%, yet the two linear predictions at tt lay 7.5 dB apart on the
+  same code.  At reltol 1e-3 the SI alone at mid code was 0.8 to 1.4% off
+  a run at 1e-4, and it differed by 0.6% between two builds of the layout,
+  where at 2e-4 and 1e-4 every run lay within 0.2% (cancel accuracy note,
+  third study).  At 37 dB the residual is 1.4% of the SI, so the SI's
+  error decided the prediction.  With the SI at 2e-4 the linear prediction
+  came within 0.7 dB at tt and within 0.5 dB on both samples and at ff,
+  and the agreement row would be met.  The ss run (-40 C, 1.71 V) still
+  missed by 7.2 dB, which points at a full-level term of the SI path that
+  the model does not carry.  Carrying the compression made most
+  predictions worse: it is 0.1 to 0.6% at the small code, and it moved by
+  0.14 to 0.39% between the first two attempts, about its own size.
+
+  A cancel run of the last attempt took about 2,500 CPU s here (si_mid
+  200 s, the compression run 680 to 790 s, two replica runs about 300 s
+  each, si_load 370 s, the full-level run about 650 s), against 1,322 to
+  1,975 s for the bench in the circuit.  In the sign-off the ninth cancel
+  run starts when the first one ends, and the planted fault's cancel run
+  follows the spec check, so CI on this 8-core machine would take about
+  two hours.  The held VM therefore stays out of the circuit again.
+
+  The held VM at tt at 1 GHz, with the SI runs at 1e-3 (commit ec2628c):
+  with the SI at 45 degrees the first code (-7, 18) measured 27.8 dB
+  against 32.1 dB predicted and the correction reached 29.8 dB at (-8,
+  19); at 225 degrees (7, -18) measured 31.5 dB against 32.2 dB.  At
+  0.15 GHz (commit 227b8a5) the first codes measured 40.9 dB (45 degrees,
+  predicted 34.0 dB) and 43.2 dB (225 degrees, predicted 35.6 dB), so the
+  model missed by 6.9 and 7.5 dB there.  The 1 GHz runs took 4,340 and
+  5,714 CPU s, the 0.15 GHz ones about 1,200 s.  The short benches at the
+  four crossed corners held every row on the held VM (make crossed, commit
+  ec2628c, schematic), with the power at 40.0 mW at ff 1.71 V 85 C against
+  35.1 mW on the VM in the circuit.
+
 Fix
   Not fixed.  The agreement row, met on the VM without the dump (1.12 dB at
-  tt), would fail, so the dump and the hold capacitors were taken out of
-  the circuit again.  Their cells, benches and records stay in the history
-  of merge commit e8db7b0 and can be brought back with it.  Before the VM
-  is changed again, the first pass must predict within 2 dB on this kind of
-  VM, for example with the replica runs at reltol 2e-4 as that study found,
-  within the CPU budget.
+  tt), would fail at the SI settings of the bench in the circuit, and the
+  settings that meet it cost about two hours of CI, so the dump and the
+  hold capacitors are out of the circuit.  Their cells, benches and records
+  are in the history of merge commit e8db7b0 and of commits ec2628c to
+  227b8a5.  Before the held VM comes back, a cancel run must take about
+  1,500 CPU s here with the SI and replica runs at reltol 2e-4: the
+  compression run is the largest single run, si_mid only needs to point to
+  a quadrant, and the planted fault's cancel run adds a whole run to CI.
