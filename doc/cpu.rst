@@ -707,3 +707,58 @@ A cancel run took 171,585 to 229,727 accepted time points, about twice the
 budget of 90,000, and 1,322 to 1,975 CPU s by its own cpu_s.  The added
 compression transient takes 39,164 to 40,519 points of each.  The model bench
 took under 0.05% of the analysis time.
+
+The held VM's first pass at reltol 2e-4
+----------------------------------------
+
+A VM with every off slice dumped and its nodes held needs its SI and
+replica runs at reltol 2e-4 for the model to meet the tt depth (design
+failure note: the model misses the full-level depth with the held VM).
+``signoff sim signoff/delmix.toml cancel`` on commit ec2628c (replica runs
+at 2e-4, SI runs at 1e-3) took, by ``python3 -m delmix.cpu`` on its run
+folder:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Runs
+     - Accepted time points
+     - Rejected time points
+     - Newton iterations
+     - CPU seconds
+   * - tt
+     - 7
+     - 244,450
+     - 71,104
+     - 1,105,791
+     - 2,565
+   * - tt sample 1
+     - 7
+     - 245,975
+     - 73,004
+     - 1,120,673
+     - 2,668
+   * - tt sample 2
+     - 7
+     - 247,594
+     - 72,936
+     - 1,125,330
+     - 2,688
+   * - ss
+     - 7
+     - 248,949
+     - 82,703
+     - 1,189,760
+     - 2,838
+   * - ff
+     - 7
+     - 242,084
+     - 71,408
+     - 1,091,540
+     - 2,431
+
+The bench of commit 227b8a5, which also runs si_load at 2e-4 and drops one
+replica run, took about the same.  At 1 GHz a run took 405,423 and 488,233
+points (4,340 and 5,714 CPU s) and at 0.15 GHz about 124,800 points
+(about 1,200 CPU s).  Eight runs shared the eight cores.

@@ -271,7 +271,11 @@ plan for the model and the CPU budget.
        at 1 GHz before.  It was taken out
        again, because the sign-off run on it missed the agreement row at
        tt (design failure note: the model misses the full-level depth
-       with the held VM).
+       with the held VM).  Brought back for three more attempts (commits
+       ec2628c to 227b8a5), it cancelled 29.8 and 31.5 dB at 1 GHz and
+       40.9 and 43.2 dB at 0.15 GHz, and with its SI and replica runs at
+       reltol 2e-4 the model met the tt depth within 0.7 dB, but a cancel
+       run then took about 2,500 CPU s, so it is out again.
      - ``make carriers`` (doc/carriers.rst), on the VM as it stands: 1
        GHz fails at every SI phase run.  On the pending list.
    * - R18
@@ -306,7 +310,11 @@ plan for the model and the CPU budget.
        (2.63 to 12.10 dB), every run 34.0 to 45.2 dB.  The sign-off run
        of the held VM (commit 9ccb178) read 4.21 dB at tt and 0.13 to
        9.01 dB over its other runs, although every replica fit was within
-       0.4%.  On the pending list.
+       0.4%.  The SI runs at reltol 1e-3 were about 1% off, which decides
+       a 37 dB prediction (cancel accuracy note, third study); at 2e-4 the
+       held VM's predictions came within 0.7 dB at tt and on both tt
+       samples and ff, but 7.2 dB off at ss (commit 227b8a5).  On the
+       pending list.
    * - R21
      - CPU seconds of one commit's CI differed 6.5 times between two
        machines.
@@ -360,5 +368,6 @@ plan for the model and the CPU budget.
      - Nine cancel runs on two slow cores exceed CI's 120 minutes.
      - high
      - A cancel run is budgeted at about 90,000 accepted time points.
-     - The CPU record: 117,803 to 203,674 points a run at 0.5 GHz; on
-       the pending list.
+     - The CPU record: 117,803 to 203,674 points a run at 0.5 GHz, and
+       about 245,000 with the held VM's first pass at reltol 2e-4; on the
+       pending list.
