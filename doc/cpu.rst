@@ -759,6 +759,7 @@ folder:
      - 2,431
 
 The bench of commit 227b8a5, which also runs si_load at 2e-4 and drops one
-replica run, took about the same.  At 1 GHz a run took 405,423 and 488,233
+replica run, took 225,594 to 233,348 points and 2,511 to 2,684 CPU s a run
+over the same five runs.  At 1 GHz a run took 405,423 and 488,233
 points (4,340 and 5,714 CPU s) and at 0.15 GHz about 124,800 points
 (about 1,200 CPU s).  Eight runs shared the eight cores.

@@ -101,7 +101,7 @@ Later attempts
   third replica run.  At 227b8a5 the model took the SI from one run at
   reltol 2e-4 at the chosen code, and si_mid, still at 1e-3, only pointed
   to the quadrant.  The full-level runs measured the same depths within
-  0.03 dB in every attempt, so only the predictions moved.  Each cell gives
+  0.12 dB in every attempt, so only the predictions moved.  Each cell gives
   the linear prediction, then the one with the compression carried.
 
   .. list-table::
@@ -118,31 +118,31 @@ Later attempts
        - 36.83
        - 40.87, 38.74
        - 33.32, 32.29
-       - 37.5, 35.8
+       - 37.49, 35.77
      * - tt sample 1
        - (17, 11)
        - 36.89
        - 38.74, 37.05
        - 39.03, 38.31
-       - 37.4, 36.8
+       - 37.42, 36.83
      * - tt sample 2
        - (-4, -20)
        - 35.87
        - 35.60, 37.73
        - 31.59, 32.41
-       - 36.3, 38.4
+       - 36.26, 38.41
      * - ss
        - (-10, 18)
        - 32.62
        - 38.03, 34.71
        - 38.28, 36.34
-       - 39.8, 37.7
+       - 39.85, 37.71
      * - ff
        - (3, 20)
        - 36.99
        - 34.66, 33.98
        - 35.05, 34.34
-       - 36.4, 35.5
+       - 36.45, 35.48
 
   With the SI at 1e-3 (the first two attempts) the replica fits left 0.004
   to 0.15%, yet the two linear predictions at tt lay 7.5 dB apart on the
@@ -151,11 +151,11 @@ Later attempts
   where at 2e-4 and 1e-4 every run lay within 0.2% (cancel accuracy note,
   third study).  At 37 dB the residual is 1.4% of the SI, so the SI's
   error decided the prediction.  With the SI at 2e-4 the linear prediction
-  came within 0.7 dB at tt and within 0.5 dB on both samples and at ff,
+  came within 0.7 dB at tt and within 0.6 dB on both samples and at ff,
   and the agreement row would be met.  The ss run (-40 C, 1.71 V) still
   missed by 7.2 dB, which points at a full-level term of the SI path that
-  the model does not carry.  Carrying the compression made most
-  predictions worse: it is 0.1 to 0.6% at the small code, and it moved by
+  the model does not carry.  Carrying the compression made three of
+  the five predictions worse: it is 0.1 to 0.6% at the small code, and it moved by
   0.14 to 0.39% between the first two attempts, about its own size.
 
   A cancel run of the last attempt took about 2,500 CPU s here (si_mid
