@@ -166,6 +166,11 @@ Later attempts
   follows the spec check, so CI on this 8-core machine would take about
   two hours.  The held VM therefore stays out of the circuit again.
 
+  With the planted fault vcm_divider_tap applied to a copy of 227b8a5, the
+  first code at tt, (-18, 4), measured 29.4 dB against 34.5 dB predicted
+  (38.3 dB with the compression), so the agreement row would still catch
+  it.  That run was stopped before its correction run finished.
+
   The held VM at tt at 1 GHz, with the SI runs at 1e-3 (commit ec2628c):
   with the SI at 45 degrees the first code (-7, 18) measured 27.8 dB
   against 32.1 dB predicted and the correction reached 29.8 dB at (-8,
