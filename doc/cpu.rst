@@ -763,3 +763,66 @@ replica run, took 225,594 to 233,348 points and 2,511 to 2,684 CPU s a run
 over the same five runs.  At 1 GHz a run took 405,423 and 488,233
 points (4,340 and 5,714 CPU s) and at 0.15 GHz about 124,800 points
 (about 1,200 CPU s).  Eight runs shared the eight cores.
+
+The CI run of commit fc7649b
+----------------------------
+
+A fresh clone of commit fc7649b, whose circuit, benches and tools are those
+of 3b75e83, ran ``bash .ci/run`` with an empty HOME and CI=true on this
+machine of eight cores, with nothing else beside it.  Its delmix.toml spec
+check met every row in 2,406 s of wall time (agreement 1.12 dB at tt), its
+four planted faults were caught in 2,295 s (vcm_divider_tap put the tt
+model_error_db at 16.35 dB), and both delmix.toml and rx_path.toml ended in
+SIGNOFF PASS.  .ci/run exited 0 after 1 hour 21 minutes 45 seconds of wall
+time and 17,352 CPU s (289 CPU-minutes) of user time.  ``python3 -m
+delmix.cpu`` on a copy of the run's spec folder gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Accepted time points
+     - Rejected time points
+     - Newton iterations
+     - Analysis time (s)
+   * - cancel (9 runs, 68 transients)
+     - 9
+     - 1,837,307
+     - 464,891
+     - 8,229,003
+     - 12,606
+   * - gain
+     - 7
+     - 124,951
+     - 13,204
+     - 524,996
+     - 1,089
+   * - stability
+     - 6
+     - 0
+     - 0
+     - 65,592
+     - 74
+   * - startup (last start-up of each run)
+     - 6
+     - 18,255
+     - 40
+     - 38,611
+     - 51
+   * - model
+     - 3
+     - 0
+     - 0
+     - 0
+     - 7
+   * - nf
+     - 6
+     - 0
+     - 0
+     - 0
+     - 1
+
+A cancel run took 171,576 to 229,710 accepted time points and 1,029 to
+1,549 CPU s by its own cpu_s.  The counts match those of 3b75e83 within
+0.01%, while the seconds came out about 17% lower on the same machine.

@@ -189,7 +189,10 @@ Fix
   settings that meet it cost about two hours of CI, so the dump and the
   hold capacitors are out of the circuit.  Their cells, benches and records
   are in the history of merge commit e8db7b0 and of commits ec2628c to
-  227b8a5.  Before the held VM comes back, a cancel run must take about
-  1,500 CPU s here with the SI and replica runs at reltol 2e-4: the
-  compression run is the largest single run, si_mid only needs to point to
-  a quadrant, and the planted fault's cancel run adds a whole run to CI.
+  227b8a5.  Before the held VM comes back, a cancel run must take no more
+  than the bench in the circuit, about 2,000 CPU s here, with the SI and
+  replica runs at reltol 2e-4.  By the counts of 227b8a5 that is within
+  reach: si_mid only points to a quadrant and can be a 100 ns run (about
+  100 s saved), and the compression run's full-level half (about 400 s)
+  can move to a record while its lower level stays as the droop point,
+  since the linear prediction was the better one.
