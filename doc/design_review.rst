@@ -369,5 +369,6 @@ plan for the model and the CPU budget.
      - high
      - A cancel run is budgeted at about 90,000 accepted time points.
      - The CPU record: 117,803 to 203,674 points a run at 0.5 GHz, and
-       about 245,000 with the held VM's first pass at reltol 2e-4; on the
-       pending list.
+       225,594 to 233,348 with the held VM's first pass at reltol 2e-4.
+       The CI of fc7649b took 17,352 CPU s, at least 145 minutes on two
+       cores of this machine.  On the pending list.

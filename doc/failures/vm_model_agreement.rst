@@ -154,17 +154,20 @@ Later attempts
   came within 0.7 dB at tt and within 0.6 dB on both samples and at ff,
   and the agreement row would be met.  The ss run (-40 C, 1.71 V) still
   missed by 7.2 dB, which points at a full-level term of the SI path that
-  the model does not carry.  Carrying the compression made three of
-  the five predictions worse: it is 0.1 to 0.6% at the small code, and it moved by
-  0.14 to 0.39% between the first two attempts, about its own size.
+  the model does not carry.  Carrying the compression made three of the
+  five predictions worse: it is 0.1 to 0.6% at the small code, and it
+  moved by 0.14 to 0.39% between the first two attempts, about its own
+  size.
 
-  A cancel run of the last attempt took about 2,500 CPU s here (si_mid
-  200 s, the compression run 680 to 790 s, two replica runs about 300 s
-  each, si_load 370 s, the full-level run about 650 s), against 1,322 to
-  1,975 s for the bench in the circuit.  In the sign-off the ninth cancel
-  run starts when the first one ends, and the planted fault's cancel run
-  follows the spec check, so CI on this 8-core machine would take about
-  two hours.  The held VM therefore stays out of the circuit again.
+  A cancel run of the last attempt took 2,511 to 2,684 CPU s here (at tt:
+  si_mid 203 s, the compression run 679 s, two replica runs about 300 s
+  each, si_load 366 s, the full-level run about 600 s; counts in the CPU
+  record), against 1,029 to 1,975 s for the bench in the circuit.  In the
+  CI of 3b75e83 the spec check took 2,821 s against cancel runs of at most
+  1,975 s, about two runs in series on eight cores, and the planted
+  fault's cancel run followed it.  Scaled by the longer runs, CI on this
+  machine would take about two hours, so the held VM stays out of the
+  circuit again.
 
   With the planted fault vcm_divider_tap applied to a copy of 227b8a5, the
   first code at tt, (-18, 4), measured 29.4 dB against 34.5 dB predicted
