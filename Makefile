@@ -87,3 +87,17 @@ cpu:
 
 clean:
 	rm -rf build spec
+
+# R2: replica weights against the half-axis model at 0.15, 0.5 and 1 GHz, doc/r2_weights.rst
+.PHONY: r2 r22 nf-codes
+r2: layout
+	$(PYTHON) tools/vm_records.py r2 3
+
+# R22: replica level against the VM's linearity at ss, doc/r22_levels.rst
+r22: layout
+	$(PYTHON) tools/vm_records.py r22 3
+
+# NF at canceller codes over corners, doc/nf_codes.rst; the largest code that a cancel run picked
+NF_CODES ?= -9,19
+nf-codes: layout
+	$(PYTHON) tools/vm_records.py nf 3 $(NF_CODES)

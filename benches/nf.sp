@@ -3,6 +3,29 @@
 .include ../cells/vm_dac.spice
 .include board.spice
 
+* slice enables of one DAC code, sign and magnitude, as the decoder in vm sets them
+.subckt slice_enables pos4 pos3 pos2 pos1 pos0 neg4 neg3 neg2 neg1 neg0 off4 off3 off2 off1 off0
++ code=16
+.param m={abs(code)} positive={code < 0 ? 0 : 1}
+.param bit4={floor(m/16) - 2*floor(m/32)} bit3={floor(m/8) - 2*floor(m/16)}
+.param bit2={floor(m/4) - 2*floor(m/8)} bit1={floor(m/2) - 2*floor(m/4)} bit0={m - 2*floor(m/2)}
+vpos4 pos4 0 {vdd*bit4*positive}
+vpos3 pos3 0 {vdd*bit3*positive}
+vpos2 pos2 0 {vdd*bit2*positive}
+vpos1 pos1 0 {vdd*bit1*positive}
+vpos0 pos0 0 {vdd*bit0*positive}
+vneg4 neg4 0 {vdd*bit4*(1 - positive)}
+vneg3 neg3 0 {vdd*bit3*(1 - positive)}
+vneg2 neg2 0 {vdd*bit2*(1 - positive)}
+vneg1 neg1 0 {vdd*bit1*(1 - positive)}
+vneg0 neg0 0 {vdd*bit0*(1 - positive)}
+voff4 off4 0 {vdd*(1 - bit4)}
+voff3 off3 0 {vdd*(1 - bit3)}
+voff2 off2 0 {vdd*(1 - bit2)}
+voff1 off1 0 {vdd*(1 - bit1)}
+voff0 off0 0 {vdd*(1 - bit0)}
+.ends slice_enables
+
 * Linear equivalent after Soer et al., "Unified Frequency-Domain Analysis
 * of Switched-Series-RC Passive Mixers and Samplers".  A 25% switch from a
 * source R into a held node C delivers, per LO period T, the charge of an
@@ -21,8 +44,8 @@
 .param flo=1g duty=0.25
 * receive switch and C_BB as drawn in rx_path, switch resistance at tt
 .param rsource=50 rswitch=9 wswitch=140 cbb=28.8p
-* VM switch of vm
-.param rswitch_vm=12.5 wswitch_vm=100
+* VM switch of vm, two fingers of 100 um
+.param rswitch_vm=6.25 wswitch_vm=200
 .param ton={duty/flo} rpath={rsource + rswitch} x={ton/(rpath*cbb)}
 .param gwin={cbb*(1 - exp(-x))*flo} kwin={(1 + exp(-x))/2}
 .param rnoisy={1/(kwin*gwin)} rquiet={1/((1 - kwin)*gwin)}
@@ -63,12 +86,23 @@ xsw_q_n mid_q_n vdd rf_common 0 sky130_fd_pr__nfet_01v8_lvt w={wsw} l=0.15
 rquiet_q_n sum_q_n rf_common {rquiet} noisy=0
 chold_rf rf_common 0 1m
 
-* VM at mid code: the DACs as vm wires them, with the VM nodes brought out
-vcode_high code_high 0 {vdd}
-xdac_ii vdd 0 i_vm_p i_vm_n sum_i_p sum_i_n code_high 0 0 0 0 0 0 0 0 0 vm_dac
-xdac_qi vdd 0 q_vm_p q_vm_n sum_i_n sum_i_p code_high 0 0 0 0 0 0 0 0 0 vm_dac
-xdac_iq vdd 0 i_vm_p i_vm_n sum_q_p sum_q_n code_high 0 0 0 0 0 0 0 0 0 vm_dac
-xdac_qq vdd 0 q_vm_p q_vm_n sum_q_p sum_q_n code_high 0 0 0 0 0 0 0 0 0 vm_dac
+* VM at the code (code_a, code_b), the DACs as vm wires them, with the VM
+* nodes brought out and each off slice on the dump node
+.param code_a=16 code_b=16
+xcode_a a_pos4 a_pos3 a_pos2 a_pos1 a_pos0 a_neg4 a_neg3 a_neg2 a_neg1 a_neg0
++ a_off4 a_off3 a_off2 a_off1 a_off0 slice_enables code={code_a}
+xcode_b b_pos4 b_pos3 b_pos2 b_pos1 b_pos0 b_neg4 b_neg3 b_neg2 b_neg1 b_neg0
++ b_off4 b_off3 b_off2 b_off1 b_off0 slice_enables code={code_b}
+xdac_ii vdd 0 i_vm_p i_vm_n sum_i_p sum_i_n dump a_pos4 a_pos3 a_pos2 a_pos1 a_pos0
++ a_neg4 a_neg3 a_neg2 a_neg1 a_neg0 a_off4 a_off3 a_off2 a_off1 a_off0 vm_dac
+xdac_qi vdd 0 q_vm_p q_vm_n sum_i_n sum_i_p dump b_pos4 b_pos3 b_pos2 b_pos1 b_pos0
++ b_neg4 b_neg3 b_neg2 b_neg1 b_neg0 b_off4 b_off3 b_off2 b_off1 b_off0 vm_dac
+xdac_iq vdd 0 i_vm_p i_vm_n sum_q_p sum_q_n dump b_pos4 b_pos3 b_pos2 b_pos1 b_pos0
++ b_neg4 b_neg3 b_neg2 b_neg1 b_neg0 b_off4 b_off3 b_off2 b_off1 b_off0 vm_dac
+xdac_qq vdd 0 q_vm_p q_vm_n sum_q_p sum_q_n dump a_pos4 a_pos3 a_pos2 a_pos1 a_pos0
++ a_neg4 a_neg3 a_neg2 a_neg1 a_neg0 a_off4 a_off3 a_off2 a_off1 a_off0 vm_dac
+xdump 0 vcm dump vm_dump
+
 * VM node equivalents, current mode
 rsrc_i_vm_p i_vm_p vmid_i_vm_p {rsource/duty}
 xsw_i_vm_p vmid_i_vm_p vdd rep_common 0 sky130_fd_pr__nfet_01v8_lvt w={wsw_vm} l=0.15

@@ -18,7 +18,7 @@ xrep 0 rep board_port
 xbias vdd 0 ibias_i ibias_q vcm bias
 xrx_i vdd 0 rf lo0 lo180 sum_i_p sum_i_n out_i_p out_i_n out_i_p out_i_n vcm ibias_i rx_path
 xrx_q vdd 0 rf lo90 lo270 sum_q_p sum_q_n out_q_p out_q_n out_q_p out_q_n vcm ibias_q rx_path
-xvm vdd 0 rep lo0 lo90 lo180 lo270 a_sign a4 a3 a2 a1 a0 b_sign b4 b3 b2 b1 b0
+xvm vdd 0 vcm rep lo0 lo90 lo180 lo270 a_sign a4 a3 a2 a1 a0 b_sign b4 b3 b2 b1 b0
 + sum_i_p sum_i_n sum_q_p sum_q_n vm
 xload_i out_i_p out_i_n next_stage
 xload_q out_q_p out_q_n next_stage

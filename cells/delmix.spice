@@ -15,7 +15,7 @@ xrx_i vdd vss rf lo0 lo180 sum_i_p sum_i_n out_i_p out_i_n out_i_p out_i_n vcm i
 xrx_q vdd vss rf lo90 lo270 sum_q_p sum_q_n out_q_p out_q_n out_q_p out_q_n vcm ibias_q rx_path
 
 * vector modulator into the virtual grounds
-xvm vdd vss rep lo0 lo90 lo180 lo270 a_sign a4 a3 a2 a1 a0 b_sign b4 b3 b2 b1 b0
+xvm vdd vss vcm rep lo0 lo90 lo180 lo270 a_sign a4 a3 a2 a1 a0 b_sign b4 b3 b2 b1 b0
 + sum_i_p sum_i_n sum_q_p sum_q_n vm
 
 * wire-load estimates between the blocks

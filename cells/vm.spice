@@ -3,19 +3,27 @@
 .include lo_driver.spice
 .include vm_dac.spice
 
-.subckt vm vdd vss rep lo0 lo90 lo180 lo270 a_sign a4 a3 a2 a1 a0 b_sign b4 b3 b2 b1 b0 sum_i_p sum_i_n sum_q_p sum_q_n
+.subckt vm vdd vss vcm rep lo0 lo90 lo180 lo270 a_sign a4 a3 a2 a1 a0 b_sign b4 b3 b2 b1 b0 sum_i_p sum_i_n sum_q_p sum_q_n
 
-* drive the mixer gates
-Xdrive0 vdd vss lo0 gate0 lo_driver
-Xdrive90 vdd vss lo90 gate90 lo_driver
-Xdrive180 vdd vss lo180 gate180 lo_driver
-Xdrive270 vdd vss lo270 gate270 lo_driver
+* drive the mixer gates, one driver a finger
+Xdrive0a vdd vss lo0 gate0a lo_driver
+Xdrive0b vdd vss lo0 gate0b lo_driver
+Xdrive90a vdd vss lo90 gate90a lo_driver
+Xdrive90b vdd vss lo90 gate90b lo_driver
+Xdrive180a vdd vss lo180 gate180a lo_driver
+Xdrive180b vdd vss lo180 gate180b lo_driver
+Xdrive270a vdd vss lo270 gate270a lo_driver
+Xdrive270b vdd vss lo270 gate270b lo_driver
 
-* mixer switches, Ron about 12.5 ohm at vcm
-Xswitch0 rep gate0 i_vm_p vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6
-Xswitch90 rep gate90 q_vm_p vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6
-Xswitch180 rep gate180 i_vm_n vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6
-Xswitch270 rep gate270 q_vm_n vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6
+* mixer switches, Ron about 6.25 ohm at vcm
+Xswitch0a rep gate0a i_vm_p vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6
+Xswitch0b rep gate0b i_vm_p vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6
+Xswitch90a rep gate90a q_vm_p vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6
+Xswitch90b rep gate90b q_vm_p vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6
+Xswitch180a rep gate180a i_vm_n vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6
+Xswitch180b rep gate180b i_vm_n vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6
+Xswitch270a rep gate270a q_vm_n vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6
+Xswitch270b rep gate270b q_vm_n vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6
 
 * invert code a
 Xinv_a_sign_p a_sign_b a_sign vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -131,10 +139,13 @@ Xnor_b_neg0_n2 b_neg0 b_sign_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=
 
 * weight I_vm and Q_vm by a + jb
 * The Q_vm to TIA I DAC has its sum ports swapped, so that code b acts there as -b.
-Xdac_ii vdd vss i_vm_p i_vm_n sum_i_p sum_i_n a_pos4 a_pos3 a_pos2 a_pos1 a_pos0 a_neg4 a_neg3 a_neg2 a_neg1 a_neg0 vm_dac
-Xdac_qi vdd vss q_vm_p q_vm_n sum_i_n sum_i_p b_pos4 b_pos3 b_pos2 b_pos1 b_pos0 b_neg4 b_neg3 b_neg2 b_neg1 b_neg0 vm_dac
-Xdac_iq vdd vss i_vm_p i_vm_n sum_q_p sum_q_n b_pos4 b_pos3 b_pos2 b_pos1 b_pos0 b_neg4 b_neg3 b_neg2 b_neg1 b_neg0 vm_dac
-Xdac_qq vdd vss q_vm_p q_vm_n sum_q_p sum_q_n a_pos4 a_pos3 a_pos2 a_pos1 a_pos0 a_neg4 a_neg3 a_neg2 a_neg1 a_neg0 vm_dac
+Xdac_ii vdd vss i_vm_p i_vm_n sum_i_p sum_i_n dump a_pos4 a_pos3 a_pos2 a_pos1 a_pos0 a_neg4 a_neg3 a_neg2 a_neg1 a_neg0 a4_b a3_b a2_b a1_b a0_b vm_dac
+Xdac_qi vdd vss q_vm_p q_vm_n sum_i_n sum_i_p dump b_pos4 b_pos3 b_pos2 b_pos1 b_pos0 b_neg4 b_neg3 b_neg2 b_neg1 b_neg0 b4_b b3_b b2_b b1_b b0_b vm_dac
+Xdac_iq vdd vss i_vm_p i_vm_n sum_q_p sum_q_n dump b_pos4 b_pos3 b_pos2 b_pos1 b_pos0 b_neg4 b_neg3 b_neg2 b_neg1 b_neg0 b4_b b3_b b2_b b1_b b0_b vm_dac
+Xdac_qq vdd vss q_vm_p q_vm_n sum_q_p sum_q_n dump a_pos4 a_pos3 a_pos2 a_pos1 a_pos0 a_neg4 a_neg3 a_neg2 a_neg1 a_neg0 a4_b a3_b a2_b a1_b a0_b vm_dac
+
+* quiet node of the off slices at vcm
+Xdump vss vcm dump vm_dump
 
 * wire-load estimates
 Cwire_rep rep vss 50f

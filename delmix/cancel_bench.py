@@ -44,10 +44,11 @@ SI_PHASES = {
 @dataclass(frozen=True)
 class Settings:
     # The full-level residual is a few percent of the SI, so its runs need
-    # reltol 1e-4.  The low-level runs see the SI or the replica alone, where
-    # reltol 1e-3 is within 0.3% at half the CPU.
+    # reltol 1e-4.  At reltol 1e-3 the low-level fits move by 1 to 3%, so the
+    # runs that the model takes its responses from take 2e-4.
     reltol: float = 1e-4
     low_reltol: float = 1e-3
+    block_reltol: float = 2e-4
     max_step: float = 20e-12
     settle: float = 100e-9
     # Every run is fitted over a whole number of LO periods, so the LO ripple
@@ -57,8 +58,19 @@ class Settings:
     low_window: float = 100e-9
     full_window: float = 0.5 / OFFSET_HZ
     full_harmonics: tuple = (3,)
+    # The SI run at mid code only points to the quadrant, so a window of
+    # whole LO periods at 0.15, 0.5 and 1 GHz, a tenth of the tone's period,
+    # will do; it saves a third of that run.
+    guess_window: float = 40e-9
+    # The compression run's full level, which the prediction does not carry,
+    # settles and is fitted over half the time of a full-level run; it saves
+    # about 190 CPU s of the tt run of the held VM.
+    step_settle: float = 50e-9
+    step_window: float = 100e-9
 
-    def window(self, full):
+    def window(self, full, guess=False):
+        if guess:
+            return self.guess_window
         return self.full_window if full else self.low_window
 
     def level_step(self, frequency, period):
@@ -68,8 +80,8 @@ class Settings:
         starts at zero, and the window on whole LO periods after it.
         """
         step = math.ceil((self.settle + self.low_window) * frequency) / frequency
-        start = math.ceil((step + self.settle) / period) * period
-        return step, start, start + self.full_window
+        start = math.ceil((step + self.step_settle) / period) * period
+        return step, start, start + self.step_window
 
     def harmonics(self, full):
         return self.full_harmonics if full else ()
@@ -81,15 +93,16 @@ class Settings:
 # from the convergence study in the cancel accuracy note
 SETTINGS = Settings()
 
-# Nominal responses per step at tt, full level, from the low-level replica
-# runs at (16, 8), (8, 16), (-16, -8) and (-8, -16).  They only pick the
-# quadrant of the first pass, which the runs then check.
+# Nominal responses per step at tt, 0.5 GHz, full level, from the low-level
+# replica run at (18, 6), with b's response taken as -j times a's and each
+# negative half-axis as the negative of its positive one.  They only pick
+# the quadrant of the first pass, which the runs then check.
 NOMINAL = model.ReplicaResponse(
-    u={1: np.array([0.07775 - 0.03230j, 0.03230 + 0.07786j]),
-       -1: np.array([-0.07620 + 0.03468j, -0.03463 - 0.07613j])},
-    v={1: np.array([-0.03260 - 0.07201j, 0.07199 - 0.03250j]),
-       -1: np.array([0.03623 + 0.08050j, -0.08046 + 0.03633j])},
-    droop=model.DROOP_START)
+    u={1: np.array([0.04390 - 0.03245j, 0.03209 + 0.04390j]),
+       -1: np.array([-0.04390 + 0.03245j, -0.03209 - 0.04390j])},
+    v={1: np.array([-0.03245 - 0.04390j, 0.04390 - 0.03209j]),
+       -1: np.array([0.03245 + 0.04390j, -0.04390 + 0.03209j])},
+    droop=0.0)
 
 DECK = """* delmix cancellation run {name}
 .include {header}
@@ -171,10 +184,13 @@ class Bench:
         self.ibias = []
         self.cpu_seconds = 0.0
 
-    def run(self, name, code, si_dbm=None, replica_dbm=None, full=False):
+    def run(self, name, code, si_dbm=None, replica_dbm=None, full=False, tolerance=None,
+            guess=False):
         settings = self.settings
-        stop = settings.settle + settings.window(full)
-        table = self.simulate(name, code, stop, settings.tolerance(full), si_dbm, replica_dbm)
+        stop = settings.settle + settings.window(full, guess)
+        if tolerance is None:
+            tolerance = settings.tolerance(full)
+        table = self.simulate(name, code, stop, tolerance, si_dbm, replica_dbm)
         return phasors(table, settings.settle, stop, settings.harmonics(full))
 
     def two_level(self, name, code, replica_dbm, below_db):
@@ -187,7 +203,7 @@ class Bench:
         step, start, stop = settings.level_step(frequency, 1 / self.lo_hz)
         low_dbm = replica_dbm - below_db
         added = available_to_amplitude(replica_dbm) - available_to_amplitude(low_dbm)
-        table = self.simulate(name, code, stop, settings.low_reltol, replica_dbm=low_dbm,
+        table = self.simulate(name, code, stop, settings.block_reltol, replica_dbm=low_dbm,
                               step=(added, step))
         low = phasors(table, settings.settle, settings.settle + settings.low_window)
         full = phasors(table, start, stop, settings.full_harmonics)
@@ -281,22 +297,32 @@ def first_pass(bench):
     replica_low_dbm = bench.replica_dbm - LOW_DB
 
     # SI alone at mid code, then the quadrant from the nominal table
-    si = model.SiResponse()
-    si.loads[model.loading(MID_CODE)] = bench.run("si_mid", MID_CODE, si_dbm=si_low_dbm) * low
-    guess, _ = model.choose_code(si, NOMINAL)
+    guessed = model.SiResponse()
+    guessed.loads[model.loading(MID_CODE)] = bench.run("si_mid", MID_CODE,
+                                                        si_dbm=si_low_dbm, guess=True) * low
+    guess, _ = model.choose_code(guessed, NOMINAL)
     print(f"cancel: nominal table points to {guess}", file=sys.stderr)
 
-    # replica alone in that quadrant
-    runs = {}
-    for code in model.replica_codes(guess):
-        runs[code] = bench.run(f"replica_{code[0]}_{code[1]}", code, replica_dbm=replica_low_dbm)
+    # VM compression, replica alone at a small code of that quadrant
+    small = (model.sign(guess[0]) * COMPRESSION_STEPS, model.sign(guess[1]) * COMPRESSION_STEPS)
+    lower, upper = bench.two_level("compression", small, bench.replica_dbm, COMPRESSION_LOW_DB)
+    gain = model.full_level_compression(model.compression(lower, upper, 1.0), COMPRESSION_LOW_DB)
+    print(f"cancel: VM gain at full level at {small}: {gain.real:.5f} "
+          f"{gain.imag:+.5f}j, {model.compression_db(gain):+.3f} dB", file=sys.stderr)
+
+    # replica alone at two codes of the guessed loading; the small code's
+    # lower level, less its share of the compression, gives the droop
+    runs = {small: model.small_signal(lower, gain, COMPRESSION_LOW_DB) / low}
+    for code in model.replica_codes(guess)[:2]:
+        runs[code] = bench.run(f"replica_{code[0]}_{code[1]}", code, replica_dbm=replica_low_dbm,
+                               tolerance=bench.settings.block_reltol)
     replica, misfit = model.fit_replica(runs, scale=low)
     print(f"cancel: replica fit misfit {misfit:.2e}, droop k {replica.droop:.4f}",
           file=sys.stderr)
 
     # one further replica run when the SI wants the neighbouring quadrant
     quadrant = (model.sign(guess[0]), model.sign(guess[1]))
-    _, (free_a, free_b) = model.solve(si, replica, quadrant)
+    _, (free_a, free_b) = model.solve(guessed, replica, quadrant)
     if min(free_a, free_b) < -0.5:
         if free_a < free_b:
             code = (-quadrant[0] * max(8, round(-free_a)), quadrant[1] * max(0, round(free_b)))
@@ -305,24 +331,23 @@ def first_pass(bench):
         code = tuple(int(np.clip(value, -model.CODE_LIMIT, model.CODE_LIMIT))
                      for value in code)
         print(f"cancel: the SI leaves the quadrant of {guess}", file=sys.stderr)
-        runs[code] = bench.run(f"replica_{code[0]}_{code[1]}", code, replica_dbm=replica_low_dbm)
+        runs[code] = bench.run(f"replica_{code[0]}_{code[1]}", code, replica_dbm=replica_low_dbm,
+                               tolerance=bench.settings.block_reltol)
         replica, misfit = model.fit_replica(runs, scale=low)
         print(f"cancel: replica fit misfit {misfit:.2e}", file=sys.stderr)
 
     model.write_code_table(bench.folder / "replica_runs.txt",
                            {code: value * low for code, value in runs.items()})
 
-    # SI alone at the code that the fitted replica wants
-    code, _ = model.choose_code(si, replica)
-    if model.loading(code) not in si.loads:
-        si.loads[model.loading(code)] = bench.run("si_load", code, si_dbm=si_low_dbm) * low
+    # SI alone at the code that the fitted replica wants at full level.  The
+    # model takes the SI from this run alone: at reltol 1e-3 the SI runs
+    # were 1% off, enough to move a 37 dB prediction by several dB, so
+    # si_mid, at 1e-3, only points to the quadrant.
+    code, _ = model.choose_code(guessed, Compression(small, gain).full_level(guessed, replica))
+    si = model.SiResponse()
+    si.loads[model.loading(code)] = bench.run("si_load", code, si_dbm=si_low_dbm,
+                                              tolerance=bench.settings.block_reltol) * low
 
-    # VM compression, replica alone at a small code of that quadrant
-    small = (model.sign(code[0]) * COMPRESSION_STEPS, model.sign(code[1]) * COMPRESSION_STEPS)
-    levels = bench.two_level("compression", small, bench.replica_dbm, COMPRESSION_LOW_DB)
-    gain = model.full_level_compression(model.compression(*levels, 1.0), COMPRESSION_LOW_DB)
-    print(f"cancel: VM gain at full level at {small}: {gain.real:.5f} "
-          f"{gain.imag:+.5f}j, {model.compression_db(gain):+.3f} dB", file=sys.stderr)
     return si, replica, Compression(small, gain)
 
 
@@ -334,18 +359,22 @@ class Compression:
     def at(self, replica, code):
         return model.carried_compression(self.gain, replica, self.code, code)
 
+    def full_level(self, si, replica):
+        """The replica at full level, compressed as at the code that it would pick."""
+        code, _ = model.choose_code(si, replica)
+        return replica.scaled(self.at(replica, code))
+
 
 def cancel(bench):
     si, replica, compression = first_pass(bench)
-    first, predicted = model.choose_code(si, replica)
 
-    # Judge the agreement on the linear prediction and print the compressed one
-    # beside it.  Carrying the measured compression moved the prediction away
-    # from the transistors at tt (channel model note, Distortion).
+    # the model's replica carries the VM's full-level compression
+    full_level = compression.full_level(si, replica)
+    first, predicted = model.choose_code(si, full_level)
+    linear = model.depth_db(si.at(first), si.at(first) + replica.at(first))
     gain = compression.at(replica, first)
-    compressed = model.depth_db(si.at(first), si.at(first) + replica.scaled(gain).at(first))
-    print(f"cancel: model picks {first}, predicting {predicted:.1f} dB, or {compressed:.1f} dB "
-          f"with the VM compressed by {model.compression_db(gain):+.3f} dB", file=sys.stderr)
+    print(f"cancel: model picks {first}, predicting {predicted:.1f} dB with the VM compressed "
+          f"by {model.compression_db(gain):+.3f} dB, {linear:.1f} dB without", file=sys.stderr)
 
     # second pass, SI and replica together at full level
     measured = bench.run("full_1", first, si_dbm=SI_DBM, replica_dbm=bench.replica_dbm,
@@ -354,7 +383,7 @@ def cancel(bench):
     print(f"cancel: {first} measures {first_depth:.1f} dB", file=sys.stderr)
 
     # one correction from the measured residual, then the final run
-    final, expected = model.correct_code(first, measured, si, replica)
+    final, expected = model.correct_code(first, measured, si, full_level)
     print(f"cancel: correction picks {final}, predicting {expected:.1f} dB", file=sys.stderr)
     if final == first:
         remainder = measured
@@ -367,7 +396,7 @@ def cancel(bench):
     measure.same_draw(bench.ibias)
     return {"cancel_db": depth, "first_cancel_db": first_depth,
             "model_error_db": abs(predicted - first_depth), "predicted_db": predicted,
-            "compressed_predicted_db": compressed,
+            "linear_predicted_db": linear,
             "quantization_limit_db": model.quantization_limit_db(math.hypot(*final)),
             "compression_db": model.compression_db(compression.gain),
             "code_compression_db": model.compression_db(gain),

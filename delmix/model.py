@@ -221,6 +221,17 @@ def full_level_compression(gain, below_db):
     return 1 + (complex(gain) - 1) / (1 - 10 ** (-below_db / 10))
 
 
+def small_signal(low, gain, below_db):
+    """A response at below_db under full level, with its share of the compression taken out.
+
+    gain is the full-level compression; a third-order term leaves
+    10^(-below_db / 10) of it at the lower level.
+    """
+    if below_db <= 0:
+        raise ValueError(f"the lower level must lie below full level, got {below_db} dB")
+    return _vector(low, "low-level response") / (1 + (complex(gain) - 1) * 10 ** (-below_db / 10))
+
+
 def compression_db(gain):
     return 20 * math.log10(abs(gain))
 

@@ -237,6 +237,19 @@ def test_compression_recovers_a_known_gain(gain):
     assert model.compression_db(gain) == pytest.approx(20 * math.log10(abs(gain)))
 
 
+def test_small_signal_takes_out_the_lower_level_share():
+    response = np.array([0.1 + 0.02j, -0.03 + 0.1j])
+    # 2% full-level compression keeps a quarter (6 dB) of it at the lower level
+    low = response * (1 - 0.02 * 10 ** -0.6)
+    assert model.small_signal(low, 0.98, 6.0) == pytest.approx(response, rel=1e-12)
+    assert not np.allclose(model.small_signal(low, 0.96, 6.0), response, rtol=1e-3)
+    assert model.small_signal(response, 1.0, 6.0) == pytest.approx(response)
+    with pytest.raises(ValueError):
+        model.small_signal(low, 0.98, 0.0)
+    with pytest.raises(model.CodeError):
+        model.small_signal(np.array([0.1, np.nan]), 0.98, 6.0)
+
+
 @pytest.mark.parametrize("below_db, share", [(6.0, 1 - 10 ** -0.6), (20.0, 0.99)])
 def test_full_level_compression_of_a_third_order_term(below_db, share):
     # 1% at full level leaves share of it between the two levels
@@ -549,7 +562,7 @@ def test_two_level_run_measures_the_compression(gain):
     frequency = bench.lo_hz + cancel_bench.OFFSET_HZ
     assert delay * frequency == pytest.approx(round(delay * frequency), abs=1e-9)
     assert delay > bench.settings.settle + bench.settings.low_window
-    assert stop - bench.settings.full_window >= delay + bench.settings.settle
+    assert stop - bench.settings.step_window >= delay + bench.settings.step_settle
 
 
 # model bench

@@ -29,35 +29,40 @@ CROSSED_BENCHES = ("stability", "nf", "startup", "gain")
 # SI phase of the cancel runs at the crossed corners, in degrees
 CROSSED_SI_PHASE = 0.0
 
-def commit(outputs=()):
+def commit(outputs=(), tree=ROOT):
     """The commit that the runs were made on, or else the one checked out."""
     for output in outputs:
         first = output.splitlines()[0] if output else ""
         if first.startswith("commit "):
             return first.split()[1]
-    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=tree,
                             capture_output=True, text=True)
     return result.stdout.strip() or "unknown"
 
 
-def simulate(config, benches, corner, out, conditions, schematic=True):
-    """One signoff sim call at these --at conditions; returns its run folder and output."""
-    if NO_RUN:
+def simulate(config, benches, corner, out, conditions, schematic=True, tree=ROOT,
+             reuse=False):
+    """One signoff sim call at these --at conditions; returns its run folder and output.
+
+    The call runs in tree, and with reuse a run whose folder exists is not
+    made again.
+    """
+    if NO_RUN or (reuse and (out / "sim.txt").exists()):
         try:
             return out, (out / "sim.txt").read_text()
         except OSError:
             return out, "no earlier run"
     command = ["signoff", "sim", config, *benches, "--corner", corner, "--samples", "0",
-               "--out", str(out.relative_to(ROOT)), "-j", "1"]
+               "--out", str(out.relative_to(tree)), "-j", "1"]
     for name, value in conditions.items():
         command += ["--at", f"{name}={value:g}"]
     if schematic:
         command.append("--schematic")
     label = f"{out.name} ({corner})"
-    started_on = commit()
+    started_on = commit(tree=tree)
     print(f"records: {label} started: {' '.join(command)}", flush=True)
     started = time.monotonic()
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    result = subprocess.run(command, cwd=tree, capture_output=True, text=True)
     output = f"commit {started_on}\n" + result.stdout + result.stderr
     out.mkdir(parents=True, exist_ok=True)
     (out / "sim.txt").write_text(output)
@@ -440,6 +445,14 @@ ONLY = ""
 NO_RUN = False
 
 
+def write_record(name, lines, complete, label="records"):
+    """Write a record into doc/; the exit status says whether every run gave figures."""
+    record = ROOT / "doc" / name
+    record.write_text("\n".join(lines))
+    print(f"{label}: wrote {record.relative_to(ROOT)}")
+    return 0 if complete else 1
+
+
 def main(argv):
     global NO_RUN, ONLY
     parser = argparse.ArgumentParser(prog="tools/records.py")
@@ -451,11 +464,7 @@ def main(argv):
                         help="run only the cancel runs whose folder name holds this text")
     arguments = parser.parse_args(argv[1:])
     NO_RUN, ONLY = arguments.no_run, arguments.only
-    name, lines, complete = RECORDS[arguments.record](arguments.jobs)
-    record = ROOT / "doc" / name
-    record.write_text("\n".join(lines))
-    print(f"records: wrote {record.relative_to(ROOT)}")
-    return 0 if complete else 1
+    return write_record(*RECORDS[arguments.record](arguments.jobs))
 
 
 if __name__ == "__main__":

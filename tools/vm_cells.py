@@ -11,13 +11,21 @@ from pathlib import Path
 CELLS = Path(__file__).resolve().parent.parent / "cells"
 NOTE = "* Written by tools/vm_cells.py; edit that and run make cells."
 
-# unit resistor, about 4.0 kohm with heads at tt
+# unit resistor with heads at tt
+UNIT_KOHM = 5.1
 UNIT_W = 0.69
-UNIT_L = 7.4
-# slice switch width per unit of slice weight, Ron about 3% of the slice
-SWITCH_W = 10.0
-# VM switch, Ron about 12.5 ohm at vcm
+UNIT_L = 10.0
+# slice and dump switch width per unit of slice weight, Ron about 3% of the slice
+SWITCH_W = 8.0
+# hold capacitor on each VM node, half of it in each of the node's two DACs
+HOLD_CAPS = 7
+# VM switch of each phase, fingers of this width with a driver each
 VM_SWITCH_W = 100
+VM_SWITCH_FINGERS = 2
+# dump node: filter from vcm and decoupling, about 2 Mohm and 11 pF
+DUMP_FILTER_W = 0.35
+DUMP_FILTER_L = 2000
+DUMP_CAPS = 6
 
 
 def fet(name, model, drain, gate, source, body, width, length=0.15):
@@ -42,36 +50,61 @@ def nor(name, first, second, out):
 
 def vm_dac():
     lines = ["* Binary resistor DAC of the vector modulator", NOTE,
-             ".subckt vm_dac vdd vss vm_p vm_n sum_p sum_n "
-             "pos4 pos3 pos2 pos1 pos0 neg4 neg3 neg2 neg1 neg0",
+             ".subckt vm_dac vdd vss vm_p vm_n sum_p sum_n dump "
+             "pos4 pos3 pos2 pos1 pos0 neg4 neg3 neg2 neg1 neg0 off4 off3 off2 off1 off0",
              "",
-             "* Each slice has its own straight and crossed switch, so no switch resistance is",
-             "* shared between slices. A slice with both enables low is left open at the sum end.",
+             "* Each slice has its own straight, crossed and dump switch, so no switch resistance",
+             "* is shared between slices. A slice that is off goes to the dump node, so every",
+             "* code leaves the VM node the same load.",
              ""]
+    lines += ["* hold the VM nodes between their LO pulses, about 12.5 pF a DAC",
+              "* The TIAs charge these at start-up through the slices, which is what bounds them."]
+    for half in ("p", "n"):
+        lines.append(f"XChold_{half} vm_{half} vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m={HOLD_CAPS}")
+    lines.append("")
     for half, straight, crossed in (("p", "sum_p", "sum_n"), ("n", "sum_n", "sum_p")):
         for bit in range(5):
             units = 2 ** bit
             lines.append(f"* slice {units} of the {half} half")
             if half == "p" and bit == 0:
-                lines.append("* unit about 4.0 kohm with heads at tt")
+                lines.append(f"* unit about {UNIT_KOHM:g} kohm with heads at tt")
             for unit in range(units):
                 lines.append(f"XR{half}{bit}_{unit} vm_{half} tap_{half}{bit} vss "
                              f"sky130_fd_pr__res_high_po w={UNIT_W:g} l={UNIT_L:g}")
             width = SWITCH_W * units
             if half == "p" and bit == 0:
-                lines.append("* 10 um per unit weight, Ron about 3% of the slice at vcm")
+                lines.append(f"* {SWITCH_W:g} um per unit weight, Ron about 3% of the slice at vcm")
             lines.append(fet(f"S{half}{bit}_straight", "nfet_01v8_lvt", f"tap_{half}{bit}",
                              f"pos{bit}", straight, "vss", width))
             lines.append(fet(f"S{half}{bit}_crossed", "nfet_01v8_lvt", f"tap_{half}{bit}",
                              f"neg{bit}", crossed, "vss", width))
+            lines.append(fet(f"S{half}{bit}_dump", "nfet_01v8_lvt", f"tap_{half}{bit}",
+                             f"off{bit}", "dump", "vss", width))
             lines.append("")
     lines.append(".ends vm_dac")
     return lines
 
 
+def vm_dump():
+    lines = ["* Quiet node for the off slices of the vector modulator", NOTE,
+             ".subckt vm_dump vss vcm dump",
+             "",
+             "* The off slices carry the ripple of the held VM nodes, so the node has its own",
+             "* decoupling.",
+             "* No DC current flows in the filter, so the node sits at vcm. The filter is long",
+             "* because vcm comes from a 30 kohm divider: the virtual grounds charge the node",
+             "* through the slices at start-up, and a shorter filter held vcm low meanwhile.",
+             f"XRfilter vcm dump vss sky130_fd_pr__res_high_po w={DUMP_FILTER_W:g} "
+             f"l={DUMP_FILTER_L:g}",
+             f"XCdecouple dump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m={DUMP_CAPS}",
+             ".ends vm_dump"]
+    return lines
+
+
 def enables(code):
     return " ".join([f"{code}_pos{bit}" for bit in range(4, -1, -1)]
-                    + [f"{code}_neg{bit}" for bit in range(4, -1, -1)])
+                    + [f"{code}_neg{bit}" for bit in range(4, -1, -1)]
+                    + [f"{code}{bit}_b" for bit in range(4, -1, -1)])
 
 
 def vm():
@@ -79,16 +112,20 @@ def vm():
              ".include lo_driver.spice",
              ".include vm_dac.spice",
              "",
-             ".subckt vm vdd vss rep lo0 lo90 lo180 lo270 a_sign a4 a3 a2 a1 a0 "
+             ".subckt vm vdd vss vcm rep lo0 lo90 lo180 lo270 a_sign a4 a3 a2 a1 a0 "
              "b_sign b4 b3 b2 b1 b0 sum_i_p sum_i_n sum_q_p sum_q_n",
              "",
-             "* drive the mixer gates"]
+             "* drive the mixer gates, one driver a finger"]
+    fingers = [chr(ord("a") + finger) for finger in range(VM_SWITCH_FINGERS)]
     for phase in (0, 90, 180, 270):
-        lines.append(f"Xdrive{phase} vdd vss lo{phase} gate{phase} lo_driver")
-    lines += ["", "* mixer switches, Ron about 12.5 ohm at vcm"]
+        for finger in fingers:
+            lines.append(f"Xdrive{phase}{finger} vdd vss lo{phase} gate{phase}{finger} lo_driver")
+    resistance = 12.5 * 100 / (VM_SWITCH_W * VM_SWITCH_FINGERS)
+    lines += ["", f"* mixer switches, Ron about {resistance:.3g} ohm at vcm"]
     for phase, node in ((0, "i_vm_p"), (90, "q_vm_p"), (180, "i_vm_n"), (270, "q_vm_n")):
-        lines.append(fet(f"switch{phase}", "nfet_01v8_lvt", "rep", f"gate{phase}", node, "vss",
-                         VM_SWITCH_W))
+        for finger in fingers:
+            lines.append(fet(f"switch{phase}{finger}", "nfet_01v8_lvt", "rep",
+                             f"gate{phase}{finger}", node, "vss", VM_SWITCH_W))
     for code in ("a", "b"):
         lines += ["", f"* invert code {code}"]
         lines += inverter(f"inv_{code}_sign", f"{code}_sign", f"{code}_sign_b")
@@ -100,10 +137,12 @@ def vm():
             lines += nor(f"nor_{code}_neg{bit}", f"{code}{bit}_b", f"{code}_sign_b", f"{code}_neg{bit}")
     lines += ["", "* weight I_vm and Q_vm by a + jb",
               "* The Q_vm to TIA I DAC has its sum ports swapped, so that code b acts there as -b.",
-              f"Xdac_ii vdd vss i_vm_p i_vm_n sum_i_p sum_i_n {enables('a')} vm_dac",
-              f"Xdac_qi vdd vss q_vm_p q_vm_n sum_i_n sum_i_p {enables('b')} vm_dac",
-              f"Xdac_iq vdd vss i_vm_p i_vm_n sum_q_p sum_q_n {enables('b')} vm_dac",
-              f"Xdac_qq vdd vss q_vm_p q_vm_n sum_q_p sum_q_n {enables('a')} vm_dac",
+              f"Xdac_ii vdd vss i_vm_p i_vm_n sum_i_p sum_i_n dump {enables('a')} vm_dac",
+              f"Xdac_qi vdd vss q_vm_p q_vm_n sum_i_n sum_i_p dump {enables('b')} vm_dac",
+              f"Xdac_iq vdd vss i_vm_p i_vm_n sum_q_p sum_q_n dump {enables('b')} vm_dac",
+              f"Xdac_qq vdd vss q_vm_p q_vm_n sum_q_p sum_q_n dump {enables('a')} vm_dac",
+              "", "* quiet node of the off slices at vcm",
+              "Xdump vss vcm dump vm_dump",
               "", "* wire-load estimates",
               "Cwire_rep rep vss 50f"]
     for node in ("i_vm_p", "q_vm_p", "i_vm_n", "q_vm_n"):
@@ -114,7 +153,7 @@ def vm():
     return lines
 
 
-CELL_TEXT = {"vm.spice": vm, "vm_dac.spice": vm_dac}
+CELL_TEXT = {"vm.spice": vm, "vm_dac.spice": lambda: vm_dac() + [""] + vm_dump()}
 
 
 def main(argv):
