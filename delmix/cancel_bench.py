@@ -63,10 +63,13 @@ class Settings:
     # will do; it saves a third of that run.
     guess_window: float = 40e-9
     # The compression run's full level, which the prediction does not carry,
-    # settles and is fitted over half the time of a full-level run; it saves
-    # about 190 CPU s of the tt run of the held VM.
-    step_settle: float = 50e-9
+    # settles as long as any run but is fitted over the low-level window,
+    # with no harmonic term: over a quarter of the tone's period the third
+    # harmonic's term took up the settling and read a 4.5% phase (cancel
+    # accuracy note, fourth study).
+    step_settle: float = 100e-9
     step_window: float = 100e-9
+    step_harmonics: tuple = ()
 
     def window(self, full, guess=False):
         if guess:
@@ -206,7 +209,7 @@ class Bench:
         table = self.simulate(name, code, stop, settings.block_reltol, replica_dbm=low_dbm,
                               step=(added, step))
         low = phasors(table, settings.settle, settings.settle + settings.low_window)
-        full = phasors(table, start, stop, settings.full_harmonics)
+        full = phasors(table, start, stop, settings.step_harmonics)
         return low * 10 ** (below_db / 20), full
 
     def simulate(self, name, code, stop, tolerance, si_dbm=None, replica_dbm=None,
@@ -339,11 +342,11 @@ def first_pass(bench):
     model.write_code_table(bench.folder / "replica_runs.txt",
                            {code: value * low for code, value in runs.items()})
 
-    # SI alone at the code that the fitted replica wants at full level.  The
-    # model takes the SI from this run alone: at reltol 1e-3 the SI runs
-    # were 1% off, enough to move a 37 dB prediction by several dB, so
-    # si_mid, at 1e-3, only points to the quadrant.
-    code, _ = model.choose_code(guessed, Compression(small, gain).full_level(guessed, replica))
+    # SI alone at the code that the fitted replica wants.  The model takes
+    # the SI from this run alone: at reltol 1e-3 the SI runs were 1% off,
+    # enough to move a 37 dB prediction by several dB, so si_mid, at 1e-3
+    # and over a short window, only points to the quadrant.
+    code, _ = model.choose_code(guessed, replica)
     si = model.SiResponse()
     si.loads[model.loading(code)] = bench.run("si_load", code, si_dbm=si_low_dbm,
                                               tolerance=bench.settings.block_reltol) * low
@@ -359,22 +362,19 @@ class Compression:
     def at(self, replica, code):
         return model.carried_compression(self.gain, replica, self.code, code)
 
-    def full_level(self, si, replica):
-        """The replica at full level, compressed as at the code that it would pick."""
-        code, _ = model.choose_code(si, replica)
-        return replica.scaled(self.at(replica, code))
-
 
 def cancel(bench):
     si, replica, compression = first_pass(bench)
+    first, predicted = model.choose_code(si, replica)
 
-    # the model's replica carries the VM's full-level compression
-    full_level = compression.full_level(si, replica)
-    first, predicted = model.choose_code(si, full_level)
-    linear = model.depth_db(si.at(first), si.at(first) + replica.at(first))
+    # Judge the agreement on the linear prediction and print the compressed one
+    # beside it.  Carrying the measured compression moved the prediction away
+    # from the transistors (design failure note: the model misses the
+    # full-level depth at tt with the held VM).
     gain = compression.at(replica, first)
-    print(f"cancel: model picks {first}, predicting {predicted:.1f} dB with the VM compressed "
-          f"by {model.compression_db(gain):+.3f} dB, {linear:.1f} dB without", file=sys.stderr)
+    compressed = model.depth_db(si.at(first), si.at(first) + replica.scaled(gain).at(first))
+    print(f"cancel: model picks {first}, predicting {predicted:.1f} dB, or {compressed:.1f} dB "
+          f"with the VM compressed by {model.compression_db(gain):+.3f} dB", file=sys.stderr)
 
     # second pass, SI and replica together at full level
     measured = bench.run("full_1", first, si_dbm=SI_DBM, replica_dbm=bench.replica_dbm,
@@ -383,7 +383,7 @@ def cancel(bench):
     print(f"cancel: {first} measures {first_depth:.1f} dB", file=sys.stderr)
 
     # one correction from the measured residual, then the final run
-    final, expected = model.correct_code(first, measured, si, full_level)
+    final, expected = model.correct_code(first, measured, si, replica)
     print(f"cancel: correction picks {final}, predicting {expected:.1f} dB", file=sys.stderr)
     if final == first:
         remainder = measured
@@ -396,7 +396,7 @@ def cancel(bench):
     measure.same_draw(bench.ibias)
     return {"cancel_db": depth, "first_cancel_db": first_depth,
             "model_error_db": abs(predicted - first_depth), "predicted_db": predicted,
-            "linear_predicted_db": linear,
+            "compressed_predicted_db": compressed,
             "quantization_limit_db": model.quantization_limit_db(math.hypot(*final)),
             "compression_db": model.compression_db(compression.gain),
             "code_compression_db": model.compression_db(gain),
