@@ -16,13 +16,18 @@ Runs of one cancel run
 
 The first pass is made 20 dB below full level, where the TIAs stay linear.
 The SI alone at mid code points, through a nominal table of replica
-responses, to the code that the SI needs.  The nominal table only picks the
-quadrant and the loading of the replica runs.  Three replica runs in that
-quadrant fed the model, then in ``delmix/canceller.py`` and now in ``delmix/model.py``.  When the model's
-solution leaves the quadrant, one more replica run is made in the
-neighbouring quadrant and the model is fitted again.  The SI alone is then
-run at the code that the fitted model wants, and the model picks the first
-code with the SI at both loadings and predicts its depth.
+responses, to the quadrant and loading that the SI needs; it is fitted over
+a short window at reltol 1e-3 and feeds nothing else.  The replica alone at
+a small code of that quadrant, stepped from 6 dB below its level to its
+level, gives one point of the replica fit from its lower level and the
+VM's full-level compression from both.  Two replica runs at the guessed
+loading give the other points, and when the model's solution leaves the
+quadrant one more replica run is made in the neighbouring quadrant and the
+model is fitted again.  The SI alone is then run at the code that the
+fitted model wants, and the model takes the SI from that run alone, picks
+the first code and predicts its depth, linear in the replica.  The runs
+that feed the model take reltol 2e-4 (third study below); the full-level
+runs take 1e-4.
 
 .. list-table::
    :header-rows: 1
@@ -34,11 +39,16 @@ code with the SI at both loadings and predicts its depth.
    * - si_mid
      - SI alone, -38 dBm
      - (16, 16)
-     - 100 to 200 ns
-   * - replica, three runs
+     - 100 to 140 ns
+   * - compression
+     - replica alone, -12 dBm, then -6 dBm from a whole tone period after
+       200 ns
+     - 2 steps on each axis, with the guessed quadrant's signs
+     - 100 to 200 ns, and 100 ns from the first whole LO period 100 ns
+       after the step, with no harmonic term
+   * - replica, two runs
      - replica alone, -26 dBm
-     - two of the guessed loading s = abs(a) + abs(b), spanning both axes,
-       and one of loading s - 8 (s + 8 where s is under 20)
+     - two of the guessed loading s = abs(a) + abs(b), spanning both axes
      - 100 to 200 ns
    * - si_load
      - SI alone, -38 dBm
@@ -47,18 +57,18 @@ code with the SI at both loadings and predicts its depth.
    * - full_1
      - SI -18 dBm and replica -6 dBm
      - the model's first code
-     - 100 to 300 ns
+     - 100 to 300 ns, with a third-harmonic term
    * - full_2
      - as full_1
-     - the code corrected once from the residual of full_1
-     - 100 to 300 ns
+     - the code corrected once from the residual of full_1, when it differs
+     - 100 to 300 ns, with a third-harmonic term
 
 The model holds one complex response per code step for each half-axis
 (a > 0, a < 0, b > 0, b < 0) and each output, and a droop
-g(s) = 1/(1 + k s) with a complex k, all fitted to the three replica runs.
-The SI response is a straight line in s through its two runs.  Codes of
-one loading pass SI responses up to 0.5% apart, so two runs less than 6
-apart in s give no slope, and the SI of the run nearer in s is taken.
+g(s) = 1/(1 + k s) with a complex k, all fitted to the replica runs and the
+compression run's lower level, less its share of the compression.  Codes
+of one loading pass SI responses up to 0.5% apart, so the SI is taken at
+the code that the model then picks or its neighbour.
 
 The bench prints these figures.
 
@@ -77,6 +87,15 @@ The bench prints these figures.
        first_cancel_db
    * - predicted_db
      - The first pass's predicted depth at the first code
+   * - compressed_predicted_db
+     - The depth at the first code with the VM's compression carried,
+       printed beside the judged, linear prediction
+   * - quantization_limit_db
+     - The depth that the final code's magnitude allows at the worst SI
+       phase
+   * - compression_db, code_compression_db
+     - The VM's full-level compression at the small code, and carried to
+       the first code
    * - code_a, code_b, first_code_a, first_code_b
      - The final and the first code
    * - cpu_s
@@ -344,9 +363,99 @@ dB and makes the agreement row a draw.  The two extractions differ by
 less than 0.1%, and reltol 2e-4 brings each run within 0.2% at about twice
 the CPU.  A bench that took the model's SI from one run at 2e-4 at the
 chosen code, with si_mid at 1e-3 only pointing to the quadrant (commit
-227b8a5), predicted the tt depth within 0.7 dB, but it is not the bench of
-the circuit (design failure note: the model misses the full-level depth
-with the held VM).
+227b8a5), predicted the tt depth within 0.7 dB; the bench in the circuit
+since commit 07064ec is built on it (design failure note: the model
+misses the full-level depth at tt with the held VM).
+
+Fourth study, the compression run's full level
+-----------------------------------------------
+
+To cut a held-VM cancel run, commit f77b7d6 fitted the compression run's
+full level over 100 ns after a 50 ns settle, with the third-harmonic term
+of the full-level runs.  Its runs (``signoff sim signoff/delmix.toml cancel``
+at tt with two samples, ss and ff, extracted I path, stopped after their
+first full-level runs) read the VM's full-level gain with a phase of 1 to
+4.5%, where the 200 ns fit of commit 227b8a5 had read 0.1 to 0.6% in all.
+Each run's compression record was fitted again over other windows of the
+same full level (the lower level as in the bench, ``delmix.cancel_bench``
+phasors; gain at full level, magnitude in dB):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - From the step's settle, with the third harmonic
+     - The same, no harmonic term
+     - 20 ns later, no harmonic
+     - 40 ns later, no harmonic
+   * - tt
+     - 0.9882 - 0.0459j
+     - 0.9941 - 0.0159j
+     - 0.9940 - 0.0052j
+     - 0.9934 - 0.0024j
+   * - tt sample 1
+     - 0.9987 - 0.0450j
+     - 0.9966 - 0.0149j
+     - 0.9967 - 0.0049j
+     - 0.9966 - 0.0039j
+   * - tt sample 2
+     - 0.9908 - 0.0453j
+     - 0.9947 - 0.0129j
+     - 0.9951 - 0.0053j
+     - 0.9945 - 0.0060j
+   * - ss
+     - 0.9731 - 0.0627j
+     - 0.9907 - 0.0412j
+     - 0.9943 - 0.0246j
+     - 0.9982 - 0.0130j
+   * - ff
+     - 0.9934 - 0.0139j
+     - 0.9929 - 0.0034j
+     - 0.9915 + 0.0003j
+     - 0.9910 + 0.0023j
+
+Over a quarter of the tone's period the third harmonic's term, with a
+condition number near 3e4 against 425 without it, takes up what is still
+settling and reads it as a phase; without it the phase still falls as the
+window starts later, most at ss, so 50 ns after the step is not settled.
+The bench therefore settles the full level for 100 ns, as every other run,
+and fits it over 100 ns with no harmonic term, at about a third less
+than the 300 ns of commit 227b8a5.  The same runs chose their first codes
+on the model carrying that compression and measured what the linear
+model predicted at the same code, not what the compressed one did:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - First code
+     - Linear prediction (dB)
+     - Compressed prediction (dB)
+     - Measured (dB)
+   * - tt sample 1
+     - (17, 10)
+     - 23.9
+     - 29.6
+     - 24.0
+   * - tt sample 2
+     - (-5, -20)
+     - 27.8
+     - 35.9
+     - 27.8
+   * - ff
+     - (4, 20)
+     - 28.9
+     - 33.5
+     - 28.6
+   * - tt, vcm_divider_tap applied
+     - (-18, 5)
+     - 24.1
+     - 36.7
+     - 23.5
+
+So the bench picks and judges its code on the linear model (commit
+07064ec), as the bench of the VM without the dump did, and prints the
+compressed prediction beside it.
 
 Half-axis responses
 -------------------

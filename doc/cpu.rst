@@ -764,6 +764,65 @@ over the same five runs.  At 1 GHz a run took 405,423 and 488,233
 points (4,340 and 5,714 CPU s) and at 0.15 GHz about 124,800 points
 (about 1,200 CPU s).  Eight runs shared the eight cores.
 
+The held VM's bench of commit 07064ec
+------------------------------------
+
+Commit 07064ec brought the held VM back with si_mid fitted over 40 ns and
+the compression run's full level over 100 ns after its settle, and no
+longer carries the compression in the prediction.  ``signoff sim
+signoff/delmix.toml cancel`` (tt with two samples, ss, ff; extracted I
+path; these five runs, a planted-fault run and two 1 GHz runs shared the
+eight cores) took, by ``python3 -m delmix.cpu`` on each run folder:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Runs
+     - Accepted time points
+     - Rejected time points
+     - Newton iterations
+     - CPU seconds
+   * - tt
+     - 6
+     - 209,069
+     - 62,191
+     - 948,931
+     - 1,752
+   * - tt sample 1
+     - 6
+     - 210,430
+     - 63,867
+     - 961,767
+     - 1,826
+   * - tt sample 2
+     - 6
+     - 211,914
+     - 63,899
+     - 966,226
+     - 1,744
+   * - ss
+     - 6
+     - 214,065
+     - 72,658
+     - 1,023,116
+     - 1,805
+   * - ff
+     - 6
+     - 206,296
+     - 62,476
+     - 932,809
+     - 1,788
+
+At tt the six transients took si_mid 11,311 points (99 s), the
+compression run 57,634 (481 s), the two replica runs 28,734 and 28,745
+(280 and 218 s), si_load 28,698 (274 s) and full_1 53,947 (400 s).  No run
+needed a second full-level run, which costs about 54,000 points more.
+That is about 8% fewer points than the bench of 227b8a5 and within the
+range of the VM without the dump in the CI of fc7649b (171,585 to 229,727),
+so the nine sign-off runs should take about as long as there; still more
+than twice the 90,000 points of the budget.
+
 The CI run of commit fc7649b
 ----------------------------
 

@@ -263,8 +263,8 @@ plan for the model and the CPU budget.
        saturates with the code (fits 1.6 to 5.1% off, droop k up to
        0.53), more as the carrier rises.
      - high
-     - Not fixed in the circuit.  A VM with every off slice switched at
-       its tap to a dump node at vcm (about 2 Mohm filter, 11 pF) and
+     - Fixed in the circuit since commit 07064ec.  A VM with every off
+       slice switched at its tap to a dump node at vcm (about 2 Mohm filter, 11 pF) and
        about 25 pF of hold capacitance on each VM node (merge commit
        e8db7b0) fitted quadrant 1 at tt within 0.18% at 0.15 GHz,
        0.61% at 0.5 GHz and 0.03% at 1 GHz (three codes), against 2.37%
@@ -275,9 +275,12 @@ plan for the model and the CPU budget.
        ec2628c to 227b8a5), it cancelled 29.8 and 31.5 dB at 1 GHz and
        40.9 and 43.2 dB at 0.15 GHz, and with its SI and replica runs at
        reltol 2e-4 the model met the tt depth within 0.7 dB, but a cancel
-       run then took about 2,500 CPU s, so it is out again.
-     - ``make carriers`` (doc/carriers.rst), on the VM as it stands: 1
-       GHz fails at every SI phase run.  On the pending list.
+       run then took about 2,500 CPU s, so it went out again.  Commit
+       07064ec shortened the two runs that only guess or print and brought
+       it back (about 210,000 points a run, as the VM without the dump).
+     - ``make carriers`` (doc/carriers.rst): the VM without the dump
+       failed at 1 GHz at every SI phase run; the held VM's runs are
+       listed there.  On the pending list.
    * - R18
      - At ss, 1.71 V, 85 C and 0.5 GHz the model asked for (-29, 25)
        with the SI at 45 degrees and the run ended at 11.6 dB, because
@@ -285,9 +288,10 @@ plan for the model and the CPU budget.
      - high
      - The replica level is an operating condition per carrier band
        (REPLICA_BANDS in the cancel bench), -6 dBm in every band so far.
-       With the held VM the worst-phase magnitude was about 20 at tt, ss
-       85 C and ff -40 C (commit 1a5ce84), which the VM in the circuit
-       does not have.
+       With the held VM of commit 1a5ce84 (50 pF on each node) the
+       worst-phase magnitude was about 20 at tt, ss 85 C and ff -40 C; the
+       held VM in the circuit since commit 07064ec (about 25 pF) picked
+       magnitudes 20.2 to 20.6 in the sign-off runs at 0.5 GHz.
      - ``make corners-cancel`` (doc/corners_cancel.rst), written and not
        run yet; on the pending list.
    * - R19
@@ -295,9 +299,11 @@ plan for the model and the CPU budget.
        I path.
      - medium
      - The NF at the largest code that any record picks is held to 15 dB.
-     - With the held VM (commit 4fa1de8) the nf bench read at most 13.99
-       dB at (19, 19) at ff.  The VM in the circuit is not yet recorded
-       at those codes; on the pending list with the VM.
+     - ``make nf-codes`` (doc/nf_codes.rst, commit 07064ec): 12.28 to
+       13.99 dB at mid code, (19, 19), (27, 0) and (-10, 18), the largest
+       code of the sign-off runs, at every corner at -40 and 85 C.  The
+       codes of ``make corners-cancel`` are still to be run; on the
+       pending list.
    * - R20
      - The model's first code missed its prediction by 2.4 to 25 dB in
        seven of the nine runs of a sign-off, and the row passed on the
@@ -313,8 +319,10 @@ plan for the model and the CPU budget.
        0.4%.  The SI runs at reltol 1e-3 were about 1% off, which decides
        a 37 dB prediction (cancel accuracy note, third study); at 2e-4 the
        held VM's predictions came within 0.7 dB at tt and on both tt
-       samples and ff, but 7.2 dB off at ss (commit 227b8a5).  On the
-       pending list.
+       samples and ff, but 7.2 dB off at ss (commit 227b8a5).  The bench
+       in the circuit (commit 07064ec) read 0.04 dB at tt, 0.29 and 0.48
+       dB on the tt samples, 0.76 dB at ff and 7.58 dB at ss.  The ss miss
+       and the eight-phase record are on the pending list.
    * - R21
      - CPU seconds of one commit's CI differed 6.5 times between two
        machines.
@@ -333,7 +341,9 @@ plan for the model and the CPU budget.
        0.59% at -40 C and 0.53% at 85 C between -6 and -16 dBm at
        0.15 GHz, against 0.25% (design failure note on the VM's
        compression at the low carrier).
-     - On the pending list with the VM.
+     - ``make r22`` (doc/r22_levels.rst, commit 1c51dee, whose VM cells
+       are those in the circuit since commit 07064ec).  On the pending
+       list.
    * - R23
      - A dumped VM node raises the DAC admittance at each virtual ground
        and the NF by about 0.8 dB.
@@ -342,7 +352,8 @@ plan for the model and the CPU budget.
        15.05 dB at mid code.  Hold capacitors let a 5.1 kohm unit carry
        the same weight, and the NF fell to 12.99 to 13.39 dB at mid code
        (design failure note on the VM dump's noise).
-     - On the pending list with the VM.
+     - ``make nf-codes`` on the circuit of commit 07064ec: 12.86 to
+       13.39 dB at mid code at every corner.
    * - R24
      - Over 0.1 to 5 MHz the 115 ns SI path keeps enough phase noise to
        put the floor at -63 dBm.
@@ -362,13 +373,15 @@ plan for the model and the CPU budget.
        and the cancel bench prints the quantization limit of its code and
        the VM's compression from one added transient.
      - Model bench 3 to 6 CPU s a corner; the cancel bench's printed
-       figures in the sign-off.  The compression is not yet carried in
-       the prediction, which is on the pending list.
+       figures in the sign-off.  The compression (-0.001 to -0.063 dB at
+       the sign-off corners, commit 07064ec) is printed and not carried
+       in the prediction, which is on the pending list.
    * - R26
      - Nine cancel runs on two slow cores exceed CI's 120 minutes.
      - high
      - A cancel run is budgeted at about 90,000 accepted time points.
      - The CPU record: 117,803 to 203,674 points a run at 0.5 GHz, and
-       225,594 to 233,348 with the held VM's first pass at reltol 2e-4.
+       225,594 to 233,348 with the held VM's first pass at reltol 2e-4
+       (commit 227b8a5), 206,296 to 214,065 with the bench of 07064ec.
        The CI of fc7649b took 17,352 CPU s, at least 145 minutes on two
        cores of this machine.  On the pending list.

@@ -7,7 +7,7 @@ The nf bench's linear equivalent, with every off slice on the dump node, runs at
 mid code, at (19, 19), at (27, 0) and at each code given in NF_CODES (the largest
 that a cancel run picked), at tt, ss and ff, each at -40 and 85 C.  The figure is the DSB noise figure from
 100 kHz to 5 MHz, the worse of the 0.15 and 1 GHz LO, a .noise estimate.  Every
-run simulates the extracted I path, on commit 4fa1de8.
+run simulates the extracted I path, on commit 07064ec.
 
 .. list-table::
    :header-rows: 1
@@ -62,18 +62,18 @@ run simulates the extracted I path, on commit 4fa1de8.
      - 11.60
      - 11.89
      - met
-   * - (-9, 19)
+   * - (-10, 18)
      - tt
-     - 12.28
-     - 12.43
+     - 12.32
+     - 12.47
      - met
-   * - (-9, 19)
+   * - (-10, 18)
      - ss
-     - 12.36
-     - 12.44
+     - 12.40
+     - 12.47
      - met
-   * - (-9, 19)
+   * - (-10, 18)
      - ff
-     - 12.52
-     - 12.80
+     - 12.56
+     - 12.84
      - met

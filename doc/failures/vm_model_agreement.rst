@@ -186,16 +186,82 @@ Later attempts
   ec2628c, schematic), with the power at 40.0 mW at ff 1.71 V 85 C against
   35.1 mW on the VM in the circuit.
 
+Shorter runs
+  Commit f77b7d6 shortened si_mid to a 40 ns window and the compression
+  run's full level to a 50 ns settle and a 100 ns fit with the third
+  harmonic's term.  That fit read a full-level phase of 1 to 4.5% that
+  was settling, not compression (cancel accuracy note, fourth study), and
+  since that bench still chose its code on the compressed model, its
+  first codes fell 4.9 to 13.2 dB short of their compressed predictions and
+  within 0.6 dB of the linear ones at the same codes; its runs were
+  stopped.  Commit 07064ec settles the full level for 100 ns and fits it
+  over 100 ns with no harmonic term, and picks and judges the code on the
+  linear model.  Its cancel runs (``signoff sim signoff/delmix.toml
+  cancel``, tt with two samples, ss and ff, extracted I path, eight runs
+  sharing the eight cores):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Run
+       - First code
+       - predicted_db
+       - first_cancel_db
+       - model_error_db
+       - Compressed prediction
+       - cpu_s
+     * - tt
+       - (-20, 4)
+       - 36.88
+       - 36.85
+       - 0.04
+       - 34.51
+       - 1,754
+     * - tt sample 1
+       - (17, 11)
+       - 37.15
+       - 36.86
+       - 0.29
+       - 36.32
+       - 1,812
+     * - tt sample 2
+       - (-4, -20)
+       - 36.45
+       - 35.97
+       - 0.48
+       - 39.10
+       - 1,747
+     * - ss
+       - (-10, 18)
+       - 40.18
+       - 32.59
+       - 7.58
+       - 36.69
+       - 1,809
+     * - ff
+       - (3, 20)
+       - 36.30
+       - 37.05
+       - 0.76
+       - 35.65
+       - 1,792
+
+  Every first code was kept by the correction.  The run took 206,296 to
+  214,065 accepted time points (si_mid 11,311, the compression run 57,634,
+  each replica and si_load run about 28,700, full_1 53,947 at tt), against
+  225,594 to 233,348 at 227b8a5 and 171,585 to 229,727 for the VM without
+  the dump in the CI of fc7649b.  With vcm_divider_tap applied to a copy,
+  the tt run picked (-18, 4) and predicted 34.8 dB, and the first code
+  measured 29.4 dB, so the agreement row catches the fault by 5.4 dB.
+
 Fix
-  Not fixed.  The agreement row, met on the VM without the dump (1.12 dB at
-  tt), would fail at the SI settings of the bench in the circuit, and the
-  settings that meet it cost about two hours of CI, so the dump and the
-  hold capacitors are out of the circuit.  Their cells, benches and records
-  are in the history of merge commit e8db7b0 and of commits ec2628c to
-  227b8a5.  Before the held VM comes back, a cancel run must take no more
-  than the bench in the circuit, about 2,000 CPU s here, with the SI and
-  replica runs at reltol 2e-4.  By the counts of 227b8a5 that is within
-  reach: si_mid only points to a quadrant and can be a 100 ns run (about
-  100 s saved), and the compression run's full-level half (about 400 s)
-  can move to a record while its lower level stays as the droop point,
-  since the linear prediction was the better one.
+  The held VM is back in the circuit with the bench of commit 07064ec: the
+  model takes its SI and replica responses from runs at reltol 2e-4, si_mid
+  at 1e-3 over 40 ns only points to the quadrant, and the prediction is
+  linear; the compression is printed, not carried.  The agreement row is
+  met at tt by 0.04 dB and within 0.8 dB on the tt samples and at ff.  Not
+  fixed: the ss run (-40 C, 1.71 V) misses by 7.6 dB, at the same code and
+  depth as in every attempt, so a full-level term of the SI path at ss
+  that the model does not carry is the likely cause; it is listed with
+  the model's compression on the pending list.  The records of the VM
+  without the dump stay in the history of commit 662c2f7.

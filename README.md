@@ -41,7 +41,7 @@ bias: beta multiplier with start-up --> ibias_i, ibias_q, vcm
 | Block | Schematic | Layout | DRC | LVS | Model |
 |---|---|---|---|---|---|
 | rx_path (switches, drivers, TIA) | done | drawn in Magic, extracted into every whole-channel bench | clean | match | gain and noise in delmix/model.py |
-| vm, vm_dac | done | not drawn | | | code choice, quantization and compression in delmix/model.py |
+| vm, vm_dac | done, with the off slices dumped and the VM nodes held | not drawn | | | code choice, quantization and compression in delmix/model.py |
 | bias | done | not drawn | | | |
 
 ## Results
@@ -62,7 +62,7 @@ The figures below come from the sign-off run of a fresh clone of commit 3b75e83 
 | Model against transistors, cancellation depth | within 2 dB | 1.2 dB | tt | met at tt, where the row is judged; the model missed the mismatch samples' first codes by 0.96 to 6.9 dB, the ss run's by 26.0 dB and the ff run's by 3.4 dB (pending rows r9_phases and model_compression) |
 | Floor in 5 MHz, model | at most -80 dBm | -87.3 dBm | ff | met (model, from the extracted I path's block runs); the 115 ns SI path sets it, and the short path reads -93.3 to -93.8 dBm |
 
-Outside the sign-off, ``make crossed`` held every row at the four crossed corners (doc/crossed.rst), and ``make crossed-cancel`` ended at 29.6 to 34.6 dB there (doc/crossed_cancel.rst).
+Outside the sign-off, ``make crossed`` held every row at the four crossed corners on the held VM (doc/crossed.rst, commit ec2628c, whose cells are those of the circuit), and ``make crossed-cancel`` ended at 29.6 to 34.6 dB there on the VM before the dump (doc/crossed_cancel.rst, commit b80f3ad); it has not been run on the held VM.
 
 ## Running it
 
@@ -82,6 +82,9 @@ You need ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, P
 | `make r8` | The gain against a 16-phase sweep at ss -40 C, written to doc/r8_sweep.rst. |
 | `make cells` | Writes cells/vm.spice and cells/vm_dac.spice from tools/vm_cells.py. |
 | `make cpu` | ngspice's accepted and rejected time points, Newton iterations and analysis seconds, summed per bench and corner from the last sign-off (or from `RUN=FOLDER`). |
+| `make r2` | Replica weights against the half-axis model at 0.15, 0.5 and 1 GHz in each quadrant at tt, written to doc/r2_weights.rst. |
+| `make r22` | The VM's linearity at each band's replica level and 10 dB below at ss -40 C and 85 C, written to doc/r22_levels.rst. |
+| `make nf-codes` | NF at mid code and at the largest canceller codes at every corner, written to doc/nf_codes.rst. |
 | `make reference` | Times the fixed reference transient, benches/reference.sp, which gives this machine's speed beside any CPU figure. |
 | `python3 tools/settling_study.py RECORD START:STOP[:HARMONICS[:DECAYS]] ...` | Refits one cancel run's record over other windows, with settling decays in the fit, as in the cancel bench's accuracy study. |
 
@@ -93,8 +96,8 @@ You need ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, P
 | rx_path | cells/rx_path.spice | Two mixer switches with their LO drivers, one TIA with R_F (2 kohm), C_F (6 pF) and C_BB (28.8 pF a side) | doc/rx_path.rst |
 | ota | cells/ota.spice | Two-stage Miller OTA with continuous-time CMFB | doc/ota.rst |
 | lo_driver | cells/lo_driver.spice | Tapered inverter chain from an LO pin to a switch gate | |
-| vm | cells/vm.spice | Four VM switches with drivers, the code-bit inverters and four vm_dac | |
-| vm_dac | cells/vm_dac.spice | Five binary res_high_po slices per side with per-slice sign steering | |
+| vm | cells/vm.spice | Four VM switches with drivers, the code-bit inverters, the dump node and four vm_dac | doc/vm.rst |
+| vm_dac | cells/vm_dac.spice | Five binary res_high_po slices per side with per-slice sign steering and a dump switch each, and the VM node hold capacitors | doc/vm.rst |
 | bias | cells/bias.spice | Beta multiplier with start-up, the TIA bias currents and vcm | |
 
 ## Testbenches
@@ -111,7 +114,7 @@ You need ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, P
 
 Every bench feeds rf and rep from 50 ohm sources through 1 nF board capacitors, drives the LO pins with 25% pulses of 40 ps edges through 100 ohm, drives the code pins through 1 kohm, and loads each TIA output pair with 20 kohm across it and 1 pF from each side to ground. No bench guesses an operating point inside rx_path, and a run whose log warns of a guess on a missing node fails. Every transient window checks that each output pair's common mode stays within 50 mV of vcm at every sample.
 
-The cancel bench chooses the code as the channel is meant to be calibrated. Low-level block runs (the SI alone at mid code, the replica alone at three codes in the quadrant that the SI needs, and the SI alone again at the code that the fitted replica wants) feed the channel model in delmix/model.py, which holds one response per half-axis of the code and a droop fitted to those runs, picks a code and predicts its depth. One more run, the replica alone at a small code stepped from 6 dB below its level to its level, gives the VM's compression, which the bench prints beside the quantization limit of its code. A full-level run at that code measures the residual, fitted with a term for its third harmonic, the model corrects the code once, and a final full-level run measures cancel_db. first_cancel_db is the depth at the first code, and model_error_db the difference between the prediction and first_cancel_db. The nine sign-off runs take fixed SI phases that cover every code quadrant, both diagonals and a near-worst rounding, and all runs of one sample share one netlist and seed. The cancel accuracy record (doc/cancel_accuracy.rst) gives the runs, the settings study and the half-axis responses.
+The cancel bench chooses the code as the channel is meant to be calibrated. Low-level block runs feed the channel model in delmix/model.py, which holds one response per half-axis of the code and a droop fitted to those runs, picks a code and predicts its depth: the SI alone at mid code over a short window, which only points to the quadrant; the replica alone at a small code of that quadrant, stepped from 6 dB below its level to its level, whose lower level is one point of the fit and whose two levels give the VM's compression, which the bench prints beside the quantization limit of its code; the replica alone at two codes of the quadrant; and the SI alone again at the code that the fitted replica wants, the only SI response that the model takes. The runs that the model takes its responses from run at reltol 2e-4, because at 1e-3 the SI runs were about 1% off, enough to move a 37 dB prediction by several dB (Cancel bench accuracy, third study); the prediction is linear, and the compression is printed, not carried (design failure note: the model misses the full-level depth at tt with the held VM). A full-level run at that code measures the residual, fitted with a term for its third harmonic, the model corrects the code once, and a final full-level run measures cancel_db. first_cancel_db is the depth at the first code, and model_error_db the difference between the prediction and first_cancel_db. The nine sign-off runs take fixed SI phases that cover every code quadrant, both diagonals and a near-worst rounding, and all runs of one sample share one netlist and seed. The cancel accuracy record (doc/cancel_accuracy.rst) gives the runs, the settings study and the half-axis responses.
 
 The noise figure is a .noise estimate on a linear equivalent of the mixer after Soer et al., "Unified Frequency-Domain Analysis of Switched-Series-RC Passive Mixers and Samplers". ngspice has no periodic noise analysis, so each switch appears as an on-state transistor and each virtual ground as the windowed conductance of its source, with the harmonic folding computed for the on-time and C_BB at 0.15 and 1 GHz.
 
