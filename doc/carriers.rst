@@ -7,8 +7,13 @@ The cancel bench runs at tt (1.8 V, 27 C) at both ends of the carrier
 range with the SI at the four diagonal phases, each carrier with its
 band's replica level.  Cancellation must reach 24 dB and the first code
 must agree with its prediction within 2 dB, as at 0.5 GHz.  These runs
-are of the vector modulator with its off slices left open, before the
-tap dump.
+are of the held vector modulator, with its off slices dumped and its
+nodes held.  The 1 GHz runs with the SI at 45 and 225 degrees were not
+repeated on the bench of commit 07064ec: the same cells with the SI runs
+at reltol 1e-3 (commit ec2628c) reached 29.8 and 31.5 dB there, after
+first codes 4.3 and 0.7 dB off their predictions.  The vector modulator
+with its off slices left open failed at 1 GHz (design failure note: the
+canceller fails at 1 GHz with its off slices left open).
 Every run uses the extracted I path with the vector modulator and the bias
 from their schematics, which the sign-off's status column calls "on the
 schematic", and no mismatch sample.  Each section names the commit that
@@ -36,45 +41,6 @@ counts are ngspice's own, read from each transient's log.
      - 1.8
      - 1
      - 45
-     - 17.3621
-     - 16.2101
-     - 28.5508
-     - 12.3407
-     - (-14, 23)
-     - (-6, 17)
-     - 2569.82
-     - 275853
-   * - tt
-     - 27
-     - 1.8
-     - 1
-     - 135
-     - 12.3052
-     - 15.1306
-     - 31.5474
-     - 16.4168
-     - (26, 16)
-     - (15, 4)
-     - 2542.81
-     - 275914
-   * - tt
-     - 27
-     - 1.8
-     - 1
-     - 225
-     - failed
-     -  
-     -  
-     -  
-     -  
-     -  
-     -  
-     -  
-   * - tt
-     - 27
-     - 1.8
-     - 1
-     - 315
      - did not finish
      -  
      -  
@@ -86,199 +52,125 @@ counts are ngspice's own, read from each transient's log.
    * - tt
      - 27
      - 1.8
+     - 1
+     - 135
+     - 29.0325
+     - 28.2424
+     - 30.0498
+     - 1.80741
+     - (18, 7)
+     - (19, 7)
+     - 4031.22
+     - 438948
+   * - tt
+     - 27
+     - 1.8
+     - 1
+     - 225
+     - did not finish
+     -  
+     -  
+     -  
+     -  
+     -  
+     -  
+     -  
+   * - tt
+     - 27
+     - 1.8
+     - 1
+     - 315
+     - 30.7813
+     - 30.7813
+     - 29.9906
+     - 0.790638
+     - (-18, -7)
+     - (-18, -7)
+     - 3108.39
+     - 355887
+   * - tt
+     - 27
+     - 1.8
      - 0.15
      - 45
-     - 39.1289
-     - 39.1289
-     - 36.6
-     - 2.52888
-     - (-17, 25)
-     - (-17, 25)
-     - 665.77
-     - 85578
+     - 40.8933
+     - 40.8933
+     - 35.3169
+     - 5.57644
+     - (-15, 17)
+     - (-15, 17)
+     - 791.89
+     - 113372
    * - tt
      - 27
      - 1.8
      - 0.15
      - 135
-     - 43.8903
-     - 31.2467
-     - 32.7225
-     - 1.47581
-     - (24, 23)
-     - (25, 23)
-     - 774.38
-     - 112239
+     - 33.7307
+     - 33.7307
+     - 28.6857
+     - 5.04501
+     - (15, 15)
+     - (15, 15)
+     - 626.9
+     - 113384
    * - tt
      - 27
      - 1.8
      - 0.15
      - 225
-     - 35.6511
-     - 35.6511
-     - 34.3929
-     - 1.25827
-     - (15, -14)
-     - (15, -14)
-     - 494.49
-     - 85689
+     - 43.1849
+     - 43.1849
+     - 35.7027
+     - 7.48217
+     - (13, -15)
+     - (13, -15)
+     - 752.57
+     - 113487
    * - tt
      - 27
      - 1.8
      - 0.15
      - 315
-     - 37.9113
-     - 24.9002
-     - 32.1614
-     - 7.26117
-     - (-19, -13)
+     - 31.1789
+     - 31.1789
+     - 28.7421
+     - 2.43679
      - (-17, -13)
-     - 616.56
-     - 100892
+     - (-17, -13)
+     - 682.69
+     - 113501
 
 The first code missed its prediction by more than 2 dB in 4 of the 6 runs that printed figures:
 
-* tt 27 C 1.8 V, 1 GHz, SI at 45 degrees (12.3407 dB)
-* tt 27 C 1.8 V, 1 GHz, SI at 135 degrees (16.4168 dB)
-* tt 27 C 1.8 V, 0.15 GHz, SI at 45 degrees (2.52888 dB)
-* tt 27 C 1.8 V, 0.15 GHz, SI at 315 degrees (7.26117 dB)
-
-tt 27 C 1.8 V, 1 GHz, SI at 45 degrees
---------------------------------------
-
-Run on commit be36e11 with the extracted I path (build/carriers/tt_27C_1GHz_45deg).  The bench printed:
-
-::
-
-   cancel_db = 17.3621
-   first_cancel_db = 16.2101
-   model_error_db = 12.3407
-   predicted_db = 28.5508
-   code_a = -6
-   code_b = 17
-   first_code_a = -14
-   first_code_b = 23
-   si_phase_deg = 45
-   lo_ghz = 1
-   replica_dbm = -6
-   cpu_s = 2569.82
-
-The first code measured 16.2101 dB against a prediction of 28.5508 dB, a miss of 12.3407 dB.  The bench's log shows:
-
-::
-
-   cancel: replica fit misfit 1.63e-02, droop k 0.0841-0.0056j
-
-.. list-table::
-   :header-rows: 1
-
-   * - Transient
-     - Accepted time points
-     - Rejected time points
-     - Newton iterations
-     - Analysis time (s)
-   * - ``si_mid``
-     - 21596
-     - 6073
-     - 105267
-     - 251
-   * - ``replica_-18_6``
-     - 21596
-     - 5941
-     - 104901
-     - 235
-   * - ``replica_-6_18``
-     - 21596
-     - 5945
-     - 104969
-     - 209
-   * - ``replica_-1_15``
-     - 21596
-     - 5938
-     - 104888
-     - 213
-   * - ``si_load``
-     - 21596
-     - 6056
-     - 105124
-     - 196
-   * - ``full_1``
-     - 83967
-     - 30909
-     - 406684
-     - 672
-   * - ``full_2``
-     - 83906
-     - 30709
-     - 405800
-     - 805
-   * - all
-     - 275853
-     - 91571
-     - 1337633
-     - 2583
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - Worst
-     - Unit
-     - Where
-     - Least
-     - Greatest
-     - Status
-   * - Model against transistors, cancellation depth
-     - at most 2
-     - 12.341
-     - dB
-     - tt flo=1000000000.0 si_phase=45.0 temp=27.0 vdd=1.8
-     - 12.341
-     - 12.341
-     - missed on the schematic
-   * - Whole channel on transistors cancels the SI, typical corner
-     - at least 24
-     - 17.362
-     - dB
-     - tt flo=1000000000.0 si_phase=45.0 temp=27.0 vdd=1.8
-     - 17.362
-     - 17.362
-     - missed on the schematic
-   * - Whole channel on transistors cancels the SI, every corner
-     - at least 24
-     - 17.362
-     - dB
-     - tt flo=1000000000.0 si_phase=45.0 temp=27.0 vdd=1.8
-     - 17.362
-     - 17.362
-     - missed on the schematic
+* tt 27 C 1.8 V, 0.15 GHz, SI at 45 degrees (5.57644 dB)
+* tt 27 C 1.8 V, 0.15 GHz, SI at 135 degrees (5.04501 dB)
+* tt 27 C 1.8 V, 0.15 GHz, SI at 225 degrees (7.48217 dB)
+* tt 27 C 1.8 V, 0.15 GHz, SI at 315 degrees (2.43679 dB)
 
 tt 27 C 1.8 V, 1 GHz, SI at 135 degrees
 ---------------------------------------
 
-Run on commit be36e11 with the extracted I path (build/carriers/tt_27C_1GHz_135deg).  The bench printed:
+Run on commit 07064ec with the extracted I path (build/carriers/tt_27C_1GHz_135deg).  The bench printed:
 
 ::
 
-   cancel_db = 12.3052
-   first_cancel_db = 15.1306
-   model_error_db = 16.4168
-   predicted_db = 31.5474
-   code_a = 15
-   code_b = 4
-   first_code_a = 26
-   first_code_b = 16
+   cancel_db = 29.0325
+   first_cancel_db = 28.2424
+   model_error_db = 1.80741
+   predicted_db = 30.0498
+   compressed_predicted_db = 29.8011
+   quantization_limit_db = 29.1381
+   compression_db = -0.0183326
+   code_compression_db = -0.0178102
+   code_a = 19
+   code_b = 7
+   first_code_a = 18
+   first_code_b = 7
    si_phase_deg = 135
    lo_ghz = 1
    replica_dbm = -6
-   cpu_s = 2542.81
-
-The first code measured 15.1306 dB against a prediction of 31.5474 dB, a miss of 16.4168 dB.  The bench's log shows:
-
-::
-
-   cancel: replica fit misfit 2.02e-02, droop k 0.1599+0.0080j
+   cpu_s = 4031.22
 
 .. list-table::
    :header-rows: 1
@@ -289,45 +181,50 @@ The first code measured 15.1306 dB against a prediction of 31.5474 dB, a miss of
      - Newton iterations
      - Analysis time (s)
    * - ``si_mid``
-     - 21596
-     - 6106
-     - 105468
-     - 204
-   * - ``replica_17_6``
-     - 21596
-     - 5926
-     - 104932
-     - 190
-   * - ``replica_6_17``
-     - 21596
-     - 5932
-     - 104958
-     - 154
-   * - ``replica_14_1``
-     - 21596
-     - 5946
-     - 104894
-     - 198
+     - 15117
+     - 3358
+     - 71328
+     - 144
+   * - ``compression``
+     - 86264
+     - 27188
+     - 411988
+     - 808
+   * - ``replica_16_-5``
+     - 42923
+     - 12915
+     - 203525
+     - 408
+   * - ``replica_5_-16``
+     - 42870
+     - 12867
+     - 203266
+     - 433
+   * - ``replica_18_8``
+     - 42886
+     - 12847
+     - 203189
+     - 329
    * - ``si_load``
-     - 21596
-     - 5993
-     - 105124
-     - 189
+     - 43003
+     - 12837
+     - 203181
+     - 386
    * - ``full_1``
-     - 83992
-     - 30855
-     - 406536
-     - 781
+     - 82965
+     - 30731
+     - 402678
+     - 894
    * - ``full_2``
-     - 83942
-     - 30702
-     - 405553
-     - 836
+     - 82920
+     - 30619
+     - 402130
+     - 907
    * - all
-     - 275914
-     - 91460
-     - 1337465
-     - 2552
+     - 438948
+     - 143362
+     - 2101285
+     - 4310
 
 .. list-table::
    :header-rows: 1
@@ -342,39 +239,101 @@ The first code measured 15.1306 dB against a prediction of 31.5474 dB, a miss of
      - Status
    * - Model against transistors, cancellation depth
      - at most 2
-     - 16.417
+     - 1.8074
      - dB
      - tt flo=1000000000.0 si_phase=135.0 temp=27.0 vdd=1.8
-     - 16.417
-     - 16.417
-     - missed on the schematic
+     - 1.8074
+     - 1.8074
+     - met on the schematic
    * - Whole channel on transistors cancels the SI, typical corner
      - at least 24
-     - 12.305
+     - 29.032
      - dB
      - tt flo=1000000000.0 si_phase=135.0 temp=27.0 vdd=1.8
-     - 12.305
-     - 12.305
-     - missed on the schematic
+     - 29.032
+     - 29.032
+     - met on the schematic
    * - Whole channel on transistors cancels the SI, every corner
      - at least 24
-     - 12.305
+     - 29.032
      - dB
      - tt flo=1000000000.0 si_phase=135.0 temp=27.0 vdd=1.8
-     - 12.305
-     - 12.305
-     - missed on the schematic
+     - 29.032
+     - 29.032
+     - met on the schematic
 
-tt 27 C 1.8 V, 1 GHz, SI at 225 degrees
+tt 27 C 1.8 V, 1 GHz, SI at 315 degrees
 ---------------------------------------
 
-This run failed (cancel: no code within +-31 on the known half-axes).  The bench's log shows:
+Run on commit 07064ec with the extracted I path (build/carriers/tt_27C_1GHz_315deg).  The bench printed:
 
 ::
 
-   cancel: replica fit misfit 5.11e-02, droop k 0.5306+0.1825j
-   cancel: no code within +-31 on the known half-axes
+   cancel_db = 30.7813
+   first_cancel_db = 30.7813
+   model_error_db = 0.790638
+   predicted_db = 29.9906
+   compressed_predicted_db = 29.0464
+   quantization_limit_db = 28.7274
+   compression_db = -0.00586494
+   code_compression_db = -0.00575245
+   code_a = -18
+   code_b = -7
+   first_code_a = -18
+   first_code_b = -7
+   si_phase_deg = 315
+   lo_ghz = 1
+   replica_dbm = -6
+   cpu_s = 3108.39
 
+.. list-table::
+   :header-rows: 1
+
+   * - Transient
+     - Accepted time points
+     - Rejected time points
+     - Newton iterations
+     - Analysis time (s)
+   * - ``si_mid``
+     - 15117
+     - 3359
+     - 71209
+     - 170
+   * - ``compression``
+     - 86278
+     - 27300
+     - 412329
+     - 790
+   * - ``replica_-16_5``
+     - 42899
+     - 12892
+     - 203477
+     - 407
+   * - ``replica_-5_16``
+     - 42888
+     - 12793
+     - 202995
+     - 362
+   * - ``replica_-18_-8``
+     - 42867
+     - 12798
+     - 203109
+     - 310
+   * - ``si_load``
+     - 42917
+     - 12771
+     - 202664
+     - 373
+   * - ``full_1``
+     - 82921
+     - 29833
+     - 400001
+     - 850
+   * - all
+     - 355887
+     - 111746
+     - 1695784
+     - 3262
 
 .. list-table::
    :header-rows: 1
@@ -389,62 +348,58 @@ This run failed (cancel: no code within +-31 on the known half-axes).  The bench
      - Status
    * - Model against transistors, cancellation depth
      - at most 2
-     -  
+     - 0.79064
      - dB
-     -  
-     -  
-     -  
-     - not measured
+     - tt flo=1000000000.0 si_phase=315.0 temp=27.0 vdd=1.8
+     - 0.79064
+     - 0.79064
+     - met on the schematic
    * - Whole channel on transistors cancels the SI, typical corner
      - at least 24
-     -  
+     - 30.781
      - dB
-     -  
-     -  
-     -  
-     - not measured
+     - tt flo=1000000000.0 si_phase=315.0 temp=27.0 vdd=1.8
+     - 30.781
+     - 30.781
+     - met on the schematic
    * - Whole channel on transistors cancels the SI, every corner
      - at least 24
-     -  
+     - 30.781
      - dB
-     -  
-     -  
-     -  
-     - not measured
-
-The sign-off gave these reasons:
-
-::
-
-   row agreement, not measured: 1 of 1 runs gave no value: at tt flo=1000000000.0 si_phase=225.0 temp=27.0 vdd=1.8, the command of bench cancel exited with 1: cancel: no code within +-31 on the known half-axes; see build/carriers/tt_27C_1GHz_225deg/spec/cancel/tt_flo_1000000000.0_si_phase_225.0_temp_27.0_vdd_1.8/command.log
-   row function_tt, not measured: 1 of 1 runs gave no value: at tt flo=1000000000.0 si_phase=225.0 temp=27.0 vdd=1.8, the command of bench cancel exited with 1: cancel: no code within +-31 on the known half-axes; see build/carriers/tt_27C_1GHz_225deg/spec/cancel/tt_flo_1000000000.0_si_phase_225.0_temp_27.0_vdd_1.8/command.log
-   row function, not measured: 1 of 1 runs gave no value: at tt flo=1000000000.0 si_phase=225.0 temp=27.0 vdd=1.8, the command of bench cancel exited with 1: cancel: no code within +-31 on the known half-axes; see build/carriers/tt_27C_1GHz_225deg/spec/cancel/tt_flo_1000000000.0_si_phase_225.0_temp_27.0_vdd_1.8/command.log
+     - tt flo=1000000000.0 si_phase=315.0 temp=27.0 vdd=1.8
+     - 30.781
+     - 30.781
+     - met on the schematic
 
 tt 27 C 1.8 V, 0.15 GHz, SI at 45 degrees
 -----------------------------------------
 
-Run on commit 4ec847a with the extracted I path (build/carriers/tt_27C_0.15GHz_45deg).  The bench printed:
+Run on commit 07064ec with the extracted I path (build/carriers/tt_27C_0.15GHz_45deg).  The bench printed:
 
 ::
 
-   cancel_db = 39.1289
-   first_cancel_db = 39.1289
-   model_error_db = 2.52888
-   predicted_db = 36.6
-   code_a = -17
-   code_b = 25
-   first_code_a = -17
-   first_code_b = 25
+   cancel_db = 40.8933
+   first_cancel_db = 40.8933
+   model_error_db = 5.57644
+   predicted_db = 35.3169
+   compressed_predicted_db = 33.3212
+   quantization_limit_db = 30.1199
+   compression_db = -0.0206318
+   code_compression_db = -0.019292
+   code_a = -15
+   code_b = 17
+   first_code_a = -15
+   first_code_b = 17
    si_phase_deg = 45
    lo_ghz = 0.15
    replica_dbm = -6
-   cpu_s = 665.77
+   cpu_s = 791.89
 
-The first code measured 39.1289 dB against a prediction of 36.6 dB, a miss of 2.52888 dB.  The bench's log shows:
+The first code measured 40.8933 dB against a prediction of 35.3169 dB, a miss of 5.57644 dB.  The bench's log shows:
 
 ::
 
-   cancel: replica fit misfit 5.42e-04, droop k 0.0196+0.0035j
+   cancel: replica fit misfit 4.10e-04, droop k 0.0011+0.0022j
 
 .. list-table::
    :header-rows: 1
@@ -455,40 +410,40 @@ The first code measured 39.1289 dB against a prediction of 36.6 dB, a miss of 2.
      - Newton iterations
      - Analysis time (s)
    * - ``si_mid``
-     - 11757
-     - 873
-     - 41510
-     - 116
-   * - ``replica_-26_9``
-     - 11757
-     - 839
-     - 41374
-     - 116
-   * - ``replica_-9_26``
-     - 11757
-     - 839
-     - 41389
-     - 77
-   * - ``replica_-18_9``
-     - 11757
-     - 837
-     - 41394
-     - 65
+     - 8229
+     - 725
+     - 29578
+     - 47
+   * - ``compression``
+     - 31806
+     - 5334
+     - 123277
+     - 212
+   * - ``replica_-20_7``
+     - 15576
+     - 2505
+     - 60038
+     - 106
+   * - ``replica_-7_20``
+     - 15550
+     - 2490
+     - 59908
+     - 102
    * - ``si_load``
-     - 11757
-     - 871
-     - 41575
-     - 59
+     - 15623
+     - 2532
+     - 60349
+     - 109
    * - ``full_1``
-     - 26793
-     - 5486
-     - 107026
-     - 228
+     - 26588
+     - 5435
+     - 106037
+     - 209
    * - all
-     - 85578
-     - 9745
-     - 314268
-     - 662
+     - 113372
+     - 19021
+     - 439187
+     - 786
 
 .. list-table::
    :header-rows: 1
@@ -503,48 +458,58 @@ The first code measured 39.1289 dB against a prediction of 36.6 dB, a miss of 2.
      - Status
    * - Model against transistors, cancellation depth
      - at most 2
-     - 2.5289
+     - 5.5764
      - dB
      - tt flo=150000000.0 si_phase=45.0 temp=27.0 vdd=1.8
-     - 2.5289
-     - 2.5289
+     - 5.5764
+     - 5.5764
      - missed on the schematic
    * - Whole channel on transistors cancels the SI, typical corner
      - at least 24
-     - 39.129
+     - 40.893
      - dB
      - tt flo=150000000.0 si_phase=45.0 temp=27.0 vdd=1.8
-     - 39.129
-     - 39.129
+     - 40.893
+     - 40.893
      - met on the schematic
    * - Whole channel on transistors cancels the SI, every corner
      - at least 24
-     - 39.129
+     - 40.893
      - dB
      - tt flo=150000000.0 si_phase=45.0 temp=27.0 vdd=1.8
-     - 39.129
-     - 39.129
+     - 40.893
+     - 40.893
      - met on the schematic
 
 tt 27 C 1.8 V, 0.15 GHz, SI at 135 degrees
 ------------------------------------------
 
-Run on commit 4ec847a with the extracted I path (build/carriers/tt_27C_0.15GHz_135deg).  The bench printed:
+Run on commit 07064ec with the extracted I path (build/carriers/tt_27C_0.15GHz_135deg).  The bench printed:
 
 ::
 
-   cancel_db = 43.8903
-   first_cancel_db = 31.2467
-   model_error_db = 1.47581
-   predicted_db = 32.7225
-   code_a = 25
-   code_b = 23
-   first_code_a = 24
-   first_code_b = 23
+   cancel_db = 33.7307
+   first_cancel_db = 33.7307
+   model_error_db = 5.04501
+   predicted_db = 28.6857
+   compressed_predicted_db = 29.4041
+   quantization_limit_db = 29.5424
+   compression_db = 0.0139001
+   code_compression_db = 0.0127141
+   code_a = 15
+   code_b = 15
+   first_code_a = 15
+   first_code_b = 15
    si_phase_deg = 135
    lo_ghz = 0.15
    replica_dbm = -6
-   cpu_s = 774.38
+   cpu_s = 626.9
+
+The first code measured 33.7307 dB against a prediction of 28.6857 dB, a miss of 5.04501 dB.  The bench's log shows:
+
+::
+
+   cancel: replica fit misfit 1.32e-04, droop k 0.0017+0.0017j
 
 .. list-table::
    :header-rows: 1
@@ -555,45 +520,40 @@ Run on commit 4ec847a with the extracted I path (build/carriers/tt_27C_0.15GHz_1
      - Newton iterations
      - Analysis time (s)
    * - ``si_mid``
-     - 11757
-     - 871
-     - 41502
-     - 99
-   * - ``replica_27_9``
-     - 11757
-     - 839
-     - 41373
-     - 103
-   * - ``replica_9_27``
-     - 11757
-     - 839
-     - 41374
-     - 74
-   * - ``replica_9_19``
-     - 11757
-     - 839
-     - 41414
-     - 69
+     - 8229
+     - 727
+     - 29593
+     - 42
+   * - ``compression``
+     - 31815
+     - 5353
+     - 123361
+     - 172
+   * - ``replica_20_6``
+     - 15561
+     - 2498
+     - 59936
+     - 88
+   * - ``replica_6_20``
+     - 15584
+     - 2493
+     - 60032
+     - 93
    * - ``si_load``
-     - 11757
-     - 849
-     - 41487
-     - 73
+     - 15582
+     - 2550
+     - 60231
+     - 77
    * - ``full_1``
-     - 26747
-     - 5482
-     - 106673
-     - 216
-   * - ``full_2``
-     - 26707
-     - 5483
-     - 106541
-     - 134
+     - 26613
+     - 5444
+     - 106102
+     - 149
    * - all
-     - 112239
-     - 15202
-     - 420364
-     - 769
+     - 113384
+     - 19065
+     - 439255
+     - 620
 
 .. list-table::
    :header-rows: 1
@@ -608,48 +568,58 @@ Run on commit 4ec847a with the extracted I path (build/carriers/tt_27C_0.15GHz_1
      - Status
    * - Model against transistors, cancellation depth
      - at most 2
-     - 1.4758
+     - 5.045
      - dB
      - tt flo=150000000.0 si_phase=135.0 temp=27.0 vdd=1.8
-     - 1.4758
-     - 1.4758
-     - met on the schematic
+     - 5.045
+     - 5.045
+     - missed on the schematic
    * - Whole channel on transistors cancels the SI, typical corner
      - at least 24
-     - 43.89
+     - 33.731
      - dB
      - tt flo=150000000.0 si_phase=135.0 temp=27.0 vdd=1.8
-     - 43.89
-     - 43.89
+     - 33.731
+     - 33.731
      - met on the schematic
    * - Whole channel on transistors cancels the SI, every corner
      - at least 24
-     - 43.89
+     - 33.731
      - dB
      - tt flo=150000000.0 si_phase=135.0 temp=27.0 vdd=1.8
-     - 43.89
-     - 43.89
+     - 33.731
+     - 33.731
      - met on the schematic
 
 tt 27 C 1.8 V, 0.15 GHz, SI at 225 degrees
 ------------------------------------------
 
-Run on commit 6b4211e with the extracted I path (build/carriers/tt_27C_0.15GHz_225deg).  The bench printed:
+Run on commit 07064ec with the extracted I path (build/carriers/tt_27C_0.15GHz_225deg).  The bench printed:
 
 ::
 
-   cancel_db = 35.6511
-   first_cancel_db = 35.6511
-   model_error_db = 1.25827
-   predicted_db = 34.3929
-   code_a = 15
-   code_b = -14
-   first_code_a = 15
-   first_code_b = -14
+   cancel_db = 43.1849
+   first_cancel_db = 43.1849
+   model_error_db = 7.48217
+   predicted_db = 35.7027
+   compressed_predicted_db = 33.5719
+   quantization_limit_db = 28.9653
+   compression_db = -0.0435185
+   code_compression_db = -0.0411266
+   code_a = 13
+   code_b = -15
+   first_code_a = 13
+   first_code_b = -15
    si_phase_deg = 225
    lo_ghz = 0.15
    replica_dbm = -6
-   cpu_s = 494.49
+   cpu_s = 752.57
+
+The first code measured 43.1849 dB against a prediction of 35.7027 dB, a miss of 7.48217 dB.  The bench's log shows:
+
+::
+
+   cancel: replica fit misfit 1.56e-04, droop k 0.0012+0.0011j
 
 .. list-table::
    :header-rows: 1
@@ -660,40 +630,40 @@ Run on commit 6b4211e with the extracted I path (build/carriers/tt_27C_0.15GHz_2
      - Newton iterations
      - Analysis time (s)
    * - ``si_mid``
-     - 11757
-     - 893
-     - 41576
-     - 72
-   * - ``replica_22_-8``
-     - 11757
-     - 837
-     - 41361
-     - 53
-   * - ``replica_8_-22``
-     - 11757
-     - 841
-     - 41382
-     - 45
-   * - ``replica_15_-7``
-     - 11757
-     - 837
-     - 41365
-     - 56
+     - 8229
+     - 727
+     - 29592
+     - 49
+   * - ``compression``
+     - 31814
+     - 5334
+     - 123351
+     - 219
+   * - ``replica_21_-7``
+     - 15567
+     - 2489
+     - 59966
+     - 104
+   * - ``replica_7_-21``
+     - 15599
+     - 2520
+     - 60139
+     - 101
    * - ``si_load``
-     - 11757
-     - 893
-     - 41575
-     - 60
+     - 15552
+     - 2491
+     - 59986
+     - 107
    * - ``full_1``
-     - 26904
-     - 5521
-     - 107523
-     - 202
+     - 26726
+     - 5428
+     - 106680
+     - 166
    * - all
-     - 85689
-     - 9822
-     - 314782
-     - 488
+     - 113487
+     - 18989
+     - 439714
+     - 746
 
 .. list-table::
    :header-rows: 1
@@ -708,54 +678,58 @@ Run on commit 6b4211e with the extracted I path (build/carriers/tt_27C_0.15GHz_2
      - Status
    * - Model against transistors, cancellation depth
      - at most 2
-     - 1.2583
+     - 7.4822
      - dB
      - tt flo=150000000.0 si_phase=225.0 temp=27.0 vdd=1.8
-     - 1.2583
-     - 1.2583
-     - met on the schematic
+     - 7.4822
+     - 7.4822
+     - missed on the schematic
    * - Whole channel on transistors cancels the SI, typical corner
      - at least 24
-     - 35.651
+     - 43.185
      - dB
      - tt flo=150000000.0 si_phase=225.0 temp=27.0 vdd=1.8
-     - 35.651
-     - 35.651
+     - 43.185
+     - 43.185
      - met on the schematic
    * - Whole channel on transistors cancels the SI, every corner
      - at least 24
-     - 35.651
+     - 43.185
      - dB
      - tt flo=150000000.0 si_phase=225.0 temp=27.0 vdd=1.8
-     - 35.651
-     - 35.651
+     - 43.185
+     - 43.185
      - met on the schematic
 
 tt 27 C 1.8 V, 0.15 GHz, SI at 315 degrees
 ------------------------------------------
 
-Run on commit 6b4211e with the extracted I path (build/carriers/tt_27C_0.15GHz_315deg).  The bench printed:
+Run on commit 07064ec with the extracted I path (build/carriers/tt_27C_0.15GHz_315deg).  The bench printed:
 
 ::
 
-   cancel_db = 37.9113
-   first_cancel_db = 24.9002
-   model_error_db = 7.26117
-   predicted_db = 32.1614
+   cancel_db = 31.1789
+   first_cancel_db = 31.1789
+   model_error_db = 2.43679
+   predicted_db = 28.7421
+   compressed_predicted_db = 27.6129
+   quantization_limit_db = 29.619
+   compression_db = -0.0891859
+   code_compression_db = -0.0865374
    code_a = -17
    code_b = -13
-   first_code_a = -19
+   first_code_a = -17
    first_code_b = -13
    si_phase_deg = 315
    lo_ghz = 0.15
    replica_dbm = -6
-   cpu_s = 616.56
+   cpu_s = 682.69
 
-The first code measured 24.9002 dB against a prediction of 32.1614 dB, a miss of 7.26117 dB.  The bench's log shows:
+The first code measured 31.1789 dB against a prediction of 28.7421 dB, a miss of 2.43679 dB.  The bench's log shows:
 
 ::
 
-   cancel: replica fit misfit 5.45e-04, droop k 0.0217+0.0044j
+   cancel: replica fit misfit 3.14e-04, droop k 0.0005+0.0015j
 
 .. list-table::
    :header-rows: 1
@@ -766,40 +740,40 @@ The first code measured 24.9002 dB against a prediction of 32.1614 dB, a miss of
      - Newton iterations
      - Analysis time (s)
    * - ``si_mid``
-     - 11757
-     - 893
-     - 41569
-     - 64
-   * - ``replica_-22_-8``
-     - 11757
-     - 839
-     - 41374
-     - 54
-   * - ``replica_-8_-22``
-     - 11757
-     - 841
-     - 41377
-     - 49
-   * - ``replica_-7_-15``
-     - 11757
-     - 839
-     - 41377
-     - 50
+     - 8229
+     - 727
+     - 29609
+     - 40
+   * - ``compression``
+     - 31827
+     - 5364
+     - 123471
+     - 209
+   * - ``replica_-22_-7``
+     - 15582
+     - 2513
+     - 60197
+     - 93
+   * - ``replica_-7_-22``
+     - 15586
+     - 2506
+     - 60124
+     - 87
+   * - ``si_load``
+     - 15558
+     - 2487
+     - 60011
+     - 83
    * - ``full_1``
-     - 26917
-     - 5453
-     - 107376
-     - 170
-   * - ``full_2``
-     - 26947
-     - 5483
-     - 107612
-     - 223
+     - 26719
+     - 5462
+     - 106685
+     - 163
    * - all
-     - 100892
-     - 14348
-     - 380685
-     - 610
+     - 113501
+     - 19059
+     - 440097
+     - 675
 
 .. list-table::
    :header-rows: 1
@@ -814,31 +788,31 @@ The first code measured 24.9002 dB against a prediction of 32.1614 dB, a miss of
      - Status
    * - Model against transistors, cancellation depth
      - at most 2
-     - 7.2612
+     - 2.4368
      - dB
      - tt flo=150000000.0 si_phase=315.0 temp=27.0 vdd=1.8
-     - 7.2612
-     - 7.2612
+     - 2.4368
+     - 2.4368
      - missed on the schematic
    * - Whole channel on transistors cancels the SI, typical corner
      - at least 24
-     - 37.911
+     - 31.179
      - dB
      - tt flo=150000000.0 si_phase=315.0 temp=27.0 vdd=1.8
-     - 37.911
-     - 37.911
+     - 31.179
+     - 31.179
      - met on the schematic
    * - Whole channel on transistors cancels the SI, every corner
      - at least 24
-     - 37.911
+     - 31.179
      - dB
      - tt flo=150000000.0 si_phase=315.0 temp=27.0 vdd=1.8
-     - 37.911
-     - 37.911
+     - 31.179
+     - 31.179
      - met on the schematic
 
 Runs without figures
 --------------------
 
-* tt 27 C 1.8 V, 1 GHz, SI at 225 degrees: failed (cancel: no code within +-31 on the known half-axes)
-* tt 27 C 1.8 V, 1 GHz, SI at 315 degrees: did not finish (no run folder)
+* tt 27 C 1.8 V, 1 GHz, SI at 45 degrees: did not finish (no run folder)
+* tt 27 C 1.8 V, 1 GHz, SI at 225 degrees: did not finish (no run folder)

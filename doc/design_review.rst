@@ -44,10 +44,13 @@ plan for the model and the CPU budget.
      - high
      - The code choice carries the droop; first-pass replica runs use
        codes of equal abs(a) + abs(b); the full-level second pass measures
-       what is left.  A dump node was rejected for its noise.
-     - A make target of the model (replica alone at (16, 16), (22, 22)
-       and (31, 0), each weight within 1% of the model).  It comes with
-       the model and is on the pending list.
+       what is left.  A dump node was first rejected for its noise; with
+       hold capacitors it is in the circuit since commit 07064ec (R17,
+       R23).
+     - ``make r2`` (doc/r2_weights.rst, commit 07064ec, extracted I
+       path): four codes in each quadrant at 0.15, 0.5 and 1 GHz fit the
+       half-axis model within 0.058 to 0.234%, with abs(k) at most
+       0.0023, against 0.5%.
    * - R3
      - Shared-LO phase noise taken as cancelled only as deep as the
        carrier, which would put the floor at -79.9 dBm.
@@ -278,9 +281,11 @@ plan for the model and the CPU budget.
        run then took about 2,500 CPU s, so it went out again.  Commit
        07064ec shortened the two runs that only guess or print and brought
        it back (about 210,000 points a run, as the VM without the dump).
-     - ``make carriers`` (doc/carriers.rst): the VM without the dump
-       failed at 1 GHz at every SI phase run; the held VM's runs are
-       listed there.  On the pending list.
+     - ``make carriers`` (doc/carriers.rst, commit 07064ec): 29.0 and
+       30.8 dB at 1 GHz with the SI at 135 and 315 degrees (first codes
+       1.81 and 0.79 dB off), 31.2 to 43.2 dB at 0.15 GHz, where every
+       first code was 2.44 to 7.48 dB deeper than predicted.  ``make r2``
+       (R2).  The 0.15 GHz misses are on the pending list.
    * - R18
      - At ss, 1.71 V, 85 C and 0.5 GHz the model asked for (-29, 25)
        with the SI at 45 degrees and the run ended at 11.6 dB, because
@@ -292,18 +297,21 @@ plan for the model and the CPU budget.
        worst-phase magnitude was about 20 at tt, ss 85 C and ff -40 C; the
        held VM in the circuit since commit 07064ec (about 25 pF) picked
        magnitudes 20.2 to 20.6 in the sign-off runs at 0.5 GHz.
-     - ``make corners-cancel`` (doc/corners_cancel.rst), written and not
-       run yet; on the pending list.
+     - ``make corners-cancel`` (doc/corners_cancel.rst, commit 07064ec):
+       32.7 to 35.2 dB, code magnitudes 19.7 to 22.7; the first code at
+       ss 85 C with the SI at 45 degrees missed its prediction by 4.19
+       dB, which is on the pending list.
    * - R19
      - With every DAC at 31 the NF read 16.1 to 16.7 dB on the extracted
        I path.
      - medium
      - The NF at the largest code that any record picks is held to 15 dB.
-     - ``make nf-codes`` (doc/nf_codes.rst, commit 07064ec): 12.28 to
-       13.99 dB at mid code, (19, 19), (27, 0) and (-10, 18), the largest
-       code of the sign-off runs, at every corner at -40 and 85 C.  The
-       codes of ``make corners-cancel`` are still to be run; on the
-       pending list.
+     - ``make nf-codes`` (doc/nf_codes.rst, commit 07064ec): 11.43 to
+       13.99 dB at mid code, (19, 19), (27, 0), (-10, 18), the largest
+       code of the sign-off runs, and (-12, 17) and (-15, 17), the
+       largest of the corners-cancel and carriers records, at every
+       corner at -40 and 85 C.  The eight-phase
+       record is not repeated on the held VM; on the pending list.
    * - R20
      - The model's first code missed its prediction by 2.4 to 25 dB in
        seven of the nine runs of a sign-off, and the row passed on the

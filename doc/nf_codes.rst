@@ -77,3 +77,33 @@ run simulates the extracted I path, on commit 07064ec.
      - 12.56
      - 12.84
      - met
+   * - (-12, 17)
+     - tt
+     - 12.49
+     - 12.63
+     - met
+   * - (-12, 17)
+     - ss
+     - 12.56
+     - 12.63
+     - met
+   * - (-12, 17)
+     - ff
+     - 12.73
+     - 13.01
+     - met
+   * - (-15, 17)
+     - tt
+     - 12.85
+     - 12.99
+     - met
+   * - (-15, 17)
+     - ss
+     - 12.91
+     - 12.98
+     - met
+   * - (-15, 17)
+     - ff
+     - 13.11
+     - 13.38
+     - met

@@ -36,147 +36,147 @@ With the dump
    * - 0.15
      - 1
      - -6.0
-     - 0.184
+     - 0.185
      - 0.0023
-     - 78.92
+     - 79.22
      -  
-     - 70.60
+     - 70.69
      -  
-     - 75.2, 68.8, 75.6, 72.4
+     - 75.4, 68.9, 75.8, 72.6
      - met
-     - bf3d7a6
+     - 07064ec
    * - 0.5
      - 1
      - -6.0
-     - 0.612
-     - 0.0008
-     - 77.47
+     - 0.101
+     - 0.0013
+     - 78.60
      -  
-     - 77.69
+     - 77.64
      -  
-     - 76.1, 76.3, 77.1, 75.5
-     - missed
-     - 1c51dee
+     - 77.4, 76.6, 77.7, 76.6
+     - met
+     - 07064ec
    * - 1
      - 1
-     - missing
-     - missing
-     - missing
+     - -6.0
+     - 0.077
+     - 0.0012
+     - 76.78
      -  
+     - 76.52
      -  
-     -  
-     -  
-     - missing, missing, missing, missing
-     - not measured
-     - not run
+     - 75.8, 75.6, 76.1, 75.2
+     - met
+     - 07064ec
    * - 0.15
      - 2
-     - missing
-     - missing
-     - missing
+     - -6.0
+     - 0.234
+     - 0.0021
      -  
+     - 69.38
+     - 68.76
      -  
-     -  
-     -  
-     - missing, missing, missing, missing
-     - not measured
-     - not run
+     - 68.1, 67.7, 68.3, 67.4
+     - met
+     - 07064ec
    * - 0.5
      - 2
-     - missing
-     - missing
-     - missing
+     - -6.0
+     - 0.058
+     - 0.0012
      -  
+     - 77.26
+     - 77.38
      -  
-     -  
-     -  
-     - missing, missing, missing, missing
-     - not measured
-     - not run
+     - 76.2, 76.3, 76.6, 75.6
+     - met
+     - 07064ec
    * - 1
      - 2
-     - missing
-     - missing
-     - missing
+     - -6.0
+     - 0.058
+     - 0.0012
      -  
+     - 76.55
+     - 76.59
      -  
-     -  
-     -  
-     - missing, missing, missing, missing
-     - not measured
-     - not run
+     - 75.6, 75.7, 75.9, 75.1
+     - met
+     - 07064ec
    * - 0.15
      - 3
-     - missing
-     - missing
-     - missing
+     - -6.0
+     - 0.219
+     - 0.0014
      -  
+     - 69.11
      -  
-     -  
-     -  
-     - missing, missing, missing, missing
-     - not measured
-     - not run
+     - 75.35
+     - 69.0, 74.0, 69.6, 69.6
+     - met
+     - 07064ec
    * - 0.5
      - 3
-     - missing
-     - missing
-     - missing
+     - -6.0
+     - 0.075
+     - 0.0012
      -  
+     - 77.11
      -  
-     -  
-     -  
-     - missing, missing, missing, missing
-     - not measured
-     - not run
+     - 77.83
+     - 76.3, 76.8, 76.6, 75.8
+     - met
+     - 07064ec
    * - 1
      - 3
-     - missing
-     - missing
-     - missing
+     - -6.0
+     - 0.101
+     - 0.0012
      -  
+     - 76.60
      -  
-     -  
-     -  
-     - missing, missing, missing, missing
-     - not measured
-     - not run
+     - 76.81
+     - 75.6, 75.8, 76.1, 75.1
+     - met
+     - 07064ec
    * - 0.15
      - 4
-     - missing
-     - missing
-     - missing
+     - -6.0
+     - 0.145
+     - 0.0018
+     - 78.82
      -  
      -  
-     -  
-     -  
-     - missing, missing, missing, missing
-     - not measured
-     - not run
+     - 77.35
+     - 76.8, 75.7, 77.8, 75.5
+     - met
+     - 07064ec
    * - 0.5
      - 4
-     - missing
-     - missing
-     - missing
+     - -6.0
+     - 0.112
+     - 0.0013
+     - 78.67
      -  
      -  
-     -  
-     -  
-     - missing, missing, missing, missing
-     - not measured
-     - not run
+     - 78.27
+     - 77.5, 77.2, 78.0, 76.8
+     - met
+     - 07064ec
    * - 1
      - 4
-     - missing
-     - missing
-     - missing
+     - -6.0
+     - 0.081
+     - 0.0012
+     - 76.67
      -  
      -  
-     -  
-     -  
-     - missing, missing, missing, missing
-     - not measured
-     - not run
+     - 76.60
+     - 75.8, 75.7, 76.1, 75.3
+     - met
+     - 07064ec
 
 Before the dump
 ---------------
@@ -201,37 +201,37 @@ The VM cells of commit f3d1d1e, with the same replica bench and quadrant
      - Commit
    * - 0.15
      - 1
-     - missing
-     - missing
-     - missing
+     - -6.0
+     - 0.537
+     - 0.0262
+     - 109.84
      -  
+     - 96.44
      -  
-     -  
-     -  
-     - missing, missing, missing, missing
-     - not measured
-     - not run
+     - 65.4, 58.9, 74.8, 52.2
+     - missed
+     - 07064ec
    * - 0.5
      - 1
-     - missing
-     - missing
-     - missing
+     - -6.0
+     - 1.132
+     - 0.0482
+     - 162.88
      -  
+     - 153.78
      -  
-     -  
-     -  
-     - missing, missing, missing, missing
-     - not measured
-     - not run
+     - 75.8, 73.2, 94.6, 58.2
+     - missed
+     - 07064ec
    * - 1
      - 1
      - -6.0
-     - 2.372
-     - 0.0706
-     - 211.39
+     - 1.107
+     - 0.0878
+     - 254.06
      -  
-     - 204.36
+     - 247.07
      -  
-     - 80.0, 78.1, 103.3, 59.2
+     - 82.7, 81.7, 109.8, 60.0
      - missed
-     - f3d1d1e
+     - 07064ec

@@ -9,7 +9,8 @@ both diagonals and in every quadrant.  The model's first code must agree
 with its prediction within 2 dB at every phase, and a miss is listed
 with what the bench's log shows of its cause.  These runs are of the
 vector modulator with its off slices left open, before the tap dump that
-the canceller's requirements over carrier and corners call for.
+the canceller's requirements over carrier and corners call for; they
+have not been repeated on the held vector modulator.
 Every run uses the extracted I path with the vector modulator and the bias
 from their schematics, which the sign-off's status column calls "on the
 schematic", and no mismatch sample.  Each section names the commit that

@@ -240,11 +240,44 @@ of about 14 kohm; the tt run was repeated on the VM as built.
      - 36.87
      - 0.25
      - 2250
+   * - tt
+     - 07064ec
+     - 0
+     - (-20, 4)
+     - (-20, 4)
+     - 36.88
+     - 36.85
+     - 36.85
+     - 0.04
+     - 1754
+   * - ss
+     - 07064ec
+     - 45
+     - (-10, 18)
+     - (-10, 18)
+     - 40.18
+     - 32.59
+     - 32.59
+     - 7.58
+     - 1809
+   * - ff
+     - 07064ec
+     - 90
+     - (3, 20)
+     - (3, 20)
+     - 36.30
+     - 37.05
+     - 37.05
+     - 0.76
+     - 1792
 
-Every run met cancel_db of 24 dB, and the stretch of 27 dB.  model_error_db
-at tt missed 2 dB at commit 1a5ce84 and met it on the VM as built (see the
-design failure note on the model's agreement with the held VM).  The ss and
-ff runs were not repeated on the VM as built.  On the extracted I path at tt 27 C, the gain bench read 28.76 dB and 33.9 mW and
+Every run met cancel_db of 24 dB, and the stretch of 27 dB.  The bench of
+commit 07064ec, the one in the circuit, takes the model's SI and replica
+responses at reltol 2e-4 and judges the linear prediction (design failure
+note: the model misses the full-level depth at tt with the held VM); its
+model_error_db meets 2 dB at tt and ff and reads 7.58 dB at ss
+(-40 C, 1.71 V), where the agreement row is not judged.  The earlier
+rows' predictions came from SI runs at reltol 1e-3.  On the extracted I path at tt 27 C, the gain bench read 28.76 dB and 33.9 mW and
 the stability bench 65.3 degrees and 49.7 degrees of CMFB margin, both at
 commit 1a5ce84 (50 pF hold, 100 pF dump) and not repeated on the VM as
 built.  The startup bench read 1.62 to 1.84 us at tt,

@@ -565,6 +565,25 @@ def test_two_level_run_measures_the_compression(gain):
     assert stop - bench.settings.step_window >= delay + bench.settings.step_settle
 
 
+@pytest.mark.parametrize("lo_hz", [0.15e9, 0.5e9, 1e9])
+def test_short_windows_hold_whole_lo_periods(lo_hz):
+    settings = cancel_bench.SETTINGS
+    for window in (settings.guess_window, settings.step_window, settings.low_window):
+        assert window * lo_hz == pytest.approx(round(window * lo_hz), abs=1e-6)
+    assert settings.window(False, guess=True) == settings.guess_window
+    assert settings.window(True) == settings.full_window
+
+
+def test_guess_run_is_shorter_than_a_model_run():
+    bench = SyntheticBench(1.0)
+    bench.run("si_mid", (16, 16), replica_dbm=-26.0, guess=True)
+    bench.run("replica_12_4", (12, 4), replica_dbm=-26.0)
+    (_, _, guess_stop, guess_tol, _, _), (_, _, stop, _, _, _) = bench.runs
+    assert guess_stop == pytest.approx(bench.settings.settle + bench.settings.guess_window)
+    assert stop == pytest.approx(bench.settings.settle + bench.settings.low_window)
+    assert guess_tol == bench.settings.low_reltol
+
+
 # model bench
 
 def write_block(folder, r_switch=9.0, r_feedback=2000.0, r_virtual=2.0, node=40e-12,
