@@ -65,7 +65,7 @@ class Settings:
     # The compression run's full level, which the prediction does not carry,
     # settles as long as any run but is fitted over the low-level window,
     # with no harmonic term: over a quarter of the tone's period the third
-    # harmonic's term took up the settling and read a 4.5% phase (cancel
+    # harmonic's term took up the settling and read up to a 6% phase (cancel
     # accuracy note, fourth study).
     step_settle: float = 100e-9
     step_window: float = 100e-9

@@ -374,8 +374,8 @@ To cut a held-VM cancel run, commit f77b7d6 fitted the compression run's
 full level over 100 ns after a 50 ns settle, with the third-harmonic term
 of the full-level runs.  Its runs (``signoff sim signoff/delmix.toml cancel``
 at tt with two samples, ss and ff, extracted I path, stopped after their
-first full-level runs) read the VM's full-level gain with a phase of 1 to
-4.5%, where the 200 ns fit of commit 227b8a5 had read 0.1 to 0.6% in all.
+first full-level runs) read the VM's full-level gain with a phase of 1.4
+to 6.4%, where the 200 ns fit of commit 227b8a5 had read 0.1 to 0.6% in all.
 Each run's compression record was fitted again over other windows of the
 same full level (the lower level as in the bench, ``delmix.cancel_bench``
 phasors; gain at full level, magnitude in dB):

@@ -189,7 +189,7 @@ Later attempts
 Shorter runs
   Commit f77b7d6 shortened si_mid to a 40 ns window and the compression
   run's full level to a 50 ns settle and a 100 ns fit with the third
-  harmonic's term.  That fit read a full-level phase of 1 to 4.5% that
+  harmonic's term.  That fit read a full-level phase of 1.4 to 6.4% that
   was settling, not compression (cancel accuracy note, fourth study), and
   since that bench still chose its code on the compressed model, its
   first codes fell 4.9 to 13.2 dB short of their compressed predictions and
