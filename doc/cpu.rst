@@ -820,8 +820,80 @@ compression run 57,634 (481 s), the two replica runs 28,734 and 28,745
 needed a second full-level run, which costs about 54,000 points more.
 That is about 8% fewer points than the bench of 227b8a5 and within the
 range of the VM without the dump in the CI of fc7649b (171,585 to 229,727),
-so the nine sign-off runs should take about as long as there; still more
-than twice the 90,000 points of the budget.
+still more than twice the 90,000 points of the budget.  A point costs more,
+though: in the CI of 3d1ba4a below a cancel point took 9.9 ms of analysis
+time against 6.9 ms in the CI of fc7649b, at the same 4.5 Newton
+iterations a point, since the held VM's netlist is larger (a dump switch on
+every slice, the hold capacitors and the dump filter), and that CI took
+longer.
+
+The CI run of commit 3d1ba4a
+----------------------------
+
+A fresh clone of commit 3d1ba4a, the held VM with the bench of 07064ec,
+ran ``bash .ci/run`` with an empty HOME and CI=true on this machine of
+eight cores, with nothing else beside it.  Its delmix.toml spec check met
+every row in 3,770 s of wall time (agreement 1.26 dB at tt), its four
+planted faults were caught in 1,700 s (vcm_divider_tap put the tt
+model_error_db at 6.04 dB), and both delmix.toml and rx_path.toml ended in
+SIGNOFF PASS.  .ci/run exited 0 after 1 hour 33 minutes 28 seconds of wall
+time and 23,424 CPU s (390 CPU-minutes) of user time, against 1 hour 21
+minutes 45 seconds and 17,352 CPU s for fc7649b.  ``python3 -m
+delmix.cpu`` on a copy of the run's spec folder gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Accepted time points
+     - Rejected time points
+     - Newton iterations
+     - Analysis time (s)
+   * - cancel (9 runs, 55 transients)
+     - 9
+     - 1,951,577
+     - 614,157
+     - 9,004,990
+     - 19,382
+   * - gain
+     - 7
+     - 124,301
+     - 13,232
+     - 517,894
+     - 1,167
+   * - startup
+     - 6
+     - 18,257
+     - 41
+     - 38,609
+     - 67
+   * - stability
+     - 6
+     - 0
+     - 0
+     - 48,504
+     - 91
+   * - model
+     - 6
+     - 0
+     - 0
+     - 0
+     - 6
+   * - nf
+     - 6
+     - 0
+     - 0
+     - 0
+     - 1
+
+A cancel run took 206,369 to 260,403 accepted time points (the second is
+ff sample 1, the only run whose correction moved the code and which
+therefore ran full_2) and 1,619 to 2,520 s of analysis time.  The two
+rounds of cancel runs (the ninth starts when one of the first eight ends)
+and the planted fault's cancel run lie in series, about 75 of the 93
+minutes.  On two cores of this machine the 23,424 CPU s need at least 195
+minutes, past CI's 120.
 
 The CI run of commit fc7649b
 ----------------------------

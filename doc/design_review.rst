@@ -329,8 +329,10 @@ plan for the model and the CPU budget.
        held VM's predictions came within 0.7 dB at tt and on both tt
        samples and ff, but 7.2 dB off at ss (commit 227b8a5).  The bench
        in the circuit (commit 07064ec) read 0.04 dB at tt, 0.29 and 0.48
-       dB on the tt samples, 0.76 dB at ff and 7.58 dB at ss.  The ss miss
-       and the eight-phase record are on the pending list.
+       dB on the tt samples, 0.76 dB at ff and 7.58 dB at ss; the
+       sign-off run of a fresh clone of 3d1ba4a read 1.26 dB at tt, 0.05
+       to 1.39 dB on the six samples, 0.79 dB at ff and 7.97 dB at ss.
+       The ss miss and the eight-phase record are on the pending list.
    * - R21
      - CPU seconds of one commit's CI differed 6.5 times between two
        machines.
@@ -391,5 +393,7 @@ plan for the model and the CPU budget.
      - The CPU record: 117,803 to 203,674 points a run at 0.5 GHz, and
        225,594 to 233,348 with the held VM's first pass at reltol 2e-4
        (commit 227b8a5), 206,296 to 214,065 with the bench of 07064ec.
+       The CI of 3d1ba4a (held VM) took 93 minutes and 23,424 CPU s here,
+       at least 195 minutes on two cores.
        The CI of fc7649b took 17,352 CPU s, at least 145 minutes on two
        cores of this machine.  On the pending list.

@@ -265,3 +265,12 @@ Fix
   that the model does not carry is the likely cause; it is listed with
   the model's compression on the pending list.  The records of the VM
   without the dump stay in the history of commit 662c2f7.
+
+  In the sign-off run of a fresh clone of commit 3d1ba4a (the same bench,
+  on its own build and extraction of the layout) model_error_db read 1.26
+  dB at tt, 0.05 and 1.39 dB on the tt samples, 0.31 to 1.39 dB on the ss
+  and ff samples, 0.79 dB at ff and 7.97 dB at ss.  The tt run measured
+  the same code and depth (36.87 against 36.85 dB) but predicted 35.61
+  against 36.88 dB, so a rebuild of the extraction moves a prediction by
+  about 1.2 dB at 37 dB (cancel accuracy note, third study), and the tt
+  row is met with 0.74 dB to spare.
