@@ -351,9 +351,9 @@ plan for the model and the CPU budget.
        0.59% at -40 C and 0.53% at 85 C between -6 and -16 dBm at
        0.15 GHz, against 0.25% (design failure note on the VM's
        compression at the low carrier).
-     - ``make r22`` (doc/r22_levels.rst, commit 1c51dee, whose VM cells
-       are those in the circuit since commit 07064ec).  On the pending
-       list.
+     - ``make r22`` (doc/r22_levels.rst, commit a37c686): 0.25 to 0.85%
+       over the three bands at -40 and 85 C, every node within 146 mV
+       peak.  On the pending list.
    * - R23
      - A dumped VM node raises the DAC admittance at each virtual ground
        and the NF by about 0.8 dB.

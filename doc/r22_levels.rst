@@ -10,7 +10,7 @@ each VM node may swing at most 200 mV peak about the dump node at the
 band's level (swing bench, 100 ns with the replica 10 MHz off the LO, at the
 same code).  The bands start
 at 0.15 GHz, 0.3 GHz, 0.7 GHz.  Every run simulates
-the extracted I path with no mismatch sample, on commit 1c51dee, bf3d7a6.
+the extracted I path with no mismatch sample, on commit a37c686.
 
 .. list-table::
    :header-rows: 1
@@ -27,54 +27,54 @@ the extracted I path with no mismatch sample, on commit 1c51dee, bf3d7a6.
    * - 0.15
      - -40
      - -6.0
-     - 83.159
-     - 83.649
-     - -0.586
+     - 83.131
+     - 83.656
+     - -0.628
      - 146
      - -3.62
      - missed
    * - 0.15
      - 85
      - -6.0
-     - 82.310
+     - 82.322
      - 82.745
-     - -0.526
+     - -0.511
      - 144
      - -4.49
      - missed
    * - 0.5
      - -40
-     - missing
-     - missing
-     - missing
-     - missing
-     - missing
-     - missing
-     - not measured
+     - -6.0
+     - 82.630
+     - 83.340
+     - -0.852
+     - 104
+     - -3.85
+     - missed
    * - 0.5
      - 85
-     - missing
-     - missing
-     - missing
-     - missing
-     - missing
-     - missing
-     - not measured
+     - -6.0
+     - 81.455
+     - 82.031
+     - -0.703
+     - 103
+     - -5.23
+     - missed
    * - 1
      - -40
-     - missing
-     - missing
-     - missing
-     - missing
-     - missing
-     - missing
-     - not measured
+     - -6.0
+     - 80.820
+     - 81.139
+     - -0.393
+     - 91
+     - -4.89
+     - missed
    * - 1
      - 85
-     - missing
-     - missing
-     - missing
-     - missing
-     - missing
-     - missing
-     - not measured
+     - -6.0
+     - 78.863
+     - 79.061
+     - -0.250
+     - 90
+     - -5.72
+     - missed
