@@ -97,7 +97,8 @@ r2: layout
 r22: layout
 	$(PYTHON) tools/vm_records.py r22 3
 
-# NF at canceller codes over corners, doc/nf_codes.rst; the largest code that a cancel run picked
+# NF at canceller codes over corners, doc/nf_codes.rst; the largest codes that the sign-off,
+# corners-cancel and carriers runs picked
 NF_CODES ?= -10,18 -12,17 -15,17
 nf-codes: layout
 	$(PYTHON) tools/vm_records.py nf 3 $(NF_CODES)

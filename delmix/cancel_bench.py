@@ -60,16 +60,8 @@ class Settings:
     full_harmonics: tuple = (3,)
     # The SI run at mid code only points to the quadrant, so a window of
     # whole LO periods at 0.15, 0.5 and 1 GHz, a tenth of the tone's period,
-    # will do; it saves a third of that run.
+    # will do; it took 86 to 121 CPU s against about 200 s over 100 ns.
     guess_window: float = 40e-9
-    # The compression run's full level, which the prediction does not carry,
-    # settles as long as any run but is fitted over the low-level window,
-    # with no harmonic term: over a quarter of the tone's period the third
-    # harmonic's term took up the settling and read up to a 6% phase (cancel
-    # accuracy note, fourth study).
-    step_settle: float = 100e-9
-    step_window: float = 100e-9
-    step_harmonics: tuple = ()
 
     def window(self, full, guess=False):
         if guess:
@@ -80,11 +72,15 @@ class Settings:
         """Step time and full-level window of a two-level run.
 
         The step falls on a whole period of the tone, so the added source
-        starts at zero, and the window on whole LO periods after it.
+        starts at zero.  The full level, which the prediction does not carry,
+        settles and is fitted as a low-level run, on whole LO periods: a
+        shorter settle, or the third harmonic's term over a quarter of the
+        tone's period, read settling as a phase of up to 6% (cancel accuracy
+        note, fourth study).
         """
         step = math.ceil((self.settle + self.low_window) * frequency) / frequency
-        start = math.ceil((step + self.step_settle) / period) * period
-        return step, start, start + self.step_window
+        start = math.ceil((step + self.settle) / period) * period
+        return step, start, start + self.low_window
 
     def harmonics(self, full):
         return self.full_harmonics if full else ()
@@ -209,7 +205,7 @@ class Bench:
         table = self.simulate(name, code, stop, settings.block_reltol, replica_dbm=low_dbm,
                               step=(added, step))
         low = phasors(table, settings.settle, settings.settle + settings.low_window)
-        full = phasors(table, start, stop, settings.step_harmonics)
+        full = phasors(table, start, stop)
         return low * 10 ** (below_db / 20), full
 
     def simulate(self, name, code, stop, tolerance, si_dbm=None, replica_dbm=None,

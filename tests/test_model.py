@@ -562,13 +562,13 @@ def test_two_level_run_measures_the_compression(gain):
     frequency = bench.lo_hz + cancel_bench.OFFSET_HZ
     assert delay * frequency == pytest.approx(round(delay * frequency), abs=1e-9)
     assert delay > bench.settings.settle + bench.settings.low_window
-    assert stop - bench.settings.step_window >= delay + bench.settings.step_settle
+    assert stop - bench.settings.low_window >= delay + bench.settings.settle
 
 
 @pytest.mark.parametrize("lo_hz", [0.15e9, 0.5e9, 1e9])
 def test_short_windows_hold_whole_lo_periods(lo_hz):
     settings = cancel_bench.SETTINGS
-    for window in (settings.guess_window, settings.step_window, settings.low_window):
+    for window in (settings.guess_window, settings.low_window):
         assert window * lo_hz == pytest.approx(round(window * lo_hz), abs=1e-6)
     assert settings.window(False, guess=True) == settings.guess_window
     assert settings.window(True) == settings.full_window
