@@ -9,7 +9,8 @@ S4 from a second review of the plan and the specification, R11 to R16
 from a review of the landed channel with a few runs of its cancel decks,
 and R17 to R26 from runs of the canceller off its sign-off conditions
 (other carriers, slow hot, every DAC at 31) and a reading of the revised
-plan for the model and the CPU budget.
+plan for the model and the CPU budget, and R27 from a reading of the
+noise figure's definition.
 
 .. list-table::
    :header-rows: 1
@@ -397,3 +398,9 @@ plan for the model and the CPU budget.
        at least 195 minutes on two cores.
        The CI of fc7649b took 17,352 CPU s, at least 145 minutes on two
        cores of this machine.  On the pending list.
+   * - R27
+     - Read as a spot figure, the band NF misleads: the spot NF exceeds
+       15 dB below about 400 kHz at ff 85 C, mid code.
+     - low
+     - The README names the band figure.
+     - nf deck with spectra, commit 1bd10e0.

@@ -52,7 +52,7 @@ The figures below come from the sign-off run of a fresh clone of commit 3d1ba4a 
 |---|---|---|---|---|
 | Conversion gain, 1 GHz LO, I path, extracted | at least 22 dB | 27.7 dB | ff 85 C | met; 27.7 to 29.5 dB over every corner and temperature |
 | Power at 1 GHz LO, drivers included | at most 40 mW | 33.9 mW | tt 27 C | met |
-| DSB NF, 100 kHz to 5 MHz, mid code | at most 15 dB | 13.4 dB | ff 85 C | met; the 12 dB stretch is missed at every corner |
+| DSB band NF (total output noise from 100 kHz to 5 MHz against the source's share), mid code | at most 15 dB | 13.4 dB | ff 85 C | met; the 12 dB stretch is missed at every corner |
 | TIA differential loop phase margin, extracted | at least 55 deg | 60.7 deg | ff -40 C | met |
 | CMFB loop phase margin, extracted | at least 45 deg | 46.6 deg | ff -40 C | met |
 | Bias start-up | at most 2 us | 1.97 us | ss 85 C | met |
@@ -118,7 +118,7 @@ Every bench feeds rf and rep from 50 ohm sources through 1 nF board capacitors, 
 
 The cancel bench chooses the code as the channel is meant to be calibrated. Low-level block runs feed the channel model in delmix/model.py, which holds one response per half-axis of the code and a droop fitted to those runs, picks a code and predicts its depth: the SI alone at mid code over a short window, which only points to the quadrant; the replica alone at a small code of that quadrant, stepped from 6 dB below its level to its level, whose lower level is one point of the fit and whose two levels give the VM's compression, which the bench prints beside the quantization limit of its code; the replica alone at two codes of the quadrant; and the SI alone again at the code that the fitted replica wants, the only SI response that the model takes. The runs that the model takes its responses from run at reltol 2e-4, because at 1e-3 the SI runs were about 1% off, enough to move a 37 dB prediction by several dB (Cancel bench accuracy, third study); the prediction is linear, and the compression is printed, not carried (design failure note: the model misses the full-level depth at tt with the held VM). A full-level run at that code measures the residual, fitted with a term for its third harmonic, the model corrects the code once, and a final full-level run measures cancel_db. first_cancel_db is the depth at the first code, and model_error_db the difference between the prediction and first_cancel_db. The nine sign-off runs take fixed SI phases that cover every code quadrant, both diagonals and a near-worst rounding, and all runs of one sample share one netlist and seed. The cancel accuracy record (doc/cancel_accuracy.rst) gives the runs, the settings study and the half-axis responses.
 
-The noise figure is a .noise estimate on a linear equivalent of the mixer after Soer et al., "Unified Frequency-Domain Analysis of Switched-Series-RC Passive Mixers and Samplers". ngspice has no periodic noise analysis, so each switch appears as an on-state transistor and each virtual ground as the windowed conductance of its source, with the harmonic folding computed for the on-time and C_BB at 0.15 and 1 GHz.
+The noise figure is a band noise figure, the total output noise from 100 kHz to 5 MHz against the source's share of it, and comes from a .noise estimate on a linear equivalent of the mixer after Soer et al., "Unified Frequency-Domain Analysis of Switched-Series-RC Passive Mixers and Samplers". ngspice has no periodic noise analysis, so each switch appears as an on-state transistor and each virtual ground as the windowed conductance of its source, with the harmonic folding computed for the on-time and C_BB at 0.15 and 1 GHz. The spot noise figure rises toward 100 kHz from the OTA's flicker noise, and at ff, 1.89 V, 85 C at mid code it is above 15 dB below about 400 kHz with a 0.15 GHz LO and below about 190 kHz with a 1 GHz LO (19.6 and 17.5 dB at 100 kHz in a .noise estimate on the extracted I path, from the nf deck of commit 1bd10e0 run with its spectra written out).
 
 ## Layout
 
