@@ -827,6 +827,76 @@ iterations a point, since the held VM's netlist is larger (a dump switch on
 every slice, the hold capacitors and the dump filter), and that CI took
 longer.
 
+The CI run of commit 7c701c2
+----------------------------
+
+A fresh clone of commit 7c701c2, whose circuit, benches and tools are
+those of a893468, ran ``bash .ci/run`` with an empty HOME and CI=true on
+a machine of eight cores with nothing else beside it.  ``make reference``
+there took 8.4 s, 0.210 ms an accepted point, against 0.373 ms on the
+machine of the records above.  The delmix.toml spec check met every row in
+2,009 s of wall time (agreement 0.74 dB at tt), its four planted faults
+were caught in 1,252 s (vcm_divider_tap put the tt model_error_db at
+6.24 dB), and both delmix.toml and rx_path.toml ended in SIGNOFF PASS.
+.ci/run exited 0 after 56 minutes 1 second of wall time and 11,984 CPU s
+(200 CPU-minutes) of user time.  ``python3 -m delmix.cpu`` on a copy of
+the run's spec folder gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Accepted time points
+     - Rejected time points
+     - Newton iterations
+     - Analysis time (s)
+   * - cancel (9 runs, 55 transients)
+     - 9
+     - 1,951,459
+     - 614,466
+     - 9,005,495
+     - 9,381
+   * - gain
+     - 7
+     - 124,301
+     - 13,232
+     - 517,894
+     - 535
+   * - startup
+     - 6
+     - 18,257
+     - 41
+     - 38,609
+     - 36
+   * - stability
+     - 6
+     - 0
+     - 0
+     - 48,504
+     - 45
+   * - model
+     - 6
+     - 0
+     - 0
+     - 0
+     - 4
+   * - nf
+     - 6
+     - 0
+     - 0
+     - 0
+     - 0
+
+The counts are within 0.01% of those of 3d1ba4a, and the analysis time is
+about half, near the ratio of the two reference runs (1.8). A cancel run
+took 206,282 to 260,265 accepted time points and 983 to 1,230 CPU s by its
+own cpu_s. On two cores of that machine the 11,984 CPU s need at least 100
+minutes, and on the machine of 3d1ba4a at least 195, so the budget of
+about 90,000 points a cancel run stays unmet. The agreement row read 0.74
+dB at tt against 1.26 dB in the CI of 3d1ba4a at nearly the same counts;
+the cause of that spread was not examined.
+
 The CI run of commit 3d1ba4a
 ----------------------------
 
