@@ -60,6 +60,28 @@ def transistor(line):
     return fields[0], drain, gate, source, body, fields[5], settings
 
 
+def capacitor(line):
+    """Both nets, the value and any comment of one extracted capacitance."""
+    text, sep, comment = line.partition("$")
+    fields = text.split()
+    if len(fields) != 4:
+        raise NetlistError(f"unreadable capacitor line {line!r}")
+    return tuple(sorted(fields[1:3])), number(fields[3]), f" $ {comment.strip()}" if sep else ""
+
+
+def capacitor_lines(capacitors):
+    """Wiring capacitances in one order, whatever order Magic wrote them in.
+
+    Magic writes the same couplings in another order, with another
+    terminal order and sometimes another last digit on each extraction.
+    ngspice numbers its nodes in the order it meets them, so such netlists
+    round differently, enough to move the cancel bench's prediction by up
+    to 3.3 dB.  Five digits are far finer than the extraction.
+    """
+    return [f"C{index} {first} {second} {value:.5g}{comment}"
+            for index, ((first, second), value, comment) in enumerate(sorted(capacitors))]
+
+
 def merge(fingers):
     """Join the fingers of each drawn device, keeping width and junctions.
 
@@ -113,7 +135,11 @@ def convert(extracted, schematic, cell="rx_path"):
         raise NetlistError(f"ports {found} differ from the schematic's {expected}")
     kept = []
     fingers = []
+    capacitors = []
     for line in extracted.splitlines():
+        if line.startswith(("C", "c")):
+            capacitors.append(capacitor(line))
+            continue
         parsed = transistor(line) if line[:1] in "Xx" else None
         if parsed:
             fingers.append(parsed)
@@ -126,7 +152,8 @@ def convert(extracted, schematic, cell="rx_path"):
                 if line.strip().lower().startswith(".ends")), None)
     if end is None:
         raise NetlistError(f"no .ends for {cell}")
-    return "\n".join(kept[:end] + merged + kept[end:]) + "\n", len(fingers), len(merged)
+    body = capacitor_lines(capacitors) + merged
+    return "\n".join(kept[:end] + body + kept[end:]) + "\n", len(fingers), len(merged)
 
 
 def main(argv):

@@ -34,7 +34,7 @@ def test_fingers_join_into_one_device_with_their_junctions():
     assert area["x_p"] == pytest.approx(1.45 + 2.9 + 1.45)
     assert area["tail"] == pytest.approx(687.3 + 0 + 0)
     assert "X4 sum_p vss sky130_fd_pr__cap_mim_m3_1 l=30 w=30" in text
-    assert "C0 sum_p vss 1.5f" in text
+    assert "C0 sum_p vss 1.5e-15" in text
     assert text.index("X0 ") < text.index(".ends")
 
 
@@ -72,6 +72,25 @@ def test_ports_must_follow_the_schematic():
 def test_garbled_transistors_are_refused(line):
     with pytest.raises(simnetlist.NetlistError):
         simnetlist.convert(FINGERS.replace("C0 sum_p", line + "\nC0 sum_p"), SCHEMATIC)
+
+
+def test_capacitors_come_out_in_one_order():
+    couplings = ["C0 vss sum_p 1.5f $ **FLOATING", "C1 out_p fb_n 62.08556f", "C2 sum_n vdd 0"]
+    shuffled = ["C0 sum_n vdd 0", "C1 sum_p vss 1.5f $ **FLOATING", "C2 fb_n out_p 62.08555f"]
+    first = simnetlist.convert(FINGERS.replace("C0 sum_p vss 1.5f", "\n".join(couplings) + "\n"), SCHEMATIC)[0]
+    second = simnetlist.convert(FINGERS.replace("C0 sum_p vss 1.5f", "\n".join(shuffled) + "\n"), SCHEMATIC)[0]
+    assert first == second
+    assert "C0 fb_n out_p 6.2086e-14\nC1 sum_n vdd 0\nC2 sum_p vss 1.5e-15 $ **FLOATING\n" in first
+    # a changed value still shows
+    changed = simnetlist.convert(FINGERS.replace("C0 sum_p vss 1.5f", "C0 sum_p vss 3f"), SCHEMATIC)[0]
+    assert "C0 sum_p vss 3e-15" in changed and changed != first
+
+
+@pytest.mark.parametrize("line", ["C9 sum_p vss", "C9 sum_p vss 1.5f extra", "C9 sum_p vss lots",
+                                  "C9 sum_p vss $ 1.5f"])
+def test_garbled_capacitors_are_refused(line):
+    with pytest.raises(simnetlist.NetlistError):
+        simnetlist.convert(FINGERS.replace("C0 sum_p vss 1.5f", line), SCHEMATIC)
 
 
 def test_numbers_take_their_scale():

@@ -122,7 +122,7 @@ The noise figure is a band noise figure, the total output noise from 100 kHz to 
 
 ## Layout
 
-rx_path is drawn by layout/rx_path.tcl from the kit's device generators and is extracted with capacitance only. Magic writes each finger of a drawn transistor as its own device, so layout/simnetlist.py joins the fingers of each drawn device before the benches simulate the cell. The sign-off's own DRC, LVS and extraction checks run on the GDS. In the sign-off runs of commits 5b48872 and 57a6951 the cell measured 278,157 um2 and carried 11.2 pF of extracted wiring capacitance. doc/rx_path.rst gives the floorplan and where the capacitance sits.
+rx_path is drawn by layout/rx_path.tcl from the kit's device generators and is extracted with capacitance only. Magic writes each finger of a drawn transistor as its own device, so layout/simnetlist.py joins the fingers of each drawn device before the benches simulate the cell. It also writes the wiring capacitances sorted by their nets, because Magic's order changes from one extraction to the next and moved the cancel bench's prediction by up to 3.3 dB. The sign-off's own DRC, LVS and extraction checks run on the GDS. In the sign-off runs of commits 5b48872 and 57a6951 the cell measured 278,157 um2 and carried 11.2 pF of extracted wiring capacitance. doc/rx_path.rst gives the floorplan and where the capacitance sits.
 
 ![rx_path layout](doc/rx_path.png)
 
