@@ -897,6 +897,23 @@ about 90,000 points a cancel run stays unmet. The agreement row read 0.74
 dB at tt against 1.26 dB in the CI of 3d1ba4a at nearly the same counts;
 the cause of that spread was not examined.
 
+The CI run of commit 3798185 on two cores
+-----------------------------------------
+
+A fresh clone of commit 3798185 (the circuit of 7c701c2) ran ``taskset -c
+0,1 bash .ci/run`` with an empty HOME and CI=true on the same machine, so
+that the sign-off ran two simulations at a time.  The delmix.toml spec
+check took 5,833 s, the planted faults 1,522 s (1,252 s on eight cores),
+and .ci/run exited 0 with both configurations in SIGNOFF PASS after
+2 hours 4 minutes 42 seconds of wall time and 12,576 CPU s of user time.
+A two-core machine of this speed therefore misses CI's 120 minutes by
+about 5 minutes.  The cancel runs took 1,951,627 accepted time points,
+614,259 rejected and 9,005,518 Newton iterations in 9,827 s of analysis
+time, the gain runs 124,301 points in 543 s.  The counts moved by less
+than 0.01% from the eight-core run, because the extracted netlist came out
+in another element order (design failure note: the model's prediction
+moved with the order of the extracted netlist).
+
 The CI run of commit 3d1ba4a
 ----------------------------
 
