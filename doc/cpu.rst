@@ -897,6 +897,22 @@ about 90,000 points a cancel run stays unmet. The agreement row read 0.74
 dB at tt against 1.26 dB in the CI of 3d1ba4a at nearly the same counts;
 the cause of that spread was not examined.
 
+The CI run of commit dcb488a
+----------------------------
+
+A fresh clone of commit dcb488a, the first with the sorted extracted
+netlist, ran ``bash .ci/run`` with an empty HOME and CI=true on the
+eight-core machine of 7c701c2.  The delmix.toml spec check met every row
+in 2,275 s (agreement 0.85 dB at tt), the planted faults were caught in
+1,389 s, both configurations ended in SIGNOFF PASS, and .ci/run exited 0
+after 1 hour 2 minutes 51 seconds of wall time and 13,646 CPU s of user
+time.  The cancel runs took 1,951,397 accepted time points (206,292 to
+260,419 a run), 614,368 rejected and 9,014,520 Newton iterations in
+10,851 s of analysis time, the gain runs 124,301 points in 591 s, startup
+18,257 points and stability 46,932 Newton iterations.  Two cores of this
+machine took 2 hours 4 minutes 42 seconds for the same counts (below), so
+the budget stays unmet.
+
 The CI run of commit 3798185 on two cores
 -----------------------------------------
 

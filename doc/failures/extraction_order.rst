@@ -30,4 +30,6 @@ Fix
   prediction less sensitive: the low-level runs have not been rerun at a
   quarter of their reltol, and the spread above is how far rounding alone
   moves model_error_db, which the pending list keeps
-  (cancel_convergence).
+  (cancel_convergence).  The first CI run of the sorted netlist (commit
+  dcb488a) read 0.85 dB at tt, 6.67 dB at ss and 2.03 dB at ff, a third
+  sample of the same spread.
