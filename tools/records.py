@@ -137,7 +137,7 @@ def crossed(jobs):
         results = list(pool.map(
             lambda item: simulate(config, CROSSED_BENCHES, item[0],
                                   ROOT / "build" / "crossed" / item[0],
-                                  {"temp": item[2]}), CROSSED))
+                                  {"temp": item[2]}, schematic=False), CROSSED))
     lines = ["Crossed corners", "===============", "",
              "Written by tools/records.py (make crossed); edit that, not this file.", "",
              "The crossed corners take each process with the supply or the passives at",
@@ -147,8 +147,9 @@ def crossed(jobs):
              "code.  The cancel bench, the vector modulator's own, takes about 45",
              "CPU-minutes a run and has a record of its own (make crossed-cancel).  The",
              "status column is the sign-off's own verdict of each row at that corner.",
-             f"Every figure is from the schematic, on commit "
-             f"{commit(output for _, output in results)}.", ""]
+             "Every bench uses the extracted I path with the vector modulator and the",
+             "bias from their schematics, which that column calls \"on the schematic\".",
+             f"The runs started on commit {commit(output for _, output in results)}.", ""]
     complete = True
     for (corner, conditions, temperature), (out, output) in zip(CROSSED, results):
         section, found = run_section(f"{corner}: {conditions}",
@@ -164,13 +165,16 @@ def crossed_cancel(jobs):
         results = list(pool.map(
             lambda item: simulate(config, ("cancel",), item[0],
                                   ROOT / "build" / "crossed_cancel" / item[0],
-                                  {"temp": item[2], "si_phase": CROSSED_SI_PHASE}), CROSSED))
+                                  {"temp": item[2], "si_phase": CROSSED_SI_PHASE},
+                                  schematic=False), CROSSED))
     lines = ["Cancellation at the crossed corners", "===================================", "",
              "Written by tools/records.py (make crossed-cancel); edit that, not this file.", "",
              "The cancel bench, the vector modulator's own, runs once at each crossed",
              f"corner with the SI at {CROSSED_SI_PHASE:g} degrees and no mismatch sample.  The",
              "rows cancellation, function and agreement judge its figures there as at",
-             "the sign-off's corners.  Every figure is from the schematic, on commit "
+             "the sign-off's corners.  The bench uses the extracted I path with the",
+             "vector modulator and the bias from their schematics, which the status",
+             "column calls \"on the schematic\".  The runs started on commit "
              f"{commit(output for _, output in results)}.", ""]
     complete = True
     for (corner, conditions, temperature), (out, output) in zip(CROSSED, results):
