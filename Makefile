@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all typical cells test pytest signoff pending r8 r9 carriers corners-cancel crossed \
-  crossed-cancel reference cpu clean
+  crossed-cancel s4 reference cpu clean
 
 # whole channel at the typical corner, every bench, progress as it runs
 all: typical
@@ -58,6 +58,11 @@ crossed: layout
 # the cancel bench at the crossed corners, recorded in doc/crossed_cancel.rst
 crossed-cancel: layout
 	$(PYTHON) tools/records.py crossed_cancel 4
+
+# S4: the noise equivalent's gain against the transient's, recorded in
+# doc/s4_transient.rst
+s4: build/layout/rx_path.sim.spice
+	$(PYTHON) tools/records.py s4 4
 
 # the extracted I path, drawn once for the cancel records so that a record
 # started beside a running one leaves its netlist alone

@@ -26,33 +26,38 @@ voff1 off1 0 {vdd*(1 - bit1)}
 voff0 off0 0 {vdd*(1 - bit0)}
 .ends slice_enables
 
-* Linear equivalent after Soer et al., "Unified Frequency-Domain Analysis
-* of Switched-Series-RC Passive Mixers and Samplers".  A 25% switch from a
-* source R into a held node C delivers, per LO period T, the charge of an
-* exponential window w(t) = exp(-(Ton - t)/RC)/R over its on-time.  At
-* baseband that is a conductance G = C (1 - exp(-x))/T, x = Ton/(R C),
-* carrying the noise of R weighted by (1/T) int w^2, which is the thermal
-* noise of G times k = (1 + exp(-x))/2.  So each sum node gets a noisy
-* branch of conductance k G (the source and an on-state switch of the same
-* share, in series) and a noiseless branch of (1 - k) G.  Current mode
-* (x -> 0) gives the familiar 4 (Rs + Rsw) per node.  The VM nodes are
-* resistive, held through the slices by C_BB, so they take the current-mode
-* limit.  The source's own noise at the LO fundamental is its windowed
-* noise over the folding factor, which the post script computes from the
-* same x.
+* Linear equivalent of each switch into its held node, after Soer et al.,
+* "Unified Frequency-Domain Analysis of Switched-Series-RC Passive Mixers
+* and Samplers", with the node drained by the TIA.  Over each on-time the
+* source charges C_BB through R = R_s + R_sw.  The TIA holds the node's
+* mean over the period at its virtual ground and draws a current that is
+* constant over the period, so the node starts each on-time below its mean.
+* The periodic state gives each sum node a baseband conductance G = C T / Q
+* (Q below, from the on-time, the off-time and RC), and G carries the whole
+* thermal noise of R, the source's share in series with an on-state switch.
+* Current mode (x = Ton / RC -> 0) gives the familiar 4 (R_s + R_sw) per
+* node.  The VM nodes are resistive, held through the slices by C_BB, so
+* they take the current-mode limit.  The source's own noise at the LO
+* fundamental is its noise over the folding factor, which the post script
+* computes from the same x.
 
 .param flo=1g duty=0.25
 * receive switch and C_BB as drawn in rx_path, switch resistance at tt
 .param rsource=50 rswitch=9 wswitch=140 cbb=28.8p
 * VM switch of vm, two fingers of 100 um
 .param rswitch_vm=6.25 wswitch_vm=200
-.param ton={duty/flo} rpath={rsource + rswitch} x={ton/(rpath*cbb)}
-.param gwin={cbb*(1 - exp(-x))*flo} kwin={(1 + exp(-x))/2}
-.param rnoisy={1/(kwin*gwin)} rquiet={1/((1 - kwin)*gwin)}
+.param ton={duty/flo} toff={(1 - duty)/flo} rpath={rsource + rswitch} tau={rpath*cbb}
+.param x={ton/tau} charged={1 - exp(-x)}
+.param lead={tau*charged + toff}
+.param qwin={lead*lead/charged + tau*ton - tau*tau*charged - toff*toff/2}
+.param gwin={cbb/(flo*qwin)}
+.param rnoisy={1/gwin}
 .param wscale={rpath/rnoisy}
 .csparam flo={flo}
 .csparam x={x}
 .csparam duty={duty}
+.csparam rshare={rnoisy*rsource/rpath}
+.csparam rsource={rsource}
 
 * switch widths of the equivalents
 .param wsw={wswitch*wscale} wsw_vm={wswitch_vm*duty}
@@ -71,19 +76,19 @@ xrf rf_source rf board_port
 rsrc_i_p sum_i_p mid_i_p {rnoisy*rsource/rpath}
 xsw_i_p mid_i_p vdd rf_common 0 sky130_fd_pr__nfet_01v8_lvt w={wsw} l=0.15
 + ad={0.29*wsw} as={0.29*wsw} pd={2*(wsw + 0.29)} ps={2*(wsw + 0.29)}
-rquiet_i_p sum_i_p rf_common {rquiet} noisy=0
 rsrc_i_n sum_i_n mid_i_n {rnoisy*rsource/rpath}
 xsw_i_n mid_i_n vdd rf_common 0 sky130_fd_pr__nfet_01v8_lvt w={wsw} l=0.15
 + ad={0.29*wsw} as={0.29*wsw} pd={2*(wsw + 0.29)} ps={2*(wsw + 0.29)}
-rquiet_i_n sum_i_n rf_common {rquiet} noisy=0
+* source EMFs of opposite sign in the I branches, as Norton currents, for
+* the conversion gain that the equivalent implies; the noise run ignores them
+isig_i_p mid_i_p sum_i_p dc 0 ac {rpath/(rnoisy*rsource)}
+isig_i_n mid_i_n sum_i_n dc 0 ac {rpath/(rnoisy*rsource)} 180
 rsrc_q_p sum_q_p mid_q_p {rnoisy*rsource/rpath}
 xsw_q_p mid_q_p vdd rf_common 0 sky130_fd_pr__nfet_01v8_lvt w={wsw} l=0.15
 + ad={0.29*wsw} as={0.29*wsw} pd={2*(wsw + 0.29)} ps={2*(wsw + 0.29)}
-rquiet_q_p sum_q_p rf_common {rquiet} noisy=0
 rsrc_q_n sum_q_n mid_q_n {rnoisy*rsource/rpath}
 xsw_q_n mid_q_n vdd rf_common 0 sky130_fd_pr__nfet_01v8_lvt w={wsw} l=0.15
 + ad={0.29*wsw} as={0.29*wsw} pd={2*(wsw + 0.29)} ps={2*(wsw + 0.29)}
-rquiet_q_n sum_q_n rf_common {rquiet} noisy=0
 chold_rf rf_common 0 1m
 
 * VM at the code (code_a, code_b), the DACs as vm wires them, with the VM
@@ -133,12 +138,20 @@ echo "sum_dc=$&v(sum_i_p) vcm_dc=$&v(vcm)" > nf_0.params
 * 1 GHz LO
 noise v(out_i_p,out_i_n) vrf dec 20 100k 5meg 1
 echo "flo=$&flo x=$&x duty=$&duty total=$&onoise_total src_p=$&onoise_total_rsrc_i_p src_n=$&onoise_total_rsrc_i_n" > nf_1.params
+alter @vrf[acmag] = 0
+ac lin 1 100k 100k
+let eq_out = mag(v(out_i_p) - v(out_i_n))
+echo "flo=$&flo rshare=$&rshare rsource=$&rsource eq_out=$&eq_out" > nf_gain_1.params
 
 * 0.15 GHz LO
 alterparam flo = 0.15e9
 reset
 noise v(out_i_p,out_i_n) vrf dec 20 100k 5meg 1
 echo "flo=$&flo x=$&x duty=$&duty total=$&onoise_total src_p=$&onoise_total_rsrc_i_p src_n=$&onoise_total_rsrc_i_n" > nf_2.params
+alter @vrf[acmag] = 0
+ac lin 1 100k 100k
+let eq_out = mag(v(out_i_p) - v(out_i_n))
+echo "flo=$&flo rshare=$&rshare rsource=$&rsource eq_out=$&eq_out" > nf_gain_2.params
 rusage time
 .endc
 .end

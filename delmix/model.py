@@ -18,21 +18,58 @@ MIXER_FUNDAMENTAL = 2 * math.sin(math.pi * DUTY) / math.pi
 GAMMA = 2 / math.pi ** 2
 
 
-def window_gain(x, duty=DUTY):
-    """Fundamental of the sampling window over that of a current-mode switch.
+@dataclass(frozen=True)
+class Window:
+    """Baseband equivalent of one switch of the mixer into its held node.
 
-    x = Ton / ((R_s + R_sw) C_BB).  The charge that C_BB takes in one
-    on-time weights the source by exp(-(Ton - t) / RC), which flattens
-    toward a sample as x grows.
+    conductance is the node's baseband conductance times R_s + R_sw,
+    gain the fundamental's conversion over that of a current-mode switch,
+    and folding the source noise over every harmonic against that at the
+    fundamental, for the differential output.
+    """
+    conductance: float
+    gain: float
+    folding: float
+
+
+def drained_window(x, duty=DUTY):
+    """The switch into C_BB while the TIA drains the node at baseband.
+
+    x = Ton / ((R_s + R_sw) C_BB).  The TIA holds the node's mean over a
+    period at its virtual ground and draws a current that is constant over
+    the period, so the node starts each on-time below its mean by what
+    the drain took.  The drain current is then the source voltage over the
+    on-time weighted by (1 + beta exp(-(Ton - t) / RC)), beta = Toff /
+    (RC (1 - exp(-x))).  Times below are in units of RC, resistances in
+    units of R_s + R_sw.
     """
     if not math.isfinite(x) or x < 0 or not 0 < duty < 0.5:
         raise ValueError(f"window out of range: x {x}, duty {duty}")
     theta = 2 * math.pi * duty
-    current = (np.exp(-1j * theta) - 1) / (-1j * theta)
+    current = duty * (np.exp(1j * theta) - 1) / (1j * theta)
     if x == 0:
-        return 1.0
-    windowed = (np.exp(-1j * theta) - math.exp(-x)) / (x - 1j * theta)
-    return float(abs(windowed / current))
+        return Window(duty, 1.0, float(duty / (4 * abs(current) ** 2)))
+    period = x / duty
+    on, off = x, period - x
+    charged = -math.expm1(-x)
+    remaining = 1 - charged
+
+    # periodic state with the node's mean at the virtual ground
+    lead = charged + off
+    quadratic = lead * lead / charged + on - charged - off * off / 2
+    beta = off / charged
+
+    # weight of the source over the on-time: its fundamental and its power
+    fundamental = (on / quadratic) * ((np.exp(1j * theta) - 1) / (1j * theta)
+                                      + beta * (np.exp(1j * theta) - remaining) / (x + 1j * theta))
+    power = (on + 2 * off + off * off * (1 + remaining) / (2 * charged)) / quadratic ** 2
+    return Window(period / quadratic, float(abs(fundamental / current)),
+                  float(period * power / (4 * abs(fundamental) ** 2)))
+
+
+def window_gain(x, duty=DUTY):
+    """Fundamental of the drained window over that of a current-mode switch."""
+    return drained_window(x, duty).gain
 
 
 def sampling_x(lo_hz, r_switch, c_node, r_source=SOURCE_OHM, duty=DUTY):

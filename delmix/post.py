@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from delmix import measure
+from delmix import measure, model
 from delmix.measure import MeasureError
 
 # gain record: phases of the tone steps and the fit of their settling
@@ -240,14 +240,33 @@ def vground(folder):
 def folding_factor(x, duty):
     """Source noise in all harmonics over that at the LO fundamental.
 
-    For the exponential window of a 25% switch into a held capacitor,
-    x = Ton / (R C); x -> 0 is the current-mode mixer.
+    The window is that of a 25% switch into a node that the TIA drains at
+    baseband (model.drained_window); x = Ton / (R C), and x -> 0 is the
+    current-mode mixer.
     """
-    if x <= 0 or not 0 < duty < 0.5:
+    if x <= 0:
         raise MeasureError(f"window out of range: x {x}, duty {duty}")
-    theta = 2 * math.pi * duty
-    fundamental = (np.exp(-1j * theta) - math.exp(-x)) / (x - 1j * theta)
-    return (1 - math.exp(-2 * x)) / (8 * x * duty * abs(fundamental) ** 2)
+    try:
+        return model.drained_window(x, duty).folding
+    except ValueError as error:
+        raise MeasureError(str(error)) from error
+
+
+def equivalent_gain_db(eq_out, rshare, rsource, x, duty):
+    """Conversion gain that the linear equivalent implies, in dB from the
+    available source voltage to the differential I output.
+
+    eq_out is the output for source EMFs of +1 and -1 V in the two I
+    branches' source shares rshare.  Those shares carry the source's noise
+    over every harmonic, and folding_factor gives the fundamental's part,
+    so the gain per sideband is eq_out / 2 * sqrt(rshare / (rsource *
+    folding)), and a zero-offset tone against half its EMF sees twice that.
+    """
+    if eq_out <= 0 or rshare <= 0 or rsource <= 0:
+        raise MeasureError(f"no equivalent gain: output {eq_out:g}, source share "
+                           f"{rshare:g} ohm, source {rsource:g} ohm")
+    sideband = eq_out / 2 * math.sqrt(rshare / (rsource * folding_factor(x, duty)))
+    return 20 * math.log10(2 * sideband)
 
 
 # LO frequencies of the noise runs, as the deck numbers its settings files
@@ -265,6 +284,7 @@ def noise_figure(folder):
         raise MeasureError(f"virtual ground at {sum_dc:.3f} V, vcm {vcm_dc:.3f} V: "
                            "the operating point is not the running one")
     worst = None
+    per_carrier = {}
     for run in NF_RUNS:
         params = read_params(folder / f"nf_{run}.params")
         flo, x, duty, total, source_p, source_n = need(
@@ -277,7 +297,15 @@ def noise_figure(folder):
         print(f"nf: {flo / 1e9:g} GHz LO, x {x:.3f}, folding {folding_factor(x, duty):.3f}, "
               f"NF {figure:.2f} dB", file=sys.stderr)
         worst = figure if worst is None else max(worst, figure)
-    return {"nf_db": worst}
+        per_carrier[f"nf_{flo / 1e6:g}mhz_db"] = figure
+        gain_params = read_params(folder / f"nf_gain_{run}.params")
+        gain_flo, rshare, rsource, eq_out = need(gain_params, "flo", "rshare", "rsource",
+                                                 "eq_out")
+        if gain_flo != flo:
+            raise MeasureError(f"run {run}: gain run at {gain_flo:g} Hz, noise run at {flo:g} Hz")
+        per_carrier[f"eq_gain_{flo / 1e6:g}mhz_db"] = equivalent_gain_db(
+            eq_out, rshare, rsource, x, duty)
+    return {"nf_db": worst, **per_carrier}
 
 
 BENCHES = {"gain": gain, "nf": noise_figure, "stability": stability, "startup": startup,

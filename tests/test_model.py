@@ -26,20 +26,86 @@ def test_gain_of_a_current_mode_mixer():
         pytest.approx(gain - 20 * math.log10(73 / 62), abs=0.01)
 
 
-@pytest.mark.parametrize("x", [0.05, 0.5, 2.0])
-def test_window_matches_the_integral_of_the_exponential_window(x):
+def periodic_node(x, duty, steps=6000):
+    """The switch, C_BB and a drain constant over the period, stepped in time.
+
+    Units are RC and R.  Returns the drain per volt of source at each
+    on-time step, the step, and the drain for a node mean of 1 V with no
+    source.
+    """
+    period = x / duty
+    step = period / steps
+    on_steps = int(round(x / step))
+    decay = math.exp(-step)
+    # each node voltage as an affine map of (start, drain, source samples)
+    start, drain = 1.0, 0.0
+    source = np.zeros(on_steps)
+    starts, drains, sources = [start], [drain], [source.copy()]
+    for index in range(steps):
+        if index < on_steps:
+            start, drain = decay * start, decay * drain - (1 - decay)
+            source = decay * source
+            source[index] += 1 - decay
+        else:
+            drain -= step
+        starts.append(start)
+        drains.append(drain)
+        sources.append(source.copy())
+    weights = np.full(steps + 1, step)
+    weights[[0, -1]] /= 2
+    mean = (np.dot(weights, starts), np.dot(weights, drains),
+            np.tensordot(weights, np.array(sources), axes=1))
+    matrix = np.array([[starts[-1] - 1, drains[-1]], [mean[0] / period, mean[1] / period]])
+    # rows: periodic start, mean at the virtual ground
+    response = np.linalg.solve(matrix, -np.vstack([sources[-1], mean[2] / period]))
+    held = np.linalg.solve(matrix, [0.0, 1.0])
+    return response[1], step, -held[1]
+
+
+@pytest.mark.parametrize("x", [0.3, 0.98, 3.0])
+def test_drained_window_matches_a_stepped_period(x):
+    duty = model.DUTY
+    per_step, step, conductance = periodic_node(x, duty)
+    theta = 2 * math.pi * duty
+    times = (np.arange(len(per_step)) + 0.5) * step
+    fundamental = abs(np.sum(per_step * np.exp(1j * theta * times / x)))
+    power = np.sum(per_step ** 2) / step
+    current = duty * abs((np.exp(1j * theta) - 1) / (1j * theta))
+    window = model.drained_window(x, duty)
+    assert window.conductance == pytest.approx(conductance, rel=2e-3)
+    assert window.gain == pytest.approx(fundamental / current, rel=2e-3)
+    assert window.folding == pytest.approx(x / duty * power / (4 * fundamental ** 2), rel=5e-3)
+
+
+@pytest.mark.parametrize("x", [0.01, 0.98, 20.0])
+def test_drained_window_noise_is_that_of_its_conductance(x):
+    # a passive network: the source's noise over every harmonic is 4kT G
+    window = model.drained_window(x)
     theta = 2 * math.pi * model.DUTY
-    phase = np.linspace(0.0, theta, 200001)
-    weight = np.exp(-x * (1 - phase / theta))
-    windowed = abs(np.trapezoid(weight * np.exp(-1j * phase), phase))
-    current = abs(np.trapezoid(np.exp(-1j * phase), phase))
-    assert model.window_gain(x) == pytest.approx(windowed / current, rel=1e-6)
-    assert model.window_gain(x) < 1
+    fundamental = window.gain * model.DUTY * abs((np.exp(1j * theta) - 1) / (1j * theta))
+    assert window.folding == pytest.approx(window.conductance / (4 * fundamental ** 2),
+                                           rel=1e-12)
+
+
+def test_drained_window_of_the_current_mode_mixer_and_toward_sampling():
+    window = model.drained_window(0.0)
+    assert (window.conductance, window.gain) == (0.25, 1.0)
+    assert window.folding == pytest.approx(math.pi ** 2 / 8, rel=1e-9)
+    assert model.drained_window(1e-6).folding == pytest.approx(math.pi ** 2 / 8, rel=1e-5)
+    # the drawn path at 0.15 GHz loses 0.36 dB, not the 3.9 dB of an undrained node
+    assert 20 * math.log10(model.window_gain(0.98)) == pytest.approx(-0.36, abs=0.02)
+    gains = [model.window_gain(x) for x in (0.1, 1.0, 3.0, 10.0)]
+    assert gains == sorted(gains, reverse=True) and gains[-1] < 0.5
+    foldings = [model.drained_window(x).folding for x in (0.1, 1.0, 3.0, 10.0)]
+    assert foldings == sorted(foldings)
 
 
 def test_window_and_gain_refuse_impossible_inputs():
     with pytest.raises(ValueError):
         model.window_gain(-0.1)
+    for x, duty in ((float("nan"), 0.25), (1.0, 0.0), (1.0, 0.5)):
+        with pytest.raises(ValueError):
+            model.drained_window(x, duty)
     with pytest.raises(ValueError):
         model.conversion_gain_db(9.0, -2000.0, 2.0, 0.1)
     with pytest.raises(ValueError):

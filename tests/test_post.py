@@ -19,8 +19,8 @@ def test_folding_of_the_current_mode_mixer():
 
 def test_folding_grows_towards_sampling():
     assert post.folding_factor(2.0, 0.25) > post.folding_factor(0.3, 0.25) > 1.0
-    # a long on-time against RC samples: the folding then goes as x / (8 d)
-    assert post.folding_factor(200.0, 0.25) == pytest.approx(200 / 2, rel=0.05)
+    # the drawn path at 0.15 GHz, against a stepped period in the model's tests
+    assert post.folding_factor(0.981, 0.25) == pytest.approx(1.2825, abs=2e-4)
 
 
 @pytest.mark.parametrize("x, duty", [(0.0, 0.25), (-1.0, 0.25), (1.0, 0.0), (1.0, 0.6)])
@@ -226,11 +226,35 @@ def test_startup_fails_a_missing_run(tmp_path):
 
 # noise figure from the two LO frequencies
 
-def write_noise_runs(folder, totals, sum_dc=0.6):
+def write_noise_runs(folder, totals, sum_dc=0.6, outputs=(8.0, 6.0)):
     (folder / "nf_0.params").write_text(f"sum_dc={sum_dc} vcm_dc=0.6")
-    for run, total in zip(("1", "2"), totals):
+    for run, flo, total, output in zip(("1", "2"), (1e9, 0.15e9), totals, outputs):
         (folder / f"nf_{run}.params").write_text(
-            f"flo=1e9 x=0.3 duty=0.25 total={total} src_p=1e-6 src_n=1e-6")
+            f"flo={flo} x=0.3 duty=0.25 total={total} src_p=1e-6 src_n=1e-6")
+        (folder / f"nf_gain_{run}.params").write_text(
+            f"flo={flo} rshare=200 rsource=50 eq_out={output}")
+
+
+# the current-mode mixer: 0.45 I_RF R_F at the output per volt of source EMF
+def test_equivalent_gain_of_the_current_mode_mixer():
+    feedback, path = 2000.0, 62.0
+    # each branch: the EMF over R_path/d into the virtual ground, R_F to the output
+    eq_out = 2 * feedback * 0.25 / path
+    expected = 20 * math.log10(2 * 0.45 * feedback / path)
+    assert post.equivalent_gain_db(eq_out, 200.0, 50.0, 1e-6, 0.25) == pytest.approx(
+        expected, abs=0.02)
+
+
+def test_equivalent_gain_falls_with_folding_and_refuses_no_output():
+    current = post.equivalent_gain_db(10.0, 200.0, 50.0, 1e-6, 0.25)
+    windowed = post.equivalent_gain_db(10.0, 200.0, 50.0, 2.0, 0.25)
+    assert windowed == pytest.approx(current - 10 * math.log10(
+        post.folding_factor(2.0, 0.25) / post.folding_factor(1e-6, 0.25)), abs=1e-9)
+    assert post.equivalent_gain_db(20.0, 200.0, 50.0, 0.3, 0.25) == pytest.approx(
+        post.equivalent_gain_db(10.0, 200.0, 50.0, 0.3, 0.25) + 20 * math.log10(2), abs=1e-9)
+    for eq_out, rshare in ((0.0, 200.0), (10.0, 0.0), (-1.0, 200.0)):
+        with pytest.raises(MeasureError):
+            post.equivalent_gain_db(eq_out, rshare, 50.0, 0.3, 0.25)
 
 
 @pytest.mark.parametrize("totals", [(4e-6, 8e-6), (8e-6, 4e-6)])
@@ -239,6 +263,32 @@ def test_noise_figure_takes_the_worse_carrier_in_either_order(tmp_path, totals):
     folding = post.folding_factor(0.3, 0.25)
     expected = 10 * math.log10((8e-6) ** 2 * folding / 2e-12)
     assert post.noise_figure(tmp_path)["nf_db"] == pytest.approx(expected, abs=1e-6)
+
+
+def test_noise_figure_prints_each_carrier_equivalent_gain(tmp_path):
+    write_noise_runs(tmp_path, (4e-6, 8e-6))
+    figures = post.noise_figure(tmp_path)
+    assert figures["eq_gain_1000mhz_db"] == pytest.approx(
+        post.equivalent_gain_db(8.0, 200, 50, 0.3, 0.25), abs=1e-9)
+    assert figures["eq_gain_150mhz_db"] == pytest.approx(
+        figures["eq_gain_1000mhz_db"] - 20 * math.log10(8 / 6), abs=1e-9)
+    assert figures["nf_150mhz_db"] == figures["nf_db"]
+    assert figures["nf_1000mhz_db"] == pytest.approx(figures["nf_db"] - 20 * math.log10(2),
+                                                     abs=1e-9)
+
+
+def test_noise_figure_needs_the_gain_runs(tmp_path):
+    write_noise_runs(tmp_path, (4e-6, 8e-6))
+    (tmp_path / "nf_gain_2.params").unlink()
+    with pytest.raises(MeasureError):
+        post.noise_figure(tmp_path)
+    write_noise_runs(tmp_path, (4e-6, 8e-6))
+    (tmp_path / "nf_gain_1.params").write_text("flo=0.15e9 rshare=200 rsource=50 eq_out=8")
+    with pytest.raises(MeasureError):
+        post.noise_figure(tmp_path)
+    (tmp_path / "nf_gain_1.params").write_text("flo=1e9 rshare=200 rsource=50 eq_out=nan?")
+    with pytest.raises(MeasureError):
+        post.noise_figure(tmp_path)
 
 
 def test_noise_figure_needs_the_source_noise(tmp_path):

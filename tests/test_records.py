@@ -95,6 +95,109 @@ def test_table_rows_refuse_an_empty_table(tmp_path):
         records.table_rows(tmp_path / "missing.md")
 
 
+# the S4 record: the noise equivalent's gain against the transient's
+
+def write_s4_runs(base, transient, equivalent):
+    """Run folders of every corner and carrier; transient and equivalent are
+    gains (as ratios) keyed by carrier."""
+    outs = {}
+    for corner in records.S4_CORNERS:
+        for flo, _ in records.S4_CARRIERS:
+            out = base / f"{corner}_{flo:g}"
+            outs[(corner, flo)] = out
+            for temperature in records.S4_TEMPERATURES:
+                write_gain_run(out / "spec" / "gain" / f"{corner}_temp_{temperature:g}",
+                               transient[flo], 0.0, 0.0)
+        noise = outs[(corner, records.S4_CARRIERS[0][0])] / "spec" / "nf"
+        for temperature in records.S4_TEMPERATURES:
+            folder = noise / f"{corner}_temp_{temperature:g}"
+            folder.mkdir(parents=True)
+            (folder / "nf_0.params").write_text("sum_dc=0.6 vcm_dc=0.6")
+            for run, (flo, _) in zip(("1", "2"), records.S4_CARRIERS):
+                (folder / f"nf_{run}.params").write_text(
+                    f"flo={flo} x=0.3 duty=0.25 total=4e-6 src_p=1e-6 src_n=1e-6")
+                # eq_out for the wanted equivalent gain with a 200 ohm share of 50 ohm
+                folding = records.post.folding_factor(0.3, 0.25)
+                eq_out = equivalent[flo] / math.sqrt(4 / folding)
+                (folder / f"nf_gain_{run}.params").write_text(
+                    f"flo={flo} rshare=200 rsource=50 eq_out={eq_out}")
+    return outs
+
+
+def test_s4_rows_compare_each_carrier_in_either_sign(tmp_path):
+    low, high = records.S4_CARRIERS[1][0], records.S4_CARRIERS[0][0]
+    outs = write_s4_runs(tmp_path, {high: 25.0, low: 28.0}, {high: 28.0, low: 25.0})
+    rows, differences = records.s4_rows(outs)
+    assert len(rows) == 1 + len(records.S4_CORNERS) * 2 * 2
+    assert differences[high] == pytest.approx([20 * math.log10(28 / 25)] * 6, abs=0.02)
+    assert differences[low] == pytest.approx([-20 * math.log10(28 / 25)] * 6, abs=0.02)
+    first = dict(zip(rows[0], rows[1]))
+    assert first["LO (GHz)"] == "1" and first["Transient gain (dB)"] == "27.96"
+    assert float(first["NF at the transient's gain (dB)"]) == pytest.approx(
+        float(first["NF (dB)"]) + 20 * math.log10(28 / 25), abs=0.02)
+
+
+def test_s4_rows_fail_a_missing_run(tmp_path):
+    high = records.S4_CARRIERS[0][0]
+    outs = write_s4_runs(tmp_path, {flo: 25.0 for flo, _ in records.S4_CARRIERS},
+                         {flo: 25.0 for flo, _ in records.S4_CARRIERS})
+    shutil.rmtree(outs[("ss", high)] / "spec" / "gain" / "ss_temp_85")
+    with pytest.raises(KeyError):
+        records.s4_rows(outs)
+    (outs[("tt", high)] / "spec" / "nf" / "tt_temp_-40" / "nf_gain_2.params").unlink()
+    with pytest.raises(MeasureError):
+        records.s4_rows(outs)
+
+
+# rows that the specification sets at some corners only
+
+CROSSED_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+
+
+def crossed_row(about, limit, worst, where, status):
+    return [about, limit, worst, "mW", where, worst, worst, status]
+
+
+def test_corner_bound_rows_come_from_the_limits(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "power"\nabout = "Power"\ncorners = ["tt"]\n'
+                      '[[spec]]\nname = "gain"\nabout = "Gain"\n')
+    assert records.corner_bound_rows(limits) == {"Power": ["tt"]}
+    bound = records.corner_bound_rows()
+    assert bound["Power at 1 GHz LO, drivers included"] == ["tt"]
+    assert all(about != "DSB noise figure, stretch" for about in bound)
+
+
+def test_corner_bound_rows_refuse_a_missing_or_garbled_file(tmp_path):
+    with pytest.raises(OSError):
+        records.corner_bound_rows(tmp_path / "missing.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[spec]\nname = power\n")
+    with pytest.raises(ValueError):
+        records.corner_bound_rows(garbled)
+    no_rows = tmp_path / "empty.toml"
+    no_rows.write_text('include = "x"\n')
+    with pytest.raises(KeyError):
+        records.corner_bound_rows(no_rows)
+
+
+def test_only_missed_corner_bound_rows_are_listed():
+    bound = {"Power": ["tt"]}
+    first = [CROSSED_HEADER,
+             crossed_row("Power", "at most 40", "41.1", "ff_low temp=85", "missed on the schematic"),
+             crossed_row("Gain", "at least 22", "12.0", "ff_low temp=85", "missed on the schematic")]
+    second = [CROSSED_HEADER,
+              crossed_row("Power", "at most 40", "39.0", "ss_high temp=-40", "met on the schematic")]
+    for tables in ([first, second], [second, first]):
+        lines = records.outside_corner_lines(tables, bound)
+        listed = [line for line in lines if line.startswith("* ")]
+        assert listed == ["* Power read 41.1 mW at ff_low temp=85, against a limit of at most "
+                          "40 mW that the specification sets at tt only."]
+    assert records.outside_corner_lines([second], bound) == []
+    with pytest.raises(KeyError):
+        records.outside_corner_lines([[["Row", "Worst"], ["Power", "41.1"]]], bound)
+
+
 # refits of a cancel run's record over other windows
 
 settling_study = load("settling_study")

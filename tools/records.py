@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -13,7 +14,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from delmix import cpu  # noqa: E402
+from delmix import cpu, post  # noqa: E402
+from delmix.measure import MeasureError  # noqa: E402
 
 # crossed corners: corner, conditions, temperature
 CROSSED = (
@@ -131,6 +133,39 @@ def cancel_log(out):
     return logs[0] if logs else None
 
 
+LIMITS = ROOT / "signoff" / "delmix.limits.toml"
+
+
+def corner_bound_rows(limits=LIMITS):
+    """Rows whose limit the specification sets at some corners only: about -> corners."""
+    with open(limits, "rb") as handle:
+        specs = tomllib.load(handle)["spec"]
+    return {spec["about"]: spec["corners"] for spec in specs if "corners" in spec}
+
+
+def outside_corner_lines(tables, bound):
+    """Sentences on the rows that a crossed corner missed where no limit of the
+    specification applies; tables holds each corner's table rows, header first."""
+    lines = []
+    for rows in tables:
+        header = rows[0]
+        for row in rows[1:]:
+            entry = dict(zip(header, row))
+            corners = bound.get(entry["Row"])
+            if corners is None or not entry["Status"].startswith("missed"):
+                continue
+            lines.append(f"* {entry['Row']} read {entry['Worst']} {entry['Unit']} at "
+                         f"{entry['Where']}, against a limit of {entry['Limit']} {entry['Unit']} "
+                         f"that the specification sets at {', '.join(corners)} only.")
+    if not lines:
+        return []
+    return (["Rows outside their corners", "--------------------------", "",
+             "The sign-off's status column judges every row at a crossed corner.  These",
+             "rows missed there, but their limits apply at other corners only, so the",
+             "figures are printed for information and are no miss of the specification.", ""]
+            + lines + [""])
+
+
 def crossed(jobs):
     config = "benches/crossed.toml"
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -144,18 +179,22 @@ def crossed(jobs):
              "the end that the sign-off's own corners do not pair with it.  Each block's",
              "shortest bench runs once at each: stability and nf for rx_path, startup for",
              "the bias, and gain for the whole channel with the vector modulator at mid",
-             "code.  The cancel bench, the vector modulator's own, takes about 45",
+             "code.  The cancel bench, the vector modulator's own, takes about 23",
              "CPU-minutes a run and has a record of its own (make crossed-cancel).  The",
              "status column is the sign-off's own verdict of each row at that corner.",
              "Every bench uses the extracted I path with the vector modulator and the",
              "bias from their schematics, which that column calls \"on the schematic\".",
              f"The runs started on commit {commit(output for _, output in results)}.", ""]
     complete = True
+    tables = []
     for (corner, conditions, temperature), (out, output) in zip(CROSSED, results):
         section, found = run_section(f"{corner}: {conditions}",
                                      f"Every bench runs at {temperature} C.", out, output)
         lines += section
         complete &= found
+        if found:
+            tables.append(table_rows(out / "spec" / "table.md"))
+    lines += outside_corner_lines(tables, corner_bound_rows())
     return "crossed.rst", lines, complete
 
 
@@ -177,11 +216,15 @@ def crossed_cancel(jobs):
              "column calls \"on the schematic\".  The runs started on commit "
              f"{commit(output for _, output in results)}.", ""]
     complete = True
+    tables = []
     for (corner, conditions, temperature), (out, output) in zip(CROSSED, results):
         section, found = cancel_section(f"{corner}: {conditions}",
                                         f"The bench runs at {temperature} C and printed:", out, output)
         lines += section
         complete &= found
+        if found:
+            tables.append(table_rows(out / "spec" / "table.md"))
+    lines += outside_corner_lines(tables, corner_bound_rows())
     return "crossed_cancel.rst", lines, complete
 
 
@@ -449,8 +492,86 @@ def corners_cancel(jobs):
     return cancel_record("corners_cancel", "corners_cancel.rst", CORNERS_CANCEL, jobs)
 
 
+# S4: the nf bench's equivalent against the gain bench's transient, at both
+# ends of the carrier range
+S4_CORNERS = ("tt", "ss", "ff")
+S4_CARRIERS = ((1e9, {}), (0.15e9, {"flo": 0.15e9, "step": 40e-9}))
+S4_TEMPERATURES = (-40.0, 85.0)
+
+
+def run_folders(out, bench):
+    """A bench's run folders in a sign-off run, keyed by temperature."""
+    folders = {}
+    for folder in sorted((out / "spec" / bench).glob("*")):
+        match = re.search(r"temp_(-?[0-9.]+)$", folder.name)
+        if folder.is_dir() and match:
+            folders[float(match.group(1))] = folder
+    return folders
+
+
+def s4_rows(outs):
+    """Rows of the S4 record from the runs' folders; outs maps (corner, flo) to a run."""
+    rows = [["Corner", "Temperature (C)", "LO (GHz)", "Transient gain (dB)",
+             "Equivalent gain (dB)", "Equivalent minus transient (dB)", "NF (dB)",
+             "NF at the transient's gain (dB)"]]
+    differences = {}
+    for corner in S4_CORNERS:
+        noise_runs = run_folders(outs[(corner, S4_CARRIERS[0][0])], "nf")
+        for temperature in S4_TEMPERATURES:
+            noise = post.noise_figure(noise_runs[temperature])
+            for flo, _ in S4_CARRIERS:
+                gain_runs = run_folders(outs[(corner, flo)], "gain")
+                transient = post.gain(gain_runs[temperature])["gain_db"]
+                equivalent = noise[f"eq_gain_{flo / 1e6:g}mhz_db"]
+                figure = noise[f"nf_{flo / 1e6:g}mhz_db"]
+                difference = equivalent - transient
+                differences.setdefault(flo, []).append(difference)
+                rows.append([corner, f"{temperature:g}", f"{flo / 1e9:g}", f"{transient:.2f}",
+                             f"{equivalent:.2f}", f"{difference:+.2f}", f"{figure:.2f}",
+                             f"{figure + difference:.2f}"])
+    return rows, differences
+
+
+def s4(jobs):
+    base = ROOT / "build" / "s4"
+    runs = [(corner, flo, conditions) for flo, conditions in S4_CARRIERS
+            for corner in S4_CORNERS]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(
+            lambda run: simulate("signoff/delmix.toml",
+                                 ("gain", "nf") if not run[2] else ("gain",), run[0],
+                                 base / f"{run[0]}_{run[1] / 1e6:g}mhz", run[2],
+                                 schematic=False), runs))
+    outs = {(corner, flo): out for (corner, flo, _), (out, _) in zip(runs, results)}
+    lines = ["The noise equivalent against a transient", "=" * 40, "",
+             "Written by tools/records.py (make s4); edit that, not this file.", "",
+             "The nf bench estimates the noise figure on a linear equivalent of the",
+             "mixer, and the source's share of its output noise rests on the",
+             "conversion gain that the equivalent implies.  The nf bench prints that",
+             "gain for each carrier (eq_gain_1000mhz_db and eq_gain_150mhz_db), and",
+             "the gain bench measures the gain of the whole channel in a transient",
+             "with the LO running, at 1 GHz and, here, at 0.15 GHz with 40 ns",
+             "steps.  Where the equivalent's gain is above the transient's, the",
+             "source's share is overstated by the difference and the noise figure is",
+             "optimistic by about as much, so the last column adds the difference to",
+             "the noise figure of that carrier.  Every run uses the extracted I path",
+             "with the vector modulator and the bias from their schematics and no",
+             "mismatch sample, at each corner's supply and passives, at -40 and",
+             f"85 C.  The runs started on commit {commit(output for _, output in results)}.", ""]
+    try:
+        rows, differences = s4_rows(outs)
+    except (KeyError, OSError, MeasureError) as error:
+        lines += [f"No table was written ({error!r})."]
+        return "s4_transient.rst", lines, False
+    lines += list_table(rows) + [""]
+    for flo, values in differences.items():
+        lines.append(f"At {flo / 1e9:g} GHz the equivalent's gain is {min(values):+.2f} to "
+                     f"{max(values):+.2f} dB from the transient's.")
+    return "s4_transient.rst", lines + [""], True
+
+
 RECORDS = {"crossed": crossed, "crossed_cancel": crossed_cancel, "r9": r9,
-           "carriers": carriers, "corners_cancel": corners_cancel}
+           "carriers": carriers, "corners_cancel": corners_cancel, "s4": s4}
 ONLY = ""
 NO_RUN = False
 
