@@ -7,10 +7,12 @@ The crossed corners take each process with the supply or the passives at
 the end that the sign-off's own corners do not pair with it.  Each block's
 shortest bench runs once at each: stability and nf for rx_path, startup for
 the bias, and gain for the whole channel with the vector modulator at mid
-code.  The cancel bench, the vector modulator's own, takes about 45
+code.  The cancel bench, the vector modulator's own, takes about 23
 CPU-minutes a run and has a record of its own (make crossed-cancel).  The
 status column is the sign-off's own verdict of each row at that corner.
-Every figure is from the schematic, on commit ec2628c.
+Every bench uses the extracted I path with the vector modulator and the
+bias from their schematics, which that column calls "on the schematic".
+The runs started on commit f382537.
 
 ss_high_supply: ss transistors, 1.89 V, -40 C, resistors and capacitors high
 ----------------------------------------------------------------------------
@@ -30,59 +32,59 @@ Every bench runs at -40 C.
      - Status
    * - Conversion gain, I path, 1 GHz LO, coherent zero-offset tone
      - at least 22
-     - 29.986
+     - 30.151
      - dB
      - ss_high_supply temp=-40.0
-     - 29.986
-     - 29.986
+     - 30.151
+     - 30.151
      - met on the schematic
    * - DSB noise figure, 100 kHz to 5 MHz, canceller at mid code (.noise estimate on the linear equivalent)
      - at most 15
-     - 12.472
+     - 9.2163
      - dB
      - ss_high_supply temp=-40.0
-     - 12.472
-     - 12.472
+     - 9.2163
+     - 9.2163
      - met on the schematic
    * - DSB noise figure, stretch
      - at most 12
-     - 12.472
+     - 9.2163
      - dB
      - ss_high_supply temp=-40.0
-     - 12.472
-     - 12.472
-     - missed on the schematic (stretch)
+     - 9.2163
+     - 9.2163
+     - met on the schematic (stretch)
    * - TIA differential loop phase margin, with mixer and next-stage load
      - at least 55
-     - 67.161
+     - 67.208
      - deg
      - ss_high_supply temp=-40.0
-     - 67.161
-     - 67.161
+     - 67.208
+     - 67.208
      - met on the schematic
    * - TIA common-mode feedback loop phase margin
      - at least 45
-     - 57.782
+     - 48.397
      - deg
      - ss_high_supply temp=-40.0
-     - 57.782
-     - 57.782
+     - 48.397
+     - 48.397
      - met on the schematic
    * - Bias start-up: time until the bias stays within 2% of its designed value, from the start of a 1 us supply ramp, from the end of a 50 us ramp, and from a zero-state start at full supply (worst)
      - at most 2
-     - 1.573
+     - 1.6031
      - us
      - ss_high_supply temp=-40.0
-     - 1.573
-     - 1.573
+     - 1.6031
+     - 1.6031
      - met on the schematic
    * - Power at 1 GHz LO, drivers included
      - at most 40
-     - 28.146
+     - 29.404
      - mW
      - ss_high_supply temp=-40.0
-     - 28.146
-     - 28.146
+     - 29.404
+     - 29.404
      - met on the schematic
 
 ff_low_supply: ff transistors, 1.71 V, 85 C, resistors and capacitors low
@@ -103,60 +105,60 @@ Every bench runs at 85 C.
      - Status
    * - Conversion gain, I path, 1 GHz LO, coherent zero-offset tone
      - at least 22
-     - 27.398
+     - 27.279
      - dB
      - ff_low_supply temp=85.0
-     - 27.398
-     - 27.398
+     - 27.279
+     - 27.279
      - met on the schematic
    * - DSB noise figure, 100 kHz to 5 MHz, canceller at mid code (.noise estimate on the linear equivalent)
      - at most 15
-     - 13.846
+     - 12.005
      - dB
      - ff_low_supply temp=85.0
-     - 13.846
-     - 13.846
+     - 12.005
+     - 12.005
      - met on the schematic
    * - DSB noise figure, stretch
      - at most 12
-     - 13.846
+     - 12.005
      - dB
      - ff_low_supply temp=85.0
-     - 13.846
-     - 13.846
+     - 12.005
+     - 12.005
      - missed on the schematic (stretch)
    * - TIA differential loop phase margin, with mixer and next-stage load
      - at least 55
-     - 62.301
+     - 62.821
      - deg
      - ff_low_supply temp=85.0
-     - 62.301
-     - 62.301
+     - 62.821
+     - 62.821
      - met on the schematic
    * - TIA common-mode feedback loop phase margin
      - at least 45
-     - 60.186
+     - 52.139
      - deg
      - ff_low_supply temp=85.0
-     - 60.186
-     - 60.186
+     - 52.139
+     - 52.139
      - met on the schematic
    * - Bias start-up: time until the bias stays within 2% of its designed value, from the start of a 1 us supply ramp, from the end of a 50 us ramp, and from a zero-state start at full supply (worst)
      - at most 2
-     - 1.6157
+     - 1.6434
      - us
      - ff_low_supply temp=85.0
-     - 1.6157
-     - 1.6157
+     - 1.6434
+     - 1.6434
      - met on the schematic
    * - Power at 1 GHz LO, drivers included
      - at most 40
-     - 39.997
+     - 41.102
      - mW
      - ff_low_supply temp=85.0
-     - 39.997
-     - 39.997
-     - met on the schematic
+     - 41.102
+     - 41.102
+     - missed on the schematic
 
 ss_low_passives: ss transistors, 1.71 V, -40 C, resistors and capacitors low
 ----------------------------------------------------------------------------
@@ -176,59 +178,59 @@ Every bench runs at -40 C.
      - Status
    * - Conversion gain, I path, 1 GHz LO, coherent zero-offset tone
      - at least 22
-     - 26.884
+     - 26.985
      - dB
      - ss_low_passives temp=-40.0
-     - 26.884
-     - 26.884
+     - 26.985
+     - 26.985
      - met on the schematic
    * - DSB noise figure, 100 kHz to 5 MHz, canceller at mid code (.noise estimate on the linear equivalent)
      - at most 15
-     - 13.562
+     - 10.028
      - dB
      - ss_low_passives temp=-40.0
-     - 13.562
-     - 13.562
+     - 10.028
+     - 10.028
      - met on the schematic
    * - DSB noise figure, stretch
      - at most 12
-     - 13.562
+     - 10.028
      - dB
      - ss_low_passives temp=-40.0
-     - 13.562
-     - 13.562
-     - missed on the schematic (stretch)
+     - 10.028
+     - 10.028
+     - met on the schematic (stretch)
    * - TIA differential loop phase margin, with mixer and next-stage load
      - at least 55
-     - 62.484
+     - 62.942
      - deg
      - ss_low_passives temp=-40.0
-     - 62.484
-     - 62.484
+     - 62.942
+     - 62.942
      - met on the schematic
    * - TIA common-mode feedback loop phase margin
      - at least 45
-     - 56.694
+     - 46.151
      - deg
      - ss_low_passives temp=-40.0
-     - 56.694
-     - 56.694
+     - 46.151
+     - 46.151
      - met on the schematic
    * - Bias start-up: time until the bias stays within 2% of its designed value, from the start of a 1 us supply ramp, from the end of a 50 us ramp, and from a zero-state start at full supply (worst)
      - at most 2
-     - 1.5598
+     - 1.5804
      - us
      - ss_low_passives temp=-40.0
-     - 1.5598
-     - 1.5598
+     - 1.5804
+     - 1.5804
      - met on the schematic
    * - Power at 1 GHz LO, drivers included
      - at most 40
-     - 28.387
+     - 29.42
      - mW
      - ss_low_passives temp=-40.0
-     - 28.387
-     - 28.387
+     - 29.42
+     - 29.42
      - met on the schematic
 
 ff_high_passives: ff transistors, 1.89 V, 85 C, resistors and capacitors high
@@ -249,57 +251,66 @@ Every bench runs at 85 C.
      - Status
    * - Conversion gain, I path, 1 GHz LO, coherent zero-offset tone
      - at least 22
-     - 30.325
+     - 30.284
      - dB
      - ff_high_passives temp=85.0
-     - 30.325
-     - 30.325
+     - 30.284
+     - 30.284
      - met on the schematic
    * - DSB noise figure, 100 kHz to 5 MHz, canceller at mid code (.noise estimate on the linear equivalent)
      - at most 15
-     - 12.432
+     - 10.811
      - dB
      - ff_high_passives temp=85.0
-     - 12.432
-     - 12.432
+     - 10.811
+     - 10.811
      - met on the schematic
    * - DSB noise figure, stretch
      - at most 12
-     - 12.432
+     - 10.811
      - dB
      - ff_high_passives temp=85.0
-     - 12.432
-     - 12.432
-     - missed on the schematic (stretch)
+     - 10.811
+     - 10.811
+     - met on the schematic (stretch)
    * - TIA differential loop phase margin, with mixer and next-stage load
      - at least 55
-     - 65.854
+     - 66.048
      - deg
      - ff_high_passives temp=85.0
-     - 65.854
-     - 65.854
+     - 66.048
+     - 66.048
      - met on the schematic
    * - TIA common-mode feedback loop phase margin
      - at least 45
-     - 60.374
+     - 52.961
      - deg
      - ff_high_passives temp=85.0
-     - 60.374
-     - 60.374
+     - 52.961
+     - 52.961
      - met on the schematic
    * - Bias start-up: time until the bias stays within 2% of its designed value, from the start of a 1 us supply ramp, from the end of a 50 us ramp, and from a zero-state start at full supply (worst)
      - at most 2
-     - 1.8296
+     - 1.8596
      - us
      - ff_high_passives temp=85.0
-     - 1.8296
-     - 1.8296
+     - 1.8596
+     - 1.8596
      - met on the schematic
    * - Power at 1 GHz LO, drivers included
      - at most 40
-     - 36.477
+     - 37.901
      - mW
      - ff_high_passives temp=85.0
-     - 36.477
-     - 36.477
+     - 37.901
+     - 37.901
      - met on the schematic
+
+Rows outside their corners
+--------------------------
+
+The sign-off's status column judges every row at a crossed corner.  These
+rows missed there, but their limits apply at other corners only, so the
+figures are printed for information and are no miss of the specification.
+
+* Power at 1 GHz LO, drivers included read 41.102 mW at ff_low_supply temp=85.0, against a limit of at most 40 mW that the specification sets at tt only.
