@@ -42,9 +42,6 @@ voff0 off0 0 {vdd*(1 - bit0)}
 * computes from the same x.
 
 .param flo=1g duty=0.25
-* Both 50 ohm sources stay at the 290 K of the noise figure's definition
-* while the die sweeps -40 to 85 C.
-.param tsource=16.85
 * receive switch and C_BB as drawn in rx_path, switch resistance at tt
 .param rsource=50 rswitch=9 wswitch=140 cbb=28.8p
 * VM switch of vm, two fingers of 100 um
@@ -76,20 +73,20 @@ vrf rf_source 0 dc 0 ac 1
 xrf rf_source rf board_port
 
 * receive-path equivalents into a common node held by the board
-rsrc_i_p sum_i_p mid_i_p {rnoisy*rsource/rpath} temp={tsource}
+rsrc_i_p sum_i_p mid_i_p {rnoisy*rsource/rpath}
 xsw_i_p mid_i_p vdd rf_common 0 sky130_fd_pr__nfet_01v8_lvt w={wsw} l=0.15
 + ad={0.29*wsw} as={0.29*wsw} pd={2*(wsw + 0.29)} ps={2*(wsw + 0.29)}
-rsrc_i_n sum_i_n mid_i_n {rnoisy*rsource/rpath} temp={tsource}
+rsrc_i_n sum_i_n mid_i_n {rnoisy*rsource/rpath}
 xsw_i_n mid_i_n vdd rf_common 0 sky130_fd_pr__nfet_01v8_lvt w={wsw} l=0.15
 + ad={0.29*wsw} as={0.29*wsw} pd={2*(wsw + 0.29)} ps={2*(wsw + 0.29)}
 * source EMFs of opposite sign in the I branches, as Norton currents, for
 * the conversion gain that the equivalent implies; the noise run ignores them
 isig_i_p mid_i_p sum_i_p dc 0 ac {rpath/(rnoisy*rsource)}
 isig_i_n mid_i_n sum_i_n dc 0 ac {rpath/(rnoisy*rsource)} 180
-rsrc_q_p sum_q_p mid_q_p {rnoisy*rsource/rpath} temp={tsource}
+rsrc_q_p sum_q_p mid_q_p {rnoisy*rsource/rpath}
 xsw_q_p mid_q_p vdd rf_common 0 sky130_fd_pr__nfet_01v8_lvt w={wsw} l=0.15
 + ad={0.29*wsw} as={0.29*wsw} pd={2*(wsw + 0.29)} ps={2*(wsw + 0.29)}
-rsrc_q_n sum_q_n mid_q_n {rnoisy*rsource/rpath} temp={tsource}
+rsrc_q_n sum_q_n mid_q_n {rnoisy*rsource/rpath}
 xsw_q_n mid_q_n vdd rf_common 0 sky130_fd_pr__nfet_01v8_lvt w={wsw} l=0.15
 + ad={0.29*wsw} as={0.29*wsw} pd={2*(wsw + 0.29)} ps={2*(wsw + 0.29)}
 chold_rf rf_common 0 1m
@@ -112,19 +109,23 @@ xdac_qq vdd 0 q_vm_p q_vm_n sum_q_p sum_q_n dump a_pos4 a_pos3 a_pos2 a_pos1 a_p
 xdump 0 vcm dump vm_dump
 
 * VM node equivalents, current mode
-rsrc_i_vm_p i_vm_p vmid_i_vm_p {rsource/duty} temp={tsource}
+rsrc_i_vm_p i_vm_p vmid_i_vm_p {rsource/duty}
 xsw_i_vm_p vmid_i_vm_p vdd rep_common 0 sky130_fd_pr__nfet_01v8_lvt w={wsw_vm} l=0.15
 + ad={0.29*wsw_vm} as={0.29*wsw_vm} pd={2*(wsw_vm + 0.29)} ps={2*(wsw_vm + 0.29)}
-rsrc_i_vm_n i_vm_n vmid_i_vm_n {rsource/duty} temp={tsource}
+rsrc_i_vm_n i_vm_n vmid_i_vm_n {rsource/duty}
 xsw_i_vm_n vmid_i_vm_n vdd rep_common 0 sky130_fd_pr__nfet_01v8_lvt w={wsw_vm} l=0.15
 + ad={0.29*wsw_vm} as={0.29*wsw_vm} pd={2*(wsw_vm + 0.29)} ps={2*(wsw_vm + 0.29)}
-rsrc_q_vm_p q_vm_p vmid_q_vm_p {rsource/duty} temp={tsource}
+rsrc_q_vm_p q_vm_p vmid_q_vm_p {rsource/duty}
 xsw_q_vm_p vmid_q_vm_p vdd rep_common 0 sky130_fd_pr__nfet_01v8_lvt w={wsw_vm} l=0.15
 + ad={0.29*wsw_vm} as={0.29*wsw_vm} pd={2*(wsw_vm + 0.29)} ps={2*(wsw_vm + 0.29)}
-rsrc_q_vm_n q_vm_n vmid_q_vm_n {rsource/duty} temp={tsource}
+rsrc_q_vm_n q_vm_n vmid_q_vm_n {rsource/duty}
 xsw_q_vm_n vmid_q_vm_n vdd rep_common 0 sky130_fd_pr__nfet_01v8_lvt w={wsw_vm} l=0.15
 + ad={0.29*wsw_vm} as={0.29*wsw_vm} pd={2*(wsw_vm + 0.29)} ps={2*(wsw_vm + 0.29)}
 chold_rep rep_common 0 1m
+
+* die thermometer, for the sources' temperature below
+vtherm therm 0 1
+rtherm therm 0 1k tc1=1m noisy=0
 
 * the running state, so that the operating point never falls back to a
 * pseudo-transient that leaves the 1 mF holds unsettled
@@ -138,9 +139,23 @@ set num_threads=1
 op
 echo "sum_dc=$&v(sum_i_p) vcm_dc=$&v(vcm)" > nf_0.params
 
+* Hold both 50 ohm sources at the noise figure's 290 K while the die sweeps
+* its temperature.  This takes dtemp from the thermometer, because a
+* resistor's own temp= gave noise at that temperature plus 300.15 K in
+* ngspice 45.
+let die = 27 + (-1/(1k*i(vtherm)) - 1)/1m
+let offset = 16.85 - die
+set offset = "$&offset"
+set die = "$&die"
+set sources = ( rsrc_i_p rsrc_i_n rsrc_q_p rsrc_q_n rsrc_i_vm_p rsrc_i_vm_n rsrc_q_vm_p rsrc_q_vm_n )
+foreach name $sources
+  set target = "@{$name}[dtemp]"
+  alter $target = $offset
+end
+
 * 1 GHz LO
 noise v(out_i_p,out_i_n) vrf dec 20 100k 5meg 1
-echo "flo=$&flo x=$&x duty=$&duty total=$&onoise_total src_p=$&onoise_total_rsrc_i_p src_n=$&onoise_total_rsrc_i_n" > nf_1.params
+echo "flo=$&flo x=$&x duty=$&duty total=$&onoise_total src_p=$&onoise_total_rsrc_i_p src_n=$&onoise_total_rsrc_i_n die=$die dtemp=$&@rsrc_i_p[dtemp]" > nf_1.params
 alter @vrf[acmag] = 0
 ac lin 1 100k 100k
 let eq_out = mag(v(out_i_p) - v(out_i_n))
@@ -149,8 +164,12 @@ echo "flo=$&flo rshare=$&rshare rsource=$&rsource eq_out=$&eq_out" > nf_gain_1.p
 * 0.15 GHz LO
 alterparam flo = 0.15e9
 reset
+foreach name $sources
+  set target = "@{$name}[dtemp]"
+  alter $target = $offset
+end
 noise v(out_i_p,out_i_n) vrf dec 20 100k 5meg 1
-echo "flo=$&flo x=$&x duty=$&duty total=$&onoise_total src_p=$&onoise_total_rsrc_i_p src_n=$&onoise_total_rsrc_i_n" > nf_2.params
+echo "flo=$&flo x=$&x duty=$&duty total=$&onoise_total src_p=$&onoise_total_rsrc_i_p src_n=$&onoise_total_rsrc_i_n die=$die dtemp=$&@rsrc_i_p[dtemp]" > nf_2.params
 alter @vrf[acmag] = 0
 ac lin 1 100k 100k
 let eq_out = mag(v(out_i_p) - v(out_i_n))

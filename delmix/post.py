@@ -273,6 +273,9 @@ def equivalent_gain_db(eq_out, rshare, rsource, x, duty):
 NF_RUNS = ("1", "2")
 
 
+# the noise figure's source temperature, 290 K
+SOURCE_CELSIUS = 16.85
+
 # the linear equivalent is only valid with the virtual grounds at vcm
 NF_SUM_FROM_VCM = 0.05
 
@@ -287,8 +290,11 @@ def noise_figure(folder):
     per_carrier = {}
     for run in NF_RUNS:
         params = read_params(folder / f"nf_{run}.params")
-        flo, x, duty, total, source_p, source_n = need(
-            params, "flo", "x", "duty", "total", "src_p", "src_n")
+        flo, x, duty, total, source_p, source_n, die, offset = need(
+            params, "flo", "x", "duty", "total", "src_p", "src_n", "die", "dtemp")
+        if abs(die + offset - SOURCE_CELSIUS) > 0.01:
+            raise MeasureError(f"run {run}: sources at {die + offset:.2f} C, not "
+                               f"{SOURCE_CELSIUS} C, with the die at {die:.2f} C")
         source = source_p ** 2 + source_n ** 2
         if total <= 0 or source <= 0:
             raise MeasureError(f"run {run}: no noise from the output or the source")

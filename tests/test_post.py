@@ -226,11 +226,12 @@ def test_startup_fails_a_missing_run(tmp_path):
 
 # noise figure from the two LO frequencies
 
-def write_noise_runs(folder, totals, sum_dc=0.6, outputs=(8.0, 6.0)):
+def write_noise_runs(folder, totals, sum_dc=0.6, outputs=(8.0, 6.0), source=16.85):
     (folder / "nf_0.params").write_text(f"sum_dc={sum_dc} vcm_dc=0.6")
     for run, flo, total, output in zip(("1", "2"), (1e9, 0.15e9), totals, outputs):
         (folder / f"nf_{run}.params").write_text(
-            f"flo={flo} x=0.3 duty=0.25 total={total} src_p=1e-6 src_n=1e-6")
+            f"flo={flo} x=0.3 duty=0.25 total={total} src_p=1e-6 src_n=1e-6 die=85 "
+            f"dtemp={source - 85}")
         (folder / f"nf_gain_{run}.params").write_text(
             f"flo={flo} rshare=200 rsource=50 eq_out={output}")
 
@@ -287,6 +288,18 @@ def test_noise_figure_needs_the_gain_runs(tmp_path):
     with pytest.raises(MeasureError):
         post.noise_figure(tmp_path)
     (tmp_path / "nf_gain_1.params").write_text("flo=1e9 rshare=200 rsource=50 eq_out=nan?")
+    with pytest.raises(MeasureError):
+        post.noise_figure(tmp_path)
+
+
+def test_noise_figure_needs_the_sources_at_290_kelvin(tmp_path):
+    for source in (85.0, 26.85, -40.0):
+        write_noise_runs(tmp_path, (4e-6, 8e-6), source=source)
+        with pytest.raises(MeasureError):
+            post.noise_figure(tmp_path)
+    write_noise_runs(tmp_path, (4e-6, 8e-6))
+    (tmp_path / "nf_2.params").write_text(
+        "flo=1.5e8 x=0.3 duty=0.25 total=8e-6 src_p=1e-6 src_n=1e-6")
     with pytest.raises(MeasureError):
         post.noise_figure(tmp_path)
 

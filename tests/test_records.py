@@ -115,7 +115,8 @@ def write_s4_runs(base, transient, equivalent):
             (folder / "nf_0.params").write_text("sum_dc=0.6 vcm_dc=0.6")
             for run, (flo, _) in zip(("1", "2"), records.S4_CARRIERS):
                 (folder / f"nf_{run}.params").write_text(
-                    f"flo={flo} x=0.3 duty=0.25 total=4e-6 src_p=1e-6 src_n=1e-6")
+                    f"flo={flo} x=0.3 duty=0.25 total=4e-6 src_p=1e-6 src_n=1e-6 "
+                    f"die={temperature} dtemp={16.85 - temperature}")
                 # eq_out for the wanted equivalent gain with a 200 ohm share of 50 ohm
                 folding = records.post.folding_factor(0.3, 0.25)
                 eq_out = equivalent[flo] / math.sqrt(4 / folding)
