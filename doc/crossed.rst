@@ -12,7 +12,7 @@ CPU-minutes a run and has a record of its own (make crossed-cancel).  The
 status column is the sign-off's own verdict of each row at that corner.
 Every bench uses the extracted I path with the vector modulator and the
 bias from their schematics, which that column calls "on the schematic".
-The runs started on commit f382537.
+The runs started on commit b1589c7.
 
 ss_high_supply: ss transistors, 1.89 V, -40 C, resistors and capacitors high
 ----------------------------------------------------------------------------
@@ -40,19 +40,19 @@ Every bench runs at -40 C.
      - met on the schematic
    * - DSB noise figure, 100 kHz to 5 MHz, canceller at mid code (.noise estimate on the linear equivalent)
      - at most 15
-     - 9.2163
+     - 9.5414
      - dB
      - ss_high_supply temp=-40.0
-     - 9.2163
-     - 9.2163
+     - 9.5414
+     - 9.5414
      - met on the schematic
    * - DSB noise figure, stretch
      - at most 12
-     - 9.2163
+     - 9.5414
      - dB
      - ss_high_supply temp=-40.0
-     - 9.2163
-     - 9.2163
+     - 9.5414
+     - 9.5414
      - met on the schematic (stretch)
    * - TIA differential loop phase margin, with mixer and next-stage load
      - at least 55
@@ -113,19 +113,19 @@ Every bench runs at 85 C.
      - met on the schematic
    * - DSB noise figure, 100 kHz to 5 MHz, canceller at mid code (.noise estimate on the linear equivalent)
      - at most 15
-     - 12.005
+     - 12.359
      - dB
      - ff_low_supply temp=85.0
-     - 12.005
-     - 12.005
+     - 12.359
+     - 12.359
      - met on the schematic
    * - DSB noise figure, stretch
      - at most 12
-     - 12.005
+     - 12.359
      - dB
      - ff_low_supply temp=85.0
-     - 12.005
-     - 12.005
+     - 12.359
+     - 12.359
      - missed on the schematic (stretch)
    * - TIA differential loop phase margin, with mixer and next-stage load
      - at least 55
@@ -186,19 +186,19 @@ Every bench runs at -40 C.
      - met on the schematic
    * - DSB noise figure, 100 kHz to 5 MHz, canceller at mid code (.noise estimate on the linear equivalent)
      - at most 15
-     - 10.028
+     - 10.363
      - dB
      - ss_low_passives temp=-40.0
-     - 10.028
-     - 10.028
+     - 10.363
+     - 10.363
      - met on the schematic
    * - DSB noise figure, stretch
      - at most 12
-     - 10.028
+     - 10.363
      - dB
      - ss_low_passives temp=-40.0
-     - 10.028
-     - 10.028
+     - 10.363
+     - 10.363
      - met on the schematic (stretch)
    * - TIA differential loop phase margin, with mixer and next-stage load
      - at least 55
@@ -259,19 +259,19 @@ Every bench runs at 85 C.
      - met on the schematic
    * - DSB noise figure, 100 kHz to 5 MHz, canceller at mid code (.noise estimate on the linear equivalent)
      - at most 15
-     - 10.811
+     - 11.155
      - dB
      - ff_high_passives temp=85.0
-     - 10.811
-     - 10.811
+     - 11.155
+     - 11.155
      - met on the schematic
    * - DSB noise figure, stretch
      - at most 12
-     - 10.811
+     - 11.155
      - dB
      - ff_high_passives temp=85.0
-     - 10.811
-     - 10.811
+     - 11.155
+     - 11.155
      - met on the schematic (stretch)
    * - TIA differential loop phase margin, with mixer and next-stage load
      - at least 55
