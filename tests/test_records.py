@@ -132,6 +132,9 @@ def test_s4_rows_compare_each_carrier_in_either_sign(tmp_path):
     assert len(rows) == 1 + len(records.S4_CORNERS) * 2 * 2
     assert differences[high] == pytest.approx([20 * math.log10(28 / 25)] * 6, abs=0.02)
     assert differences[low] == pytest.approx([-20 * math.log10(28 / 25)] * 6, abs=0.02)
+    # the worst is picked whichever corner holds it
+    rows[5][-1], rows[3][-1] = "13.00", "12.00"
+    assert max(rows[1:], key=lambda row: float(row[-1]))[0] == rows[5][0]
     first = dict(zip(rows[0], rows[1]))
     assert first["LO (GHz)"] == "1" and first["Transient gain (dB)"] == "27.96"
     assert float(first["NF at the transient's gain (dB)"]) == pytest.approx(

@@ -495,7 +495,7 @@ def corners_cancel(jobs):
 # S4: the nf bench's equivalent against the gain bench's transient, at both
 # ends of the carrier range
 S4_CORNERS = ("tt", "ss", "ff")
-S4_CARRIERS = ((1e9, {}), (0.15e9, {"flo": 0.15e9, "step": 40e-9}))
+S4_CARRIERS = ((1e9, {}), (0.15e9, {"flo": 0.15e9, "step": 80e-9}))
 S4_TEMPERATURES = (-40.0, 85.0)
 
 
@@ -550,7 +550,7 @@ def s4(jobs):
              "conversion gain that the equivalent implies.  The nf bench prints that",
              "gain for each carrier (eq_gain_1000mhz_db and eq_gain_150mhz_db), and",
              "the gain bench measures the gain of the whole channel in a transient",
-             "with the LO running, at 1 GHz and, here, at 0.15 GHz with 40 ns",
+             "with the LO running, at 1 GHz and, here, at 0.15 GHz with 80 ns",
              "steps.  Where the equivalent's gain is above the transient's, the",
              "source's share is overstated by the difference and the noise figure is",
              "optimistic by about as much, so the last column adds the difference to",
@@ -565,8 +565,11 @@ def s4(jobs):
         return "s4_transient.rst", lines, False
     lines += list_table(rows) + [""]
     for flo, values in differences.items():
-        lines.append(f"At {flo / 1e9:g} GHz the equivalent's gain is {min(values):+.2f} to "
-                     f"{max(values):+.2f} dB from the transient's.")
+        lines.append(f"At {flo / 1e9:g} GHz the equivalent's gain differs from the transient's "
+                     f"by {min(values):+.2f} to {max(values):+.2f} dB.")
+    worst = max(rows[1:], key=lambda row: float(row[-1]))
+    lines.append(f"Referred to the transient's gain, the worst noise figure is {worst[-1]} dB, "
+                 f"at {worst[0]} {worst[1]} C with a {worst[2]} GHz LO.")
     return "s4_transient.rst", lines + [""], True
 
 
