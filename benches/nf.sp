@@ -58,6 +58,8 @@ voff0 off0 0 {vdd*(1 - bit0)}
 .csparam duty={duty}
 .csparam rshare={rnoisy*rsource/rpath}
 .csparam rsource={rsource}
+* Norton current of the fundamental of a 1 V replica tone on a VM branch
+.csparam repac={sin(3.14159265358979*duty)/(3.14159265358979*rsource)}
 
 * switch widths of the equivalents
 .param wsw={wswitch*wscale} wsw_vm={wswitch_vm*duty}
@@ -121,6 +123,12 @@ xsw_q_vm_p vmid_q_vm_p vdd rep_common 0 sky130_fd_pr__nfet_01v8_lvt w={wsw_vm} l
 rsrc_q_vm_n q_vm_n vmid_q_vm_n {rsource/duty}
 xsw_q_vm_n vmid_q_vm_n vdd rep_common 0 sky130_fd_pr__nfet_01v8_lvt w={wsw_vm} l=0.15
 + ad={0.29*wsw_vm} as={0.29*wsw_vm} pd={2*(wsw_vm + 0.29)} ps={2*(wsw_vm + 0.29)}
+* replica EMFs on the VM branches at the phases of their LO, for the
+* replica's conversion gain
+isig_i_vm_p vmid_i_vm_p i_vm_p dc 0 ac 0 0
+isig_i_vm_n vmid_i_vm_n i_vm_n dc 0 ac 0 180
+isig_q_vm_p vmid_q_vm_p q_vm_p dc 0 ac 0 -90
+isig_q_vm_n vmid_q_vm_n q_vm_n dc 0 ac 0 90
 chold_rep rep_common 0 1m
 
 * die thermometer, for the sources' temperature below
@@ -159,7 +167,16 @@ echo "flo=$&flo x=$&x duty=$&duty total=$&onoise_total src_p=$&onoise_total_rsrc
 alter @vrf[acmag] = 0
 ac lin 1 100k 100k
 let eq_out = mag(v(out_i_p) - v(out_i_n))
-echo "flo=$&flo rshare=$&rshare rsource=$&rsource eq_out=$&eq_out" > nf_gain_1.params
+set eq_out = "$&eq_out"
+alter @isig_i_p[acmag] = 0
+alter @isig_i_n[acmag] = 0
+foreach name isig_i_vm_p isig_i_vm_n isig_q_vm_p isig_q_vm_n
+  set target = "@{$name}[acmag]"
+  alter $target = $&repac
+end
+ac lin 1 100k 100k
+let rep_out = mag(v(out_i_p) - v(out_i_n))
+echo "flo=$&flo rshare=$&rshare rsource=$&rsource eq_out=$eq_out rep_out=$&rep_out" > nf_gain_1.params
 
 * 0.15 GHz LO
 alterparam flo = 0.15e9
@@ -173,7 +190,16 @@ echo "flo=$&flo x=$&x duty=$&duty total=$&onoise_total src_p=$&onoise_total_rsrc
 alter @vrf[acmag] = 0
 ac lin 1 100k 100k
 let eq_out = mag(v(out_i_p) - v(out_i_n))
-echo "flo=$&flo rshare=$&rshare rsource=$&rsource eq_out=$&eq_out" > nf_gain_2.params
+set eq_out = "$&eq_out"
+alter @isig_i_p[acmag] = 0
+alter @isig_i_n[acmag] = 0
+foreach name isig_i_vm_p isig_i_vm_n isig_q_vm_p isig_q_vm_n
+  set target = "@{$name}[acmag]"
+  alter $target = $&repac
+end
+ac lin 1 100k 100k
+let rep_out = mag(v(out_i_p) - v(out_i_n))
+echo "flo=$&flo rshare=$&rshare rsource=$&rsource eq_out=$eq_out rep_out=$&rep_out" > nf_gain_2.params
 rusage time
 .endc
 .end

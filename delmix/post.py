@@ -305,12 +305,16 @@ def noise_figure(folder):
         worst = figure if worst is None else max(worst, figure)
         per_carrier[f"nf_{flo / 1e6:g}mhz_db"] = figure
         gain_params = read_params(folder / f"nf_gain_{run}.params")
-        gain_flo, rshare, rsource, eq_out = need(gain_params, "flo", "rshare", "rsource",
-                                                 "eq_out")
+        gain_flo, rshare, rsource, eq_out, rep_out = need(
+            gain_params, "flo", "rshare", "rsource", "eq_out", "rep_out")
         if gain_flo != flo:
             raise MeasureError(f"run {run}: gain run at {gain_flo:g} Hz, noise run at {flo:g} Hz")
         per_carrier[f"eq_gain_{flo / 1e6:g}mhz_db"] = equivalent_gain_db(
             eq_out, rshare, rsource, x, duty)
+        # the replica's tone of 1 V gives rep_out, against half of it
+        if rep_out <= 0:
+            raise MeasureError(f"run {run}: no replica output from the equivalent")
+        per_carrier[f"eq_rep_gain_{flo / 1e6:g}mhz_db"] = 20 * math.log10(2 * rep_out)
     return {"nf_db": worst, **per_carrier}
 
 

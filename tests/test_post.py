@@ -233,7 +233,7 @@ def write_noise_runs(folder, totals, sum_dc=0.6, outputs=(8.0, 6.0), source=16.8
             f"flo={flo} x=0.3 duty=0.25 total={total} src_p=1e-6 src_n=1e-6 die=85 "
             f"dtemp={source - 85}")
         (folder / f"nf_gain_{run}.params").write_text(
-            f"flo={flo} rshare=200 rsource=50 eq_out={output}")
+            f"flo={flo} rshare=200 rsource=50 eq_out={output} rep_out={output / 4}")
 
 
 # the current-mode mixer: 0.45 I_RF R_F at the output per volt of source EMF
@@ -273,6 +273,8 @@ def test_noise_figure_prints_each_carrier_equivalent_gain(tmp_path):
         post.equivalent_gain_db(8.0, 200, 50, 0.3, 0.25), abs=1e-9)
     assert figures["eq_gain_150mhz_db"] == pytest.approx(
         figures["eq_gain_1000mhz_db"] - 20 * math.log10(8 / 6), abs=1e-9)
+    assert figures["eq_rep_gain_1000mhz_db"] == pytest.approx(20 * math.log10(4.0), abs=1e-9)
+    assert figures["eq_rep_gain_150mhz_db"] == pytest.approx(20 * math.log10(3.0), abs=1e-9)
     assert figures["nf_150mhz_db"] == figures["nf_db"]
     assert figures["nf_1000mhz_db"] == pytest.approx(figures["nf_db"] - 20 * math.log10(2),
                                                      abs=1e-9)
@@ -288,6 +290,9 @@ def test_noise_figure_needs_the_gain_runs(tmp_path):
     with pytest.raises(MeasureError):
         post.noise_figure(tmp_path)
     (tmp_path / "nf_gain_1.params").write_text("flo=1e9 rshare=200 rsource=50 eq_out=nan?")
+    with pytest.raises(MeasureError):
+        post.noise_figure(tmp_path)
+    (tmp_path / "nf_gain_1.params").write_text("flo=1e9 rshare=200 rsource=50 eq_out=8 rep_out=0")
     with pytest.raises(MeasureError):
         post.noise_figure(tmp_path)
 

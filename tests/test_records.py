@@ -98,17 +98,19 @@ def test_table_rows_refuse_an_empty_table(tmp_path):
 # the S4 record: the noise equivalent's gain against the transient's
 
 def write_s4_runs(base, transient, equivalent):
-    """Run folders of every corner and carrier; transient and equivalent are
-    gains (as ratios) keyed by carrier."""
+    """Run folders of every corner, carrier and port; transient and equivalent
+    are gains (as ratios) keyed by (port, carrier)."""
     outs = {}
+    high = records.S4_CARRIERS[0][0]
     for corner in records.S4_CORNERS:
         for flo, _ in records.S4_CARRIERS:
-            out = base / f"{corner}_{flo:g}"
-            outs[(corner, flo)] = out
-            for temperature in records.S4_TEMPERATURES:
-                write_gain_run(out / "spec" / "gain" / f"{corner}_temp_{temperature:g}",
-                               transient[flo], 0.0, 0.0)
-        noise = outs[(corner, records.S4_CARRIERS[0][0])] / "spec" / "nf"
+            for port, _, _ in records.S4_PORTS:
+                out = base / f"{corner}_{flo:g}_{port}"
+                outs[(corner, flo, port)] = out
+                for temperature in records.S4_TEMPERATURES:
+                    write_gain_run(out / "spec" / "gain" / f"{corner}_temp_{temperature:g}",
+                                   transient[(port, flo)], 0.0, 0.0)
+        noise = outs[(corner, high, "rf")] / "spec" / "nf"
         for temperature in records.S4_TEMPERATURES:
             folder = noise / f"{corner}_temp_{temperature:g}"
             folder.mkdir(parents=True)
@@ -119,36 +121,49 @@ def write_s4_runs(base, transient, equivalent):
                     f"die={temperature} dtemp={16.85 - temperature}")
                 # eq_out for the wanted equivalent gain with a 200 ohm share of 50 ohm
                 folding = records.post.folding_factor(0.3, 0.25)
-                eq_out = equivalent[flo] / math.sqrt(4 / folding)
+                eq_out = equivalent[("rf", flo)] / math.sqrt(4 / folding)
                 (folder / f"nf_gain_{run}.params").write_text(
-                    f"flo={flo} rshare=200 rsource=50 eq_out={eq_out}")
+                    f"flo={flo} rshare=200 rsource=50 eq_out={eq_out} "
+                    f"rep_out={equivalent[('rep', flo)] / 2}")
     return outs
 
 
-def test_s4_rows_compare_each_carrier_in_either_sign(tmp_path):
+def test_s4_rows_compare_each_carrier_and_port_in_either_sign(tmp_path):
     low, high = records.S4_CARRIERS[1][0], records.S4_CARRIERS[0][0]
-    outs = write_s4_runs(tmp_path, {high: 25.0, low: 28.0}, {high: 28.0, low: 25.0})
+    outs = write_s4_runs(
+        tmp_path, {("rf", high): 25.0, ("rf", low): 28.0, ("rep", high): 8.0, ("rep", low): 9.0},
+        {("rf", high): 28.0, ("rf", low): 25.0, ("rep", high): 9.0, ("rep", low): 8.0})
     rows, differences = records.s4_rows(outs)
-    assert len(rows) == 1 + len(records.S4_CORNERS) * 2 * 2
-    assert differences[high] == pytest.approx([20 * math.log10(28 / 25)] * 6, abs=0.02)
-    assert differences[low] == pytest.approx([-20 * math.log10(28 / 25)] * 6, abs=0.02)
-    # the worst is picked whichever corner holds it
-    rows[5][-1], rows[3][-1] = "13.00", "12.00"
-    assert max(rows[1:], key=lambda row: float(row[-1]))[0] == rows[5][0]
+    assert len(rows) == 1 + len(records.S4_CORNERS) * 2 * 2 * 2
+    assert differences[("rf", high)] == pytest.approx([20 * math.log10(28 / 25)] * 6, abs=0.02)
+    assert differences[("rf", low)] == pytest.approx([-20 * math.log10(28 / 25)] * 6, abs=0.02)
+    assert differences[("rep", high)] == pytest.approx([20 * math.log10(9 / 8)] * 6, abs=0.02)
+    assert differences[("rep", low)] == pytest.approx([-20 * math.log10(9 / 8)] * 6, abs=0.02)
     first = dict(zip(rows[0], rows[1]))
-    assert first["LO (GHz)"] == "1" and first["Transient gain (dB)"] == "27.96"
+    assert first["Port"] == "rf" and first["LO (GHz)"] == "1"
+    assert first["Transient gain (dB)"] == "27.96"
     assert float(first["NF at the transient's gain (dB)"]) == pytest.approx(
         float(first["NF (dB)"]) + 20 * math.log10(28 / 25), abs=0.02)
+    replica = [row for row in rows[1:] if row[0] == "rep"]
+    assert replica and all(row[-1] == "" for row in replica)
+
+
+def test_worst_noise_row_in_either_order():
+    header = ["Port", "NF at the transient's gain (dB)"]
+    rows = [["rf", "12.10"], ["rep", ""], ["rf", "12.86"]]
+    assert records.worst_noise_row([header] + rows) == ["rf", "12.86"]
+    assert records.worst_noise_row([header] + rows[::-1]) == ["rf", "12.86"]
 
 
 def test_s4_rows_fail_a_missing_run(tmp_path):
+    gains = {(port, flo): 25.0 for flo, _ in records.S4_CARRIERS for port in ("rf", "rep")}
+    outs = write_s4_runs(tmp_path, gains, gains)
     high = records.S4_CARRIERS[0][0]
-    outs = write_s4_runs(tmp_path, {flo: 25.0 for flo, _ in records.S4_CARRIERS},
-                         {flo: 25.0 for flo, _ in records.S4_CARRIERS})
-    shutil.rmtree(outs[("ss", high)] / "spec" / "gain" / "ss_temp_85")
+    shutil.rmtree(outs[("ss", high, "rep")] / "spec" / "gain" / "ss_temp_85")
     with pytest.raises(KeyError):
         records.s4_rows(outs)
-    (outs[("tt", high)] / "spec" / "nf" / "tt_temp_-40" / "nf_gain_2.params").unlink()
+    outs = write_s4_runs(tmp_path / "again", gains, gains)
+    (outs[("tt", high, "rf")] / "spec" / "nf" / "tt_temp_-40" / "nf_gain_2.params").unlink()
     with pytest.raises(MeasureError):
         records.s4_rows(outs)
 

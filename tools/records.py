@@ -493,9 +493,10 @@ def corners_cancel(jobs):
 
 
 # S4: the nf bench's equivalent against the gain bench's transient, at both
-# ends of the carrier range
+# ends of the carrier range, for the receive path (rf) and the replica (rep)
 S4_CORNERS = ("tt", "ss", "ff")
 S4_CARRIERS = ((1e9, {}), (0.15e9, {"flo": 0.15e9, "step": 80e-9}))
+S4_PORTS = (("rf", "eq_gain", 0), ("rep", "eq_rep_gain", 1))
 S4_TEMPERATURES = (-40.0, 85.0)
 
 
@@ -510,66 +511,84 @@ def run_folders(out, bench):
 
 
 def s4_rows(outs):
-    """Rows of the S4 record from the runs' folders; outs maps (corner, flo) to a run."""
-    rows = [["Corner", "Temperature (C)", "LO (GHz)", "Transient gain (dB)",
+    """Rows of the S4 record from the runs' folders; outs maps (corner, flo, port)
+    to a run, and the rf run at the first carrier also holds the nf bench."""
+    rows = [["Port", "Corner", "Temperature (C)", "LO (GHz)", "Transient gain (dB)",
              "Equivalent gain (dB)", "Equivalent minus transient (dB)", "NF (dB)",
              "NF at the transient's gain (dB)"]]
     differences = {}
-    for corner in S4_CORNERS:
-        noise_runs = run_folders(outs[(corner, S4_CARRIERS[0][0])], "nf")
-        for temperature in S4_TEMPERATURES:
-            noise = post.noise_figure(noise_runs[temperature])
-            for flo, _ in S4_CARRIERS:
-                gain_runs = run_folders(outs[(corner, flo)], "gain")
-                transient = post.gain(gain_runs[temperature])["gain_db"]
-                equivalent = noise[f"eq_gain_{flo / 1e6:g}mhz_db"]
-                figure = noise[f"nf_{flo / 1e6:g}mhz_db"]
-                difference = equivalent - transient
-                differences.setdefault(flo, []).append(difference)
-                rows.append([corner, f"{temperature:g}", f"{flo / 1e9:g}", f"{transient:.2f}",
-                             f"{equivalent:.2f}", f"{difference:+.2f}", f"{figure:.2f}",
-                             f"{figure + difference:.2f}"])
+    for port, figure_name, _ in S4_PORTS:
+        for corner in S4_CORNERS:
+            noise_runs = run_folders(outs[(corner, S4_CARRIERS[0][0], "rf")], "nf")
+            for temperature in S4_TEMPERATURES:
+                noise = post.noise_figure(noise_runs[temperature])
+                for flo, _ in S4_CARRIERS:
+                    gain_runs = run_folders(outs[(corner, flo, port)], "gain")
+                    transient = post.gain(gain_runs[temperature])["gain_db"]
+                    equivalent = noise[f"{figure_name}_{flo / 1e6:g}mhz_db"]
+                    difference = equivalent - transient
+                    differences.setdefault((port, flo), []).append(difference)
+                    row = [port, corner, f"{temperature:g}", f"{flo / 1e9:g}",
+                           f"{transient:.2f}", f"{equivalent:.2f}", f"{difference:+.2f}"]
+                    if port == "rf":
+                        figure = noise[f"nf_{flo / 1e6:g}mhz_db"]
+                        row += [f"{figure:.2f}", f"{figure + difference:.2f}"]
+                    else:
+                        row += ["", ""]
+                    rows.append(row)
     return rows, differences
+
+
+def worst_noise_row(rows):
+    """The S4 row whose noise figure at the transient's gain is the largest."""
+    return max((row for row in rows[1:] if row[-1]), key=lambda row: float(row[-1]))
 
 
 def s4(jobs):
     base = ROOT / "build" / "s4"
-    runs = [(corner, flo, conditions) for flo, conditions in S4_CARRIERS
+    runs = [(corner, flo, port, {**conditions, **({"port": number} if number else {})})
+            for port, _, number in S4_PORTS for flo, conditions in S4_CARRIERS
             for corner in S4_CORNERS]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = list(pool.map(
-            lambda run: simulate("signoff/delmix.toml",
-                                 ("gain", "nf") if not run[2] else ("gain",), run[0],
-                                 base / f"{run[0]}_{run[1] / 1e6:g}mhz", run[2],
-                                 schematic=False), runs))
-    outs = {(corner, flo): out for (corner, flo, _), (out, _) in zip(runs, results)}
+            lambda run: simulate(
+                "signoff/delmix.toml",
+                ("gain", "nf") if (run[1], run[2]) == (S4_CARRIERS[0][0], "rf") else ("gain",),
+                run[0], base / f"{run[0]}_{run[1] / 1e6:g}mhz_{run[2]}", run[3],
+                schematic=False), runs))
+    outs = {(corner, flo, port): out for (corner, flo, port, _), (out, _) in zip(runs, results)}
     lines = ["The noise equivalent against a transient", "=" * 40, "",
              "Written by tools/records.py (make s4); edit that, not this file.", "",
              "The nf bench estimates the noise figure on a linear equivalent of the",
-             "mixer, and the source's share of its output noise rests on the",
+             "mixers, and the source's share of its output noise rests on the",
              "conversion gain that the equivalent implies.  The nf bench prints that",
-             "gain for each carrier (eq_gain_1000mhz_db and eq_gain_150mhz_db), and",
-             "the gain bench measures the gain of the whole channel in a transient",
-             "with the LO running, at 1 GHz and, here, at 0.15 GHz with 80 ns",
-             "steps.  Where the equivalent's gain is above the transient's, the",
-             "source's share is overstated by the difference and the noise figure is",
-             "optimistic by about as much, so the last column adds the difference to",
-             "the noise figure of that carrier.  Every run uses the extracted I path",
-             "with the vector modulator and the bias from their schematics and no",
-             "mismatch sample, at each corner's supply and passives, at -40 and",
-             f"85 C.  The runs started on commit {commit(output for _, output in results)}.", ""]
+             "gain for each carrier, from rf (eq_gain_1000mhz_db, eq_gain_150mhz_db)",
+             "and from rep through the vector modulator at mid code",
+             "(eq_rep_gain_1000mhz_db, eq_rep_gain_150mhz_db).  The gain bench",
+             "measures the same gains on the whole channel in a transient with the LO",
+             "running, with its tone on rf or on rep (port=1), at 1 GHz and at",
+             "0.15 GHz with 80 ns steps.  Where the rf path's equivalent gain is",
+             "above the transient's, the source's share is overstated by the",
+             "difference and the noise figure is optimistic by about as much, so the",
+             "last column adds the difference to the noise figure of that carrier.",
+             "Where the replica path's equivalent gain is above the transient's, the",
+             "replica source's noise is overstated, which makes the noise figure",
+             "pessimistic.  Every run uses the extracted I path with the vector",
+             "modulator and the bias from their schematics and no mismatch sample, at",
+             "each corner's supply and passives, at -40 and 85 C.  The runs started",
+             f"on commit {commit(output for _, output in results)}.", ""]
     try:
         rows, differences = s4_rows(outs)
     except (KeyError, OSError, MeasureError) as error:
         lines += [f"No table was written ({error!r})."]
         return "s4_transient.rst", lines, False
     lines += list_table(rows) + [""]
-    for flo, values in differences.items():
-        lines.append(f"At {flo / 1e9:g} GHz the equivalent's gain differs from the transient's "
-                     f"by {min(values):+.2f} to {max(values):+.2f} dB.")
-    worst = max(rows[1:], key=lambda row: float(row[-1]))
+    for (port, flo), values in differences.items():
+        lines.append(f"From {port} at {flo / 1e9:g} GHz the equivalent's gain differs from the "
+                     f"transient's by {min(values):+.2f} to {max(values):+.2f} dB.")
+    worst = worst_noise_row(rows)
     lines.append(f"Referred to the transient's gain, the worst noise figure is {worst[-1]} dB, "
-                 f"at {worst[0]} {worst[1]} C with a {worst[2]} GHz LO.")
+                 f"at {worst[1]} {worst[2]} C with a {worst[3]} GHz LO.")
     return "s4_transient.rst", lines + [""], True
 
 
