@@ -104,6 +104,6 @@ r22: layout
 
 # NF at canceller codes over corners, doc/nf_codes.rst; the largest codes that the sign-off,
 # corners-cancel and carriers runs picked
-NF_CODES ?= -10,18 -12,17 -15,17
+NF_CODES ?= -10,18 -12,17 -15,17 -19,3 -15,23 4,24 22,16 20,-2 14,-18 -2,-17 -19,-13
 nf-codes: layout
 	$(PYTHON) tools/vm_records.py nf 3 $(NF_CODES)

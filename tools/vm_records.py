@@ -254,8 +254,10 @@ def nf(jobs, extra_codes=()):
              "Written by tools/vm_records.py (make nf-codes); edit that, not this file.", "",
              "The nf bench's linear equivalent, with every off slice on the dump node, runs at",
              "mid code, at (19, 19), at (27, 0) and at each code given in NF_CODES (the largest",
-             "that a cancel run picked), at tt, ss and ff, each at -40 and 85 C.  The figure is the DSB noise figure from",
-             "100 kHz to 5 MHz, the worse of the 0.15 and 1 GHz LO, a .noise estimate.  Every",
+             "that the sign-off, carriers and corners-cancel runs picked, and the first codes",
+             "of the eight-phase record), at tt, ss and ff, each at -40 and 85 C.  The figure",
+             "is the DSB band noise figure from 100 kHz to 5 MHz, the worse of the 0.15 and",
+             "1 GHz LO, a .noise estimate with both 50 ohm sources at 290 K.  Every",
              f"run simulates the extracted I path, on commit {made_on(results)}.", ""]
     lines += list_table(rows) + [""]
     return "nf_codes.rst", lines, complete
