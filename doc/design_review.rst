@@ -165,9 +165,12 @@ noise figure's definition.
        switch's on-time is longer than (R_s + R_sw) C_BB.
      - medium
      - The linear equivalent carries the switched-RC window of the on-time
-       and C_BB, and nf_db is the worse of 0.15 and 1 GHz.
-     - nf bench.  The check of the equivalent's conversion gain against
-       a short 0.15 GHz transient is on the pending list.
+       and C_BB, with the node drained by the TIA through the period, and
+       nf_db is the worse of 0.15 and 1 GHz.
+     - nf bench, which prints its equivalent's gain at each carrier, and
+       make s4 against the gain bench's transient at both carriers
+       (doc/s4_transient.rst).  The first window, a node held between
+       on-times, put the 0.15 GHz gain 3.2 dB low.
    * - R11
      - The canceller model assumed R(-a, -b) = -R(a, b).  A slice of
        positive a injects into a sum node while that node's receive switch
@@ -307,12 +310,13 @@ noise figure's definition.
        I path.
      - medium
      - The NF at the largest code that any record picks is held to 15 dB.
-     - ``make nf-codes`` (doc/nf_codes.rst, commit 07064ec): 11.43 to
-       13.99 dB at mid code, (19, 19), (27, 0), (-10, 18), the largest
-       code of the sign-off runs, and (-12, 17) and (-15, 17), the
-       largest of the corners-cancel and carriers records, at every
-       corner at -40 and 85 C.  The eight-phase
-       record is not repeated on the held VM; on the pending list.
+     - ``make nf-codes`` (doc/nf_codes.rst, commit 8caaead): 8.20 to
+       12.44 dB at mid code, (19, 19), (27, 0), (-10, 18), the largest
+       code of the sign-off runs, (-12, 17) and (-15, 17), the largest
+       of the corners-cancel and carriers records, and the eight first
+       codes of the eight-phase record, at every corner at -40 and
+       85 C.  The first window of the equivalent read 11.43 to 13.99 dB
+       on the same codes of commit 07064ec.
    * - R20
      - The model's first code missed its prediction by 2.4 to 25 dB in
        seven of the nine runs of a sign-off, and the row passed on the
@@ -400,7 +404,8 @@ noise figure's definition.
        cores of this machine.  On the pending list.
    * - R27
      - Read as a spot figure, the band NF misleads: the spot NF exceeds
-       15 dB below about 400 kHz at ff 85 C, mid code.
+       15 dB below about 250 kHz at ff 85 C, mid code.
      - low
      - The README names the band figure.
-     - nf deck with spectra, commit 1bd10e0.
+     - nf deck with spectra, commit b1589c7 (400 kHz with the first
+       window, commit 1bd10e0).

@@ -27,20 +27,35 @@ from the available voltage V_s / 2 to the differential I output is::
 
    G = 0.45 x 2 R_F x W(x) / (R_s + R_sw + gamma R_B)
 
-At low carriers the on-time is no longer short against (R_s + R_sw) C, and
-C_BB takes the charge of an exponential window rather than a current.
-W(x) is the window's fundamental over that of a current-mode switch, with
-theta = 2 pi x 0.25::
+At low carriers the on-time is no longer short against RC = (R_s + R_sw)
+C_node.  The source then charges the node through an exponential window,
+while the TIA drains the node through the whole period and holds only its
+mean at the virtual ground, so the node starts each on-time below its
+mean.  In that periodic state the drain current weights the source over
+the on-time by::
 
-   x = T_on / ((R_s + R_sw) C_node)
-   W(x) = | (exp(-j theta) - exp(-x)) / (x - j theta) | / | (exp(-j theta) - 1) / (-j theta) |
+   h(t) ~ 1 + beta exp(-(T_on - t) / RC),   beta = T_off / (RC (1 - exp(-x))),   x = T_on / RC
+
+W(x) is the fundamental of h over that of a current-mode switch
+(model.drained_window).  It is 0.96 (-0.36 dB) at x = 0.98, the drawn
+path at 0.15 GHz.  The same periodic state gives the node's baseband
+conductance, G_B = C T / Q with
+Q = P^2 / (1 - exp(-x)) + RC T_on - RC^2 (1 - exp(-x)) - T_off^2 / 2 and
+P = RC (1 - exp(-x)) + T_off, and G carries the whole thermal noise of
+R_s + R_sw.  The nf bench's linear equivalent uses the same G_B and the
+folding factor of h.  A node held at its value between on-times, with no
+drain, would lose 3.9 dB at 0.15 GHz, which the gain bench's transient
+there does not show (design failure note: the noise equivalent put the
+0.15 GHz gain 3.2 dB below the circuit's).
 
 Noise and floor
 ---------------
 
 The noise figure F is the nf bench's estimate on the linear equivalent
 (the deck benches/nf.sp, run by the model bench behind the corner's header
-and the extracted netlist), the worse of the 0.15 and 1 GHz LO.  The
+and the extracted netlist), the worse of the 0.15 and 1 GHz LO, with the
+antenna's and the replica's 50 ohm sources at T_0 whatever the die's
+temperature.  The
 input-referred floor in B = 5 MHz is the thermal floor plus the phase
 noise that the SI keeps::
 

@@ -64,7 +64,7 @@ The figures below come from the sign-off run of a fresh clone of commit 3d1ba4a 
 
 Over carrier and corners (records of commit 07064ec, the same circuit, extracted I path): the replica fits the half-axis model within 0.058 to 0.234% at 0.15, 0.5 and 1 GHz in every quadrant (doc/r2_weights.rst); the canceller reached 29.0 and 30.8 dB at 1 GHz and 31.2 to 43.2 dB at 0.15 GHz (doc/carriers.rst), and 32.7 to 35.2 dB at slow hot and fast cold (doc/corners_cancel.rst); the model's first code missed by more than 2 dB at every 0.15 GHz phase and at ss 85 C with the SI at 45 degrees, which signoff/pending lists.
 
-Outside the sign-off, ``make crossed`` held every row at the four crossed corners on the held VM (doc/crossed.rst, commit ec2628c, whose cells are those of the circuit), and ``make crossed-cancel`` ended at 29.6 to 34.6 dB there on the VM before the dump (doc/crossed_cancel.rst, commit b80f3ad); it has not been run on the held VM.
+Outside the sign-off, ``make crossed`` held every row at the four crossed corners with the extracted I path and the held VM (doc/crossed.rst, commit b1589c7). Only the power row, which the specification sets at typical, read above its limit there, 41.1 mW at ff, 1.71 V, 85 C with the passives low. The power is not judged at the sign-off's own ff corner, where it reads 49.3 mW at 85 C (the gain bench at ff, commit 41ca357). ``make crossed-cancel`` cancelled 32.5 to 43.5 dB at the four crossed corners (doc/crossed_cancel.rst, commit 41ca357, the same cells). The model's first code came within 0.16 to 1.18 dB of its prediction, except at ss, 1.71 V, -40 C with the passives low, where the run measured 8.06 dB deeper than predicted, as at the sign-off's own ss corner (pending row model_compression).
 
 ## Running it
 
@@ -78,6 +78,7 @@ You need ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, P
 | `make picture` | Redraws the layout picture, doc/rx_path.png. |
 | `make crossed` | Runs the short benches at the crossed corners and writes doc/crossed.rst. |
 | `make crossed-cancel` | Runs the cancel bench at the four crossed corners and writes doc/crossed_cancel.rst. |
+| `make s4` | Compares the conversion gain that the nf bench's linear equivalent implies with the gain bench's transient, from rf and from rep, at 0.15 and 1 GHz at tt, ss and ff, and writes doc/s4_transient.rst. |
 | `make r9` | Cancellation at tt, 0.5 GHz, with the SI at eight phases 45 degrees apart, on the extracted I path, written to doc/r9_phases.rst. |
 | `make carriers` | Cancellation at tt at 0.15 and 1 GHz with the SI at the four diagonal phases, written to doc/carriers.rst. |
 | `make corners-cancel` | Cancellation at slow hot and fast cold at 0.5 GHz and in the 0.15 GHz band at ss, written to doc/corners_cancel.rst. |
@@ -118,7 +119,7 @@ Every bench feeds rf and rep from 50 ohm sources through 1 nF board capacitors, 
 
 The cancel bench chooses the code as the channel is meant to be calibrated. Low-level block runs feed the channel model in delmix/model.py, which holds one response per half-axis of the code and a droop fitted to those runs, picks a code and predicts its depth: the SI alone at mid code over a short window, which only points to the quadrant; the replica alone at a small code of that quadrant, stepped from 6 dB below its level to its level, whose lower level is one point of the fit and whose two levels give the VM's compression, which the bench prints beside the quantization limit of its code; the replica alone at two codes of the quadrant; and the SI alone again at the code that the fitted replica wants, the only SI response that the model takes. The runs that the model takes its responses from run at reltol 2e-4, because at 1e-3 the SI runs were about 1% off, enough to move a 37 dB prediction by several dB (Cancel bench accuracy, third study); the prediction is linear, and the compression is printed, not carried (design failure note: the model misses the full-level depth at tt with the held VM). A full-level run at that code measures the residual, fitted with a term for its third harmonic, the model corrects the code once, and a final full-level run measures cancel_db. first_cancel_db is the depth at the first code, and model_error_db the difference between the prediction and first_cancel_db. The nine sign-off runs take fixed SI phases that cover every code quadrant, both diagonals and a near-worst rounding, and all runs of one sample share one netlist and seed. The cancel accuracy record (doc/cancel_accuracy.rst) gives the runs, the settings study and the half-axis responses.
 
-The noise figure is a band noise figure, the total output noise from 100 kHz to 5 MHz against the source's share of it, and comes from a .noise estimate on a linear equivalent of the mixer after Soer et al., "Unified Frequency-Domain Analysis of Switched-Series-RC Passive Mixers and Samplers". ngspice has no periodic noise analysis, so each switch appears as an on-state transistor and each virtual ground as the windowed conductance of its source, with the harmonic folding computed for the on-time and C_BB at 0.15 and 1 GHz. The spot noise figure rises toward 100 kHz from the OTA's flicker noise, and at ff, 1.89 V, 85 C at mid code it is above 15 dB below about 400 kHz with a 0.15 GHz LO and below about 190 kHz with a 1 GHz LO (19.6 and 17.5 dB at 100 kHz in a .noise estimate on the extracted I path, from the nf deck of commit 1bd10e0 run with its spectra written out).
+The noise figure is a band noise figure, the total output noise from 100 kHz to 5 MHz against the source's share of it, with the antenna's and the replica's 50 ohm sources at 290 K whatever the die's temperature. It comes from a .noise estimate on a linear equivalent of the mixers after Soer et al., "Unified Frequency-Domain Analysis of Switched-Series-RC Passive Mixers and Samplers". ngspice has no periodic noise analysis, so each switch appears as an on-state transistor and each virtual ground as the baseband conductance of its switch into C_BB, which the TIA drains through the period (doc/model.rst), with the harmonic folding computed for 0.15 and 1 GHz. The nf bench prints the conversion gain that its equivalent implies, and ``make s4`` compares it with the gain bench's transient at tt, ss and ff (doc/s4_transient.rst, commit 3b36f7f, extracted I path). From rf the equivalent stands 0.21 to 0.37 dB above the transient at 0.15 GHz and 0.48 to 1.49 dB above it at 1 GHz, so the band NF is optimistic by about as much. Referred to the transient's gain, the worst NF at mid code is 12.86 dB (ss, 85 C, 1 GHz LO), which meets 15 dB but not the 12 dB stretch. From rep the equivalent stands 0.34 to 1.26 dB above the transient, which overstates the replica source's noise. The spot noise figure rises toward 100 kHz from the OTA's flicker noise. At ff, 1.89 V, 85 C at mid code it is above 15 dB below about 250 kHz with a 0.15 GHz LO and below about 240 kHz with a 1 GHz LO (18.2 and 18.0 dB at 100 kHz in a .noise estimate on the extracted I path, from the nf deck of commit b1589c7 run with its spectra written out).
 
 ## Layout
 
