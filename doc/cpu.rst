@@ -930,6 +930,33 @@ than 0.01% from the eight-core run, because the extracted netlist came out
 in another element order (design failure note: the model's prediction
 moved with the order of the extracted netlist).
 
+The CI run of commit f82e721
+----------------------------
+
+A fresh clone of commit f82e721, with the drained noise equivalent and its
+sources at 290 K, ran ``bash .ci/run`` with an empty HOME and CI=true on
+the eight-core machine of 7c701c2, with nothing else beside it.  pytest
+passed 285 tests, the delmix.toml spec check met every row in 2,391 s
+(agreement 0.85 dB at tt, NF 11.9 dB at ff 85 C), the planted faults were
+caught in 1,419 s, both configurations ended in SIGNOFF PASS, and .ci/run
+exited 0 after 1 hour 5 minutes 42 seconds of wall time and 14,646 CPU s
+of user time.  ``make reference`` in the clone afterwards took 9.7 s,
+0.242 ms an accepted point.  ``python3 -m delmix.cpu`` on a copy of the
+spec folder gave the cancel runs 1,951,397 accepted time points (206,292
+to 260,419 a run), 614,368 rejected and 9,014,520 Newton iterations in
+11,674 s of analysis time, the gain runs 124,301 points in 650 s, startup
+18,257 points in 40 s, stability 46,932 Newton iterations in 47 s, and
+the nf and model benches 7 and 8 s.  The transient counts are those of
+dcb488a, because the circuit is the same.  The nf bench now adds four
+single-frequency AC runs to its noise runs.
+
+The four crossed cancel runs (``make crossed-cancel``, commit 41ca357,
+four beside four short runs on the same machine) took 198,926 to 221,315
+accepted time points and 1,265 to 1,400 s of analysis time each.  The S4
+record (``make s4``, commit 3b36f7f, six runs at a time) took 330 to
+358 s of wall time for each gain run at 1 GHz over three temperatures and
+528 to 534 s for each at 0.15 GHz with 80 ns steps.
+
 The CI run of commit 3d1ba4a
 ----------------------------
 

@@ -46,21 +46,21 @@ bias: beta multiplier with start-up --> ibias_i, ibias_q, vcm
 
 ## Results
 
-The figures below come from the sign-off run of a fresh clone of commit 3d1ba4a (`signoff run signoff/delmix.toml` inside `.ci/run`, with an empty HOME), whose spec check met every row, with the extracted rx_path in every whole-channel bench and the vm and bias schematics (the held VM); its four planted faults were caught, and delmix.toml and rx_path.toml ended in SIGNOFF PASS. Each is the worst over the row's corners and temperatures. The sign-off writes every figure with its corner to build/signoff/delmix/ and spec/table.md, and signoff/pending holds each row that is not met, with its best figure.
+The figures below come from the sign-off run of a fresh clone of commit f82e721 (`signoff run signoff/delmix.toml` inside `.ci/run`, with an empty HOME), whose spec check met every row, with the extracted rx_path in every whole-channel bench and the vm and bias schematics (the held VM); its four planted faults were caught, and delmix.toml and rx_path.toml ended in SIGNOFF PASS. Each is the worst over the row's corners and temperatures. The sign-off writes every figure with its corner to build/signoff/delmix/ and spec/table.md, and signoff/pending holds each row that is not met, with its best figure.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Conversion gain, 1 GHz LO, I path, extracted | at least 22 dB | 27.7 dB | ff 85 C | met; 27.7 to 29.5 dB over every corner and temperature |
 | Power at 1 GHz LO, drivers included | at most 40 mW | 33.9 mW | tt 27 C | met |
-| DSB band NF (total output noise from 100 kHz to 5 MHz against the source's share), mid code | at most 15 dB | 13.4 dB | ff 85 C | met; the 12 dB stretch is missed at every corner |
+| DSB band NF (total output noise from 100 kHz to 5 MHz against the source's share), mid code | at most 15 dB | 11.9 dB | ff 85 C | met; the 12 dB stretch reads met on the equivalent, but referred to the transient's gain the worst is 12.9 dB (``make s4``, below) |
 | TIA differential loop phase margin, extracted | at least 55 deg | 60.7 deg | ff -40 C | met |
 | CMFB loop phase margin, extracted | at least 45 deg | 46.6 deg | ff -40 C | met |
 | Bias start-up | at most 2 us | 1.97 us | ss 85 C | met |
-| Cancellation of a -18 dBm SI, 0.5 GHz LO, mismatch samples, at the model's code | at least 24 dB | 31.6 dB | ff sample 1 | met; 31.6 to 38.6 dB over the six samples, so the 27 dB stretch is met too |
+| Cancellation of a -18 dBm SI, 0.5 GHz LO, mismatch samples, at the model's code | at least 24 dB | 31.6 dB | ff sample 1 | met; 31.6 to 38.5 dB over the six samples, so the 27 dB stretch is met too |
 | Whole channel cancels the SI, typical corner | at least 24 dB | 36.9 dB | tt | met at the first code, (-20, 4) |
 | Whole channel cancels the SI, every corner | at least 24 dB | 32.6 dB | ss | met; tt 36.9 dB, ss 32.6 dB, ff 37.0 dB |
-| Model against transistors, cancellation depth | within 2 dB | 1.26 dB | tt | met at tt, where the row is judged; the mismatch samples' first codes came within 0.05 to 1.39 dB and the ff run's within 0.79 dB, but the ss run's (-40 C, 1.71 V) missed by 7.97 dB (pending row model_compression) |
-| Floor in 5 MHz, model | at most -80 dBm | -87.3 dBm | ff | met (model, from the extracted I path's block runs); the 115 ns SI path sets it |
+| Model against transistors, cancellation depth | within 2 dB | 0.85 dB | tt | met at tt, where the row is judged; the mismatch samples' first codes came within 0.27 to 1.47 dB and the ff run's within 2.03 dB, but the ss run's (-40 C, 1.71 V) missed by 6.67 dB (pending row model_compression) |
+| Floor in 5 MHz, model | at most -80 dBm | -87.6 dBm | ff | met (model, from the extracted I path's block runs); the 115 ns SI path sets it |
 
 Over carrier and corners (records of commit 07064ec, the same circuit, extracted I path): the replica fits the half-axis model within 0.058 to 0.234% at 0.15, 0.5 and 1 GHz in every quadrant (doc/r2_weights.rst); the canceller reached 29.0 and 30.8 dB at 1 GHz and 31.2 to 43.2 dB at 0.15 GHz (doc/carriers.rst), and 32.7 to 35.2 dB at slow hot and fast cold (doc/corners_cancel.rst); the model's first code missed by more than 2 dB at every 0.15 GHz phase and at ss 85 C with the SI at 45 degrees, which signoff/pending lists.
 
@@ -73,7 +73,7 @@ You need ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, P
 | Command | What it does |
 |---|---|
 | `make` | Draws and extracts rx_path, then runs the whole channel at the typical corner (tt, 1.8 V, 27 C) through every bench, one after the other, with each run's progress, and prints every figure with the sign-off's verdict of its row. It goes on past an unmet row. |
-| `make test` | What CI runs: the pytest tests, the pending list, the layout, then `signoff run` on each configuration in signoff/. A fresh clone of commit 3d1ba4a took 1 h 33 min and 390 CPU-minutes on an eight-core machine (doc/cpu.rst). |
+| `make test` | What CI runs: the pytest tests, the pending list, the layout, then `signoff run` on each configuration in signoff/. A fresh clone of commit f82e721 took 1 h 6 min and 244 CPU-minutes on an eight-core machine, and the same cancel counts took 2 h 5 min on two of its cores in the CI of commit 3798185 (doc/cpu.rst). |
 | `make layout` | Draws rx_path (layout/rx_path.tcl) into build/layout/rx_path.gds and extracts it for simulation. |
 | `make picture` | Redraws the layout picture, doc/rx_path.png. |
 | `make crossed` | Runs the short benches at the crossed corners and writes doc/crossed.rst. |
