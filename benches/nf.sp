@@ -156,50 +156,34 @@ let offset = 16.85 - die
 set offset = "$&offset"
 set die = "$&die"
 set sources = ( rsrc_i_p rsrc_i_n rsrc_q_p rsrc_q_n rsrc_i_vm_p rsrc_i_vm_n rsrc_q_vm_p rsrc_q_vm_n )
-foreach name $sources
-  set target = "@{$name}[dtemp]"
-  alter $target = $offset
-end
 
-* 1 GHz LO
-noise v(out_i_p,out_i_n) vrf dec 20 100k 5meg 1
-echo "flo=$&flo x=$&x duty=$&duty total=$&onoise_total src_p=$&onoise_total_rsrc_i_p src_n=$&onoise_total_rsrc_i_n die=$die dtemp=$&@rsrc_i_p[dtemp]" > nf_1.params
-alter @vrf[acmag] = 0
-ac lin 1 100k 100k
-let eq_out = mag(v(out_i_p) - v(out_i_n))
-set eq_out = "$&eq_out"
-alter @isig_i_p[acmag] = 0
-alter @isig_i_n[acmag] = 0
-foreach name isig_i_vm_p isig_i_vm_n isig_q_vm_p isig_q_vm_n
-  set target = "@{$name}[acmag]"
-  alter $target = $&repac
+* each LO, 1 GHz and then 0.15 GHz: the noise, then the gains that the
+* equivalent implies from rf and from rep, with the RF port's source off
+foreach run 1 2
+  if $run = 2
+    alterparam flo = 0.15e9
+    reset
+  end
+  foreach name $sources
+    set target = "@{$name}[dtemp]"
+    alter $target = $offset
+  end
+  noise v(out_i_p,out_i_n) vrf dec 20 100k 5meg 1
+  echo "flo=$&flo x=$&x duty=$&duty total=$&onoise_total src_p=$&onoise_total_rsrc_i_p src_n=$&onoise_total_rsrc_i_n die=$die dtemp=$&@rsrc_i_p[dtemp]" > nf_{$run}.params
+  alter @vrf[acmag] = 0
+  ac lin 1 100k 100k
+  let eq_out = mag(v(out_i_p) - v(out_i_n))
+  set eq_out = "$&eq_out"
+  alter @isig_i_p[acmag] = 0
+  alter @isig_i_n[acmag] = 0
+  foreach name isig_i_vm_p isig_i_vm_n isig_q_vm_p isig_q_vm_n
+    set target = "@{$name}[acmag]"
+    alter $target = $&repac
+  end
+  ac lin 1 100k 100k
+  let rep_out = mag(v(out_i_p) - v(out_i_n))
+  echo "flo=$&flo rshare=$&rshare rsource=$&rsource eq_out=$eq_out rep_out=$&rep_out" > nf_gain_{$run}.params
 end
-ac lin 1 100k 100k
-let rep_out = mag(v(out_i_p) - v(out_i_n))
-echo "flo=$&flo rshare=$&rshare rsource=$&rsource eq_out=$eq_out rep_out=$&rep_out" > nf_gain_1.params
-
-* 0.15 GHz LO
-alterparam flo = 0.15e9
-reset
-foreach name $sources
-  set target = "@{$name}[dtemp]"
-  alter $target = $offset
-end
-noise v(out_i_p,out_i_n) vrf dec 20 100k 5meg 1
-echo "flo=$&flo x=$&x duty=$&duty total=$&onoise_total src_p=$&onoise_total_rsrc_i_p src_n=$&onoise_total_rsrc_i_n die=$die dtemp=$&@rsrc_i_p[dtemp]" > nf_2.params
-alter @vrf[acmag] = 0
-ac lin 1 100k 100k
-let eq_out = mag(v(out_i_p) - v(out_i_n))
-set eq_out = "$&eq_out"
-alter @isig_i_p[acmag] = 0
-alter @isig_i_n[acmag] = 0
-foreach name isig_i_vm_p isig_i_vm_n isig_q_vm_p isig_q_vm_n
-  set target = "@{$name}[acmag]"
-  alter $target = $&repac
-end
-ac lin 1 100k 100k
-let rep_out = mag(v(out_i_p) - v(out_i_n))
-echo "flo=$&flo rshare=$&rshare rsource=$&rsource eq_out=$eq_out rep_out=$&rep_out" > nf_gain_2.params
 rusage time
 .endc
 .end

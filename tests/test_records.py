@@ -104,7 +104,7 @@ def write_s4_runs(base, transient, equivalent):
     high = records.S4_CARRIERS[0][0]
     for corner in records.S4_CORNERS:
         for flo, _ in records.S4_CARRIERS:
-            for port, _, _ in records.S4_PORTS:
+            for port, _ in records.S4_PORTS:
                 out = base / f"{corner}_{flo:g}_{port}"
                 outs[(corner, flo, port)] = out
                 for temperature in records.S4_TEMPERATURES:
@@ -146,6 +146,27 @@ def test_s4_rows_compare_each_carrier_and_port_in_either_sign(tmp_path):
         float(first["NF (dB)"]) + 20 * math.log10(28 / 25), abs=0.02)
     replica = [row for row in rows[1:] if row[0] == "rep"]
     assert replica and all(row[-1] == "" for row in replica)
+
+
+def test_s4_asks_for_each_corner_carrier_and_port(tmp_path, monkeypatch):
+    calls = []
+
+    def simulate(config, benches, corner, out, conditions, schematic=True):
+        calls.append((benches, corner, out.name, conditions, schematic))
+        return out, "commit 0000000\n"
+
+    monkeypatch.setattr(records, "simulate", simulate)
+    monkeypatch.setattr(records, "ROOT", tmp_path)
+    name, lines, complete = records.s4(2)
+    assert name == "s4_transient.rst" and not complete
+    assert len(calls) == 12 and not any(call[4] for call in calls)
+    by_name = {call[2]: call for call in calls}
+    assert by_name["tt_1000mhz_rf"][:2] == (("gain", "nf"), "tt")
+    assert by_name["tt_1000mhz_rf"][3] == {}
+    assert by_name["ss_150mhz_rep"][0] == ("gain",)
+    assert by_name["ss_150mhz_rep"][3] == {"flo": 0.15e9, "step": 80e-9, "port": 1}
+    assert by_name["ff_1000mhz_rep"][3] == {"port": 1}
+    assert by_name["ff_150mhz_rf"][3] == {"flo": 0.15e9, "step": 80e-9}
 
 
 def test_worst_noise_row_in_either_order():

@@ -496,7 +496,7 @@ def corners_cancel(jobs):
 # ends of the carrier range, for the receive path (rf) and the replica (rep)
 S4_CORNERS = ("tt", "ss", "ff")
 S4_CARRIERS = ((1e9, {}), (0.15e9, {"flo": 0.15e9, "step": 80e-9}))
-S4_PORTS = (("rf", "eq_gain", 0), ("rep", "eq_rep_gain", 1))
+S4_PORTS = (("rf", "eq_gain"), ("rep", "eq_rep_gain"))
 S4_TEMPERATURES = (-40.0, 85.0)
 
 
@@ -517,7 +517,7 @@ def s4_rows(outs):
              "Equivalent gain (dB)", "Equivalent minus transient (dB)", "NF (dB)",
              "NF at the transient's gain (dB)"]]
     differences = {}
-    for port, figure_name, _ in S4_PORTS:
+    for port, figure_name in S4_PORTS:
         for corner in S4_CORNERS:
             noise_runs = run_folders(outs[(corner, S4_CARRIERS[0][0], "rf")], "nf")
             for temperature in S4_TEMPERATURES:
@@ -546,17 +546,23 @@ def worst_noise_row(rows):
 
 def s4(jobs):
     base = ROOT / "build" / "s4"
-    runs = [(corner, flo, port, {**conditions, **({"port": number} if number else {})})
-            for port, _, number in S4_PORTS for flo, conditions in S4_CARRIERS
+    runs = [(corner, flo, port) for port, _ in S4_PORTS for flo, _ in S4_CARRIERS
             for corner in S4_CORNERS]
+
+    def run(item):
+        corner, flo, port = item
+        conditions = dict(dict(S4_CARRIERS)[flo])
+        if port == "rep":
+            conditions["port"] = 1
+        # the nf bench runs once a corner, beside the rf gain at 1 GHz
+        benches = ("gain", "nf") if (flo, port) == (S4_CARRIERS[0][0], "rf") else ("gain",)
+        return simulate("signoff/delmix.toml", benches, corner,
+                        base / f"{corner}_{flo / 1e6:g}mhz_{port}", conditions,
+                        schematic=False)
+
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        results = list(pool.map(
-            lambda run: simulate(
-                "signoff/delmix.toml",
-                ("gain", "nf") if (run[1], run[2]) == (S4_CARRIERS[0][0], "rf") else ("gain",),
-                run[0], base / f"{run[0]}_{run[1] / 1e6:g}mhz_{run[2]}", run[3],
-                schematic=False), runs))
-    outs = {(corner, flo, port): out for (corner, flo, port, _), (out, _) in zip(runs, results)}
+        results = list(pool.map(run, runs))
+    outs = {item: out for item, (out, _) in zip(runs, results)}
     lines = ["The noise equivalent against a transient", "=" * 40, "",
              "Written by tools/records.py (make s4); edit that, not this file.", "",
              "The nf bench estimates the noise figure on a linear equivalent of the",
