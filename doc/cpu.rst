@@ -955,7 +955,13 @@ four beside four short runs on the same machine) took 198,926 to 221,315
 accepted time points and 1,265 to 1,400 s of analysis time each.  The S4
 record (``make s4``, commit 3b36f7f, six runs at a time) took 330 to
 358 s of wall time for each gain run at 1 GHz over three temperatures and
-528 to 534 s for each at 0.15 GHz with 80 ns steps.
+528 to 534 s for each at 0.15 GHz with 80 ns steps.  Copies of the
+record's tt, 27 C gain decks of commit 3b36f7f, run again with reltol at
+2.5e-4, a quarter of the default, moved the gain by 0.000 dB from rf at
+0.15 GHz (28.913 dB), 0.006 dB from rep at 0.15 GHz (17.437 against
+17.431 dB) and 0.012 dB from rep at 1 GHz (17.891 against 17.903 dB),
+in 38,550, 38,578 and 26,370 accepted time points against 34,703, 34,722
+and 17,684.
 
 The CI run of commit 3d1ba4a
 ----------------------------
