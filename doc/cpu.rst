@@ -950,6 +950,15 @@ the nf and model benches 7 and 8 s.  The transient counts are those of
 dcb488a, because the circuit is the same.  The nf bench now adds four
 single-frequency AC runs to its noise runs.
 
+A fresh clone of commit 56db36e, whose nf bench runs its two LOs in one
+control loop with the same output files, ran the same way: 286 tests
+passed, the spec check met every row in 2,397 s with every figure of
+f82e721, the faults were caught in 1,437 s, both configurations ended in
+SIGNOFF PASS, and .ci/run exited 0 after 1 hour 6 minutes 9 seconds of
+wall time and 14,503 CPU s of user time.  The counts were those above,
+in 11,526 s of cancel analysis time, and ``make reference`` took 0.226 ms
+an accepted point.
+
 The four crossed cancel runs (``make crossed-cancel``, commit 41ca357,
 four beside four short runs on the same machine) took 198,926 to 221,315
 accepted time points and 1,265 to 1,400 s of analysis time each.  The S4
