@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all typical cells test pytest signoff pending r8 r9 carriers corners-cancel crossed \
-  crossed-cancel s4 reference cpu clean
+  crossed-cancel s4 datasheet reference cpu clean
 
 # whole channel at the typical corner, every bench, progress as it runs
 all: typical
@@ -63,6 +63,11 @@ crossed-cancel: layout
 # doc/s4_transient.rst
 s4: build/layout/rx_path.sim.spice
 	$(PYTHON) tools/records.py s4 4
+
+# datasheet runs at tt over carrier and supply, and the noise over corners,
+# written to doc/datasheet.rst with its curves
+datasheet: build/layout/rx_path.sim.spice
+	$(PYTHON) tools/datasheet.py 6
 
 # the extracted I path, drawn once for the cancel records so that a record
 # started beside a running one leaves its netlist alone

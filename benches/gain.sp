@@ -34,6 +34,7 @@ xload_i out_i_p out_i_n next_stage
 xload_q out_q_p out_q_n next_stage
 
 .save v(out_i_p) v(out_i_n) i(vdd) v(xdut.vcm)
+.save v(rf_source) v(xrf.mid) v(rf) v(rep_source) v(xrep.mid) v(rep)
 .control
 set num_threads=1
 * operating point, reported in the log ahead of the transient
@@ -43,6 +44,7 @@ op
 tran 5p $&stop 0 10p
 let idd = -i(vdd)
 wrdata gain.dat v(out_i_p) v(out_i_n) idd v(xdut.vcm)
+wrdata gain_port.dat v(rf_source) v(xrf.mid) v(rf) v(rep_source) v(xrep.mid) v(rep)
 echo "flo=$&flo vs=$&vs step=$&step settle=$&settle phase0=$&phase0 supply=$&supply port=$&port" > gain.params
 rusage accept rejected totiter time
 .endc

@@ -157,8 +157,9 @@ set offset = "$&offset"
 set die = "$&die"
 set sources = ( rsrc_i_p rsrc_i_n rsrc_q_p rsrc_q_n rsrc_i_vm_p rsrc_i_vm_n rsrc_q_vm_p rsrc_q_vm_n )
 
-* each LO, 1 GHz and then 0.15 GHz: the noise, then the gains that the
-* equivalent implies from rf and from rep, with the RF port's source off
+* each LO, 1 GHz and then 0.15 GHz: the band noise, the spot noise, then
+* the gains that the equivalent implies from rf and from rep, with the RF
+* port's source off
 foreach run 1 2
   if $run = 2
     alterparam flo = 0.15e9
@@ -170,6 +171,11 @@ foreach run 1 2
   end
   noise v(out_i_p,out_i_n) vrf dec 20 100k 5meg 1
   echo "flo=$&flo x=$&x duty=$&duty total=$&onoise_total src_p=$&onoise_total_rsrc_i_p src_n=$&onoise_total_rsrc_i_n die=$die dtemp=$&@rsrc_i_p[dtemp]" > nf_{$run}.params
+
+  * spot noise from 1 kHz, below the band, for the flicker corner
+  noise v(out_i_p,out_i_n) vrf dec 10 1k 10meg 1
+  setplot previous
+  wrdata nf_spectrum_{$run}.dat onoise_spectrum onoise_rsrc_i_p onoise_rsrc_i_n
   alter @vrf[acmag] = 0
   ac lin 1 100k 100k
   let eq_out = mag(v(out_i_p) - v(out_i_n))

@@ -408,3 +408,54 @@ def tail_fit(segments):
     levels, residual = solve(tau)
     count = sum(len(centres) for _, centres, _ in segments)
     return np.array(levels), tau, math.sqrt(residual / count)
+
+
+def flicker_corner(frequency, factor, low, high):
+    """Flicker corner of a spot noise factor.
+
+    The white value is the least factor in [low, high].  The corner is
+    where the factor, followed down from that point, reaches twice the
+    white value, interpolated in log frequency and log factor.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    factor = np.asarray(factor, dtype=float)
+    if frequency.shape != factor.shape or frequency.size < 3:
+        raise MeasureError("a flicker corner needs a spectrum of three points at least")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(factor))):
+        raise MeasureError("non-finite spot noise")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0) or np.any(factor <= 0):
+        raise MeasureError("the spectrum needs rising positive frequencies and factors")
+    band = np.flatnonzero((frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9)))
+    if band.size == 0 or frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
+        raise MeasureError(f"the spectrum {frequency[0]:g} to {frequency[-1]:g} Hz does not "
+                           f"cover the band {low:g} to {high:g} Hz")
+    quietest = band[np.argmin(factor[band])]
+    target = 2 * factor[quietest]
+
+    # walk down from the quietest point
+    for index in range(quietest, 0, -1):
+        if factor[index - 1] >= target:
+            upper, lower = index, index - 1
+            share = (math.log(target / factor[upper])
+                     / math.log(factor[lower] / factor[upper]))
+            logarithm = (math.log(frequency[upper])
+                         + share * (math.log(frequency[lower]) - math.log(frequency[upper])))
+            return math.exp(logarithm)
+    raise MeasureError(f"the spot noise does not double below {frequency[quietest]:g} Hz "
+                       f"down to {frequency[0]:g} Hz")
+
+
+def input_impedance(time, source, middle, pin, resistance, frequency, start, periods):
+    """Impedance at a pin fed from a source through a series resistance.
+
+    The current is the drop across the resistance, (source - middle) /
+    resistance, into the pin, and the impedance is the pin's voltage
+    over that current at the fundamental, over whole periods from start.
+    """
+    if resistance <= 0:
+        raise MeasureError(f"series resistance {resistance:g} ohm")
+    current = phasor(time, (np.asarray(source) - np.asarray(middle)) / resistance,
+                     frequency, start, periods)
+    if abs(current) == 0:
+        raise MeasureError("no current into the pin")
+    return phasor(time, pin, frequency, start, periods) / current

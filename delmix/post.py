@@ -119,14 +119,34 @@ def gain_levels(folder):
     return params, table, levels
 
 
+# series resistance of the board's source, as board.spice draws it
+BOARD_SOURCE_OHM = 50.0
+# the driven port's source, the node behind its 50 ohm, and its pin
+PORT_COLUMNS = {0: ("rf_source", "rf_middle", "rf"), 1: ("rep_source", "rep_middle", "rep")}
+
+
 def gain(folder):
     params, table, levels = gain_levels(folder)
-    flo, vs, step, settle, supply = need(params, "flo", "vs", "step", "settle", "supply")
+    flo, vs, step, settle, supply, port = need(
+        params, "flo", "vs", "step", "settle", "supply", "port")
+    if port not in PORT_COLUMNS:
+        raise MeasureError(f"port {port:g} is neither rf (0) nor rep (1)")
     figures = {"gain_db": measure.four_phase_gain_db(levels, vs / 2)}
     stop = settle + len(GAIN_PHASES) * step
+    start = stop - POWER_WINDOW_PERIODS / flo
+
     # average the supply over whole LO periods at the end of the record
-    power = measure.average(table["scale"], table["idd"], stop - POWER_WINDOW_PERIODS / flo, stop)
+    power = measure.average(table["scale"], table["idd"], start, stop)
     figures["power_mw"] = 1e3 * supply * power
+
+    # input impedance of the driven port at the LO, over the same periods
+    ports = measure.read_columns(folder / "gain_port.dat",
+                                 [name for names in PORT_COLUMNS.values() for name in names])
+    source, middle, pin = (ports[name] for name in PORT_COLUMNS[int(port)])
+    impedance = measure.input_impedance(ports["scale"], source, middle, pin, BOARD_SOURCE_OHM,
+                                        flo, start, POWER_WINDOW_PERIODS)
+    figures["zin_re_ohm"] = impedance.real
+    figures["zin_im_ohm"] = impedance.imag
     return figures
 
 
@@ -280,6 +300,24 @@ SOURCE_CELSIUS = 16.85
 NF_SUM_FROM_VCM = 0.05
 
 
+# band of the noise figure, in which the spot noise takes its white value
+NF_BAND = (100e3, 5e6)
+
+
+def spot_noise(folder, run, folding):
+    """Spot noise factor of one noise run: its frequencies and factors.
+
+    The output noise over the source's share at the LO fundamental, which
+    is the share of both I-branch sources over the folding factor.
+    """
+    table = measure.read_columns(folder / f"nf_spectrum_{run}.dat",
+                                 ["total", "source_p", "source_n"])
+    source = table["source_p"] ** 2 + table["source_n"] ** 2
+    if np.any(source <= 0) or np.any(table["total"] <= 0):
+        raise MeasureError(f"run {run}: a spot frequency without output or source noise")
+    return table["scale"], table["total"] ** 2 * folding / source
+
+
 def noise_figure(folder):
     operating = read_params(folder / "nf_0.params")
     sum_dc, vcm_dc = need(operating, "sum_dc", "vcm_dc")
@@ -304,6 +342,10 @@ def noise_figure(folder):
               f"NF {figure:.2f} dB", file=sys.stderr)
         worst = figure if worst is None else max(worst, figure)
         per_carrier[f"nf_{flo / 1e6:g}mhz_db"] = figure
+        frequency, factor = spot_noise(folder, run, folding_factor(x, duty))
+        corner = measure.flicker_corner(frequency, factor, *NF_BAND)
+        print(f"nf: {flo / 1e9:g} GHz LO, flicker corner {corner / 1e3:.0f} kHz", file=sys.stderr)
+        per_carrier[f"flicker_corner_{flo / 1e6:g}mhz_khz"] = corner / 1e3
         gain_params = read_params(folder / f"nf_gain_{run}.params")
         gain_flo, rshare, rsource, eq_out, rep_out = need(
             gain_params, "flo", "rshare", "rsource", "eq_out", "rep_out")

@@ -453,3 +453,82 @@ def test_common_mode_needs_every_column():
     del table["out_q_n"]
     with pytest.raises(MeasureError):
         measure.check_common_mode(table, ("out_i", "out_q"), 0, 1e-6)
+
+
+# flicker corner of a spot noise factor
+
+def spot_factor(frequency, white, corner, top=0.0):
+    """White factor with a 1/f part, rising above the band when top > 0."""
+    return white * (1 + corner / frequency + top * (frequency / 5e6) ** 2)
+
+
+@pytest.mark.parametrize("corner", [150e3, 300e3])
+def test_flicker_corner_of_a_known_spectrum(corner):
+    frequency = np.geomspace(1e3, 10e6, 41)
+    found = measure.flicker_corner(frequency, spot_factor(frequency, 5.0, corner), 100e3, 5e6)
+    # the quietest point, the last below 5 MHz, still holds some flicker
+    last = frequency[frequency <= 5e6][-1]
+    expected = corner / (2 * (1 + corner / last) - 1)
+    # twice the corner or half of it would be far outside this
+    assert found == pytest.approx(expected, rel=0.02)
+
+
+def test_flicker_corner_takes_the_quietest_point_in_the_band():
+    frequency = np.geomspace(1e3, 10e6, 41)
+    factor = spot_factor(frequency, 5.0, 200e3, top=0.5)
+    band = (frequency >= 100e3) & (frequency <= 5e6)
+    quiet = factor[band].min()
+    assert quiet < factor[band][-1]
+    expected = 200e3 / (2 * quiet / 5.0 - 1)
+    found = measure.flicker_corner(frequency, factor, 100e3, 5e6)
+    assert found == pytest.approx(expected, rel=0.05)
+    assert found < 200e3
+
+
+def test_flicker_corner_is_independent_of_the_white_level():
+    frequency = np.geomspace(1e3, 10e6, 41)
+    low = measure.flicker_corner(frequency, spot_factor(frequency, 2.0, 250e3), 100e3, 5e6)
+    high = measure.flicker_corner(frequency, spot_factor(frequency, 8.0, 250e3), 100e3, 5e6)
+    assert low == pytest.approx(high, rel=1e-9)
+
+
+def test_flicker_corner_rejects_bad_spectra():
+    frequency = np.geomspace(1e3, 10e6, 41)
+    factor = spot_factor(frequency, 5.0, 200e3)
+    with pytest.raises(MeasureError):
+        measure.flicker_corner(frequency[::-1], factor[::-1], 100e3, 5e6)
+    with pytest.raises(MeasureError):
+        measure.flicker_corner(frequency[21:], factor[21:], 100e3, 5e6)
+    with pytest.raises(MeasureError):
+        measure.flicker_corner(frequency, np.where(frequency > 1e6, np.nan, factor), 100e3, 5e6)
+    with pytest.raises(MeasureError):
+        measure.flicker_corner(frequency, -factor, 100e3, 5e6)
+    with pytest.raises(MeasureError, match="does not double"):
+        measure.flicker_corner(frequency, spot_factor(frequency, 5.0, 0.5e3), 100e3, 5e6)
+    with pytest.raises(MeasureError):
+        measure.flicker_corner(frequency[:2], factor[:2], 100e3, 5e6)
+
+
+# input impedance behind a series resistance
+
+@pytest.mark.parametrize("impedance", [12 - 4j, 30 + 8j])
+def test_input_impedance_of_a_known_load(impedance):
+    frequency = 1e9
+    time = uneven_time(20e-9, 40000)
+    tone = np.exp(2j * math.pi * frequency * time)
+    current = 0.01 / (50 + impedance)
+    source = np.real(0.01 * tone) + 0.6
+    middle = np.real((0.01 - 50 * current) * tone) + 0.6
+    pin = np.real(impedance * current * tone) + 0.6
+    found = measure.input_impedance(time, source, middle, pin, 50.0, frequency, 5e-9, 10)
+    assert found.real == pytest.approx(impedance.real, abs=0.05)
+    assert found.imag == pytest.approx(impedance.imag, abs=0.05)
+
+
+def test_input_impedance_rejects_no_current_or_resistance():
+    time = np.linspace(0, 20e-9, 20001)
+    wave = np.cos(2 * math.pi * 1e9 * time)
+    with pytest.raises(MeasureError):
+        measure.input_impedance(time, wave, wave, wave, 50.0, 1e9, 5e-9, 10)
+    with pytest.raises(MeasureError):
+        measure.input_impedance(time, wave, 0 * wave, wave, 0.0, 1e9, 5e-9, 10)

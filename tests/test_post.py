@@ -72,7 +72,7 @@ def settling(time, changes, tau, ringing=0.0):
 
 
 def write_gain_record(folder, gain, delay_degrees, offset, tau=15e-9, ringing=0.0,
-                      settings=GAIN_SETTINGS):
+                      settings=GAIN_SETTINGS, impedance=12 - 3j, port=0):
     flo, step, settle = settings["flo"], settings["step"], settings["settle"]
     stop = settle + 4 * step
     time = np.linspace(0, stop, int(round(stop / 5e-12)) + 1)
@@ -91,7 +91,16 @@ def write_gain_record(folder, gain, delay_degrees, offset, tau=15e-9, ringing=0.
     columns = [time, out_p, time, out_n, time, idd, time, vcm]
     np.savetxt(folder / "gain.dat", np.column_stack(columns))
     settings_text = " ".join(f"{key}={value}" for key, value in settings.items())
-    (folder / "gain.params").write_text(f"{settings_text} phase0=0 supply=1.8")
+    (folder / "gain.params").write_text(f"{settings_text} phase0=0 supply=1.8 port={port}")
+
+    # the driven port's 50 ohm source into the impedance, the other port idle
+    tone = np.exp(2j * math.pi * flo * time)
+    current = 0.01 / (50 + impedance)
+    driven = [0.01 * tone, 0.01 * tone - 50 * current * tone, impedance * current * tone]
+    idle = [np.zeros_like(time)] * 3
+    ports = (driven + idle) if port == 0 else (idle + driven)
+    np.savetxt(folder / "gain_port.dat",
+               np.column_stack([item for wave in ports for item in (time, np.real(wave))]))
 
 
 @pytest.mark.parametrize("gain, delay", [(25.0, 60.0), (12.5, 200.0), (50.0, -30.0)])
@@ -101,6 +110,30 @@ def test_gain_bench_figures(tmp_path, gain, delay):
     # a factor of 2 in the gain is 6 dB
     assert figures["gain_db"] == pytest.approx(20 * math.log10(gain), abs=0.02)
     assert figures["power_mw"] == pytest.approx(1.8 * 13.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("port", [0, 1])
+@pytest.mark.parametrize("impedance", [12 - 3j, 24 + 6j])
+def test_gain_bench_input_impedance_of_the_driven_port(tmp_path, port, impedance):
+    write_gain_record(tmp_path, 25.0, 60.0, 0.004, impedance=impedance, port=port)
+    figures = post.gain(tmp_path)
+    # a factor of 2 or a capacitive part read as inductive would move these
+    assert figures["zin_re_ohm"] == pytest.approx(impedance.real, abs=0.05)
+    assert figures["zin_im_ohm"] == pytest.approx(impedance.imag, abs=0.05)
+
+
+def test_gain_bench_impedance_needs_its_port_record(tmp_path):
+    write_gain_record(tmp_path, 25.0, 60.0, 0.004)
+    (tmp_path / "gain_port.dat").unlink()
+    with pytest.raises(MeasureError):
+        post.gain(tmp_path)
+    write_gain_record(tmp_path, 25.0, 60.0, 0.004)
+    np.savetxt(tmp_path / "gain_port.dat", np.loadtxt(tmp_path / "gain_port.dat")[:, :8])
+    with pytest.raises(MeasureError):
+        post.gain(tmp_path)
+    write_gain_record(tmp_path, 25.0, 60.0, 0.004, port=2)
+    with pytest.raises(MeasureError):
+        post.gain(tmp_path)
 
 
 def test_gain_bench_fits_each_level_with_its_sign(tmp_path):
@@ -226,9 +259,18 @@ def test_startup_fails_a_missing_run(tmp_path):
 
 # noise figure from the two LO frequencies
 
-def write_noise_runs(folder, totals, sum_dc=0.6, outputs=(8.0, 6.0), source=16.85):
+def write_noise_runs(folder, totals, sum_dc=0.6, outputs=(8.0, 6.0), source=16.85,
+                     corners=(200e3, 300e3)):
     (folder / "nf_0.params").write_text(f"sum_dc={sum_dc} vcm_dc=0.6")
-    for run, flo, total, output in zip(("1", "2"), (1e9, 0.15e9), totals, outputs):
+    for run, flo, total, output, corner in zip(("1", "2"), (1e9, 0.15e9), totals, outputs,
+                                               corners):
+        # spot output noise of a white factor of 4 with a flicker corner
+        frequency = np.geomspace(1e3, 10e6, 41)
+        share = np.full_like(frequency, 1e-9)
+        factor = 4 * (1 + corner / frequency)
+        output_noise = np.sqrt(factor * 2 * share ** 2 / post.folding_factor(0.3, 0.25))
+        np.savetxt(folder / f"nf_spectrum_{run}.dat", np.column_stack(
+            [frequency, output_noise, frequency, share, frequency, share]))
         (folder / f"nf_{run}.params").write_text(
             f"flo={flo} x=0.3 duty=0.25 total={total} src_p=1e-6 src_n=1e-6 die=85 "
             f"dtemp={source - 85}")
@@ -278,6 +320,32 @@ def test_noise_figure_prints_each_carrier_equivalent_gain(tmp_path):
     assert figures["nf_150mhz_db"] == figures["nf_db"]
     assert figures["nf_1000mhz_db"] == pytest.approx(figures["nf_db"] - 20 * math.log10(2),
                                                      abs=1e-9)
+
+
+@pytest.mark.parametrize("corners", [(200e3, 300e3), (300e3, 200e3)])
+def test_noise_figure_reads_each_carrier_flicker_corner(tmp_path, corners):
+    write_noise_runs(tmp_path, (4e-6, 8e-6), corners=corners)
+    figures = post.noise_figure(tmp_path)
+    # the quietest point of the band, at 3.98 MHz, still holds some flicker
+    expected = [corner / (2 * (1 + corner / 3.981e6) - 1) / 1e3 for corner in corners]
+    assert figures["flicker_corner_1000mhz_khz"] == pytest.approx(expected[0], rel=0.02)
+    assert figures["flicker_corner_150mhz_khz"] == pytest.approx(expected[1], rel=0.02)
+
+
+@pytest.mark.parametrize("damage", ["missing", "columns", "zero"])
+def test_noise_figure_needs_the_spectra(tmp_path, damage):
+    write_noise_runs(tmp_path, (4e-6, 8e-6))
+    record = tmp_path / "nf_spectrum_2.dat"
+    if damage == "missing":
+        record.unlink()
+    elif damage == "columns":
+        np.savetxt(record, np.loadtxt(record)[:, :4])
+    else:
+        data = np.loadtxt(record)
+        data[5, 1] = 0.0
+        np.savetxt(record, data)
+    with pytest.raises(MeasureError):
+        post.noise_figure(tmp_path)
 
 
 def test_noise_figure_needs_the_gain_runs(tmp_path):

@@ -42,7 +42,13 @@ def write_gain_run(folder, gain, delay_degrees, first_phase, offset=0.003, tau=1
                time, np.full_like(time, 0.013), time, np.full_like(time, 0.6)]
     np.savetxt(folder / "gain.dat", np.column_stack(columns))
     (folder / "gain.params").write_text(
-        f"flo={flo} vs={amplitude} step={step} settle={settle} phase0={first_phase} supply=1.71")
+        f"flo={flo} vs={amplitude} step={step} settle={settle} phase0={first_phase} "
+        "supply=1.71 port=0")
+    # rf through 50 ohm into 12 ohm, rep idle
+    source = 0.01 * np.cos(2 * math.pi * flo * time)
+    ports = [source, source * 12 / 62, source * 12 / 62] + [np.zeros_like(time)] * 3
+    np.savetxt(folder / "gain_port.dat",
+               np.column_stack([item for wave in ports for item in (time, wave)]))
 
 
 @pytest.mark.parametrize("delay", [0.0, 33.0, 200.0])
@@ -119,6 +125,11 @@ def write_s4_runs(base, transient, equivalent):
                 (folder / f"nf_{run}.params").write_text(
                     f"flo={flo} x=0.3 duty=0.25 total=4e-6 src_p=1e-6 src_n=1e-6 "
                     f"die={temperature} dtemp={16.85 - temperature}")
+                frequency = np.geomspace(1e3, 10e6, 41)
+                share = np.full_like(frequency, 1e-9)
+                output = 3e-9 * np.sqrt(1 + 200e3 / frequency)
+                np.savetxt(folder / f"nf_spectrum_{run}.dat", np.column_stack(
+                    [frequency, output, frequency, share, frequency, share]))
                 # eq_out for the wanted equivalent gain with a 200 ohm share of 50 ohm
                 folding = records.post.folding_factor(0.3, 0.25)
                 eq_out = equivalent[("rf", flo)] / math.sqrt(4 / folding)

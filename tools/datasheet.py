@@ -1,0 +1,362 @@
+#!/usr/bin/env python3
+"""Datasheet runs and curves"""
+
+import argparse
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tools"))
+
+import records  # noqa: E402
+from delmix import post  # noqa: E402
+from delmix.measure import MeasureError  # noqa: E402
+
+CONFIG = "signoff/delmix.toml"
+BUILD = ROOT / "build" / "datasheet"
+
+# typical point of every curve
+TYPICAL_TEMP = 27.0
+TYPICAL_VDD = 1.8
+
+# LO sweep; below 0.3 GHz the gain bench steps its tone every 80 ns, as in
+# the S4 record, so that the slower settling there still fits
+CARRIERS = (0.15e9, 0.2e9, 0.3e9, 0.5e9, 0.7e9, 1e9)
+SLOW_STEP_BELOW = 0.3e9
+SLOW_STEP = 80e-9
+REPLICA_CARRIERS = (0.15e9, 0.5e9, 1e9)
+SUPPLIES = (1.71, 1.89)
+NOISE_CORNERS = ("tt", "ss", "ff")
+
+# receive switch as drawn in rx_path, and its on-resistance at tt
+SWITCH_WIDTH_UM = 140
+SWITCH_LENGTH_UM = 0.15
+SWITCH_OHM = 9.0
+
+
+def carrier_conditions(flo, port=0, vdd=TYPICAL_VDD):
+    conditions = {"flo": flo, "temp": TYPICAL_TEMP, "vdd": vdd}
+    if flo < SLOW_STEP_BELOW:
+        conditions["step"] = SLOW_STEP
+    if port:
+        conditions["port"] = port
+    return conditions
+
+
+def plan():
+    """Every run of the datasheet: name -> (benches, corner, conditions)."""
+    runs = {}
+    for flo in CARRIERS:
+        runs[f"rf_{flo / 1e6:g}mhz"] = (("gain", "nf"), "tt", carrier_conditions(flo))
+    for flo in REPLICA_CARRIERS:
+        runs[f"rep_{flo / 1e6:g}mhz"] = (("gain",), "tt", carrier_conditions(flo, port=1))
+    for vdd in SUPPLIES:
+        runs[f"supply_{vdd:g}v"] = (("gain",), "tt", carrier_conditions(1e9, vdd=vdd))
+    for corner in NOISE_CORNERS:
+        runs[f"noise_{corner}"] = (("nf",), corner, {})
+    return runs
+
+
+def run_all(jobs):
+    runs = plan()
+
+    def run(item):
+        name, (benches, corner, conditions) = item
+        return records.simulate(CONFIG, benches, corner, BUILD / name, conditions,
+                                schematic=False)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = dict(zip(runs, pool.map(run, runs.items())))
+    return runs, results
+
+
+def only_folder(out, bench):
+    folders = records.run_folders(out, bench)
+    if len(folders) != 1:
+        raise MeasureError(f"{out}: expected one {bench} run, found {len(folders)}")
+    return next(iter(folders.values()))
+
+
+def read_figures(runs):
+    """Figures of every run, from their folders."""
+    carrier, replica, supply, noise, spectra = {}, {}, {}, {}, {}
+    for name, (benches, corner, conditions) in runs.items():
+        out = BUILD / name
+        if name.startswith("rf_"):
+            flo = conditions["flo"]
+            figures = post.gain(only_folder(out, "gain"))
+            folder = only_folder(out, "nf")
+            figures.update(post.noise_figure(folder))
+            figures["nf_db"] = figures[f"nf_{flo / 1e6:g}mhz_db"]
+            figures["eq_gain_db"] = figures[f"eq_gain_{flo / 1e6:g}mhz_db"]
+            carrier[flo] = figures
+            spectra[("tt", TYPICAL_TEMP, flo)] = spectrum(folder, "1")
+        elif name.startswith("rep_"):
+            replica[conditions["flo"]] = post.gain(only_folder(out, "gain"))
+        elif name.startswith("supply_"):
+            supply[conditions["vdd"]] = post.gain(only_folder(out, "gain"))
+        else:
+            for temperature, folder in records.run_folders(out, "nf").items():
+                noise[(corner, temperature)] = post.noise_figure(folder)
+                for run in post.NF_RUNS:
+                    params = post.read_params(folder / f"nf_{run}.params")
+                    spectra[(corner, temperature, params["flo"])] = spectrum(folder, run)
+    supply[TYPICAL_VDD] = carrier[1e9]
+    return carrier, replica, supply, noise, spectra
+
+
+def spectrum(folder, run):
+    params = post.read_params(folder / f"nf_{run}.params")
+    return post.spot_noise(folder, run, post.folding_factor(params["x"], params["duty"]))
+
+
+def spot_db(spectra, key, frequency):
+    """Spot noise figure of one spectrum at a frequency, log-interpolated."""
+    scale, factor = spectra[key]
+    return 10 * math.log10(float(np.exp(np.interp(math.log(frequency), np.log(scale),
+                                                  np.log(factor)))))
+
+
+def plot_carrier(carrier, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    frequency = [flo / 1e9 for flo in sorted(carrier)]
+    rows = [carrier[flo] for flo in sorted(carrier)]
+    figure, axes = plt.subplots(3, 1, figsize=(5.5, 6.5), sharex=True)
+    axes[0].plot(frequency, [row["gain_db"] for row in rows], "o-", label="transient")
+    axes[0].plot(frequency, [row["eq_gain_db"] for row in rows], "s--", label="noise equivalent")
+    axes[0].set_ylabel("Gain (dB)")
+    axes[0].legend(fontsize=8)
+    axes[1].plot(frequency, [row["nf_db"] for row in rows], "o-", label="equivalent's gain")
+    axes[1].plot(frequency, [row["nf_db"] + row["eq_gain_db"] - row["gain_db"] for row in rows],
+                 "s--", label="transient's gain")
+    axes[1].axhline(15, color="gray", linewidth=0.8)
+    axes[1].set_ylabel("Band NF (dB)")
+    axes[1].legend(fontsize=8)
+    axes[2].plot(frequency, [row["power_mw"] for row in rows], "o-")
+    axes[2].axhline(40, color="gray", linewidth=0.8)
+    axes[2].set_ylabel("Power (mW)")
+    axes[2].set_xlabel("LO frequency (GHz)")
+    for axis in axes:
+        axis.grid(True, linewidth=0.3)
+    figure.suptitle("tt, 1.8 V, 27 C, extracted I path", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def plot_noise(spectra, curves, corners, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(5.5, 3.8))
+    for key, label in curves:
+        scale, factor = spectra[key]
+        line, = axis.semilogx(scale, [10 * math.log10(value) for value in factor], label=label)
+        corner = corners.get(key)
+        if corner:
+            axis.semilogx([corner], [spot_db(spectra, key, corner)], "o", color=line.get_color())
+    for edge in post.NF_BAND:
+        axis.axvline(edge, color="gray", linewidth=0.8, linestyle=":")
+    axis.axhline(15, color="gray", linewidth=0.8)
+    axis.set_xlabel("Baseband frequency (Hz)")
+    axis.set_ylabel("Spot NF (dB)")
+    axis.set_ylim(5, 40)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def table(header, rows):
+    return records.list_table([header] + rows) + [""]
+
+
+def document(carrier, replica, supply, noise, spectra, started):
+    typical = carrier[1e9]
+    low = carrier[min(carrier)]
+    droop = typical["gain_db"] - low["gain_db"]
+    slope = ((typical["power_mw"] - low["power_mw"]) / ((1e9 - min(carrier)) / 1e9))
+    static = low["power_mw"] - slope * min(carrier) / 1e9
+
+    # flicker corners over every corner, temperature and LO
+    corners = {}
+    for (corner, temperature), figures in noise.items():
+        for flo in (1e9, 0.15e9):
+            corners[(corner, temperature, flo)] = figures[f"flicker_corner_{flo / 1e6:g}mhz_khz"]
+    for flo, figures in carrier.items():
+        corners[("tt", TYPICAL_TEMP, flo)] = figures[f"flicker_corner_{flo / 1e6:g}mhz_khz"]
+    worst_key = max(corners, key=corners.get)
+    worst_noise = max(noise, key=lambda key: noise[key]["nf_db"])
+
+    lines = ["delmix datasheet", "================", "",
+             "Written by tools/datasheet.py (make datasheet) from its own runs; edit that,",
+             "not this file.", "",
+             "delmix is the receive baseband of a short-range in-band full-duplex radio:",
+             "a four-phase 25% passive mixer into two TIAs, with a vector-modulator",
+             "downmixer that cancels the transmit self-interference at the TIA virtual",
+             "grounds on the receiver's own LO phases.  Every figure below is a",
+             "simulation of the whole channel with the drawn and extracted I path and",
+             "the vector modulator and bias from their schematics, at mid code",
+             f"(16, 16), with no mismatch sample.  The runs started on commit {started}.",
+             "Conversion gain, power and input impedance come from the gain bench's",
+             "transient with the LO running.  Noise figures are .noise estimates on the",
+             "nf bench's linear equivalent of the mixers.  The limits that the sign-off",
+             "holds over every corner, and their worst figures, are in the README.", ""]
+
+    lines += ["Summary", "-------", ""]
+    lines += table(["Parameter", "Value", "Conditions"], [
+        ["Supply", "1.71 to 1.89 V", "one rail for the switches' drivers, the TIAs and the bias"],
+        ["Temperature", "-40 to 85 C", ""],
+        ["LO frequency", "0.15 to 1 GHz", "25% four-phase, full swing"],
+        ["Receive switch", f"nfet_01v8_lvt, {SWITCH_WIDTH_UM} / {SWITCH_LENGTH_UM} um, "
+         f"about {SWITCH_OHM:g} ohm", "one per LO phase"],
+        ["Conversion gain", f"{typical['gain_db']:.1f} dB", "1 GHz LO, tt, 1.8 V, 27 C"],
+        ["Band NF, 100 kHz to 5 MHz", f"{typical['nf_db']:.1f} dB",
+         "1 GHz LO, tt, 1.8 V, 27 C, equivalent"],
+        ["Flicker corner", f"{corners[('tt', TYPICAL_TEMP, 1e9)]:.0f} kHz",
+         "1 GHz LO, tt, 1.8 V, 27 C"],
+        ["Flicker corner, highest", f"{corners[worst_key]:.0f} kHz",
+         f"{worst_key[0]}, {worst_key[1]:g} C, {worst_key[2] / 1e9:g} GHz LO"],
+        ["Input impedance at rf", f"{typical['zin_re_ohm']:.1f} {typical['zin_im_ohm']:+.1f}j ohm",
+         "1 GHz LO, tt, 1.8 V, 27 C"],
+        ["Power, drivers included", f"{typical['power_mw']:.1f} mW", "1 GHz LO, tt, 1.8 V, 27 C"],
+    ])
+
+    lines += ["Supply", "------", ""]
+    lines += [
+        "The channel runs from one 1.8 V rail, 1.71 to 1.89 V.  Every device is a",
+        "1.8 V core device of the PDK, so the upper end is the devices' own limit.",
+        "The LO drivers swing the switch gates rail to rail, so the switches'",
+        "on-resistance, and with it the gain and the noise figure, falls as the",
+        "supply rises, while the drivers' power rises with its square.  The TIA",
+        "outputs sit at vcm (0.6 V), and the two-stage OTA with its PMOS input pair",
+        "needs the low end of the range for its headroom at slow, cold corners.", ""]
+    lines += table(["Supply (V)", "Gain (dB)", "Power (mW)"],
+                   [[f"{vdd:g}", f"{supply[vdd]['gain_db']:.2f}", f"{supply[vdd]['power_mw']:.1f}"]
+                    for vdd in sorted(supply)])
+    lines += ["The table is for a 1 GHz LO at tt and 27 C.  The power limit of 40 mW",
+              "holds at the typical supply; at 1.89 V the drivers take more.", ""]
+
+    lines += ["Switch size", "-----------", ""]
+    lines += [
+        f"Each receive switch is a nfet_01v8_lvt of {SWITCH_WIDTH_UM} by {SWITCH_LENGTH_UM} um in "
+        f"28 fingers, about {SWITCH_OHM:g} ohm",
+        "at vcm at tt.  Its resistance is in series with the 50 ohm source, so it",
+        "costs gain and adds its own thermal noise, about R_sw / R_s of the source's,",
+        "which is 0.7 dB of noise figure at 9 ohm.  A wider switch loads the",
+        "tapered drivers with more gate capacitance, whose charge the supply pays",
+        "once a period.  The power rises with the LO by about "
+        f"{slope:.1f} mW per GHz",
+        f"(about {static:.1f} mW extrapolated to a stopped LO), so at 1 GHz the",
+        f"drivers take about {slope:.1f} of the {typical['power_mw']:.1f} mW.  The width is",
+        "set for margin at ss, where the on-resistance is highest.  The vector",
+        "modulator's switches are 200 um wide, about 6.25 ohm, because the replica",
+        "port carries the full transmit level.", ""]
+
+    lines += ["Carrier range", "-------------", ""]
+    lines += [
+        "The LO may run from 0.15 to 1 GHz.  At the low end each switch's on-time",
+        "(1.67 ns at 0.15 GHz) reaches the time constant of the source, the switch",
+        "and C_BB (about 1.7 ns), so the mixer moves from current mode toward",
+        f"sampling, and the gain falls by {droop:.1f} dB from 1 GHz to 0.15 GHz.  A lower",
+        "carrier would need a larger C_BB, which is already 29 pF a side.  At the",
+        "high end the drivers' power approaches the 40 mW limit, and the 250 ps",
+        "on-time leaves little room for the drivers' edges.  The curves below are",
+        "at tt, 1.8 V and 27 C.  The band NF is given on the equivalent's own gain",
+        "and referred to the transient's gain, which is the lower of the two.", ""]
+    lines += [".. image:: datasheet_carrier.png", "   :alt: gain, band NF and power against LO",
+              ""]
+    rows = []
+    for flo in sorted(carrier):
+        figures = carrier[flo]
+        referred = figures["nf_db"] + figures["eq_gain_db"] - figures["gain_db"]
+        rows.append([f"{flo / 1e9:g}", f"{figures['gain_db']:.2f}", f"{figures['eq_gain_db']:.2f}",
+                     f"{figures['nf_db']:.2f}", f"{referred:.2f}", f"{figures['power_mw']:.1f}",
+                     f"{figures['zin_re_ohm']:.1f} {figures['zin_im_ohm']:+.1f}j"])
+    lines += table(["LO (GHz)", "Gain, transient (dB)", "Gain, equivalent (dB)",
+                    "Band NF (dB)", "Band NF at the transient's gain (dB)", "Power (mW)",
+                    "Z_in at rf (ohm)"], rows)
+
+    lines += ["Flicker corner", "--------------", ""]
+    lines += [
+        "The spot noise figure rises toward low baseband frequencies from the OTA's",
+        "flicker noise.  The flicker corner is where the spot noise factor, followed",
+        "down from its least value between 100 kHz and 5 MHz, reaches twice that",
+        "value.  The OTA's input pair is 1920 um wide a side at L = 2 um, and its",
+        "first-stage loads are degenerated by about 300 ohm, because those devices",
+        "set the corner.  The band noise figure starts at 100 kHz, so a corner above",
+        "it raises the band figure, and a channel that needs the band below the",
+        "corner will see the spot figure there, not the band figure.", ""]
+    lines += [".. image:: datasheet_noise.png", "   :alt: spot noise figure against baseband",
+              ""]
+    rows = []
+    for key in sorted(corners, key=lambda item: (item[0], item[1], item[2])):
+        if key[2] not in (0.15e9, 1e9):
+            continue
+        rows.append([key[0], f"{key[1]:g}", f"{key[2] / 1e9:g}", f"{corners[key]:.0f}",
+                     f"{spot_db(spectra, key, 100e3):.1f}", f"{spot_db(spectra, key, 1e6):.1f}"])
+    lines += table(["Corner", "Temperature (C)", "LO (GHz)", "Flicker corner (kHz)",
+                    "Spot NF at 100 kHz (dB)", "Spot NF at 1 MHz (dB)"], rows)
+    lines += [f"The highest band NF of these runs is {noise[worst_noise]['nf_db']:.2f} dB, at "
+              f"{worst_noise[0]} {worst_noise[1]:g} C.", ""]
+
+    lines += ["Input impedance", "---------------", ""]
+    lines += [
+        "The mixer is not matched to 50 ohm.  The impedance at rf is the switch in",
+        "series with the TIA's virtual ground as the mixer transforms it, and the",
+        "gain bench reads it at the LO frequency from the current through its 50 ohm",
+        "source, over the last ten LO periods of its record.  The impedance at rep",
+        "is that of the vector modulator at mid code, which the replica's",
+        "attenuator drives.", ""]
+    rows = []
+    for flo in sorted(replica):
+        rows.append([f"{flo / 1e9:g}", f"{carrier[flo]['zin_re_ohm']:.1f} "
+                     f"{carrier[flo]['zin_im_ohm']:+.1f}j",
+                     f"{replica[flo]['zin_re_ohm']:.1f} {replica[flo]['zin_im_ohm']:+.1f}j"])
+    lines += table(["LO (GHz)", "Z_in at rf (ohm)", "Z_in at rep (ohm)"], rows)
+    return lines
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="tools/datasheet.py")
+    parser.add_argument("jobs", nargs="?", type=int, default=2)
+    parser.add_argument("--no-run", action="store_true",
+                        help="write the datasheet again from the last runs' folders")
+    arguments = parser.parse_args(argv[1:])
+    records.NO_RUN = arguments.no_run
+    runs, results = run_all(arguments.jobs)
+    started = records.commit(output for _, output in results.values())
+    try:
+        carrier, replica, supply, noise, spectra = read_figures(runs)
+    except (KeyError, OSError, MeasureError) as error:
+        print(f"datasheet: a run gave no figures: {error!r}", file=sys.stderr)
+        return 1
+    lines = document(carrier, replica, supply, noise, spectra, started)
+    (ROOT / "doc" / "datasheet.rst").write_text("\n".join(lines))
+    print("datasheet: wrote doc/datasheet.rst")
+    worst = max(noise, key=lambda key: noise[key]["nf_db"])
+    curves = [(("tt", TYPICAL_TEMP, 1e9), "tt 27 C, 1 GHz LO"),
+              (("tt", TYPICAL_TEMP, 0.15e9), "tt 27 C, 0.15 GHz LO"),
+              ((worst[0], worst[1], 1e9), f"{worst[0]} {worst[1]:g} C, 1 GHz LO")]
+    flicker = {}
+    for flo in (1e9, 0.15e9):
+        flicker[("tt", TYPICAL_TEMP, flo)] = carrier[flo][f"flicker_corner_{flo / 1e6:g}mhz_khz"] * 1e3
+    flicker[(worst[0], worst[1], 1e9)] = noise[worst]["flicker_corner_1000mhz_khz"] * 1e3
+    plot_carrier(carrier, ROOT / "doc" / "datasheet_carrier.png")
+    plot_noise(spectra, curves, flicker, ROOT / "doc" / "datasheet_noise.png")
+    print("datasheet: wrote doc/datasheet_carrier.png and doc/datasheet_noise.png")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
