@@ -52,7 +52,9 @@ def plan():
     """Every run of the datasheet: name -> (benches, corner, conditions)."""
     runs = {}
     for flo in CARRIERS:
-        runs[f"rf_{flo / 1e6:g}mhz"] = (("gain", "nf"), "tt", carrier_conditions(flo))
+        runs[f"rf_{flo / 1e6:g}mhz"] = (("gain",), "tt", carrier_conditions(flo))
+        runs[f"nf_{flo / 1e6:g}mhz"] = (("nf",), "tt", {"flo": flo, "temp": TYPICAL_TEMP,
+                                                        "vdd": TYPICAL_VDD})
     for flo in REPLICA_CARRIERS:
         runs[f"rep_{flo / 1e6:g}mhz"] = (("gain",), "tt", carrier_conditions(flo, port=1))
     for vdd in SUPPLIES:
@@ -90,7 +92,7 @@ def read_figures(runs):
         if name.startswith("rf_"):
             flo = conditions["flo"]
             figures = post.gain(only_folder(out, "gain"))
-            folder = only_folder(out, "nf")
+            folder = only_folder(BUILD / f"nf_{flo / 1e6:g}mhz", "nf")
             figures.update(post.noise_figure(folder))
             figures["nf_db"] = figures[f"nf_{flo / 1e6:g}mhz_db"]
             figures["eq_gain_db"] = figures[f"eq_gain_{flo / 1e6:g}mhz_db"]
@@ -98,6 +100,8 @@ def read_figures(runs):
             spectra[("tt", TYPICAL_TEMP, flo)] = spectrum(folder, "1")
         elif name.startswith("rep_"):
             replica[conditions["flo"]] = post.gain(only_folder(out, "gain"))
+        elif name.startswith("nf_"):
+            continue
         elif name.startswith("supply_"):
             supply[conditions["vdd"]] = post.gain(only_folder(out, "gain"))
         else:
