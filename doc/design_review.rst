@@ -406,6 +406,10 @@ noise figure's definition.
      - Read as a spot figure, the band NF misleads: the spot NF exceeds
        15 dB below about 250 kHz at ff 85 C, mid code.
      - low
-     - The README names the band figure.
+     - The README and the datasheet name the band figure, and the
+       datasheet gives the spot NF and the flicker corner, which the nf
+       bench reads on its spot noise (flicker_corner_*_khz).
      - nf deck with spectra, commit b1589c7 (400 kHz with the first
-       window, commit 1bd10e0).
+       window, commit 1bd10e0); make datasheet, runs of commit a8faafc:
+       flicker corner 135 to 341 kHz, spot NF 18.2 dB at 100 kHz at
+       ff 85 C.

@@ -78,10 +78,11 @@ def run_all(jobs):
 
 
 def only_folder(out, bench):
-    folders = records.run_folders(out, bench)
+    """The run folder of a bench that ran at one temperature."""
+    folders = [folder for folder in (out / "spec" / bench).glob("*") if folder.is_dir()]
     if len(folders) != 1:
         raise MeasureError(f"{out}: expected one {bench} run, found {len(folders)}")
-    return next(iter(folders.values()))
+    return folders[0]
 
 
 def read_figures(runs):
@@ -96,6 +97,8 @@ def read_figures(runs):
             figures.update(post.noise_figure(folder))
             figures["nf_db"] = figures[f"nf_{flo / 1e6:g}mhz_db"]
             figures["eq_gain_db"] = figures[f"eq_gain_{flo / 1e6:g}mhz_db"]
+            params = post.read_params(folder / "nf_1.params")
+            figures["folding"] = post.folding_factor(params["x"], params["duty"])
             carrier[flo] = figures
             spectra[("tt", TYPICAL_TEMP, flo)] = spectrum(folder, "1")
         elif name.startswith("rep_"):
@@ -136,6 +139,8 @@ def plot_carrier(carrier, path):
     figure, axes = plt.subplots(3, 1, figsize=(5.5, 6.5), sharex=True)
     axes[0].plot(frequency, [row["gain_db"] for row in rows], "o-", label="transient")
     axes[0].plot(frequency, [row["eq_gain_db"] for row in rows], "s--", label="noise equivalent")
+    axes[0].set_ylim(math.floor(min(row["gain_db"] for row in rows)) - 1,
+                     math.ceil(max(row["eq_gain_db"] for row in rows)) + 1)
     axes[0].set_ylabel("Gain (dB)")
     axes[0].legend(fontsize=8)
     axes[1].plot(frequency, [row["nf_db"] for row in rows], "o-", label="equivalent's gain")
@@ -185,12 +190,25 @@ def table(header, rows):
     return records.list_table([header] + rows) + [""]
 
 
+def power_line(carrier):
+    """Static power and its rise per GHz of LO, a straight fit over the carriers."""
+    frequency = np.array(sorted(carrier)) / 1e9
+    power = np.array([carrier[flo]["power_mw"] for flo in sorted(carrier)])
+    slope, static = np.polyfit(frequency, power, 1)
+    return float(static), float(slope)
+
+
+def impedance(figures):
+    return f"{figures['zin_re_ohm']:.1f} {figures['zin_im_ohm']:+.1f}j"
+
+
 def document(carrier, replica, supply, noise, spectra, started):
     typical = carrier[1e9]
     low = carrier[min(carrier)]
-    droop = typical["gain_db"] - low["gain_db"]
-    slope = ((typical["power_mw"] - low["power_mw"]) / ((1e9 - min(carrier)) / 1e9))
-    static = low["power_mw"] - slope * min(carrier) / 1e9
+    gains = [figures["gain_db"] for figures in carrier.values()]
+    figures_nf = [figures["nf_db"] for figures in carrier.values()]
+    static, slope = power_line(carrier)
+    power_limit_ghz = (40 - static) / slope
 
     # flicker corners over every corner, temperature and LO
     corners = {}
@@ -200,84 +218,99 @@ def document(carrier, replica, supply, noise, spectra, started):
     for flo, figures in carrier.items():
         corners[("tt", TYPICAL_TEMP, flo)] = figures[f"flicker_corner_{flo / 1e6:g}mhz_khz"]
     worst_key = max(corners, key=corners.get)
+    best_key = min(corners, key=corners.get)
     worst_noise = max(noise, key=lambda key: noise[key]["nf_db"])
 
     lines = ["delmix datasheet", "================", "",
              "Written by tools/datasheet.py (make datasheet) from its own runs; edit that,",
              "not this file.", "",
-             "delmix is the receive baseband of a short-range in-band full-duplex radio:",
-             "a four-phase 25% passive mixer into two TIAs, with a vector-modulator",
-             "downmixer that cancels the transmit self-interference at the TIA virtual",
-             "grounds on the receiver's own LO phases.  Every figure below is a",
+             "delmix is the receive baseband of a short-range in-band full-duplex radio.",
+             "A four-phase 25% passive mixer feeds two TIAs, and a vector-modulator",
+             "downmixer cancels the transmit self-interference at the TIA virtual",
+             "grounds on the receiver's own LO phases.  Every figure below comes from a",
              "simulation of the whole channel with the drawn and extracted I path and",
              "the vector modulator and bias from their schematics, at mid code",
-             f"(16, 16), with no mismatch sample.  The runs started on commit {started}.",
+             f"(16, 16) and with no mismatch sample.  The runs started on commit {started}.",
              "Conversion gain, power and input impedance come from the gain bench's",
              "transient with the LO running.  Noise figures are .noise estimates on the",
-             "nf bench's linear equivalent of the mixers.  The limits that the sign-off",
-             "holds over every corner, and their worst figures, are in the README.", ""]
+             "nf bench's linear equivalent of the mixers, and the noise figure is the",
+             "band noise figure, the total output noise from 100 kHz to 5 MHz against",
+             "the source's share of it.  The limits that the sign-off holds at every",
+             "corner, with their worst figures, are in the README.", ""]
 
     lines += ["Summary", "-------", ""]
     lines += table(["Parameter", "Value", "Conditions"], [
-        ["Supply", "1.71 to 1.89 V", "one rail for the switches' drivers, the TIAs and the bias"],
+        ["Supply", "1.71 to 1.89 V", "one rail"],
         ["Temperature", "-40 to 85 C", ""],
         ["LO frequency", "0.15 to 1 GHz", "25% four-phase, full swing"],
-        ["Receive switch", f"nfet_01v8_lvt, {SWITCH_WIDTH_UM} / {SWITCH_LENGTH_UM} um, "
+        ["Receive switch", f"nfet_01v8_lvt, {SWITCH_WIDTH_UM} by {SWITCH_LENGTH_UM} um, "
          f"about {SWITCH_OHM:g} ohm", "one per LO phase"],
         ["Conversion gain", f"{typical['gain_db']:.1f} dB", "1 GHz LO, tt, 1.8 V, 27 C"],
-        ["Band NF, 100 kHz to 5 MHz", f"{typical['nf_db']:.1f} dB",
-         "1 GHz LO, tt, 1.8 V, 27 C, equivalent"],
+        ["Band NF, 100 kHz to 5 MHz", f"{typical['nf_db']:.1f} dB", "1 GHz LO, tt, 1.8 V, 27 C"],
         ["Flicker corner", f"{corners[('tt', TYPICAL_TEMP, 1e9)]:.0f} kHz",
          "1 GHz LO, tt, 1.8 V, 27 C"],
         ["Flicker corner, highest", f"{corners[worst_key]:.0f} kHz",
          f"{worst_key[0]}, {worst_key[1]:g} C, {worst_key[2] / 1e9:g} GHz LO"],
-        ["Input impedance at rf", f"{typical['zin_re_ohm']:.1f} {typical['zin_im_ohm']:+.1f}j ohm",
-         "1 GHz LO, tt, 1.8 V, 27 C"],
+        ["Input impedance at rf", f"{impedance(typical)} ohm", "1 GHz LO, tt, 1.8 V, 27 C"],
         ["Power, drivers included", f"{typical['power_mw']:.1f} mW", "1 GHz LO, tt, 1.8 V, 27 C"],
     ])
 
     lines += ["Supply", "------", ""]
     lines += [
-        "The channel runs from one 1.8 V rail, 1.71 to 1.89 V.  Every device is a",
-        "1.8 V core device of the PDK, so the upper end is the devices' own limit.",
-        "The LO drivers swing the switch gates rail to rail, so the switches'",
-        "on-resistance, and with it the gain and the noise figure, falls as the",
-        "supply rises, while the drivers' power rises with its square.  The TIA",
-        "outputs sit at vcm (0.6 V), and the two-stage OTA with its PMOS input pair",
-        "needs the low end of the range for its headroom at slow, cold corners.", ""]
+        "The channel runs from one rail of 1.8 V within 5%, 1.71 to 1.89 V, and every",
+        "device is a 1.8 V device of the PDK.  The LO drivers swing the switch gates",
+        "from rail to rail, so the switches' on-resistance falls and the gain rises",
+        "with the supply, while the drivers' power rises with it.  The power limit of",
+        "40 mW applies at the typical supply.  The low end sets the OTA's headroom,",
+        "and the thinnest CMFB margin of the crossed corners, 46.2 degrees, was at ss,",
+        "1.71 V, -40 C with the passives low (record 'Crossed corners').", ""]
     lines += table(["Supply (V)", "Gain (dB)", "Power (mW)"],
                    [[f"{vdd:g}", f"{supply[vdd]['gain_db']:.2f}", f"{supply[vdd]['power_mw']:.1f}"]
                     for vdd in sorted(supply)])
-    lines += ["The table is for a 1 GHz LO at tt and 27 C.  The power limit of 40 mW",
-              "holds at the typical supply; at 1.89 V the drivers take more.", ""]
+    lines += ["The table is for a 1 GHz LO at tt and 27 C.", ""]
 
     lines += ["Switch size", "-----------", ""]
     lines += [
-        f"Each receive switch is a nfet_01v8_lvt of {SWITCH_WIDTH_UM} by {SWITCH_LENGTH_UM} um in "
-        f"28 fingers, about {SWITCH_OHM:g} ohm",
+        f"Each receive switch is a nfet_01v8_lvt of {SWITCH_WIDTH_UM} by {SWITCH_LENGTH_UM} um "
+        f"in 28 fingers, about {SWITCH_OHM:g} ohm",
         "at vcm at tt.  Its resistance is in series with the 50 ohm source, so it",
-        "costs gain and adds its own thermal noise, about R_sw / R_s of the source's,",
-        "which is 0.7 dB of noise figure at 9 ohm.  A wider switch loads the",
-        "tapered drivers with more gate capacitance, whose charge the supply pays",
-        "once a period.  The power rises with the LO by about "
-        f"{slope:.1f} mW per GHz",
-        f"(about {static:.1f} mW extrapolated to a stopped LO), so at 1 GHz the",
-        f"drivers take about {slope:.1f} of the {typical['power_mw']:.1f} mW.  The width is",
-        "set for margin at ss, where the on-resistance is highest.  The vector",
-        "modulator's switches are 200 um wide, about 6.25 ohm, because the replica",
-        "port carries the full transmit level.", ""]
+        "costs gain and adds thermal noise of about R_sw / R_s of the source's, which",
+        "is 0.7 dB of noise figure at 9 ohm.  The width is set for that margin at ss,",
+        "where the on-resistance is highest.  A wider switch loads the tapered",
+        "drivers with more gate capacitance, which the supply charges once a period.",
+        f"Over the carrier range the power rises by {slope:.1f} mW per GHz of LO from "
+        f"{static:.1f} mW",
+        "extrapolated to a stopped LO, so the LO drivers of both mixers take about",
+        f"{slope:.1f} of the {typical['power_mw']:.1f} mW at 1 GHz.  Each vector modulator "
+        "switch is two",
+        "fingers of 100 um with a driver each, about 6 ohm at vcm, a few percent of",
+        "the 165 ohm that all 31 units of one DAC present.", ""]
 
     lines += ["Carrier range", "-------------", ""]
     lines += [
-        "The LO may run from 0.15 to 1 GHz.  At the low end each switch's on-time",
-        "(1.67 ns at 0.15 GHz) reaches the time constant of the source, the switch",
-        "and C_BB (about 1.7 ns), so the mixer moves from current mode toward",
-        f"sampling, and the gain falls by {droop:.1f} dB from 1 GHz to 0.15 GHz.  A lower",
-        "carrier would need a larger C_BB, which is already 29 pF a side.  At the",
-        "high end the drivers' power approaches the 40 mW limit, and the 250 ps",
-        "on-time leaves little room for the drivers' edges.  The curves below are",
-        "at tt, 1.8 V and 27 C.  The band NF is given on the equivalent's own gain",
-        "and referred to the transient's gain, which is the lower of the two.", ""]
+        "The LO may run from 0.15 to 1 GHz.  Over that range the transient's gain",
+        f"stays within {min(gains):.2f} to {max(gains):.2f} dB and the band NF within "
+        f"{min(figures_nf):.2f} to {max(figures_nf):.2f} dB at tt,",
+        "1.8 V and 27 C, so the receive path itself does not set either end.  At",
+        "0.15 GHz each switch's on-time of 1.67 ns is as long as the time constant",
+        "of the source, the switch and C_BB (29 pF a side), so the mixer is close to",
+        "sampling.  The TIA drains the node between on-times, which keeps the gain,",
+        "and the source's noise at the LO harmonics folds in "
+        f"{low['folding']:.2f} times that at the",
+        f"fundamental, against {typical['folding']:.2f} at 1 GHz, while the input turns "
+        f"capacitive ({impedance(low)} ohm).",
+        "The canceller is what is weakest at the low end.  The vector modulator",
+        "compresses beyond its budget at 0.15 GHz at ss (record 'Replica level and VM linearity'), and",
+        "the model's first code missed its prediction by more than 2 dB at the",
+        "0.15 GHz diagonal phases (record 'The canceller at 0.15 and 1 GHz'), although every run there",
+        "cancelled at least 31 dB.  Both are unmet on the pending list.  Power sets",
+        f"the high end.  The LO drivers add {slope:.1f} mW per GHz, so the 40 mW limit "
+        "would be",
+        f"reached near {power_limit_ghz:.2f} GHz at tt, 1.8 V and 27 C, and the gain falls by "
+        f"{max(gains) - typical['gain_db']:.2f} dB",
+        "from its peak to 1 GHz.  The band NF is given on the equivalent's own gain",
+        "and referred to the transient's gain, which is lower, so the second is the",
+        "conservative figure.", ""]
     lines += [".. image:: datasheet_carrier.png", "   :alt: gain, band NF and power against LO",
               ""]
     rows = []
@@ -285,22 +318,31 @@ def document(carrier, replica, supply, noise, spectra, started):
         figures = carrier[flo]
         referred = figures["nf_db"] + figures["eq_gain_db"] - figures["gain_db"]
         rows.append([f"{flo / 1e9:g}", f"{figures['gain_db']:.2f}", f"{figures['eq_gain_db']:.2f}",
-                     f"{figures['nf_db']:.2f}", f"{referred:.2f}", f"{figures['power_mw']:.1f}",
-                     f"{figures['zin_re_ohm']:.1f} {figures['zin_im_ohm']:+.1f}j"])
+                     f"{figures['nf_db']:.2f}", f"{referred:.2f}", f"{figures['folding']:.3f}",
+                     f"{figures['power_mw']:.1f}", impedance(figures)])
     lines += table(["LO (GHz)", "Gain, transient (dB)", "Gain, equivalent (dB)",
-                    "Band NF (dB)", "Band NF at the transient's gain (dB)", "Power (mW)",
-                    "Z_in at rf (ohm)"], rows)
+                    "Band NF (dB)", "Band NF at the transient's gain (dB)", "Noise folding",
+                    "Power (mW)", "Z_in at rf (ohm)"], rows)
 
     lines += ["Flicker corner", "--------------", ""]
     lines += [
-        "The spot noise figure rises toward low baseband frequencies from the OTA's",
-        "flicker noise.  The flicker corner is where the spot noise factor, followed",
-        "down from its least value between 100 kHz and 5 MHz, reaches twice that",
-        "value.  The OTA's input pair is 1920 um wide a side at L = 2 um, and its",
-        "first-stage loads are degenerated by about 300 ohm, because those devices",
-        "set the corner.  The band noise figure starts at 100 kHz, so a corner above",
-        "it raises the band figure, and a channel that needs the band below the",
-        "corner will see the spot figure there, not the band figure.", ""]
+        "The spot noise figure rises toward low baseband frequencies from flicker",
+        "noise in the OTA.  The flicker corner is read on the nf bench's spot noise.",
+        "It is where the spot noise factor, followed down from its least value",
+        "between 100 kHz and 5 MHz, reaches twice that value.  It lies at "
+        f"{corners[best_key]:.0f} to {corners[worst_key]:.0f} kHz",
+        "over the corners, rising with temperature, and is nearly the same for both",
+        "ends of the carrier range.  A breakdown of the nf deck's output noise by",
+        "device (tt, 27 C, 1 GHz LO, commit a8faafc, with the noise vectors written",
+        "out) put 70% of it at 100 kHz in flicker noise: 48% from the two CMFB trim",
+        "devices (20 by 0.5 um nfet_01v8_lvt, undegenerated) and 19% from the",
+        "first-stage loads (130 by 2 um on 300 ohm).  The trims stay short and",
+        "undegenerated because a degenerated trim left the TIA latched low at ss",
+        "-40 C, and a 40 by 1 um trim took the CMFB margin to 35 degrees at ff -40 C",
+        "(design failure note: OTA first-stage noise dominates the noise figure).",
+        "The band noise figure starts at 100 kHz, below the corner, so a channel",
+        "that uses the lowest part of the band sees the spot figure there, not the",
+        "band figure.", ""]
     lines += [".. image:: datasheet_noise.png", "   :alt: spot noise figure against baseband",
               ""]
     rows = []
@@ -311,23 +353,27 @@ def document(carrier, replica, supply, noise, spectra, started):
                      f"{spot_db(spectra, key, 100e3):.1f}", f"{spot_db(spectra, key, 1e6):.1f}"])
     lines += table(["Corner", "Temperature (C)", "LO (GHz)", "Flicker corner (kHz)",
                     "Spot NF at 100 kHz (dB)", "Spot NF at 1 MHz (dB)"], rows)
-    lines += [f"The highest band NF of these runs is {noise[worst_noise]['nf_db']:.2f} dB, at "
-              f"{worst_noise[0]} {worst_noise[1]:g} C.", ""]
+    lines += ["Each corner runs at its own supply and passives (tt 1.8 V, ss 1.71 V with",
+              "the passives high, ff 1.89 V with the passives low).  The highest band NF",
+              f"of these runs is {noise[worst_noise]['nf_db']:.2f} dB, at {worst_noise[0]} "
+              f"{worst_noise[1]:g} C.", ""]
 
     lines += ["Input impedance", "---------------", ""]
     lines += [
-        "The mixer is not matched to 50 ohm.  The impedance at rf is the switch in",
-        "series with the TIA's virtual ground as the mixer transforms it, and the",
-        "gain bench reads it at the LO frequency from the current through its 50 ohm",
-        "source, over the last ten LO periods of its record.  The impedance at rep",
-        "is that of the vector modulator at mid code, which the replica's",
-        "attenuator drives.", ""]
+        "The mixer is not matched to 50 ohm.  The gain bench reads the impedance",
+        "of the driven port at the LO frequency, from the current through its",
+        "50 ohm source over the last ten LO periods of its record.  The impedance",
+        "at rf is the switch in series with the TIA's virtual ground as the mixer",
+        "transforms it.  The plan's estimate, R_sw + 2 R_B / pi^2, is about 12 ohm",
+        "with a high-gain OTA, and the transient reads more than that in its real",
+        "part.  The impedance at rep is that of the vector modulator at mid code,",
+        "which the replica's attenuator drives.", ""]
     rows = []
     for flo in sorted(replica):
-        rows.append([f"{flo / 1e9:g}", f"{carrier[flo]['zin_re_ohm']:.1f} "
-                     f"{carrier[flo]['zin_im_ohm']:+.1f}j",
-                     f"{replica[flo]['zin_re_ohm']:.1f} {replica[flo]['zin_im_ohm']:+.1f}j"])
-    lines += table(["LO (GHz)", "Z_in at rf (ohm)", "Z_in at rep (ohm)"], rows)
+        rows.append([f"{flo / 1e9:g}", impedance(carrier[flo]), impedance(replica[flo]),
+                     f"{replica[flo]['gain_db']:.2f}"])
+    lines += table(["LO (GHz)", "Z_in at rf (ohm)", "Z_in at rep (ohm)",
+                    "Gain from rep at mid code (dB)"], rows)
     return lines
 
 

@@ -14,6 +14,18 @@ rep o----[vm: four switches, drivers]--I_vm,Q_vm--[DACs a->I, -b->I, b->Q, a->Q]
 bias: beta multiplier with start-up --> ibias_i, ibias_q, vcm
 ```
 
+The datasheet, doc/datasheet.rst, gives the supply, the switch size, the carrier range and the flicker corner with the reasons for each, the input impedance, and the main curves against LO and baseband frequency. This README summarises it and the sign-off.
+
+| Parameter (tt, 1.8 V, 27 C, 1 GHz LO, mid code) | Value |
+|---|---|
+| Conversion gain, rf to the differential I output | 28.8 dB |
+| Band NF, 100 kHz to 5 MHz | 10.6 dB |
+| Flicker corner | 196 kHz |
+| Input impedance at rf | 18.1 - 1.0j ohm |
+| Power, drivers included | 33.9 mW |
+
+These come from the datasheet's runs of commit a8faafc on the extracted I path (gain, impedance and power from the gain bench's transient, noise from the nf bench's .noise estimate).
+
 ## Operating conditions
 
 | Condition | Minimum | Typical | Maximum |
@@ -78,6 +90,7 @@ You need ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, P
 | `make picture` | Redraws the layout picture, doc/rx_path.png. |
 | `make crossed` | Runs the short benches at the crossed corners and writes doc/crossed.rst. |
 | `make crossed-cancel` | Runs the cancel bench at the four crossed corners and writes doc/crossed_cancel.rst. |
+| `make datasheet` | Runs the gain bench at tt, 1.8 V, 27 C over the carrier range, from rf and from rep, and at both ends of the supply, and the nf bench over the carrier range and at every corner, and writes doc/datasheet.rst with its curves (doc/datasheet_carrier.png, doc/datasheet_noise.png). It needs matplotlib. |
 | `make s4` | Compares the conversion gain that the nf bench's linear equivalent implies with the gain bench's transient, from rf and from rep, at 0.15 and 1 GHz at tt, ss and ff, and writes doc/s4_transient.rst. |
 | `make r9` | Cancellation at tt, 0.5 GHz, with the SI at eight phases 45 degrees apart, on the extracted I path, written to doc/r9_phases.rst. |
 | `make carriers` | Cancellation at tt at 0.15 and 1 GHz with the SI at the four diagonal phases, written to doc/carriers.rst. |
@@ -107,8 +120,8 @@ You need ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, P
 
 | Bench | Kind | Figures |
 |---|---|---|
-| gain | deck, whole channel at mid code | gain_db from one run that steps a zero-offset 1 GHz tone through 0, 90, 180 and 270 degrees every 30 ns and fits each step's settling tail; power_mw |
-| nf | deck, linear equivalent at mid code | nf_db, the worse of 0.15 and 1 GHz LO |
+| gain | deck, whole channel at mid code | gain_db from one run that steps a zero-offset 1 GHz tone through 0, 90, 180 and 270 degrees every 30 ns and fits each step's settling tail; power_mw; zin_re_ohm and zin_im_ohm, the driven port's impedance at the LO frequency |
+| nf | deck, linear equivalent at mid code | nf_db, the worse of 0.15 and 1 GHz LO; each LO's band NF, the gain that the equivalent implies from rf and from rep, and the flicker corner of its spot noise |
 | stability | deck, rx_path and bias with every load | pm_deg and cm_pm_deg from double-injection probes between out and fb, the least over the LO stopped with every switch open and stopped in one phase |
 | startup | deck, whole channel with the LO stopped | settle_us, the worst of four starts |
 | vground | deck, rx_path and the VM DACs, AC | ota_gain_db and the I path's transimpedance at mid code and at (0, 0) |
@@ -119,7 +132,7 @@ Every bench feeds rf and rep from 50 ohm sources through 1 nF board capacitors, 
 
 The cancel bench chooses the code as the channel is meant to be calibrated. Low-level block runs feed the channel model in delmix/model.py, which holds one response per half-axis of the code and a droop fitted to those runs, picks a code and predicts its depth: the SI alone at mid code over a short window, which only points to the quadrant; the replica alone at a small code of that quadrant, stepped from 6 dB below its level to its level, whose lower level is one point of the fit and whose two levels give the VM's compression, which the bench prints beside the quantization limit of its code; the replica alone at two codes of the quadrant; and the SI alone again at the code that the fitted replica wants, the only SI response that the model takes. The runs that the model takes its responses from run at reltol 2e-4, because at 1e-3 the SI runs were about 1% off, enough to move a 37 dB prediction by several dB (Cancel bench accuracy, third study); the prediction is linear, and the compression is printed, not carried (design failure note: the model misses the full-level depth at tt with the held VM). A full-level run at that code measures the residual, fitted with a term for its third harmonic, the model corrects the code once, and a final full-level run measures cancel_db. first_cancel_db is the depth at the first code, and model_error_db the difference between the prediction and first_cancel_db. The nine sign-off runs take fixed SI phases that cover every code quadrant, both diagonals and a near-worst rounding, and all runs of one sample share one netlist and seed. The cancel accuracy record (doc/cancel_accuracy.rst) gives the runs, the settings study and the half-axis responses.
 
-The noise figure is a band noise figure, the total output noise from 100 kHz to 5 MHz against the source's share of it, with the antenna's and the replica's 50 ohm sources at 290 K whatever the die's temperature. It comes from a .noise estimate on a linear equivalent of the mixers after Soer et al., "Unified Frequency-Domain Analysis of Switched-Series-RC Passive Mixers and Samplers". ngspice has no periodic noise analysis, so each switch appears as an on-state transistor and each virtual ground as the baseband conductance of its switch into C_BB, which the TIA drains through the period (doc/model.rst), with the harmonic folding computed for 0.15 and 1 GHz. The nf bench prints the conversion gain that its equivalent implies, and ``make s4`` compares it with the gain bench's transient at tt, ss and ff (doc/s4_transient.rst, commit 3b36f7f, extracted I path). From rf the equivalent stands 0.21 to 0.37 dB above the transient at 0.15 GHz and 0.48 to 1.49 dB above it at 1 GHz, so the band NF is optimistic by about as much. Referred to the transient's gain, the worst NF at mid code is 12.86 dB (ss, 85 C, 1 GHz LO), which meets 15 dB but not the 12 dB stretch. From rep the equivalent stands 0.34 to 1.26 dB above the transient, which overstates the replica source's noise. The spot noise figure rises toward 100 kHz from the OTA's flicker noise. At ff, 1.89 V, 85 C at mid code it is above 15 dB below about 250 kHz with a 0.15 GHz LO and below about 240 kHz with a 1 GHz LO (18.2 and 18.0 dB at 100 kHz in a .noise estimate on the extracted I path, from the nf deck of commit b1589c7 run with its spectra written out).
+The noise figure is a band noise figure, the total output noise from 100 kHz to 5 MHz against the source's share of it, with the antenna's and the replica's 50 ohm sources at 290 K whatever the die's temperature. It comes from a .noise estimate on a linear equivalent of the mixers after Soer et al., "Unified Frequency-Domain Analysis of Switched-Series-RC Passive Mixers and Samplers". ngspice has no periodic noise analysis, so each switch appears as an on-state transistor and each virtual ground as the baseband conductance of its switch into C_BB, which the TIA drains through the period (doc/model.rst), with the harmonic folding computed for 0.15 and 1 GHz. The nf bench prints the conversion gain that its equivalent implies, and ``make s4`` compares it with the gain bench's transient at tt, ss and ff (doc/s4_transient.rst, commit 3b36f7f, extracted I path). From rf the equivalent stands 0.21 to 0.37 dB above the transient at 0.15 GHz and 0.48 to 1.49 dB above it at 1 GHz, so the band NF is optimistic by about as much. Referred to the transient's gain, the worst NF at mid code is 12.86 dB (ss, 85 C, 1 GHz LO), which meets 15 dB but not the 12 dB stretch. From rep the equivalent stands 0.34 to 1.26 dB above the transient, which overstates the replica source's noise. The spot noise figure rises toward 100 kHz from flicker noise in the OTA, mostly that of its CMFB trim devices. The nf bench reads the flicker corner on its spot noise, and the datasheet gives it at 196 kHz at tt, 1.8 V, 27 C and 135 to 341 kHz over the corners, the highest at ff, 1.89 V, 85 C, where the spot NF at 100 kHz is 18.2 dB with a 0.15 GHz LO and 18.0 dB with a 1 GHz LO (``make datasheet``, runs of commit a8faafc, extracted I path).
 
 ## Layout
 
@@ -129,4 +142,4 @@ rx_path is drawn by layout/rx_path.tcl from the kit's device generators and is e
 
 ## Records
 
-The measurement, code-choice and netlist code is in delmix/ and layout/, with its tests in tests/. Design failures met so far, with their causes and fixes, are in doc/failures/. The design review of the plan is in doc/design_review.rst, the CPU time of every bench in doc/cpu.rst, and the crossed-corner, R1 and R8 runs in doc/crossed.rst, doc/r1_codes.rst and doc/r8_sweep.rst. The cancel bench's records over SI phase, carrier and corner are doc/r9_phases.rst, doc/carriers.rst and doc/corners_cancel.rst.
+The measurement, code-choice and netlist code is in delmix/ and layout/, with its tests in tests/. Design failures met so far, with their causes and fixes, are in doc/failures/. The datasheet is doc/datasheet.rst. The design review of the plan is in doc/design_review.rst, the CPU time of every bench in doc/cpu.rst, and the crossed-corner, R1 and R8 runs in doc/crossed.rst, doc/r1_codes.rst and doc/r8_sweep.rst. The cancel bench's records over SI phase, carrier and corner are doc/r9_phases.rst, doc/carriers.rst and doc/corners_cancel.rst.
