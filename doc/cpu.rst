@@ -1102,3 +1102,14 @@ delmix.cpu`` on a copy of the run's spec folder gave:
 A cancel run took 171,576 to 229,710 accepted time points and 1,029 to
 1,549 CPU s by its own cpu_s.  The counts match those of 3b75e83 within
 0.01%, while the seconds came out about 17% lower on the same machine.
+
+The datasheet runs
+------------------
+
+``make datasheet`` runs outside CI.  On commit a8faafc, with six jobs on
+this machine, its eleven gain runs took 14,356 to 35,380 accepted time
+points and 164 to 428 CPU s each by ``make cpu RUN=build/datasheet/NAME``.
+The runs below 0.3 GHz step the tone every 80 ns and take the most points.
+Its twelve nf runs took 2 to 5 CPU s each.  The sim calls' own times add up
+to 3,626 s.  The nf bench now also runs a spot-noise sweep from 1 kHz to
+10 MHz at each LO, which added about a second to each nf run.
