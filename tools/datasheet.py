@@ -337,12 +337,12 @@ def document(carrier, replica, supply, noise, spectra, started):
         "out) put 70% of it at 100 kHz in flicker noise: 48% from the two CMFB trim",
         "devices (20 by 0.5 um nfet_01v8_lvt, undegenerated) and 19% from the",
         "first-stage loads (130 by 2 um on 300 ohm).  The trims stay short and",
-        "undegenerated because a degenerated trim left the TIA latched low at ss",
-        "-40 C, and a 40 by 1 um trim took the CMFB margin to 35 degrees at ff -40 C",
-        "(design failure note: OTA first-stage noise dominates the noise figure).",
-        "The band noise figure starts at 100 kHz, below the corner, so a channel",
-        "that uses the lowest part of the band sees the spot figure there, not the",
-        "band figure.", ""]
+        "undegenerated because a degenerated trim left the TIA stuck low or",
+        "swinging from rail to rail at ss -40 C, and a 40 by 1 um trim took the",
+        "CMFB margin to 35 degrees at ff -40 C (design failure note: OTA",
+        "first-stage noise dominates the noise figure).  The band noise figure",
+        "starts at 100 kHz, below the corner.  If your channel uses the lowest part",
+        "of the band, you will see the spot figure there, not the band figure.", ""]
     lines += [".. image:: datasheet_noise.png", "   :alt: spot noise figure against baseband",
               ""]
     rows = []
