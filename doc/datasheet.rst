@@ -65,9 +65,10 @@ The channel runs from one rail of 1.8 V within 5%, 1.71 to 1.89 V, and every
 device is a 1.8 V device of the PDK.  The LO drivers swing the switch gates
 from rail to rail, so the switches' on-resistance falls and the gain rises
 with the supply, while the drivers' power rises with it.  The power limit of
-40 mW applies at the typical supply.  The low end sets the OTA's headroom,
-and the thinnest CMFB margin of the crossed corners, 46.2 degrees, was at ss,
-1.71 V, -40 C with the passives low (record 'Crossed corners').
+40 mW applies at the typical supply.  Of the crossed corners, the CMFB
+margin is thinnest at ss, 1.71 V, -40 C with the passives low, 46.2
+degrees against 48.4 at ss, 1.89 V, -40 C with the passives high (record
+'Crossed corners').
 
 .. list-table::
    :header-rows: 1
