@@ -457,6 +457,105 @@ So the bench picks and judges its code on the linear model (commit
 07064ec), as the bench of the VM without the dump did, and prints the
 compressed prediction beside it.
 
+Fifth study, convergence and level at ss
+----------------------------------------
+
+The first-pass runs that the model takes its responses from run at reltol
+2e-4.  Two worktrees of commit a8faafc ran ``signoff sim
+signoff/delmix.toml cancel --samples 0`` at tt and at ss on the extracted
+I path, one as committed and one with ``block_reltol`` at 5e-5 in
+delmix/cancel_bench.py, which also holds the compression run.  The
+full-level runs stayed at 1e-4.  The runs at 2e-4 repeated the CI of
+commit 56db36e to the printed digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - block_reltol
+     - First code
+     - Predicted (dB)
+     - Measured (dB)
+     - model_error_db
+     - Compression (dB)
+     - CPU s
+   * - tt
+     - 2e-4
+     - (-20, 4)
+     - 36.01
+     - 36.86
+     - 0.85
+     - -0.023
+     - 3,070
+   * - tt
+     - 5e-5
+     - (-20, 4)
+     - 36.67
+     - 36.86
+     - 0.19
+     - -0.030
+     - 4,205
+   * - ss
+     - 2e-4
+     - (-10, 18)
+     - 39.27
+     - 32.60
+     - 6.67
+     - -0.093
+     - 3,301
+   * - ss
+     - 5e-5
+     - (-10, 18)
+     - 39.26
+     - 32.60
+     - 6.66
+     - -0.035
+     - 4,308
+
+At tt the tighter runs moved the prediction by 0.65 dB toward the
+transistors.  At ss they moved it by 0.01 dB, so the ss miss does not come
+from the first pass's integration.  The bench keeps 2e-4, because 5e-5
+costs about 35% more CPU per run and the agreement row, judged at tt,
+reads 0.85 dB at 2e-4.
+
+A level test then tells compression at the chosen code from an error of
+the responses.  ``tools/level_study.py`` repeats the first code's
+full-level deck of the ss run at 2e-4 with the SI and the replica both
+lowered, and measures each residual against the run's own SI response at
+that code (si_load) scaled to the same level.  The 0 dB row is the run's
+own full_1, which it reproduces at 32.60 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Below full level (dB)
+     - Depth (dB)
+     - I output (dB)
+     - Q output (dB)
+   * - 0
+     - 32.60
+     - 33.15
+     - 32.60
+   * - 5
+     - 32.85
+     - 33.16
+     - 32.85
+   * - 10
+     - 34.09
+     - 34.36
+     - 34.09
+
+A tenth of the power recovers 1.5 dB of the 6.7 dB miss, and its first
+5 dB recover 0.25 dB, where compression would give the most.  So most of
+the miss is not the channel's compression at full level.  Normalised to
+the SI, the residual is 0.0199 + 0.0093j on the I output and
+-0.0108 + 0.0208j on the Q output at full level, about 2.2% of the SI on
+each with a quarter turn between them, the pattern of a common complex
+error of the replica's response at this code.  The replica runs were at
+(-22, 7) and (-7, 22), so the half-axis model carries the response to
+(-10, 18) through its droop term, which is where the error is likely to
+sit.  This was not run further.
+
 Half-axis responses
 -------------------
 
