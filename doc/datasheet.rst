@@ -37,8 +37,8 @@ Summary
      - 0.15 to 1 GHz
      - 25% four-phase, full swing
    * - Receive switch
-     - nfet_01v8_lvt, 140 by 0.15 um, about 9 ohm
-     - one per LO phase
+     - nfet_01v8_lvt, 140 by 0.15 um, 8.85 ohm
+     - one per LO phase, on-resistance at tt, 27 C
    * - Conversion gain
      - 28.8 dB
      - 1 GHz LO, tt, 1.8 V, 27 C
@@ -91,10 +91,10 @@ The table is for a 1 GHz LO at tt and 27 C.
 Switch size
 -----------
 
-Each receive switch is a nfet_01v8_lvt of 140 by 0.15 um in 28 fingers, about 9 ohm
-at vcm at tt.  Its resistance is in series with the 50 ohm source, so it
-costs gain and adds thermal noise of about R_sw / R_s of the source's, which
-is 0.7 dB of noise figure at 9 ohm.  The width is set for that margin at ss,
+Each receive switch is a nfet_01v8_lvt of 140 by 0.15 um in 28 fingers, 8.85 ohm at tt and 27 C in the model bench's block runs.
+Its resistance is in series with the 50 ohm source, so it costs gain and
+adds thermal noise of about R_sw / R_s of the source's, which is
+0.71 dB of noise figure.  The width is set for that margin at ss,
 where the on-resistance is highest.  A wider switch loads the tapered
 drivers with more gate capacitance, which the supply charges once a period.
 Over the carrier range the power rises by 17.3 mW per GHz of LO from 16.5 mW
@@ -316,10 +316,13 @@ The mixer is not matched to 50 ohm.  The gain bench reads the impedance
 of the driven port at the LO frequency, from the current through its
 50 ohm source over the last ten LO periods of its record.  The impedance
 at rf is the switch in series with the TIA's virtual ground as the mixer
-transforms it.  The plan's estimate, R_sw + 2 R_B / pi^2, is about 12 ohm
-with a high-gain OTA, and the transient reads more than that in its real
-part.  The impedance at rep is that of the vector modulator at mid code,
-which the replica's attenuator drives.
+transforms it, R_sw + 2 R_B / pi^2 in the model.  The model bench's block
+runs at tt and 27 C put R_sw at 8.85 ohm and R_B at 1.79 ohm, so the
+model's impedance is 9.2 ohm.  The transient reads 12.8 to 18.1 ohm in its
+real part over the carrier range, more than the model, and the model's
+gain at 1 GHz, 29.65 dB, stands 0.87 dB above the transient's.  The
+impedance at rep is that of the vector modulator at mid code, which the
+replica's attenuator drives.
 
 .. list-table::
    :header-rows: 1

@@ -54,3 +54,19 @@ def test_every_carrier_has_its_noise_run():
         assert "step" not in runs[f"nf_{name}"][2]
     assert runs["rf_150mhz"][2]["step"] == datasheet.SLOW_STEP
     assert "step" not in runs["rf_1000mhz"][2]
+
+
+def test_printed_figures_of_a_command_bench(tmp_path):
+    (tmp_path / "command.log").write_text(
+        "model: R_sw 8.85 ohm\nr_switch_ohm = 8.85107\nr_virtual_ohm = 1.79439\n")
+    figures = datasheet.printed_figures(tmp_path)
+    assert figures == {"r_switch_ohm": 8.85107, "r_virtual_ohm": 1.79439}
+
+
+@pytest.mark.parametrize("text", ["", "model: nothing printed\n", "r_switch_ohm = ohm?\n"])
+def test_printed_figures_fail_a_garbled_or_empty_log(tmp_path, text):
+    (tmp_path / "command.log").write_text(text)
+    with pytest.raises(MeasureError):
+        datasheet.printed_figures(tmp_path)
+    with pytest.raises(MeasureError):
+        datasheet.printed_figures(tmp_path / "missing")

@@ -33,10 +33,9 @@ REPLICA_CARRIERS = (0.15e9, 0.5e9, 1e9)
 SUPPLIES = (1.71, 1.89)
 NOISE_CORNERS = ("tt", "ss", "ff")
 
-# receive switch as drawn in rx_path, and its on-resistance at tt
+# receive switch as drawn in rx_path
 SWITCH_WIDTH_UM = 140
 SWITCH_LENGTH_UM = 0.15
-SWITCH_OHM = 9.0
 
 
 def carrier_conditions(flo, port=0, vdd=TYPICAL_VDD):
@@ -61,7 +60,27 @@ def plan():
         runs[f"supply_{vdd:g}v"] = (("gain",), "tt", carrier_conditions(1e9, vdd=vdd))
     for corner in NOISE_CORNERS:
         runs[f"noise_{corner}"] = (("nf",), corner, {})
+    runs["model_tt"] = (("model",), "tt", {"temp": TYPICAL_TEMP})
     return runs
+
+
+def printed_figures(folder):
+    """The "name = value" lines of a command bench's log."""
+    try:
+        text = (folder / "command.log").read_text(errors="replace")
+    except OSError as error:
+        raise MeasureError(f"{folder}: {error}") from error
+    figures = {}
+    for line in text.splitlines():
+        name, sep, value = line.partition(" = ")
+        if sep and " " not in name.strip():
+            try:
+                figures[name.strip()] = float(value)
+            except ValueError as error:
+                raise MeasureError(f"{folder}: {name} is not a number") from error
+    if not figures:
+        raise MeasureError(f"{folder}: no figures")
+    return figures
 
 
 def run_all(jobs):
@@ -88,6 +107,7 @@ def only_folder(out, bench):
 def read_figures(runs):
     """Figures of every run, from their folders."""
     carrier, replica, supply, noise, spectra = {}, {}, {}, {}, {}
+    model_figures = {}
     for name, (benches, corner, conditions) in runs.items():
         out = BUILD / name
         if name.startswith("rf_"):
@@ -105,6 +125,8 @@ def read_figures(runs):
             replica[conditions["flo"]] = post.gain(only_folder(out, "gain"))
         elif name.startswith("nf_"):
             continue
+        elif name == "model_tt":
+            model_figures = printed_figures(only_folder(out, "model"))
         elif name.startswith("supply_"):
             supply[conditions["vdd"]] = post.gain(only_folder(out, "gain"))
         else:
@@ -114,6 +136,7 @@ def read_figures(runs):
                     params = post.read_params(folder / f"nf_{run}.params")
                     spectra[(corner, temperature, params["flo"])] = spectrum(folder, run)
     supply[TYPICAL_VDD] = carrier[1e9]
+    carrier[1e9]["model"] = model_figures
     return carrier, replica, supply, noise, spectra
 
 
@@ -220,6 +243,7 @@ def document(carrier, replica, supply, noise, spectra, started):
     worst_key = max(corners, key=corners.get)
     best_key = min(corners, key=corners.get)
     worst_noise = max(noise, key=lambda key: noise[key]["nf_db"])
+    switch_ohm = typical["model"]["r_switch_ohm"]
 
     lines = ["delmix datasheet", "================", "",
              "Written by tools/datasheet.py (make datasheet) from its own runs; edit that,",
@@ -244,7 +268,7 @@ def document(carrier, replica, supply, noise, spectra, started):
         ["Temperature", "-40 to 85 C", ""],
         ["LO frequency", "0.15 to 1 GHz", "25% four-phase, full swing"],
         ["Receive switch", f"nfet_01v8_lvt, {SWITCH_WIDTH_UM} by {SWITCH_LENGTH_UM} um, "
-         f"about {SWITCH_OHM:g} ohm", "one per LO phase"],
+         f"{switch_ohm:.2f} ohm", "one per LO phase, on-resistance at tt, 27 C"],
         ["Conversion gain", f"{typical['gain_db']:.1f} dB", "1 GHz LO, tt, 1.8 V, 27 C"],
         ["Band NF, 100 kHz to 5 MHz", f"{typical['nf_db']:.1f} dB", "1 GHz LO, tt, 1.8 V, 27 C"],
         ["Flicker corner", f"{corners[('tt', TYPICAL_TEMP, 1e9)]:.0f} kHz",
@@ -273,10 +297,11 @@ def document(carrier, replica, supply, noise, spectra, started):
     lines += ["Switch size", "-----------", ""]
     lines += [
         f"Each receive switch is a nfet_01v8_lvt of {SWITCH_WIDTH_UM} by {SWITCH_LENGTH_UM} um "
-        f"in 28 fingers, about {SWITCH_OHM:g} ohm",
-        "at vcm at tt.  Its resistance is in series with the 50 ohm source, so it",
-        "costs gain and adds thermal noise of about R_sw / R_s of the source's, which",
-        "is 0.7 dB of noise figure at 9 ohm.  The width is set for that margin at ss,",
+        f"in 28 fingers, {switch_ohm:.2f} ohm at tt and 27 C in the model bench's block runs.",
+        "Its resistance is in series with the 50 ohm source, so it costs gain and",
+        "adds thermal noise of about R_sw / R_s of the source's, which is",
+        f"{10 * math.log10(1 + switch_ohm / 50):.2f} dB of noise figure.  The width is set for "
+        "that margin at ss,",
         "where the on-resistance is highest.  A wider switch loads the tapered",
         "drivers with more gate capacitance, which the supply charges once a period.",
         f"Over the carrier range the power rises by {slope:.1f} mW per GHz of LO from "
@@ -359,16 +384,25 @@ def document(carrier, replica, supply, noise, spectra, started):
               f"of these runs is {noise[worst_noise]['nf_db']:.2f} dB, at {worst_noise[0]} "
               f"{worst_noise[1]:g} C.", ""]
 
+    model = typical["model"]
+    model_impedance = model["r_switch_ohm"] + 2 * model["r_virtual_ohm"] / math.pi ** 2
+    real = [figures["zin_re_ohm"] for figures in carrier.values()]
     lines += ["Input impedance", "---------------", ""]
     lines += [
         "The mixer is not matched to 50 ohm.  The gain bench reads the impedance",
         "of the driven port at the LO frequency, from the current through its",
         "50 ohm source over the last ten LO periods of its record.  The impedance",
         "at rf is the switch in series with the TIA's virtual ground as the mixer",
-        "transforms it.  The plan's estimate, R_sw + 2 R_B / pi^2, is about 12 ohm",
-        "with a high-gain OTA, and the transient reads more than that in its real",
-        "part.  The impedance at rep is that of the vector modulator at mid code,",
-        "which the replica's attenuator drives.", ""]
+        "transforms it, R_sw + 2 R_B / pi^2 in the model.  The model bench's block",
+        f"runs at tt and 27 C put R_sw at {model['r_switch_ohm']:.2f} ohm and R_B at "
+        f"{model['r_virtual_ohm']:.2f} ohm, so the",
+        f"model's impedance is {model_impedance:.1f} ohm.  The transient reads "
+        f"{min(real):.1f} to {max(real):.1f} ohm in its",
+        "real part over the carrier range, more than the model, and the model's",
+        f"gain at 1 GHz, {model['gain_db']:.2f} dB, stands {model['gain_db'] - typical['gain_db']:.2f} "
+        "dB above the transient's.  The",
+        "impedance at rep is that of the vector modulator at mid code, which the",
+        "replica's attenuator drives.", ""]
     rows = []
     for flo in sorted(replica):
         rows.append([f"{flo / 1e9:g}", impedance(carrier[flo]), impedance(replica[flo]),

@@ -90,7 +90,7 @@ You need ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, P
 | `make picture` | Redraws the layout picture, doc/rx_path.png. |
 | `make crossed` | Runs the short benches at the crossed corners and writes doc/crossed.rst. |
 | `make crossed-cancel` | Runs the cancel bench at the four crossed corners and writes doc/crossed_cancel.rst. |
-| `make datasheet` | Runs the gain bench at tt, 1.8 V, 27 C over the carrier range, from rf and from rep, and at both ends of the supply, and the nf bench over the carrier range and at every corner, and writes doc/datasheet.rst with its curves (doc/datasheet_carrier.png, doc/datasheet_noise.png). It needs matplotlib. |
+| `make datasheet` | Runs the gain bench at tt, 1.8 V, 27 C over the carrier range, from rf and from rep, and at both ends of the supply, the nf bench over the carrier range and at every corner, and the model bench at tt, 27 C for the switch and virtual-ground resistances, and writes doc/datasheet.rst with its curves (doc/datasheet_carrier.png, doc/datasheet_noise.png). It needs matplotlib. |
 | `make s4` | Compares the conversion gain that the nf bench's linear equivalent implies with the gain bench's transient, from rf and from rep, at 0.15 and 1 GHz at tt, ss and ff, and writes doc/s4_transient.rst. |
 | `make r9` | Cancellation at tt, 0.5 GHz, with the SI at eight phases 45 degrees apart, on the extracted I path, written to doc/r9_phases.rst. |
 | `make carriers` | Cancellation at tt at 0.15 and 1 GHz with the SI at the four diagonal phases, written to doc/carriers.rst. |
