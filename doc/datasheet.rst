@@ -111,9 +111,9 @@ stays within 28.77 to 29.16 dB and the band NF within 10.61 to 10.83 dB at tt,
 1.8 V and 27 C, so the receive path itself does not set either end.  At
 0.15 GHz each switch's on-time of 1.67 ns is as long as the time constant
 of the source, the switch and C_BB (29 pF a side), so the mixer is close to
-sampling.  The TIA drains the node between on-times, which keeps the gain,
-and the source's noise at the LO harmonics folds in 1.28 times that at the
-fundamental, against 1.23 at 1 GHz, while the input turns capacitive (14.2 -6.4j ohm).
+sampling.  The TIA drains the node between on-times, which keeps the gain.
+The source's noise folded from every LO harmonic is 1.28 times its noise at
+the fundamental, against 1.23 at 1 GHz, and the input turns capacitive (14.2 -6.4j ohm).
 The canceller is what is weakest at the low end.  The vector modulator
 compresses beyond its budget at 0.15 GHz at ss (record 'Replica level and VM linearity'), and
 the model's first code missed its prediction by more than 2 dB at the
@@ -122,8 +122,8 @@ cancelled at least 31 dB.  Both are unmet on the pending list.  Power sets
 the high end.  The LO drivers add 17.3 mW per GHz, so the 40 mW limit would be
 reached near 1.35 GHz at tt, 1.8 V and 27 C, and the gain falls by 0.38 dB
 from its peak to 1 GHz.  The band NF is given on the equivalent's own gain
-and referred to the transient's gain, which is lower, so the second is the
-conservative figure.
+and referred to the transient's gain.  The transient's gain is the lower,
+so the second figure is the conservative one.
 
 .. image:: datasheet_carrier.png
    :alt: gain, band NF and power against LO

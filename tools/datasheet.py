@@ -320,10 +320,10 @@ def document(carrier, replica, supply, noise, spectra, started):
         "1.8 V and 27 C, so the receive path itself does not set either end.  At",
         "0.15 GHz each switch's on-time of 1.67 ns is as long as the time constant",
         "of the source, the switch and C_BB (29 pF a side), so the mixer is close to",
-        "sampling.  The TIA drains the node between on-times, which keeps the gain,",
-        "and the source's noise at the LO harmonics folds in "
-        f"{low['folding']:.2f} times that at the",
-        f"fundamental, against {typical['folding']:.2f} at 1 GHz, while the input turns "
+        "sampling.  The TIA drains the node between on-times, which keeps the gain.",
+        "The source's noise folded from every LO harmonic is "
+        f"{low['folding']:.2f} times its noise at",
+        f"the fundamental, against {typical['folding']:.2f} at 1 GHz, and the input turns "
         f"capacitive ({impedance(low)} ohm).",
         "The canceller is what is weakest at the low end.  The vector modulator",
         "compresses beyond its budget at 0.15 GHz at ss (record 'Replica level and VM linearity'), and",
@@ -335,8 +335,8 @@ def document(carrier, replica, supply, noise, spectra, started):
         f"reached near {power_limit_ghz:.2f} GHz at tt, 1.8 V and 27 C, and the gain falls by "
         f"{max(gains) - typical['gain_db']:.2f} dB",
         "from its peak to 1 GHz.  The band NF is given on the equivalent's own gain",
-        "and referred to the transient's gain, which is lower, so the second is the",
-        "conservative figure.", ""]
+        "and referred to the transient's gain.  The transient's gain is the lower,",
+        "so the second figure is the conservative one.", ""]
     lines += [".. image:: datasheet_carrier.png", "   :alt: gain, band NF and power against LO",
               ""]
     rows = []
