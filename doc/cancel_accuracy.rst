@@ -520,41 +520,50 @@ reads 0.85 dB at 2e-4.
 
 A level test then tells compression at the chosen code from an error of
 the responses.  ``tools/level_study.py`` repeats the first code's
-full-level deck of the ss run at 2e-4 with the SI and the replica both
-lowered, and measures each residual against the run's own SI response at
-that code (si_load) scaled to the same level.  The 0 dB row is the run's
-own full_1, which it reproduces at 32.60 dB.
+full-level deck of a run with the SI and the replica both lowered, and at
+another reltol where asked, and measures each residual against the run's
+own SI response at that code (si_load) scaled to the same level.  Its
+0 dB row at reltol 1e-4 is the run's own full_1, which it reproduces.  At
+ss the full-level run at 1e-4 was not converged, so the levels were run
+at 2.5e-5 as well.
 
 .. list-table::
    :header-rows: 1
 
    * - Below full level (dB)
-     - Depth (dB)
-     - I output (dB)
-     - Q output (dB)
+     - Depth at reltol 1e-4 (dB)
+     - Depth at reltol 2.5e-5 (dB)
    * - 0
      - 32.60
-     - 33.15
-     - 32.60
+     - 30.63
    * - 5
      - 32.85
-     - 33.16
-     - 32.85
+     - 32.86
    * - 10
      - 34.09
-     - 34.36
-     - 34.09
+     - 34.05
+   * - 15
+     -
+     - 34.66
 
-A tenth of the power recovers 1.5 dB of the 6.7 dB miss, and its first
-5 dB recover 0.25 dB, where compression would give the most.  So most of
-the miss is not the channel's compression at full level.  Normalised to
-the SI, the residual is 0.0199 + 0.0093j on the I output and
--0.0108 + 0.0208j on the Q output at full level, about 2.2% of the SI on
-each with a quarter turn between them, the pattern of a common complex
-error of the replica's response at this code.  The replica runs were at
-(-22, 7) and (-7, 22), so the half-axis model carries the response to
-(-10, 18) through its droop term, which is where the error is likely to
-sit.  This was not run further.
+At full level the run at 1e-4 reads 1.97 dB deeper than the run at
+2.5e-5, and 5 dB lower the two agree within 0.04 dB.  The full-level
+runs of the bench therefore carry an integration error at ss, and the
+first code's converged miss is 8.6 dB, not 6.7 dB.  Of that, about 4 dB
+goes with level, the channel compressing at full level, and about 4.6 dB
+remains 15 dB below full level, an error of the responses at that code.
+Normalised to the SI, the residual at reltol 1e-4 is 0.0199 + 0.0093j on
+the I output and -0.0108 + 0.0208j on the Q output, about 2.2% of the SI
+on each with a quarter turn between them, the pattern of a common complex
+error of the replica's response.  The replica runs were at (-22, 7) and
+(-7, 22), so the half-axis model carries the response to (-10, 18)
+through its droop term, which is where that error is likely to sit.
+
+At tt the same deck at 2.5e-5 read 37.61 dB at the first code (-20, 4)
+against 36.86 dB at 1e-4, so model_error_db would read 1.60 dB with the
+first pass at 2e-4 and 0.94 dB with it at 5e-5.  Both are within the
+agreement row's 2 dB.  No run was made at a reltol tighter than 2.5e-5,
+and the mismatch samples and ff were not rerun.
 
 Half-axis responses
 -------------------

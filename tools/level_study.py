@@ -89,14 +89,14 @@ def main(argv):
             list(pool.map(run, names.values()))
 
         reference = si_reference(folder)
-        rows = [(0.0, level_depth(reference, residual(folder, FULL_RUN), 0.0))]
-        rows += [(below, level_depth(reference, residual(folder, name), below))
+        rows = [(FULL_RUN, 0.0, level_depth(reference, residual(folder, FULL_RUN), 0.0))]
+        rows += [(name, below, level_depth(reference, residual(folder, name), below))
                  for below, name in names.items()]
     except (OSError, MeasureError, model.CodeError) as error:
         print(f"level: {error}", file=sys.stderr)
         return 1
-    for below, depth in rows:
-        print(f"level: {below:g} dB below full level, depth {depth:.2f} dB")
+    for name, below, depth in rows:
+        print(f"level: {name}, {below:g} dB below full level, depth {depth:.2f} dB")
     return 0
 
 

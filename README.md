@@ -70,8 +70,8 @@ The figures below come from the sign-off run of a fresh clone of commit f82e721 
 | Bias start-up | at most 2 us | 1.97 us | ss 85 C | met |
 | Cancellation of a -18 dBm SI, 0.5 GHz LO, mismatch samples, at the model's code | at least 24 dB | 31.6 dB | ff sample 1 | met; 31.6 to 38.5 dB over the six samples, so the 27 dB stretch is met too |
 | Whole channel cancels the SI, typical corner | at least 24 dB | 36.9 dB | tt | met at the first code, (-20, 4) |
-| Whole channel cancels the SI, every corner | at least 24 dB | 32.6 dB | ss | met; tt 36.9 dB, ss 32.6 dB, ff 37.0 dB |
-| Model against transistors, cancellation depth | within 2 dB | 0.85 dB | tt | met at tt, where the row is judged; the mismatch samples' first codes came within 0.27 to 1.47 dB and the ff run's within 2.03 dB, but the ss run's (-40 C, 1.71 V) missed by 6.67 dB (pending row model_compression); with the first pass at reltol 5e-5 the tt run read 0.19 dB and the ss run 6.66 dB, and a level test puts most of the ss miss in the responses at its code, not in compression (doc/cancel_accuracy.rst, fifth study) |
+| Whole channel cancels the SI, every corner | at least 24 dB | 32.6 dB | ss | met; tt 36.9 dB, ss 32.6 dB, ff 37.0 dB; the ss first code read 30.6 dB with its full-level run at reltol 2.5e-5 instead of 1e-4 (pending row cancel_convergence) |
+| Model against transistors, cancellation depth | within 2 dB | 0.85 dB | tt | met at tt, where the row is judged; the mismatch samples' first codes came within 0.27 to 1.47 dB and the ff run's within 2.03 dB, but the ss run's (-40 C, 1.71 V) missed by 6.67 dB (pending row model_compression); with the first pass at reltol 5e-5 the tt run read 0.19 dB and the ss run 6.66 dB; the full-level runs are not converged at reltol 1e-4 (at 2.5e-5 the first code read 37.61 dB at tt and 30.63 dB at ss, pending row cancel_convergence), and a level test splits the converged ss miss of 8.6 dB into about 4 dB of compression and 4.6 dB of error in the responses at its code (doc/cancel_accuracy.rst, fifth study) |
 | Floor in 5 MHz, model | at most -80 dBm | -87.6 dBm | ff | met (model, from the extracted I path's block runs); the 115 ns SI path sets it |
 
 Over carrier and corners (records of commit 07064ec, the same circuit, extracted I path): the replica fits the half-axis model within 0.058 to 0.234% at 0.15, 0.5 and 1 GHz in every quadrant (doc/r2_weights.rst); the canceller reached 29.0 and 30.8 dB at 1 GHz and 31.2 to 43.2 dB at 0.15 GHz (doc/carriers.rst), and 32.7 to 35.2 dB at slow hot and fast cold (doc/corners_cancel.rst); the model's first code missed by more than 2 dB at every 0.15 GHz phase and at ss 85 C with the SI at 45 degrees, which signoff/pending lists.
