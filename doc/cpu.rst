@@ -1113,18 +1113,19 @@ nothing else beside it, from 07:55.  pytest passed 320 tests and the
 layout was drawn and extracted.  ``make reference``, run once at 09:07
 while the CI's eight cancel runs held every core, took 0.626 ms an
 accepted point, against 0.226 ms on the machine of the runs above.  At
-09:31, 96 minutes after the start, six of the nine cancel runs had ended
-and ff_sample_1, ss and ff were still running, so the spec check, the
-faults and rx_path.toml had not run.  This run had not ended when this
+09:46, 111 minutes after the start, eight of the nine cancel runs had
+ended and the ff run was on its replica runs, so the spec check had not
+ended, and the faults and rx_path.toml had not run.  This run had not ended when this
 record was written.  ``python3 -m delmix.cpu`` on a copy of the ended
-runs gave each cancel run 207,919 to 215,863 accepted time points, the
-counts of the earlier runs, in 3,998 to 4,484 s of analysis time against
+runs gave each cancel run 207,919 to 260,419 accepted time points, the
+counts of the earlier runs, in 3,998 to 5,267 s of analysis time against
 1,134 to 1,374 s a run before, and each gain run 17,162 to 18,722 points in
 240 to 291 s.  The nf runs took 2 to 7 s each.  The ended cancel runs
 read every figure of the CI of commit 56db36e (tt 36.86 dB at (-20, 4)
-with model_error_db 0.85 dB, and the samples' 34.34 to 38.50 dB).  The
+with model_error_db 0.85 dB, ss 32.60 dB with 6.67 dB, and the samples'
+31.58 to 38.50 dB).  The
 ninth cancel run started when the first ended, about 75 minutes after the
-start, and a run takes about 70 minutes on this machine, so its spec check
+start, and a run takes 70 to 90 minutes on this machine, so its spec check
 alone takes about two and a half hours before the faults run, past CI's
 120 minutes even on eight cores.
 

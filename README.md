@@ -85,7 +85,7 @@ You need ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, P
 | Command | What it does |
 |---|---|
 | `make` | Draws and extracts rx_path, then runs the whole channel at the typical corner (tt, 1.8 V, 27 C) through every bench, one after the other, with each run's progress, and prints every figure with the sign-off's verdict of its row. It goes on past an unmet row. |
-| `make test` | What CI runs: the pytest tests, the pending list, the layout, then `signoff run` on each configuration in signoff/. A fresh clone of commit 56db36e took 1 h 6 min and 242 CPU-minutes on an eight-core machine, and the same cancel counts took 2 h 5 min on two of its cores in the CI of commit 3798185. On a slower eight-core machine, whose reference transient costs 0.63 ms a point against 0.23 ms, the CI of commit 67127c6 had not ended after 96 minutes, with three of its nine cancel runs still running (doc/cpu.rst). |
+| `make test` | What CI runs: the pytest tests, the pending list, the layout, then `signoff run` on each configuration in signoff/. A fresh clone of commit 56db36e took 1 h 6 min and 242 CPU-minutes on an eight-core machine, and the same cancel counts took 2 h 5 min on two of its cores in the CI of commit 3798185. On a slower eight-core machine, whose reference transient costs 0.63 ms a point against 0.23 ms, the CI of commit 67127c6 had not ended after 111 minutes, with one of its nine cancel runs, the faults and rx_path.toml still to come (doc/cpu.rst). |
 | `make layout` | Draws rx_path (layout/rx_path.tcl) into build/layout/rx_path.gds and extracts it for simulation. |
 | `make picture` | Redraws the layout picture, doc/rx_path.png. |
 | `make crossed` | Runs the short benches at the crossed corners and writes doc/crossed.rst. |
