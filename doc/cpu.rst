@@ -1137,7 +1137,9 @@ this machine, its eleven gain runs took 14,356 to 35,380 accepted time
 points and 164 to 428 CPU s each by ``make cpu RUN=build/datasheet/NAME``.
 The runs below 0.3 GHz step the tone every 80 ns and take the most points.
 Its twelve nf runs took 2 to 5 CPU s each, and its model run 8.5 CPU s by
-its own cpu_s.  The sim calls' own times add up
+its own cpu_s.  The gain decks' reltol was checked against a rerun at a
+quarter of it for the gain only (the S4 decks above); the input impedance
+that the same runs print was not rerun at a quarter reltol.  The sim calls' own times add up
 to 3,626 s.  The nf bench now also runs a spot-noise sweep from 1 kHz to
 10 MHz at each LO.  A copy of the tt 85 C run deck with and without that
 sweep, run one after the other while the cancel runs shared the machine,

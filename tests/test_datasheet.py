@@ -70,3 +70,12 @@ def test_printed_figures_fail_a_garbled_or_empty_log(tmp_path, text):
         datasheet.printed_figures(tmp_path)
     with pytest.raises(MeasureError):
         datasheet.printed_figures(tmp_path / "missing")
+
+
+def test_flicker_corners_key_every_run_by_corner_temperature_and_lo():
+    noise = {("ff", 85.0): {"flicker_corner_1000mhz_khz": 341.0, "flicker_corner_150mhz_khz": 339.0}}
+    carrier = {1e9: {"flicker_corner_1000mhz_khz": 196.0},
+               0.3e9: {"flicker_corner_300mhz_khz": 195.0}}
+    corners = datasheet.flicker_corners(carrier, noise)
+    assert corners == {("ff", 85.0, 1e9): 341.0, ("ff", 85.0, 0.15e9): 339.0,
+                       ("tt", 27.0, 1e9): 196.0, ("tt", 27.0, 0.3e9): 195.0}

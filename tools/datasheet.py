@@ -225,6 +225,17 @@ def impedance(figures):
     return f"{figures['zin_re_ohm']:.1f} {figures['zin_im_ohm']:+.1f}j"
 
 
+def flicker_corners(carrier, noise):
+    """Flicker corner in kHz keyed by (corner, temperature, LO)."""
+    corners = {}
+    for (corner, temperature), figures in noise.items():
+        for flo in (1e9, 0.15e9):
+            corners[(corner, temperature, flo)] = figures[f"flicker_corner_{flo / 1e6:g}mhz_khz"]
+    for flo, figures in carrier.items():
+        corners[("tt", TYPICAL_TEMP, flo)] = figures[f"flicker_corner_{flo / 1e6:g}mhz_khz"]
+    return corners
+
+
 def document(carrier, replica, supply, noise, spectra, started):
     typical = carrier[1e9]
     low = carrier[min(carrier)]
@@ -234,12 +245,7 @@ def document(carrier, replica, supply, noise, spectra, started):
     power_limit_ghz = (40 - static) / slope
 
     # flicker corners over every corner, temperature and LO
-    corners = {}
-    for (corner, temperature), figures in noise.items():
-        for flo in (1e9, 0.15e9):
-            corners[(corner, temperature, flo)] = figures[f"flicker_corner_{flo / 1e6:g}mhz_khz"]
-    for flo, figures in carrier.items():
-        corners[("tt", TYPICAL_TEMP, flo)] = figures[f"flicker_corner_{flo / 1e6:g}mhz_khz"]
+    corners = flicker_corners(carrier, noise)
     worst_key = max(corners, key=corners.get)
     best_key = min(corners, key=corners.get)
     worst_noise = max(noise, key=lambda key: noise[key]["nf_db"])
@@ -433,10 +439,8 @@ def main(argv):
     curves = [(("tt", TYPICAL_TEMP, 1e9), "tt 27 C, 1 GHz LO"),
               (("tt", TYPICAL_TEMP, 0.15e9), "tt 27 C, 0.15 GHz LO"),
               ((worst[0], worst[1], 1e9), f"{worst[0]} {worst[1]:g} C, 1 GHz LO")]
-    flicker = {}
-    for flo in (1e9, 0.15e9):
-        flicker[("tt", TYPICAL_TEMP, flo)] = carrier[flo][f"flicker_corner_{flo / 1e6:g}mhz_khz"] * 1e3
-    flicker[(worst[0], worst[1], 1e9)] = noise[worst]["flicker_corner_1000mhz_khz"] * 1e3
+    corners = flicker_corners(carrier, noise)
+    flicker = {key: corners[key] * 1e3 for key, _ in curves}
     plot_carrier(carrier, ROOT / "doc" / "datasheet_carrier.png")
     plot_noise(spectra, curves, flicker, ROOT / "doc" / "datasheet_noise.png")
     print("datasheet: wrote doc/datasheet_carrier.png and doc/datasheet_noise.png")
