@@ -99,13 +99,17 @@ clean:
 	rm -rf build spec
 
 # R2: replica weights against the half-axis model at 0.15, 0.5 and 1 GHz, doc/r2_weights.rst
-.PHONY: r2 r22 nf-codes
+.PHONY: r2 r22 nf-codes distortion
 r2: layout
 	$(PYTHON) tools/vm_records.py r2 3
 
 # R22: replica level against the VM's linearity at ss, doc/r22_levels.rst
 r22: layout
 	$(PYTHON) tools/vm_records.py r22 3
+
+# the VM's full-level compression once a corner, at the nominal draw
+distortion: layout
+	$(SIGNOFF) sim benches/records.toml distortion --corner tt,ss,ff --samples 0 -j 3
 
 # NF at canceller codes over corners, doc/nf_codes.rst; the largest codes that the sign-off,
 # corners-cancel and carriers runs picked

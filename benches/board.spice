@@ -1,14 +1,21 @@
 * delmix board fixtures
 
-* four 25% LO phases, 40 ps 10-90% edges, through 100 ohm
-* lo0 starts high, so that the operating point sets rf and rep at vcm
-* through a conducting switch, as a running LO does on the board.
+* four 25% LO phases, 40 ps 10-90% edges, through 100 ohm.  Each phase is
+* a behavioural source of the trapezoid computed from time (y is time less
+* the phase's delay, modulo the period; high from a quarter to a half of
+* it), because a pulse source puts a breakpoint at each of its 16 corners
+* in a period, after each of which ngspice restarts its integration at
+* first order, and the cancel runs then do not converge steadily with
+* reltol (Cancel bench accuracy, sixth study).
+* lo0 starts high and lo270 low, as pulse sources would, so that the
+* operating point sets rf and rep at vcm through a conducting switch, as a
+* running LO does on the board.
 .subckt lo_phases lo0 lo90 lo180 lo270 period=1n
 .param edge=50p quarter={period/4}
-v0 g0 0 pulse({vdd} 0 {quarter - edge/2} {edge} {edge} {3*quarter - edge} {period})
-v90 g90 0 pulse(0 {vdd} {quarter - edge/2} {edge} {edge} {quarter - edge} {period})
-v180 g180 0 pulse(0 {vdd} {2*quarter - edge/2} {edge} {edge} {quarter - edge} {period})
-v270 g270 0 pulse(0 {vdd} {3*quarter - edge/2} {edge} {edge} {quarter - edge} {period})
+b0 g0 0 v = {vdd} * (time < {edge/2} ? 1 : min(max(((time + {quarter} - {period}*floor((time + {quarter})/{period})) - {quarter})/{edge} + 0.5, 0), 1) - min(max(((time + {quarter} - {period}*floor((time + {quarter})/{period})) - {2*quarter})/{edge} + 0.5, 0), 1))
+b90 g90 0 v = {vdd} * (min(max(((time - {period}*floor((time)/{period})) - {quarter})/{edge} + 0.5, 0), 1) - min(max(((time - {period}*floor((time)/{period})) - {2*quarter})/{edge} + 0.5, 0), 1))
+b180 g180 0 v = {vdd} * (min(max(((time - {quarter} - {period}*floor((time - {quarter})/{period})) - {quarter})/{edge} + 0.5, 0), 1) - min(max(((time - {quarter} - {period}*floor((time - {quarter})/{period})) - {2*quarter})/{edge} + 0.5, 0), 1))
+b270 g270 0 v = {vdd} * (time < {edge/2} ? 0 : min(max(((time - {2*quarter} - {period}*floor((time - {2*quarter})/{period})) - {quarter})/{edge} + 0.5, 0), 1) - min(max(((time - {2*quarter} - {period}*floor((time - {2*quarter})/{period})) - {2*quarter})/{edge} + 0.5, 0), 1))
 r0 g0 lo0 100
 r90 g90 lo90 100
 r180 g180 lo180 100

@@ -24,12 +24,6 @@ CARRIER_RANGE = (0.15e9, 1.0e9)
 # first-pass runs sit this far below full level, so the TIAs stay linear
 LOW_DB = 20.0
 MID_CODE = (16, 16)
-# The VM's compression is taken from the replica alone at this magnitude on
-# each axis, small enough that the TIAs stay linear at full level, and at a
-# lower level this far below it.  Its response 20 dB down was too small to
-# fit within a percent at reltol 1e-3.
-COMPRESSION_STEPS = 2
-COMPRESSION_LOW_DB = 6.0
 
 # SI phase of each run against the replica, in degrees, spread so that the
 # chosen codes fall in every quadrant and on both diagonals; 11.8 degrees
@@ -43,12 +37,16 @@ SI_PHASES = {
 
 @dataclass(frozen=True)
 class Settings:
-    # The full-level residual is a few percent of the SI, so its runs need
-    # reltol 1e-4.  At reltol 1e-3 the low-level fits move by 1 to 3%, so the
-    # runs that the model takes its responses from take 2e-4.
-    reltol: float = 1e-4
+    # With the LO's breakpoint-free edges (board fixtures), the full-level
+    # run at 2e-4 and the low-level runs that the model takes its responses
+    # from at 3e-4 cost 39,700 and 22,800 time points at tt, against 53,900
+    # and 28,700 at 1e-4 and 2e-4 with pulse edges, at about the same
+    # accuracy against runs at a quarter of their reltol (Cancel bench
+    # accuracy, sixth study).  At 1e-3 the low-level fits move by about 3%,
+    # so only si_mid, which points to the quadrant, takes it.
+    reltol: float = 2e-4
     low_reltol: float = 1e-3
-    block_reltol: float = 2e-4
+    block_reltol: float = 3e-4
     max_step: float = 20e-12
     settle: float = 100e-9
     # Every run is fitted over a whole number of LO periods, so the LO ripple
@@ -289,11 +287,22 @@ def si_phase_for(corner, seed):
             f"no SI phase for corner {corner!r} sample {seed!r}; give --at si_phase=DEGREES") from error
 
 
+# A third replica run, at the model's first code, is made when that code's
+# loading is further than this from the two runs at the guessed loading:
+# the droop, held at zero over the two, moves a response by about 0.15% a
+# unit of loading (fitted |k| of 0.0012 to 0.0025).
+DROOP_REACH = 2
+
+
 def first_pass(bench):
     """Block runs at low level and the model fitted to them."""
     low = 10 ** (LOW_DB / 20)
     si_low_dbm = SI_DBM - LOW_DB
     replica_low_dbm = bench.replica_dbm - LOW_DB
+
+    def replica_run(code):
+        return bench.run(f"replica_{code[0]}_{code[1]}", code, replica_dbm=replica_low_dbm,
+                         tolerance=bench.settings.block_reltol)
 
     # SI alone at mid code, then the quadrant from the nominal table
     guessed = model.SiResponse()
@@ -302,22 +311,10 @@ def first_pass(bench):
     guess, _ = model.choose_code(guessed, NOMINAL)
     print(f"cancel: nominal table points to {guess}", file=sys.stderr)
 
-    # VM compression, replica alone at a small code of that quadrant
-    small = (model.sign(guess[0]) * COMPRESSION_STEPS, model.sign(guess[1]) * COMPRESSION_STEPS)
-    lower, upper = bench.two_level("compression", small, bench.replica_dbm, COMPRESSION_LOW_DB)
-    gain = model.full_level_compression(model.compression(lower, upper, 1.0), COMPRESSION_LOW_DB)
-    print(f"cancel: VM gain at full level at {small}: {gain.real:.5f} "
-          f"{gain.imag:+.5f}j, {model.compression_db(gain):+.3f} dB", file=sys.stderr)
-
-    # replica alone at two codes of the guessed loading; the small code's
-    # lower level, less its share of the compression, gives the droop
-    runs = {small: model.small_signal(lower, gain, COMPRESSION_LOW_DB) / low}
-    for code in model.replica_codes(guess)[:2]:
-        runs[code] = bench.run(f"replica_{code[0]}_{code[1]}", code, replica_dbm=replica_low_dbm,
-                               tolerance=bench.settings.block_reltol)
-    replica, misfit = model.fit_replica(runs, scale=low)
-    print(f"cancel: replica fit misfit {misfit:.2e}, droop k {replica.droop:.4f}",
-          file=sys.stderr)
+    # replica alone at two codes of the guessed loading, which give the
+    # quadrant's half-axes with the droop held at zero
+    runs = {code: replica_run(code) for code in model.replica_codes(guess)[:2]}
+    replica, misfit = model.fit_replica(runs, scale=low, droop=0.0)
 
     # one further replica run when the SI wants the neighbouring quadrant
     quadrant = (model.sign(guess[0]), model.sign(guess[1]))
@@ -330,47 +327,50 @@ def first_pass(bench):
         code = tuple(int(np.clip(value, -model.CODE_LIMIT, model.CODE_LIMIT))
                      for value in code)
         print(f"cancel: the SI leaves the quadrant of {guess}", file=sys.stderr)
-        runs[code] = bench.run(f"replica_{code[0]}_{code[1]}", code, replica_dbm=replica_low_dbm,
-                               tolerance=bench.settings.block_reltol)
-        replica, misfit = model.fit_replica(runs, scale=low)
-        print(f"cancel: replica fit misfit {misfit:.2e}", file=sys.stderr)
+        runs[code] = replica_run(code)
+        replica, misfit = model.fit_replica(runs, scale=low, droop=0.0)
+
+    # a third run at the model's code when its loading is far from the runs'
+    code, _ = model.choose_code(guessed, replica)
+    far = min(abs(model.loading(code) - model.loading(run)) for run in runs)
+    if far > DROOP_REACH and code not in runs:
+        print(f"cancel: {code} is {far} units of loading from the replica runs",
+              file=sys.stderr)
+        runs[code] = replica_run(code)
+        held = model.fit_replica(runs, scale=low, droop=0.0)
+        try:
+            replica, misfit = model.fit_replica(runs, scale=low)
+        except model.CodeError as error:
+            # too few codes for their half-axes and the droop: hold it at zero
+            print(f"cancel: {error}; the droop stays at zero", file=sys.stderr)
+            replica, misfit = held
+        code, _ = model.choose_code(guessed, replica)
+    print(f"cancel: replica fit misfit {misfit:.2e}, droop k {replica.droop:.4f}",
+          file=sys.stderr)
 
     model.write_code_table(bench.folder / "replica_runs.txt",
-                           {code: value * low for code, value in runs.items()})
+                           {run: value * low for run, value in runs.items()})
 
     # SI alone at the code that the fitted replica wants.  The model takes
     # the SI from this run alone: at reltol 1e-3 the SI runs were 1% off,
     # enough to move a 37 dB prediction by several dB, so si_mid, at 1e-3
     # and over a short window, only points to the quadrant.
-    code, _ = model.choose_code(guessed, replica)
     si = model.SiResponse()
     si.loads[model.loading(code)] = bench.run("si_load", code, si_dbm=si_low_dbm,
                                               tolerance=bench.settings.block_reltol) * low
 
-    return si, replica, Compression(small, gain)
-
-
-@dataclass(frozen=True)
-class Compression:
-    code: tuple
-    gain: complex
-
-    def at(self, replica, code):
-        return model.carried_compression(self.gain, replica, self.code, code)
+    return si, replica
 
 
 def cancel(bench):
-    si, replica, compression = first_pass(bench)
+    # The prediction is linear.  The VM's compression at full level is a
+    # property of the corner, which the replica bench's level runs measure
+    # (make r22), and carrying it moved the prediction away from the
+    # transistors (design failure note: the model misses the full-level
+    # depth at tt with the held VM).
+    si, replica = first_pass(bench)
     first, predicted = model.choose_code(si, replica)
-
-    # Judge the agreement on the linear prediction and print the compressed one
-    # beside it.  Carrying the measured compression moved the prediction away
-    # from the transistors (design failure note: the model misses the
-    # full-level depth at tt with the held VM).
-    gain = compression.at(replica, first)
-    compressed = model.depth_db(si.at(first), si.at(first) + replica.scaled(gain).at(first))
-    print(f"cancel: model picks {first}, predicting {predicted:.1f} dB, or {compressed:.1f} dB "
-          f"with the VM compressed by {model.compression_db(gain):+.3f} dB", file=sys.stderr)
+    print(f"cancel: model picks {first}, predicting {predicted:.1f} dB", file=sys.stderr)
 
     # second pass, SI and replica together at full level
     measured = bench.run("full_1", first, si_dbm=SI_DBM, replica_dbm=bench.replica_dbm,
@@ -392,30 +392,37 @@ def cancel(bench):
     measure.same_draw(bench.ibias)
     return {"cancel_db": depth, "first_cancel_db": first_depth,
             "model_error_db": abs(predicted - first_depth), "predicted_db": predicted,
-            "compressed_predicted_db": compressed,
             "quantization_limit_db": model.quantization_limit_db(math.hypot(*final)),
-            "compression_db": model.compression_db(compression.gain),
-            "code_compression_db": model.compression_db(gain),
+            "droop_abs": abs(replica.droop),
             "code_a": final[0], "code_b": final[1],
             "first_code_a": first[0], "first_code_b": first[1],
             "si_phase_deg": bench.si_phase, "lo_ghz": bench.lo_hz / 1e9,
             "replica_dbm": bench.replica_dbm, "cpu_s": bench.cpu_seconds}
 
 
-def main():
+def bench_from_environment(si_phase=0.0, settings=SETTINGS):
+    """A bench on the run folder, netlists and carrier that signoff sets."""
+    return Bench(Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
+                 os.environ["SIGNOFF_NETLIST"], si_phase, settings=settings,
+                 lo_hz=float(os.environ.get("SIGNOFF_FLO", LO_HZ)))
+
+
+def run_command(label, work):
+    """Print the figures that work() returns, or the error that stopped it."""
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
+        figures = work()
+    except (KeyError, ValueError, MeasureError, model.CodeError) as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    return write_figures(label, figures)
+
+
+def main():
+    def work():
         corner = os.environ.get("SIGNOFF_CORNER", "")
         seed = os.environ.get("SIGNOFF_SEED", "")
-        lo_hz = float(os.environ.get("SIGNOFF_FLO", LO_HZ))
-        bench = Bench(folder, header, netlist, si_phase_for(corner, seed), lo_hz=lo_hz)
-        figures = cancel(bench)
-    except (KeyError, ValueError, MeasureError, model.CodeError) as error:
-        print(f"cancel: {error}", file=sys.stderr)
-        return 1
-    return write_figures("cancel", figures)
+        return cancel(bench_from_environment(si_phase_for(corner, seed)))
+    return run_command("cancel", work)
 
 
 if __name__ == "__main__":

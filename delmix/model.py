@@ -258,31 +258,8 @@ def full_level_compression(gain, below_db):
     return 1 + (complex(gain) - 1) / (1 - 10 ** (-below_db / 10))
 
 
-def small_signal(low, gain, below_db):
-    """A response at below_db under full level, with its share of the compression taken out.
-
-    gain is the full-level compression; a third-order term leaves
-    10^(-below_db / 10) of it at the lower level.
-    """
-    if below_db <= 0:
-        raise ValueError(f"the lower level must lie below full level, got {below_db} dB")
-    return _vector(low, "low-level response") / (1 + (complex(gain) - 1) * 10 ** (-below_db / 10))
-
-
 def compression_db(gain):
     return 20 * math.log10(abs(gain))
-
-
-def carried_compression(gain, replica, measured_code, code):
-    """The VM's compression at code, from its gain measured at another code.
-
-    The compression grows with the square of the VM nodes' swing, and
-    the droop g(|a| + |b|) is that swing's share at each loading, so the
-    measured departure from 1 is scaled by |g(code) / g(measured_code)|^2.
-    A VM node of constant load has no droop and needs no scaling.
-    """
-    ratio = abs(replica.g(loading(code)) / replica.g(loading(measured_code)))
-    return 1 + (complex(gain) - 1) * ratio ** 2
 
 
 # Codes and the canceller's choice
@@ -480,18 +457,26 @@ def _projection(codes, axes, values, droop):
     return solution, (values - matrix @ solution).reshape(-1)
 
 
-def fit_replica(runs, scale=1.0):
+def fit_replica(runs, scale=1.0, droop=None):
     """Fit the half-axis responses and the droop to replica-alone runs.
 
     runs maps a code to its measured (I, Q) phasors; scale takes the
     run's replica level to full level.  Every half-axis that the codes
-    reach is solved, so the runs need one more code than they reach
-    half-axes, and two loadings, for the droop.  Returns the response
-    and the relative misfit of the runs.
+    reach is solved.  With droop None the droop is fitted too, so the runs
+    need one more code than they reach half-axes, and two loadings; a
+    given droop is held, and the runs need only as many codes as
+    half-axes.  Returns the response and the relative misfit of the runs.
     """
     codes = [check_code(code) for code in runs]
     values = np.array([_vector(runs[code], f"response at {code}") * scale for code in runs])
     axes = _half_axes(codes)
+    if droop is not None:
+        droop = complex(droop)
+        if not np.isfinite(droop) or abs(droop) > 1.0:
+            raise CodeError(f"a held droop of k = {droop:.4g} is outside any loading")
+        if np.linalg.matrix_rank(_design(codes, axes, droop)) < len(axes):
+            raise CodeError("the replica runs' codes do not span their half-axes")
+        return _response(codes, axes, values, droop)
     if len(codes) < len(axes) + 1:
         raise CodeError(f"{len(codes)} replica runs cannot fit {len(axes)} half-axes and the droop")
     if len({abs(a) + abs(b) for a, b in codes}) < 2:
@@ -517,7 +502,11 @@ def fit_replica(runs, scale=1.0):
         raise CodeError("the droop fit did not converge")
     if not np.isfinite(droop) or abs(droop) > 1.0:
         raise CodeError(f"the droop fit gave k = {droop:.4g}, outside any loading")
+    return _response(codes, axes, values, droop)
 
+
+def _response(codes, axes, values, droop):
+    """The half-axis responses at a droop, and the runs' relative misfit."""
     solution, misfit = _projection(codes, axes, values, droop)
     response = ReplicaResponse(u={}, v={}, droop=droop)
     for (axis, half), row in zip(axes, solution):

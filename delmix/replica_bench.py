@@ -6,7 +6,8 @@ import sys
 import numpy as np
 
 from delmix import model
-from delmix.cancel_bench import LOW_DB, LO_HZ, MID_CODE, SI_DBM, Bench, Settings, SETTINGS
+from delmix.cancel_bench import (LOW_DB, MID_CODE, SI_DBM, SETTINGS, Settings,
+                                 bench_from_environment, run_command)
 from delmix.measure import MeasureError
 
 # first-pass codes of a quadrant, as signs of (a, b) times these magnitudes
@@ -103,18 +104,14 @@ def si_alone(bench):
 
 
 def main():
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        lo_hz = float(os.environ.get("SIGNOFF_FLO", LO_HZ))
+    def work():
         quadrant = environment_code("SIGNOFF_QUADRANT")
         code_a = environment_code("SIGNOFF_CODE_A")
         code_b = environment_code("SIGNOFF_CODE_B")
         drop = os.environ.get("SIGNOFF_DROP")
         si = os.environ.get("SIGNOFF_SI", "0") not in ("0", "0.0")
         settings = LEVEL_SETTINGS if drop is not None else SETTINGS
-        bench = Bench(folder, header, netlist, 0.0, settings=settings, lo_hz=lo_hz)
+        bench = bench_from_environment(settings=settings)
         if si:
             figures = si_alone(bench)
         elif quadrant is not None:
@@ -128,12 +125,8 @@ def main():
                                "or --at si=1")
         figures["replica_dbm"] = bench.replica_dbm
         figures["cpu_s"] = bench.cpu_seconds
-    except (KeyError, ValueError, MeasureError, model.CodeError) as error:
-        print(f"replica: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return figures
+    return run_command("replica", work)
 
 
 if __name__ == "__main__":

@@ -565,6 +565,159 @@ first pass at 2e-4 and 0.94 dB with it at 5e-5.  Both are within the
 agreement row's 2 dB.  No run was made at a reltol tighter than 2.5e-5,
 and the mismatch samples and ff were not rerun.
 
+Sixth study, breakpoint-free LO edges
+-------------------------------------
+
+The LO fixture (benches/board.spice) drove each phase from a pulse source,
+which puts a breakpoint at each of its four corners, 16 in each LO period,
+after each of which ngspice restarts its integration at first order.  Each
+phase is now a behavioural source of the same trapezoid computed from
+time: the four waveforms of a 2 ns period matched the pulse sources within
+3e-14 V over 7 ns in a deck of the fixture alone.
+
+The decks of the tt run of the CI of commit 67127c6 (code (-20, 4), SI at
+0 degrees, extracted I path) were rerun with the new fixture at several
+reltols, eight at a time on this machine.  Each low-level figure is the
+change of the (I, Q) response over 100 to 200 ns against the run at a
+quarter of the reltol, as a share of the response; each full-level figure
+is the change of the residual as a share of the SI, with the depth against
+the converged SI response (si_load at 7.5e-5).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - LO fixture, reltol
+     - Accepted time points
+     - Change against the quarter reltol
+   * - si_mid (40 ns window)
+     - pulse, 1e-3
+     - 11,313
+     - not rerun
+   * - si_mid (40 ns window)
+     - trapezoid, 1e-3
+     - 9,353
+     - not rerun
+   * - si_load, SI alone
+     - pulse, 2e-4
+     - 28,698
+     - 0.34% against the trapezoid at 7.5e-5
+   * - si_load, SI alone
+     - trapezoid, 1e-3
+     - 13,312
+     - 3.20%
+   * - si_load, SI alone
+     - trapezoid, 3e-4
+     - 22,801
+     - 0.22%
+   * - si_load, SI alone
+     - trapezoid, 2e-4
+     - 26,480
+     - 0.13%
+   * - replica alone at (-17, 6)
+     - pulse, 2e-4
+     - 28,708
+     - 0.26% against the trapezoid at 7.5e-5
+   * - replica alone at (-17, 6)
+     - trapezoid, 3e-4
+     - 22,756
+     - 0.38%
+   * - replica alone at (-17, 6)
+     - trapezoid, 2e-4
+     - 26,529
+     - 0.34%
+   * - full_1, SI and replica at full level
+     - pulse, 1e-4
+     - 53,945
+     - 0.153% of the SI (36.84 dB)
+   * - full_1, SI and replica at full level
+     - trapezoid, 2e-4
+     - 39,682
+     - 0.048% of the SI (37.87 dB)
+   * - full_1, SI and replica at full level
+     - trapezoid, 5e-5
+     - 65,505
+     - reference (37.64 dB)
+
+The converged depth with the trapezoid, 37.64 dB, is the depth of the
+pulse fixture's run at 2.5e-5 (37.61 dB, fifth study), so the new fixture
+changes the integration and not the circuit.  The full-level run at 2e-4
+meets the bar of 0.1% of the SI at tt with 26% fewer points than the
+pulse run at 1e-4.  The low-level runs do not meet it: at 3e-4 the SI
+response moved 0.22% and the replica's 0.38%, and 2e-4 was hardly better
+for the replica (0.34%) at 16% more points, so the bench takes 3e-4 and
+the first pass stays on the pending list (cancel_convergence).  ss and ff
+were not rerun at a quarter of their reltols.
+
+The same records show why the low-level runs cannot be shortened.
+Against the fit over 100 to 200 ns of the runs at 7.5e-5, a fit from
+80 ns moved the response by 0.48%, from 60 ns by 2.3%, and windows of 60
+or 80 ns instead of 100 by 0.08 to 0.25%.  A fit with one settling decay
+(measure.settling_tone_fit) over 40 to 140 ns came within 0.15 to 0.25% of
+one with two decays over 40 to 200 ns, whose time constants were 14 ns and
+83 to 280 ns: the slow one, about the board capacitor's 1 nF in the
+source's 50 ohm and the port, leaves too little of a short window to fit.
+
+The cancel run was restructured at the same time.  The compression
+transient (about 30% of a run) is gone, and the VM's compression is
+printed once a corner by the distortion bench (make distortion).  The
+replica's half-axes come from two runs at the guessed loading with the
+droop held at zero, and a third run at the model's code when its loading
+lies more than two units away, which fits the droop.  ``signoff sim
+signoff/delmix.toml cancel --corner CORNER --samples 0`` on the extracted
+I path, three corners at once with the distortion bench beside them, gave
+the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Replica runs
+     - First code
+     - Predicted (dB)
+     - Measured (dB)
+     - model_error_db
+     - Accepted time points
+     - CPU s
+   * - tt
+     - (-20, 6), (-6, 20)
+     - (-20, 4)
+     - 36.45
+     - 37.03
+     - 0.58
+     - 116,005
+     - 2,050
+   * - ss
+     - (-23, 8), (-8, 23)
+     - (-10, 18)
+     - 34.04
+     - 32.76
+     - 1.28
+     - 119,617
+     - 2,235
+   * - ff
+     - (14, 5), (5, 14), (2, 20)
+     - (3, 20)
+     - 36.36
+     - 37.26
+     - 0.90
+     - 137,680
+     - 2,440
+
+No run needed a correction.  At ss the first code is the one that the
+CI of commit 67127c6 chose, (-10, 18), and its prediction moved from 39.27
+to 34.04 dB while the measured depth moved from 32.60 to 32.76 dB, so the
+miss fell from 6.67 dB (8.6 dB with the full level converged) to 1.28 dB.
+Three things changed in that first pass at once: the LO fixture, the
+replica runs' loading (31 instead of 29, from a guess of (-10, 21)
+instead of (-10, 19)), and the droop, held at zero instead of fitted as
+0.0010 + 0.0019j through the compression run's small code at loading 4
+(misfit 6.0e-4).  Which of them moved the prediction was not separated.
+The full-level run at
+ss was not rerun at a quarter of its reltol.  The distortion bench printed
+-0.040, -0.021 and +0.000 dB of VM compression at (2, 2) at tt, ss and ff
+(45,163 to 47,013 points a run).
+
 Half-axis responses
 -------------------
 

@@ -1144,3 +1144,56 @@ to 3,626 s.  The nf bench now also runs a spot-noise sweep from 1 kHz to
 10 MHz at each LO.  A copy of the tt 85 C run deck with and without that
 sweep, run one after the other while the cancel runs shared the machine,
 took 2.20 against 0.98 s of analysis and 9.9 against 6.1 s of user time.
+
+Breakpoint-free LO edges
+------------------------
+
+The LO fixture's phases are now behavioural sources of the trapezoid,
+with no breakpoints, and the cancel run has no compression transient
+(Cancel bench accuracy, sixth study).  ``signoff sim signoff/delmix.toml
+cancel --corner CORNER --samples 0`` on the extracted I path, with the
+three corners and the three distortion runs at once on this machine of
+eight cores, where ``make reference`` read 15.0 CPU s and 0.375 ms an
+accepted point on an idle machine in the same hour, gave these counts by
+``make cpu``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Accepted time points
+     - Rejected time points
+     - Newton iterations
+     - CPU s
+   * - cancel, tt (five transients)
+     - 116,005
+     - 41,770
+     - 569,931
+     - 2,050
+   * - cancel, ss (five transients)
+     - 119,617
+     - 50,786
+     - 633,339
+     - 2,235
+   * - cancel, ff (six transients)
+     - 137,680
+     - 51,058
+     - 673,397
+     - 2,440
+   * - distortion, tt, ss and ff (one each)
+     - 45,163 to 47,013
+     - 16,631 to 20,901
+     - 222,674 to 247,846
+     - 774 to 827
+   * - gain, tt at 27, -40 and 85 C
+     - 14,046 to 14,575
+     - 1,770 to 2,513
+     - 62,669 to 69,174
+     - 279 to 302
+
+A cancel run's transients: si_mid 9,188 to 9,529 points, each low-level
+replica or SI run 22,301 to 23,401, and full_1 38,551 to 40,275.  The
+runs before took 207,919 to 260,419 points, and the gain runs 17,162 to
+18,722.  The cancel runs still average above the 90,000 points of the
+budget, and ff, which made a third replica run, is above 130,000
+(pending row r13_ci_cpu).

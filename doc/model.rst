@@ -114,31 +114,23 @@ Distortion
 
 The first pass runs 20 dB below full level, so the TIAs stay linear.  At
 full level the VM compresses, about 1% at tt by the cancel accuracy
-record.  The cancel bench measures it in one added transient: the replica
-alone at a code of magnitude 2 on each axis of the chosen quadrant, small
-enough that the TIAs stay linear at full level.  The replica sits 6 dB
-below full level for 200 ns and then steps to full level on a whole
-period of the tone.  The first level is fitted over 100 to 200 ns, the
-second over 200 ns after a further 100 ns of settling.  A third-order
-compression grows with the square of the amplitude, so the ratio of the
-two, scaled by their levels, holds 1 - 10^(-0.6) of the full-level
-compression::
+record.  The VM's compression is a property of the corner, not of a
+sample's code choice, and carrying it moved the prediction away from the
+transistors (the runs below), so the cancel bench's prediction is linear
+and the bench no longer measures it.  The distortion bench measures it
+once a corner, outside the sign-off, in the transient that the cancel
+bench ran until commit 94555d8: the replica alone at a code of magnitude 2
+on each axis, small enough that the TIAs stay linear at full level, 6 dB
+below full level for 200 ns and then stepped to full level on a whole
+period of the tone.  A third-order compression grows with the
+square of the amplitude, so the ratio of the two levels, scaled by their
+levels, holds 1 - 10^(-0.6) of the full-level compression::
 
    C_measured = 1 + (ratio - 1) / (1 - 10^(-0.6))
 
-The compression grows with the square of the VM nodes' swing, and g(s) is
-that swing's share at each loading, so the model carries it to a code c
-as::
-
-   C(c) = 1 + (C_measured - 1) |g(c) / g(measured code)|^2
-
-With a VM node of constant load, g is 1 and the measured compression
-applies at every code.  The bench prints C_measured (compression_db),
-C at the first code (code_compression_db) and the depth that the model
-predicts at the first code with the replica scaled by it
-(compressed_predicted_db).  The agreement row is judged on the linear
-prediction (predicted_db), because the compressed one moved away from the
-transistors in the run below.  The SI path's compression is not carried.
+The distortion bench (delmix/distortion_bench.py, records.toml) prints
+C_measured as compression_db at its code.  The SI path's compression is
+not measured.
 
 Parameters
 ----------

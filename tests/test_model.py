@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from delmix import cancel_bench, model, model_bench
+from delmix import cancel_bench, distortion_bench, model, model_bench
 from delmix.measure import MeasureError
 from delmix.model import CodeError
 
@@ -303,19 +303,6 @@ def test_compression_recovers_a_known_gain(gain):
     assert model.compression_db(gain) == pytest.approx(20 * math.log10(abs(gain)))
 
 
-def test_small_signal_takes_out_the_lower_level_share():
-    response = np.array([0.1 + 0.02j, -0.03 + 0.1j])
-    # 2% full-level compression keeps a quarter (6 dB) of it at the lower level
-    low = response * (1 - 0.02 * 10 ** -0.6)
-    assert model.small_signal(low, 0.98, 6.0) == pytest.approx(response, rel=1e-12)
-    assert not np.allclose(model.small_signal(low, 0.96, 6.0), response, rtol=1e-3)
-    assert model.small_signal(response, 1.0, 6.0) == pytest.approx(response)
-    with pytest.raises(ValueError):
-        model.small_signal(low, 0.98, 0.0)
-    with pytest.raises(model.CodeError):
-        model.small_signal(np.array([0.1, np.nan]), 0.98, 6.0)
-
-
 @pytest.mark.parametrize("below_db, share", [(6.0, 1 - 10 ** -0.6), (20.0, 0.99)])
 def test_full_level_compression_of_a_third_order_term(below_db, share):
     # 1% at full level leaves share of it between the two levels
@@ -334,15 +321,6 @@ def test_compression_weights_the_larger_output():
         model.compression(np.array([1.0, 0.0]), full, 1.0)
     with pytest.raises(CodeError):
         model.compression(np.array([1.0]), full, 1.0)
-
-
-def test_compression_is_carried_by_the_square_of_the_droop():
-    replica = channel(droop=0.05)
-    carried = model.carried_compression(0.97, replica, (2, 2), (20, 4))
-    swing = (1 + 0.05 * 4) / (1 + 0.05 * 24)
-    assert carried == pytest.approx(1 - 0.03 * swing ** 2)
-    flat = channel(droop=0.0)
-    assert model.carried_compression(0.97, flat, (2, 2), (20, 4)) == pytest.approx(0.97)
 
 
 def test_a_scaled_replica_scales_every_half_axis():
@@ -490,6 +468,73 @@ def test_fit_replica_rejects_garbled_runs():
         model.fit_replica(runs)
 
 
+def test_fit_replica_holds_a_given_droop():
+    true = channel()
+    codes = [(18, 6), (6, 18)]
+    held, misfit = model.fit_replica(runs_at(true, codes), scale=10.0, droop=0.0)
+    assert held.droop == 0
+    assert misfit < 1e-9
+    # exact at the runs' own loading, and off by the droop elsewhere
+    assert np.allclose(held.at((12, 12)), true.at((12, 12)), rtol=1e-9)
+    assert not np.allclose(held.at((12, 4)), true.at((12, 4)), rtol=1e-2)
+    with pytest.raises(CodeError):
+        model.fit_replica(runs_at(true, codes), droop=2.0)
+    with pytest.raises(CodeError):
+        model.fit_replica(runs_at(true, [(18, 6), (9, 3)]), droop=0.0)
+
+
+class LinearBench(cancel_bench.Bench):
+    """A bench whose runs return a linear channel's SI and replica phasors."""
+
+    def __init__(self, si, replica):
+        super().__init__("/nonexistent", "header", "netlist", 0.0)
+        self.si = si
+        self.replica = replica
+        self.names = []
+
+    def run(self, name, code, si_dbm=None, replica_dbm=None, full=False, tolerance=None,
+            guess=False):
+        self.names.append(name)
+        self.ibias.append(1.0)
+        total = np.zeros(2, dtype=complex)
+        if si_dbm is not None:
+            total = total + self.si * 10 ** ((si_dbm - cancel_bench.SI_DBM) / 20)
+        if replica_dbm is not None:
+            total = total + self.replica.at(code) * 10 ** ((replica_dbm - self.replica_dbm) / 20)
+        return total
+
+
+@pytest.mark.parametrize("size, runs", [(1.0, 2), (0.8, 3)])
+def test_first_pass_finds_the_code_of_a_linear_channel(tmp_path, size, runs):
+    # the nominal table's half-axes, scaled, with a droop; a replica smaller
+    # than the table's points the guess to a lighter loading, and a third
+    # replica run at the model's code then fits the droop
+    nominal = cancel_bench.NOMINAL
+    replica = model.ReplicaResponse(u={h: size * x for h, x in nominal.u.items()},
+                                    v={h: size * x for h, x in nominal.v.items()},
+                                    droop=0.002 + 0.001j)
+    target = (-20, 4)
+    # an SI 0.3% larger than the replica at the target leaves 50.5 dB
+    bench = LinearBench(-1.003 * replica.at(target), replica)
+    bench.folder = tmp_path
+    si, fitted = cancel_bench.first_pass(bench)
+    replica_runs = [name for name in bench.names if name.startswith("replica_")]
+    assert len(replica_runs) == runs
+    assert bench.names[0] == "si_mid" and bench.names[-1] == "si_load"
+    code, predicted = model.choose_code(si, fitted)
+    assert code == target
+    figures = cancel_bench.cancel(bench)
+    assert (figures["code_a"], figures["code_b"]) == target
+    assert figures["cancel_db"] == pytest.approx(-20 * math.log10(0.003 / 1.003), abs=0.01)
+    if runs == 3:
+        # the fitted droop leaves the linear channel exact
+        assert fitted.droop == pytest.approx(replica.droop, abs=1e-9)
+        assert figures["model_error_db"] < 0.01
+    else:
+        # two units of loading with the droop held at zero move the prediction
+        assert 0.1 < figures["model_error_db"] < 10
+
+
 # SI by loading
 
 def test_si_response_interpolates_and_extrapolates_by_loading():
@@ -620,6 +665,9 @@ class SyntheticBench(cancel_bench.Bench):
 @pytest.mark.parametrize("gain", [0.97 * np.exp(0.02j), 1.01 * np.exp(-0.01j)])
 def test_two_level_run_measures_the_compression(gain):
     bench = SyntheticBench(gain)
+    figures = distortion_bench.distortion(bench, (2, -2))
+    assert figures["compression_db"] == pytest.approx(
+        model.compression_db(model.full_level_compression(gain, 6.0)), abs=2e-3)
     low, full = bench.two_level("compression", (2, -2), -6.0, 6.0)
     assert model.compression(low, full, 1.0) == pytest.approx(gain, abs=2e-4)
     name, code, stop, tolerance, replica_dbm, (added, delay) = bench.runs[0]
@@ -748,3 +796,13 @@ def test_a_figure_that_is_not_finite_fails_the_bench(figures, capsys):
 def test_finite_figures_print_as_name_and_value(capsys):
     assert cancel_bench.write_figures("model", {"floor_dbm": -87.36, "nf_db": 13.239}) == 0
     assert capsys.readouterr().out.splitlines() == ["floor_dbm = -87.36", "nf_db = 13.239"]
+
+
+def test_command_benches_refuse_a_missing_environment(monkeypatch, capsys):
+    from delmix import replica_bench
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    for label, bench in (("cancel", cancel_bench), ("distortion", distortion_bench),
+                         ("replica", replica_bench)):
+        assert bench.main() == 1
+        assert capsys.readouterr().err.startswith(f"{label}: ")

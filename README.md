@@ -100,6 +100,7 @@ You need ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, P
 | `make cpu` | ngspice's accepted and rejected time points, Newton iterations and analysis seconds, summed per bench and corner from the last sign-off (or from `RUN=FOLDER`). |
 | `make r2` | Replica weights against the half-axis model at 0.15, 0.5 and 1 GHz in each quadrant at tt, written to doc/r2_weights.rst. |
 | `make r22` | The VM's linearity at each band's replica level and 10 dB below at ss -40 C and 85 C, written to doc/r22_levels.rst. |
+| `make distortion` | The VM's full-level compression at tt, ss and ff at the nominal draw, from the replica alone at (2, 2) stepped from 6 dB below its level to it, printed by signoff sim into build/signoff/records. |
 | `make nf-codes` | NF at mid code and at the largest canceller codes at every corner, written to doc/nf_codes.rst. |
 | `make reference` | Times the fixed reference transient, benches/reference.sp, which gives this machine's speed beside any CPU figure. |
 | `python3 tools/level_study.py FOLDER [BELOW_DB ...] [--reltol X]` | Repeats a cancel run's first-code full-level deck with the SI and the replica lowered (5 and 10 dB by default), or at another reltol, and prints the depth of each against the run's own SI response at that code. |
@@ -126,12 +127,12 @@ You need ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, P
 | stability | deck, rx_path and bias with every load | pm_deg and cm_pm_deg from double-injection probes between out and fb, the least over the LO stopped with every switch open and stopped in one phase |
 | startup | deck, whole channel with the LO stopped | settle_us, the worst of four starts |
 | vground | deck, rx_path and the VM DACs, AC | ota_gain_db and the I path's transimpedance at mid code and at (0, 0) |
-| cancel | command, whole channel | cancel_db, first_cancel_db, model_error_db, the codes, the quantization limit and the VM's compression |
+| cancel | command, whole channel | cancel_db, first_cancel_db, model_error_db, the codes, the quantization limit and the fitted droop |
 | model | command, operating point, AC and noise runs of the blocks, and the model | floor_dbm (the worse of a short and a 115 ns SI path), and the model's gain and NF |
 
-Every bench feeds rf and rep from 50 ohm sources through 1 nF board capacitors, drives the LO pins with 25% pulses of 40 ps edges through 100 ohm, drives the code pins through 1 kohm, and loads each TIA output pair with 20 kohm across it and 1 pF from each side to ground. No bench guesses an operating point inside rx_path, and a run whose log warns of a guess on a missing node fails. Every transient window checks that each output pair's common mode stays within 50 mV of vcm at every sample.
+Every bench feeds rf and rep from 50 ohm sources through 1 nF board capacitors, drives the LO pins with 25% pulses of 40 ps edges through 100 ohm (behavioural sources of the trapezoid, which set no breakpoints), drives the code pins through 1 kohm, and loads each TIA output pair with 20 kohm across it and 1 pF from each side to ground. No bench guesses an operating point inside rx_path, and a run whose log warns of a guess on a missing node fails. Every transient window checks that each output pair's common mode stays within 50 mV of vcm at every sample.
 
-The cancel bench chooses the code as the channel is meant to be calibrated. Low-level block runs feed the channel model in delmix/model.py, which holds one response per half-axis of the code and a droop fitted to those runs, picks a code and predicts its depth: the SI alone at mid code over a short window, which only points to the quadrant; the replica alone at a small code of that quadrant, stepped from 6 dB below its level to its level, whose lower level is one point of the fit and whose two levels give the VM's compression, which the bench prints beside the quantization limit of its code; the replica alone at two codes of the quadrant; and the SI alone again at the code that the fitted replica wants, the only SI response that the model takes. The runs that the model takes its responses from run at reltol 2e-4, because at 1e-3 the SI runs were about 1% off, enough to move a 37 dB prediction by several dB (Cancel bench accuracy, third study); the prediction is linear, and the compression is printed, not carried (design failure note: the model misses the full-level depth at tt with the held VM). A full-level run at that code measures the residual, fitted with a term for its third harmonic, the model corrects the code once, and a final full-level run measures cancel_db. first_cancel_db is the depth at the first code, and model_error_db the difference between the prediction and first_cancel_db. The nine sign-off runs take fixed SI phases that cover every code quadrant, both diagonals and a near-worst rounding, and all runs of one sample share one netlist and seed. The cancel accuracy record (doc/cancel_accuracy.rst) gives the runs, the settings study and the half-axis responses.
+The cancel bench chooses the code as the channel is meant to be calibrated. Low-level block runs feed the channel model in delmix/model.py, which holds one response per half-axis of the code and a droop, picks a code and predicts its depth: the SI alone at mid code over a short window, which only points to the quadrant; the replica alone at two codes of the quadrant at the guessed loading, which give the half-axes with the droop held at zero; a third replica run at the model's code when its loading lies more than two units from theirs, which fits the droop; and the SI alone again at the code that the fitted replica wants, the only SI response that the model takes. The runs that the model takes its responses from run at reltol 3e-4, because at 1e-3 the SI runs were about 3% off (Cancel bench accuracy, sixth study). The prediction is linear: the VM's compression is a property of the corner, which the distortion bench prints outside the sign-off (`make distortion`), and carrying it moved the prediction away from the transistors (design failure note: the model misses the full-level depth at tt with the held VM). A full-level run at that code, at reltol 2e-4, measures the residual, fitted with a term for its third harmonic, the model corrects the code once, and a final full-level run measures cancel_db where the correction moved the code. first_cancel_db is the depth at the first code, and model_error_db the difference between the prediction and first_cancel_db. The nine sign-off runs take fixed SI phases that cover every code quadrant, both diagonals and a near-worst rounding, and all runs of one sample share one netlist and seed. The cancel accuracy record (doc/cancel_accuracy.rst) gives the runs, the settings studies and the half-axis responses.
 
 The noise figure is a band noise figure, the total output noise from 100 kHz to 5 MHz against the source's share of it, with the antenna's and the replica's 50 ohm sources at 290 K whatever the die's temperature. It comes from a .noise estimate on a linear equivalent of the mixers after Soer et al., "Unified Frequency-Domain Analysis of Switched-Series-RC Passive Mixers and Samplers". ngspice has no periodic noise analysis, so each switch appears as an on-state transistor and each virtual ground as the baseband conductance of its switch into C_BB, which the TIA drains through the period (doc/model.rst), with the harmonic folding computed for 0.15 and 1 GHz. The nf bench prints the conversion gain that its equivalent implies, and ``make s4`` compares it with the gain bench's transient at tt, ss and ff (doc/s4_transient.rst, commit 3b36f7f, extracted I path). From rf the equivalent stands 0.21 to 0.37 dB above the transient at 0.15 GHz and 0.48 to 1.49 dB above it at 1 GHz, so the band NF is optimistic by about as much. Referred to the transient's gain, the worst NF at mid code is 12.86 dB (ss, 85 C, 1 GHz LO), which meets 15 dB but not the 12 dB stretch. From rep the equivalent stands 0.34 to 1.26 dB above the transient, which overstates the replica source's noise. The spot noise figure rises toward 100 kHz from flicker noise in the OTA, mostly that of its CMFB trim devices. The nf bench reads the flicker corner on its spot noise, and the datasheet gives it at 196 kHz at tt, 1.8 V, 27 C and 135 to 341 kHz over the corners, the highest at ff, 1.89 V, 85 C, where the spot NF at 100 kHz is 18.2 dB with a 0.15 GHz LO and 18.0 dB with a 1 GHz LO (``make datasheet``, runs of commit a8faafc, extracted I path).
 
