@@ -3,7 +3,7 @@
 * four 25% LO phases, 40 ps 10-90% edges, through 100 ohm.  Each phase is
 * a behavioural source of the trapezoid computed from time (y is time less
 * the phase's delay, modulo the period; high from a quarter to a half of
-* it), because a pulse source puts a breakpoint at each of its 16 corners
+* it), because pulse sources put a breakpoint at each of their corners, 16
 * in a period, after each of which ngspice restarts its integration at
 * first order, and the cancel runs then do not converge steadily with
 * reltol (Cancel bench accuracy, sixth study).
