@@ -646,8 +646,8 @@ meets the bar of 0.1% of the SI at tt with 26% fewer points than the
 pulse run at 1e-4.  The low-level runs do not meet it: at 3e-4 the SI
 response moved 0.22% and the replica's 0.38%, and 2e-4 was hardly better
 for the replica (0.34%) at 16% more points, so the bench takes 3e-4 and
-the first pass stays on the pending list (cancel_convergence).  ss and ff
-were not rerun at a quarter of their reltols.
+the first pass stays on the pending list (cancel_convergence).  The ss
+and ff runs are rerun at a quarter reltol below.
 
 The same records show why the low-level runs cannot be shortened.
 Against the fit over 100 to 200 ns of the runs at 7.5e-5, a fit from
@@ -713,8 +713,19 @@ replica runs' loading (31 instead of 29, from a guess of (-10, 21)
 instead of (-10, 19)), and the droop, held at zero instead of fitted as
 0.0010 + 0.0019j through the compression run's small code at loading 4
 (misfit 6.0e-4).  Which of them moved the prediction was not separated.
-The full-level run at
-ss was not rerun at a quarter of its reltol.  The distortion bench printed
+The ss run's own decks (from the CI of commit 61bf50e, the same run to
+the printed digit) were then rerun at a quarter of their reltols.  The
+full-level run at 2e-4 is not converged at ss: against 5e-5 (67,522
+points) its residual moved 0.63% of the SI, and the depth at (-10, 18)
+read 32.81 dB against 30.68 dB converged, the converged depth of the
+pulse fixture at 2.5e-5 (30.63 dB, fifth study).  si_load at 3e-4 moved
+0.71% against 7.5e-5.  So at ss both passes carry integration errors of
+the size of the residual, and with the full level converged the first
+code would miss its prediction by about 3.4 dB; the replica runs at ss
+were not rerun.  The ff run's decks fared the same: full_1 at 2e-4 moved
+0.99% of the SI against 5e-5 (64,102 points), 37.18 against 35.35 dB at
+(3, 20), and si_load at 3e-4 moved 1.07% against 7.5e-5.  The settings
+meet the bar at tt only.  The distortion bench printed
 -0.040, -0.021 and +0.000 dB of VM compression at (2, 2) at tt, ss and ff
 (45,163 to 47,013 points a run).
 

@@ -1197,3 +1197,56 @@ runs before took 207,919 to 260,419 points, and the gain runs 17,162 to
 18,722.  The cancel runs still average above the 90,000 points of the
 budget, and ff, which made a third replica run, is above 130,000
 (pending row r13_ci_cpu).
+
+The CI run of 61bf50e
+---------------------
+
+A fresh clone of commit 61bf50e (``git clone``, ``CI=true``,
+``HOME=$(mktemp -d)``, ``/usr/bin/time -v bash .ci/run``) ran on this
+machine of eight cores from 13:33 to 15:26 on 2026-12-23: 1 h 53 min 7 s
+of wall time and 25,117 CPU s of user time (106 s of system time).  Both
+configurations ended in SIGNOFF PASS: the spec check of delmix.toml met
+11 of 11 items in 4,081 s, its four planted faults were caught in
+2,422 s, and rx_path.toml passed its drc, lvs, pex, spec and fault checks.
+pytest passed 323 tests in 114 s.  ``make reference`` right after read
+15.5 CPU s, 0.386 ms an accepted point.  ``make cpu
+RUN=/tmp/ci2/delmix/build/signoff`` gave these cancel counts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Transients
+     - Accepted time points
+     - CPU s
+   * - tt, sample 1, sample 2
+     - 5, 5, 5
+     - 116,005, 116,526, 117,021
+     - 1,864, 2,055, 2,014
+   * - ss, sample 1, sample 2
+     - 5, 5, 5
+     - 119,617, 120,372, 121,104
+     - 1,930, 2,132, 2,102
+   * - ff, sample 1, sample 2
+     - 6, 6, 5
+     - 137,680, 155,051, 116,208
+     - 2,001, 2,508, 1,999
+   * - the agreement fault (vcm_divider_tap) at tt
+     - 6
+     - 152,995
+     - 2,389
+
+The nine runs took 1,119,584 points, 124,398 on average, against
+1,951,397 in the CI of commit f82e721, and none made a compression
+transient.  ff made a third replica run, and ff sample 1 a correction run.
+The seven gain runs took 13,528 to 15,598 points and 205 to 287 CPU s.
+The fault's cancel run is the last run of the faults and runs alone,
+which is most of their 2,422 s.
+
+The budget is still not met: the cancel runs average 124,398 points
+against 90,000, and two are above 130,000.  On two cores the counts of
+this run at the cost per point of the faster machine (about 5.4 ms a
+cancel point in the CI of commit 56db36e, where the reference read
+0.23 ms) come to about 6,900 CPU s of cancel runs and about 2,000 CPU s
+of the rest, so about 75 to 90 minutes of wall time: an estimate from the
+counts, not a timed two-core run, which was not made.

@@ -19,9 +19,10 @@ Cause
 
 Fix
   The LO fixture computes each phase's trapezoid from time, with the same
-  edges, so that it sets no breakpoints.  The full-level run then converges
-  at reltol 2e-4 (0.048% of the SI against a rerun at 5e-5) in 39,682 points
-  instead of 53,945, and the low-level runs take 3e-4 in 22,800 points
+  edges, so that it sets no breakpoints.  The full-level run then takes
+  reltol 2e-4, 39,682 points instead of 53,945 at tt, where it came within
+  0.048% of the SI of a rerun at 5e-5 (at ss it moved 0.63%, pending row
+  cancel_convergence), and the low-level runs take 3e-4 in 22,800 points
   instead of 28,700 at 2e-4.  The cancel run no longer makes the
   compression transient: the replica's half-axes come from two runs at the
   guessed loading with the droop held at zero, and a third run at the

@@ -58,7 +58,7 @@ These come from the datasheet's runs of commit a8faafc on the extracted I path (
 
 ## Results
 
-The figures below come from the sign-off run of a fresh clone of commit f82e721 (`signoff run signoff/delmix.toml` inside `.ci/run`, with an empty HOME), whose spec check met every row, with the extracted rx_path in every whole-channel bench and the vm and bias schematics (the held VM); its four planted faults were caught, and delmix.toml and rx_path.toml ended in SIGNOFF PASS. Each is the worst over the row's corners and temperatures. The sign-off writes every figure with its corner to build/signoff/delmix/ and spec/table.md, and signoff/pending holds each row that is not met, with its best figure.
+The figures below come from the sign-off run of a fresh clone of commit 61bf50e (`signoff run signoff/delmix.toml` inside `.ci/run`, with an empty HOME), whose spec check met every row, with the extracted rx_path in every whole-channel bench and the vm and bias schematics (the held VM); its four planted faults were caught, and delmix.toml and rx_path.toml ended in SIGNOFF PASS. Each is the worst over the row's corners and temperatures. The sign-off writes every figure with its corner to build/signoff/delmix/ and spec/table.md, and signoff/pending holds each row that is not met, with its best figure.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -68,10 +68,10 @@ The figures below come from the sign-off run of a fresh clone of commit f82e721 
 | TIA differential loop phase margin, extracted | at least 55 deg | 60.7 deg | ff -40 C | met |
 | CMFB loop phase margin, extracted | at least 45 deg | 46.6 deg | ff -40 C | met |
 | Bias start-up | at most 2 us | 1.97 us | ss 85 C | met |
-| Cancellation of a -18 dBm SI, 0.5 GHz LO, mismatch samples, at the model's code | at least 24 dB | 31.6 dB | ff sample 1 | met; 31.6 to 38.5 dB over the six samples, so the 27 dB stretch is met too |
-| Whole channel cancels the SI, typical corner | at least 24 dB | 36.9 dB | tt | met at the first code, (-20, 4) |
-| Whole channel cancels the SI, every corner | at least 24 dB | 32.6 dB | ss | met; tt 36.9 dB, ss 32.6 dB, ff 37.0 dB; the ss first code read 30.6 dB with its full-level run at reltol 2.5e-5 instead of 1e-4 (pending row cancel_convergence) |
-| Model against transistors, cancellation depth | within 2 dB | 0.85 dB | tt | met at tt, where the row is judged; the mismatch samples' first codes came within 0.27 to 1.47 dB and the ff run's within 2.03 dB, but the ss run's (-40 C, 1.71 V) missed by 6.67 dB (pending row model_compression); with the first pass at reltol 5e-5 the tt run read 0.19 dB and the ss run 6.66 dB; the full-level runs are not converged at reltol 1e-4 (at 2.5e-5 the first code read 37.61 dB at tt and 30.63 dB at ss, pending row cancel_convergence), and a level test splits the converged ss miss of 8.6 dB into about 4 dB of compression and 4.6 dB of error in the responses at its code (doc/cancel_accuracy.rst, fifth study) |
+| Cancellation of a -18 dBm SI, 0.5 GHz LO, mismatch samples, at the model's code | at least 24 dB | 31.5 dB | ff sample 1 | met; 31.5 to 38.6 dB over the six samples, so the 27 dB stretch is met too |
+| Whole channel cancels the SI, typical corner | at least 24 dB | 37.0 dB | tt | met at the first code, (-20, 4) |
+| Whole channel cancels the SI, every corner | at least 24 dB | 32.8 dB | ss | met; tt 37.0 dB, ss 32.8 dB, ff 37.3 dB; the full-level runs at reltol 2e-4 are converged at tt but not at ss and ff, where the first codes read 30.7 and 35.4 dB with their full-level runs at 5e-5 (pending row cancel_convergence) |
+| Model against transistors, cancellation depth | within 2 dB | 0.58 dB | tt | met at tt, where the row is judged; the ss and ff runs' first codes came within 1.28 and 0.90 dB, and five of the six mismatch samples within 0.26 to 1.05 dB, but the ss sample 2 run predicted 44.5 dB and measured 38.6 dB (5.89 dB off, pending row model_compression); with the full-level runs converged the ss miss would read about 3.4 dB (pending row cancel_convergence; doc/cancel_accuracy.rst, sixth study) |
 | Floor in 5 MHz, model | at most -80 dBm | -87.6 dBm | ff | met (model, from the extracted I path's block runs); the 115 ns SI path sets it |
 
 Over carrier and corners (records of commit 07064ec, the same circuit, extracted I path): the replica fits the half-axis model within 0.058 to 0.234% at 0.15, 0.5 and 1 GHz in every quadrant (doc/r2_weights.rst); the canceller reached 29.0 and 30.8 dB at 1 GHz and 31.2 to 43.2 dB at 0.15 GHz (doc/carriers.rst), and 32.7 to 35.2 dB at slow hot and fast cold (doc/corners_cancel.rst); the model's first code missed by more than 2 dB at every 0.15 GHz phase and at ss 85 C with the SI at 45 degrees, which signoff/pending lists.
@@ -85,7 +85,7 @@ You need ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, P
 | Command | What it does |
 |---|---|
 | `make` | Draws and extracts rx_path, then runs the whole channel at the typical corner (tt, 1.8 V, 27 C) through every bench, one after the other, with each run's progress, and prints every figure with the sign-off's verdict of its row. It goes on past an unmet row. |
-| `make test` | What CI runs: the pytest tests, the pending list, the layout, then `signoff run` on each configuration in signoff/. A fresh clone of commit 56db36e took 1 h 6 min and 242 CPU-minutes on an eight-core machine, and the same cancel counts took 2 h 5 min on two of its cores in the CI of commit 3798185. On a slower eight-core machine, whose reference transient costs 0.63 ms a point against 0.23 ms, the CI of commit 67127c6 had not ended after 111 minutes, with one of its nine cancel runs, the faults and rx_path.toml still to come (doc/cpu.rst). |
+| `make test` | What CI runs: the pytest tests, the pending list, the layout, then `signoff run` on each configuration in signoff/. A fresh clone of commit 61bf50e took 1 h 53 min and 419 CPU-minutes on an eight-core machine whose reference transient cost 0.386 ms a point (both configurations ended in SIGNOFF PASS), with cancel runs of 116,005 to 155,051 accepted time points; the same machine took 3,998 to 5,267 s a cancel run before, and an earlier eight-core machine at 0.23 ms a point ran the older bench's CI of commit 56db36e in 1 h 6 min. The CI of commit 94555d8 did not finish within 120 minutes (doc/cpu.rst). |
 | `make layout` | Draws rx_path (layout/rx_path.tcl) into build/layout/rx_path.gds and extracts it for simulation. |
 | `make picture` | Redraws the layout picture, doc/rx_path.png. |
 | `make crossed` | Runs the short benches at the crossed corners and writes doc/crossed.rst. |
