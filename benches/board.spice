@@ -1,21 +1,23 @@
 * delmix board fixtures
 
 * four 25% LO phases, 40 ps 10-90% edges, through 100 ohm.  Each phase is
-* a behavioural source of the trapezoid computed from time (y is time less
-* the phase's delay, modulo the period; high from a quarter to a half of
-* it), because pulse sources put a breakpoint at each of their corners, 16
-* in a period, after each of which ngspice restarts its integration at
-* first order, and the cancel runs then do not converge steadily with
-* reltol (Cancel bench accuracy, sixth study).
+* a behavioural source of the trapezoid computed from time: high(t) is
+* high from a quarter to a half of the period, modulo the period, and each
+* phase shifts it by its delay.  Pulse sources put a breakpoint at each of
+* their corners, 16 in a period, after each of which ngspice restarts its
+* integration at first order, and the cancel runs then do not converge
+* steadily with reltol (Cancel bench accuracy, sixth study).
 * lo0 starts high and lo270 low, as pulse sources would, so that the
 * operating point sets rf and rep at vcm through a conducting switch, as a
 * running LO does on the board.
 .subckt lo_phases lo0 lo90 lo180 lo270 period=1n
 .param edge=50p quarter={period/4}
-b0 g0 0 v = {vdd} * (time < {edge/2} ? 1 : min(max(((time + {quarter} - {period}*floor((time + {quarter})/{period})) - {quarter})/{edge} + 0.5, 0), 1) - min(max(((time + {quarter} - {period}*floor((time + {quarter})/{period})) - {2*quarter})/{edge} + 0.5, 0), 1))
-b90 g90 0 v = {vdd} * (min(max(((time - {period}*floor((time)/{period})) - {quarter})/{edge} + 0.5, 0), 1) - min(max(((time - {period}*floor((time)/{period})) - {2*quarter})/{edge} + 0.5, 0), 1))
-b180 g180 0 v = {vdd} * (min(max(((time - {quarter} - {period}*floor((time - {quarter})/{period})) - {quarter})/{edge} + 0.5, 0), 1) - min(max(((time - {quarter} - {period}*floor((time - {quarter})/{period})) - {2*quarter})/{edge} + 0.5, 0), 1))
-b270 g270 0 v = {vdd} * (time < {edge/2} ? 0 : min(max(((time - {2*quarter} - {period}*floor((time - {2*quarter})/{period})) - {quarter})/{edge} + 0.5, 0), 1) - min(max(((time - {2*quarter} - {period}*floor((time - {2*quarter})/{period})) - {2*quarter})/{edge} + 0.5, 0), 1))
+.func ramp(x) {min(max(x/edge + 0.5, 0), 1)}
+.func high(t) {ramp(t - period*floor(t/period) - quarter) - ramp(t - period*floor(t/period) - 2*quarter)}
+b0 g0 0 v = {vdd} * (time < {edge/2} ? 1 : high(time + {quarter}))
+b90 g90 0 v = {vdd} * high(time)
+b180 g180 0 v = {vdd} * high(time - {quarter})
+b270 g270 0 v = {vdd} * (time < {edge/2} ? 0 : high(time - {2*quarter}))
 r0 g0 lo0 100
 r90 g90 lo90 100
 r180 g180 lo180 100

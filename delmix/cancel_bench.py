@@ -40,10 +40,12 @@ class Settings:
     # With the LO's breakpoint-free edges (board fixtures), the full-level
     # run at 2e-4 and the low-level runs that the model takes its responses
     # from at 3e-4 cost 39,700 and 22,800 time points at tt, against 53,900
-    # and 28,700 at 1e-4 and 2e-4 with pulse edges, at about the same
-    # accuracy against runs at a quarter of their reltol (Cancel bench
-    # accuracy, sixth study).  At 1e-3 the low-level fits move by about 3%,
-    # so only si_mid, which points to the quadrant, takes it.
+    # and 28,700 at 1e-4 and 2e-4 with pulse edges.  Against reruns at a
+    # quarter of their reltol the full-level run moved 0.05% of the SI at tt
+    # but 0.6 to 1.0% at ss and ff, and the low-level runs 0.2 to 1.1%, so
+    # they are not converged there (Cancel bench accuracy, sixth study).
+    # At 1e-3 the low-level fits move by about 3%, so only si_mid, which
+    # points to the quadrant, takes it.
     reltol: float = 2e-4
     low_reltol: float = 1e-3
     block_reltol: float = 3e-4
@@ -313,7 +315,7 @@ def first_pass(bench):
 
     # replica alone at two codes of the guessed loading, which give the
     # quadrant's half-axes with the droop held at zero
-    runs = {code: replica_run(code) for code in model.replica_codes(guess)[:2]}
+    runs = {code: replica_run(code) for code in model.replica_codes(guess)}
     replica, misfit = model.fit_replica(runs, scale=low, droop=0.0)
 
     # one further replica run when the SI wants the neighbouring quadrant
@@ -337,13 +339,12 @@ def first_pass(bench):
         print(f"cancel: {code} is {far} units of loading from the replica runs",
               file=sys.stderr)
         runs[code] = replica_run(code)
-        held = model.fit_replica(runs, scale=low, droop=0.0)
         try:
             replica, misfit = model.fit_replica(runs, scale=low)
         except model.CodeError as error:
             # too few codes for their half-axes and the droop: hold it at zero
             print(f"cancel: {error}; the droop stays at zero", file=sys.stderr)
-            replica, misfit = held
+            replica, misfit = model.fit_replica(runs, scale=low, droop=0.0)
         code, _ = model.choose_code(guessed, replica)
     print(f"cancel: replica fit misfit {misfit:.2e}, droop k {replica.droop:.4f}",
           file=sys.stderr)
@@ -364,8 +365,8 @@ def first_pass(bench):
 
 def cancel(bench):
     # The prediction is linear.  The VM's compression at full level is a
-    # property of the corner, which the replica bench's level runs measure
-    # (make r22), and carrying it moved the prediction away from the
+    # property of the corner, which the distortion bench measures (make
+    # distortion), and carrying it moved the prediction away from the
     # transistors (design failure note: the model misses the full-level
     # depth at tt with the held VM).
     si, replica = first_pass(bench)

@@ -7,11 +7,11 @@ nominal draw, outside the sign-off; the cancel bench's prediction is
 linear.
 """
 
-import os
 import sys
 
 from delmix import model
 from delmix.cancel_bench import bench_from_environment, run_command
+from delmix.replica_bench import environment_code
 
 # Magnitude on each axis, small enough that the TIAs stay linear at full
 # level, and the lower level.  The response 20 dB down was too small to fit
@@ -30,8 +30,8 @@ def distortion(bench, code):
 
 def main():
     def work():
-        code = (int(float(os.environ.get("SIGNOFF_CODE_A", STEPS))),
-                int(float(os.environ.get("SIGNOFF_CODE_B", STEPS))))
+        code = tuple(STEPS if value is None else value for value in
+                     (environment_code("SIGNOFF_CODE_A"), environment_code("SIGNOFF_CODE_B")))
         return distortion(bench_from_environment(), code)
     return run_command("distortion", work)
 

@@ -638,9 +638,7 @@ def correct_code(code, measured, si, replica, reach=1):
 def replica_codes(code, spread=0.25):
     """First-pass replica codes in the quadrant of code.
 
-    Two codes of the same loading span both axes of the quadrant, and a
-    third at a loading 8 lower (8 higher for a small code) gives the
-    droop.
+    Two codes of the loading of code span both axes of the quadrant.
     """
     a, b = check_code(code)
     sa, sb = sign(a), sign(b)
@@ -650,8 +648,4 @@ def replica_codes(code, spread=0.25):
     for share in (1 - spread, spread):
         first = min(CODE_LIMIT, max(total - CODE_LIMIT, round(share * total)))
         codes.append((sa * first, sb * (total - first)))
-    other = total - 8 if total >= 20 else total + 8
-    ratio = abs(a) / (abs(a) + abs(b)) if abs(a) + abs(b) else 0.5
-    first = min(CODE_LIMIT, max(other - CODE_LIMIT, round(ratio * other)))
-    codes.append((sa * first, sb * (other - first)))
     return [check_code(item) for item in codes]

@@ -588,17 +588,17 @@ def test_correct_code_carries_the_compression_of_the_si():
 # first-pass codes
 
 @pytest.mark.parametrize("guess", [(22, 1), (-18, -1), (15, -16), (-3, 27), (0, 5), (31, 31)])
-def test_replica_codes_span_the_quadrant_with_two_loadings(guess):
+def test_replica_codes_span_the_quadrant_at_one_loading(guess):
     codes = model.replica_codes(guess)
-    assert len(codes) == 3
-    first, second, third = codes
+    assert len(codes) == 2
+    first, second = codes
     assert model.loading(first) == model.loading(second)
-    assert abs(model.loading(third) - model.loading(first)) == 8
+    assert model.loading(first) == min(max(model.loading(guess), 12), 58)
     quadrant = (model.sign(guess[0]), model.sign(guess[1]))
     for a, b in codes:
         assert a * quadrant[0] >= 0 and b * quadrant[1] >= 0
     assert first[0] != 0 and second[1] != 0
-    model.fit_replica(runs_at(channel(), codes))
+    model.fit_replica(runs_at(channel(), codes), droop=0.0)
 
 
 # depth and codes
